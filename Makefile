@@ -1,0 +1,41 @@
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON ?= python3
+
+PRIMITIVES = mirror_pixel row_m1 row_m2 element_pixel divider_pixel compensation_pixel biascap_group guard_ptap guard_ntap
+BLOCKS = photoreceptor_pixel photoreceptor_group
+CELLS = $(PRIMITIVES) $(BLOCKS)
+
+LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
+NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
+
+.PHONY: all layouts netlists signoff test unit clean
+.DELETE_ON_ERROR:
+
+all: layouts netlists
+	signoff run signoff/photoreceptor.toml
+
+layouts: $(CELLS:%=build/mag/%.mag)
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+build/mag/%.mag: layout/cells/%.tcl $(LAYOUT_SOURCES)
+	@mkdir -p build
+	MEEPA_CELL=$* $(MAGIC) layout/build.tcl > build/$*.layout.log 2>&1 || (tail -20 build/$*.layout.log; exit 1)
+
+build/netlist/%.spice: netlist/cells/%.tcl $(NETLIST_SOURCES)
+	tclsh netlist/write.tcl build/netlist $*
+
+# the pixel places the primitive cells, and the group places the pixel
+build/mag/photoreceptor_pixel.mag: $(PRIMITIVES:%=build/mag/%.mag)
+build/mag/photoreceptor_group.mag: build/mag/photoreceptor_pixel.mag build/mag/biascap_group.mag
+build/netlist/photoreceptor_pixel.spice: $(wildcard netlist/cells/*.tcl)
+build/netlist/photoreceptor_group.spice: $(wildcard netlist/cells/*.tcl)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: layouts netlists unit
+	signoff run signoff/primitives.toml
+	signoff run signoff/photoreceptor.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/sizes.tcl OUTFILE
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root design sizes.tcl]
+
+lassign $argv output
+if {$output eq "" || [llength $argv] != 1} {
+    puts stderr "usage: tclsh benches/sizes.tcl OUTFILE"
+    exit 2
+}
+
+file mkdir [file dirname $output]
+set handle [open $output w]
+puts $handle "* sizes for the testbenches, written by benches/sizes.tcl from design/sizes.tcl"
+puts $handle ".param mirror_ratio=$sizes::mirror_ratio"
+close $handle

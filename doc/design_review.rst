@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had not written it and who had only the requirements and the plan. A second reading of the plan against the specification added cases S1 to S3. Each row gives the failing case that was shown, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R1
+     - Read as the largest magnitude of the .ac response, the gain is the resonant peak. At tt and 10 pA the plateau was 0.289 V and the peak 0.403 V per e-fold, and at 85 C the peak broke 0.4 V while the plateau met it. The doubled-Cf fault then escaped, and the step gain disagreed with the .ac gain by 40 %.
+     - serious
+     - ``gain`` is read on the plateau at the angular frequency 0.01 Iph / (Cpd UT), with UT taken at the simulation temperature. The peak is printed apart as ``peak_gain``.
+     - ``ac`` bench at every corner (row ``gain``). The step-against-.ac comparison and the divider fault are later work.
+   * - R2
+     - The step figures counted adaptation as overshoot. With an adaptation time of 100 rise times, a step at 85 C and 10 pA read 0.12 to 0.44 overshoot without any ringing.
+     - serious
+     - The element must give at least 300 rise times at 10 pA and 85 C with 0.1 V across it, and 1000 where reachable. Vsettle is taken 100 tau_p after the step, in a fixed order of measurement.
+     - Element study, ``step`` and ``adaptation`` benches and the tests of the step measurement (later work).
+   * - R3
+     - Rb and tau_p left out the device capacitance. The gates of the 200 pMOS units on ``vb`` add 1.3 to 1.8 pF beside Cb, so the model's slow pole was about twice too fast. The same capacitance keeps Rb above 1.4 with no drawn Cb.
+     - serious
+     - The model takes node capacitances and a kappa per device from ngspice operating points, with Rb = (Cb + Cgg on ``vb``) / (8 Cin).
+     - Model tests and the pole comparison at 10 pA, 1 nA and 10 nA (later work).
+   * - R4
+     - The 10 to 90 % rise time jumps about sixfold where the first peak stops clearing 90 %. With the first-cut Cb the edge lay inside the corner spread, and the spread at ff and 0 C was 6.7 to 8.6 against a limit of 3.
+     - serious
+     - Rb is kept at least 20 % clear of the edge at every corner and photocurrent, with Rb and Ro moved 20 % either way. Cb is drawn on the slow side (about 3.6 pF for the group) and the step bench prints ``first_peak``.
+     - Sizing over the seven corners, ``similarity`` and ``step`` benches with ff at 0 C and 10 pA as a named case (later work).
+   * - R5
+     - M1, M2, the select switches and the column follower had no primitive, so a pixel drawn from the primitives alone could not pass LVS.
+     - serious
+     - The mirror procedure also draws a plain row of matched units with its own gate, drain and source and a dummy at each end. M1 and M2 are cells ``row_m1`` and ``row_m2`` of that procedure.
+     - LVS of ``row_m1`` and ``row_m2`` in the primitives sign-off.
+   * - R6
+     - The element's capacitance on ``vfb`` sits across Cf and the gate of M1 adds to Ca. With 10 fF units Acl falls 7 % below the drawn ratio.
+     - minor
+     - Units of about 50 fF (5.6 um square, 6 for Cf and 14 for Ca). The model counts the parasitics on ``vfb``.
+     - Extracted-against-drawn gain comparison (later work).
+   * - R7
+     - Vsettle was defined through the rise time and the rise time through Vsettle.
+     - minor
+     - Vsettle at 100 tau_p first, then rise time, overshoot and first peak.
+     - Tests of the step measurement (later work).
+   * - R8
+     - With Acl 3.5 the plateau reaches 0.37 to 0.38 V at ss, 85 C and 10 nA, and the parasitics on ``vfb`` push it past 0.4 V.
+     - minor
+     - Acl is drawn at 20/6 = 3.33, near 3.3 with the parasitics on ``vfb``.
+     - ``ac`` bench at every corner.
+   * - R9
+     - At ff, 85 C and 10 pA the output rests near 0.26 V and a step down takes it to 0.11 V, where the gain of M2 collapses and an nMOS column follower is cut off.
+     - minor
+     - The step deck prints the lowest output. The column follower is a pMOS source follower.
+     - ``step`` bench ``minimum_output`` and the scan bench at ff and 85 C (later work).
+   * - R10
+     - Row 3 of equation 10 of the reference has -1/Rb where equation 9 gives +vp, which coded as printed puts a real pole at +0.32 for Rb = 3. Equation 17 gives a tau that differs from equation 15 by the factor A0.
+     - minor
+     - The model follows the derivation from the node equations and records both disagreements.
+     - Model tests that pin both points (later work).
+   * - R11
+     - The default abstol of 1 pA is a tenth of 10 pA, and the default chgtol of 10 fC exceeds the 1.4 fC that a 10 pA step moves on ``pd``.
+     - minor
+     - Every deck and the sign-off configurations set gmin 1e-15, abstol 1e-15 and chgtol 1e-17.
+     - Options of every deck and of ``[spice]``; the benches' tests.
+   * - R12
+     - PSP adds 1e-15 S between drain and source of every device, which caps a simulated adaptation time, and run lengths in tau_p make the 10 nA adaptation run 1000 times longer than needed.
+     - minor
+     - The adaptation bench sets its length from the expected adaptation time and notes the floor with the figure.
+     - ``adaptation`` bench (later work).
+   * - R13
+     - A probe settled in a wrong DC state (``pd`` at -0.15 V, ``vo`` at 0.58 V, 11 uA of supply current) that a check of the outputs alone would pass.
+     - minor
+     - The operating-point check also bounds ``pd``, ``vb`` and the supply current, and a deck prints no figure when it fails.
+     - The benches' tests with a wrong operating point for each bound.
+   * - R14
+     - The element row asked for ten times the zero-volt conductance at 0.2 V, where the back-to-back pair gives only 2.2 to 2.6 times.
+     - minor
+     - The row ``element_expansion`` reads the incremental conductance at 0.4 V.
+     - ``element`` bench of the primitives sign-off (later work).
+   * - R15
+     - At 85 C the pair conducts 0.7 to 1.4 pS near 0 V, so with a 1 pF divider the adaptation time at 10 pA is about 200 rise times, short of the 1000 of R2.
+     - minor
+     - The criterion is 300 rise times and 1000 where reachable. The divider is about 1 pF above the transistors, and the element study chooses between a larger divider, less junction area and the fast side of the rise-time edge.
+     - Element study, ``adaptation`` bench and ``similarity`` at 85 C and 10 pA (later work).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - S1
+     - The overshoot row steps all eight pixels together. One pixel stepped alone while the other seven hold the shared bias is a statically biased second-order loop, and with the first-cut sizes its Q is about 1.55, or 35 % overshoot, while the uniform step hides the ring below Vsettle.
+     - serious
+     - Binding rows of the project's own step one pixel while the other seven stay at 1, 5 and 10 times its photocurrent. The gate-drain capacitance of M2 is to be sized for them.
+     - Rows ``local_overshoot`` of the photoreceptor sign-off, on the ``step`` bench (later work, pending).
+   * - S2
+     - The select switch joins the weak pixel output straight to the column line. On selection ``vo`` jumps by about 80 mV, two e-folds of level, and overlapping selects short two outputs together.
+     - serious
+     - Each pixel gets its own pMOS follower input device ahead of an active-low pMOS select, and the column shares one load. The scan bench runs at a stated dwell from 10 pA to 10 nA and compares against ``vo`` taken before selection.
+     - Read-out sign-off and its scan bench (later work, pending).
+   * - S3
+     - An n-well of the element on ``vfb`` leaks into the floating node through its junction to the substrate, which neither the four-terminal model nor the extraction contains. A tenfold leak shortens adaptation at 10 pA to about 20 rise times.
+     - serious
+     - The element's n-well and both sources sit on its middle node, never on a terminal. The n-well to substrate diode with a stated leakage at 85 C is not yet in the simulated netlist.
+     - LVS of ``element_pixel``, which ties the well to the middle node. The leakage diode in the benches is later work (pending).

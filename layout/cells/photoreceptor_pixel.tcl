@@ -1,0 +1,120 @@
+meepa::new_cell photoreceptor_pixel
+
+# floorplan: transistors stacked under the divider, tracks in two channels
+set width 47.8
+set cells_x 4.3
+set track {vss 0.6 vdd 1.4 pd 2.2 vfb 3.0 vb_left 3.8 vo 40.2 vb_right 41.0}
+set rail {vss 46.5 vb 47.7 vdd 48.9}
+set bus {vfb 0.5 vss 1.6 vo 2.2 pd 3.0}
+
+proc center {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# horizontal Metal2 from a port stub at a cell edge to its track
+proc to_track {instname port x} {
+    lassign [center [meepa::port_box $instname $port]] px py
+    meepa::wire metal2 $px $py $x $py 0.2
+    meepa::via 2 $x $py
+    return $py
+}
+
+# the bottom side of a ring on Metal1, taken out to a track
+proc ring_to_track {instname port x} {
+    lassign [meepa::port_box $instname $port] x1 y1 x2 y2
+    meepa::rect metal1 [expr {$x - 0.15}] $y1 [expr {$x1 + 0.5}] $y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    meepa::via_stack 1 3 $x $y
+    return $y
+}
+
+meepa::place_cell photoreceptor_pixel divider_pixel divider 0 0
+meepa::place_cell photoreceptor_pixel compensation_pixel compensation 42.8 0
+meepa::place_cell photoreceptor_pixel mirror_pixel mirror $cells_x 34.0
+meepa::place_cell photoreceptor_pixel element_pixel element $cells_x 28.0 h
+meepa::place_cell photoreceptor_pixel row_m1 feedback $cells_x 22.0
+meepa::place_cell photoreceptor_pixel row_m2 amplifier $cells_x 14.0
+
+# every net: the y of each point where it meets its track
+set reach [dict create]
+dict lappend reach vb_left [to_track mirror in [dict get $track vb_left]]
+dict lappend reach vo [to_track mirror out [dict get $track vo]]
+dict lappend reach vdd [ring_to_track mirror vdd [dict get $track vdd]]
+dict lappend reach vfb [to_track element b [dict get $track vfb]]
+dict lappend reach vo [to_track element a [dict get $track vo]]
+dict lappend reach vfb [to_track feedback g [dict get $track vfb]]
+dict lappend reach pd [to_track feedback s [dict get $track pd]]
+dict lappend reach vb_right [to_track feedback d [dict get $track vb_right]]
+dict lappend reach vss [ring_to_track feedback vss [dict get $track vss]]
+dict lappend reach pd [to_track amplifier g [dict get $track pd]]
+dict lappend reach vss [to_track amplifier s [dict get $track vss]]
+dict lappend reach vo [to_track amplifier d [dict get $track vo]]
+dict lappend reach vss [ring_to_track amplifier vss [dict get $track vss]]
+
+# Metal4 ports of the capacitors, brought down to Metal3
+proc capacitor_port {instname port x} {
+    lassign [meepa::port_box $instname $port] x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    meepa::via 3 $x $y
+    meepa::rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    return $y
+}
+set small_y [capacitor_port divider small 1.4]
+set common_y [capacitor_port divider common 18.8]
+set large_y [capacitor_port divider large 41.5]
+set top_y [capacitor_port compensation top 44.4]
+set bottom_y [capacitor_port compensation bottom 46.3]
+
+# bottom bus lines on Metal2, joined to Metal3 at each end
+proc bus_line {y x1 x2} {
+    meepa::wire metal2 $x1 $y $x2 $y
+    meepa::via 2 $x1 $y
+    meepa::via 2 $x2 $y
+}
+bus_line [dict get $bus vfb] 18.8 [dict get $track vfb]
+meepa::wire metal3 18.8 $common_y 18.8 [dict get $bus vfb]
+dict lappend reach vfb [dict get $bus vfb]
+
+bus_line [dict get $bus vss] 41.5 [dict get $track vss]
+meepa::wire metal3 41.5 $large_y 41.5 [dict get $bus vss]
+dict lappend reach vss [dict get $bus vss]
+
+bus_line [dict get $bus vo] 1.4 46.3
+meepa::wire metal3 1.4 $small_y 1.4 [dict get $bus vo]
+meepa::wire metal3 46.3 $bottom_y 46.3 [dict get $bus vo]
+meepa::via 2 [dict get $track vo] [dict get $bus vo]
+dict lappend reach vo [dict get $bus vo]
+
+bus_line [dict get $bus pd] [dict get $track pd] 44.4
+meepa::wire metal3 44.4 $top_y 44.4 [dict get $bus pd]
+dict lappend reach pd [dict get $bus pd]
+
+# rails across the whole pixel, so that pixels placed side by side join them
+foreach {net y} $rail {
+    meepa::wire metal2 0.15 $y [expr {$width - 0.15}] $y 0.6
+}
+dict lappend reach vss [dict get $rail vss]
+dict lappend reach vdd [dict get $rail vdd]
+dict lappend reach vb_left [dict get $rail vb]
+dict lappend reach vb_right [dict get $rail vb]
+foreach {name net} {vss vss vdd vdd vb_left vb vb_right vb} {
+    meepa::via 2 [dict get $track $name] [dict get $rail $net]
+}
+
+# tracks on Metal3, from their lowest to their highest point
+dict for {name points} $reach {
+    set x [dict get $track $name]
+    meepa::wire metal3 $x [tcl::mathfunc::min {*}$points] $x [tcl::mathfunc::max {*}$points]
+}
+
+# ports
+foreach {net y} $rail {
+    meepa::label_port $net metal2 0.15 [expr {$y - 0.3}] 1.15 [expr {$y + 0.3}]
+}
+meepa::label_port pd metal2 20.0 [expr {[dict get $bus pd] - 0.15}] 21.0 [expr {[dict get $bus pd] + 0.15}]
+meepa::label_port vo metal2 20.0 [expr {[dict get $bus vo] - 0.15}] 21.0 [expr {[dict get $bus vo] + 0.15}]
+
+# fixed outline, so that the group can place pixels at their pitch
+load photoreceptor_pixel
+property FIXED_BBOX "0 0 $width 50.22"

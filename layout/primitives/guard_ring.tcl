@@ -1,0 +1,167 @@
+# Guard rings of substrate taps (ptap) or n-well taps (ntap), on Metal1 with contacts.
+#
+#   meepa::guard_ring {x1 X y1 Y x2 X y2 Y kind ptap|ntap net NAME ?width W? ?hv 0|1?}
+#
+# draws a closed ring into the current edit cell around the inner box (x1 y1)-(x2 y2),
+# which stays clear: the ring's diffusion and Metal1 lie wholly outside it.  A ptap ring
+# is p+ diffusion in the substrate, an ntap ring is n+ diffusion, with an NWell that
+# covers the ring and the whole inside.  hv 1 draws thick-oxide taps (ThickGateOx then
+# covers the ring and reaches 0.27 um past it), hv 0 thin-oxide ones.  The default, auto,
+# is 1 for ntap: an NWell that holds sg13_hv devices may hold no thin-oxide n+ (Magic's
+# rules), and NW.e1 asks 0.62 um of NWell around the ring; and 0 for ptap, which keeps
+# ThickGateOx inside the ring (devices 0.54 um or more from it, TGO.a + TGO.b) and needs
+# only 0.24 um to a foreign NWell (NW.f, against 0.62 for a thick-oxide tie).  Plain substrate and
+# well diffusion is used (not Magic's ntap/ptap types, whose ntap grows an nBuLay), so
+# that extraction ties the ring's Metal1 straight to the substrate or the well.
+#
+# Returns a dict: ring (outer box of the diffusion and Metal1), inner (the inner box),
+# bbox (ring plus NWell), width, net, kind, well (NWell box, or empty for ptap), and
+# sides: for each of left right bottom top the Metal1 rectangle of that side.
+
+namespace eval meepa {
+    # NWell enclosure of an n+ tap (NW.e1 inside ThickGateOx, NW.e outside)
+    variable ring_well_enclosure {1 0.62 0 0.24}
+    # the kit's minimum tap width: a 0.16 um contact and 0.07 um of Activ either side
+    variable ring_min_width 0.30
+    # the smallest inner opening (Act.e asks at least 0.15 um2 of enclosed area)
+    variable ring_min_inner 0.5
+}
+
+proc meepa::ring_parameters {given} {
+    set p [meepa::parameters guard_ring $given {width 0.4 hv auto} {x1 y1 x2 y2 kind net}]
+    foreach key {x1 y1 x2 y2} {
+        meepa::require_number $key [dict get $p $key]
+    }
+    meepa::require_number width [dict get $p width] $meepa::ring_min_width 10
+    if {[dict get $p kind] ni {ptap ntap}} {
+        error "meepa: guard_ring kind must be ptap or ntap, got '[dict get $p kind]'"
+    }
+    if {[dict get $p hv] eq "auto"} {
+        dict set p hv [expr {[dict get $p kind] eq "ntap" ? 1 : 0}]
+    }
+    meepa::require_integer hv [dict get $p hv] 0 1
+    set net [dict get $p net]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+        error "meepa: guard_ring net must be a plain net name, got '$net'"
+    }
+    foreach {low high} {x1 x2 y1 y2} {
+        set size [expr {[dict get $p $high] - [dict get $p $low]}]
+        if {$size < $meepa::ring_min_inner} {
+            error "meepa: guard_ring inner box $low..$high is $size um, below its minimum $meepa::ring_min_inner"
+        }
+    }
+    return $p
+}
+
+# The shapes of a ring, as a list of {layer x1 y1 x2 y2}, and its geometry dict.
+proc meepa::ring_shapes {given} {
+    set p [meepa::ring_parameters $given]
+    dict with p {}
+    set w $width
+    set X1 [expr {$x1 - $w}]
+    set Y1 [expr {$y1 - $w}]
+    set X2 [expr {$x2 + $w}]
+    set Y2 [expr {$y2 + $w}]
+    if {$kind eq "ptap"} {
+        set diff [expr {$hv ? "hvpsd" : "psd"}]
+        set cont [expr {$hv ? "hvpsc" : "psc"}]
+    } else {
+        set diff [expr {$hv ? "hvnsd" : "nsd"}]
+        set cont [expr {$hv ? "hvnsc" : "nsc"}]
+    }
+    set sides [dict create \
+        left [list $X1 $Y1 $x1 $Y2] right [list $x2 $Y1 $X2 $Y2] \
+        bottom [list $X1 $Y1 $X2 $y1] top [list $X1 $y2 $X2 $Y2]]
+    set shapes {}
+    dict for {side box} $sides {
+        lappend shapes [list $diff {*}$box] [list metal1 {*}$box]
+    }
+    # one contact strip a side along the ring's centre line, kept 0.2 um off the corners
+    set half [expr {$w / 2.0}]
+    set cx1 [expr {$x1 - $half}]
+    set cx2 [expr {$x2 + $half}]
+    set cy1 [expr {$y1 - $half}]
+    set cy2 [expr {$y2 + $half}]
+    lappend shapes [list $cont $x1 [expr {$cy1 - 0.08}] $x2 [expr {$cy1 + 0.08}]]
+    lappend shapes [list $cont $x1 [expr {$cy2 - 0.08}] $x2 [expr {$cy2 + 0.08}]]
+    lappend shapes [list $cont [expr {$cx1 - 0.08}] [expr {$y1 + 0.2}] [expr {$cx1 + 0.08}] [expr {$y2 - 0.2}]]
+    lappend shapes [list $cont [expr {$cx2 - 0.08}] [expr {$y1 + 0.2}] [expr {$cx2 + 0.08}] [expr {$y2 - 0.2}]]
+    set well {}
+    set bbox [list $X1 $Y1 $X2 $Y2]
+    if {$kind eq "ntap"} {
+        set grow [dict get $meepa::ring_well_enclosure $hv]
+        set well [list [expr {$X1 - $grow}] [expr {$Y1 - $grow}] [expr {$X2 + $grow}] [expr {$Y2 + $grow}]]
+        set shapes [linsert $shapes 0 [list nwell {*}$well]]
+        set bbox $well
+    }
+    set geometry [dict create ring [list $X1 $Y1 $X2 $Y2] inner [list $x1 $y1 $x2 $y2] bbox $bbox \
+        width $w net $net kind $kind hv $hv well $well sides $sides]
+    return [list $shapes $geometry]
+}
+
+# paint a list of {layer x1 y1 x2 y2} into the edit cell, moved by (dx, dy), wells first
+proc meepa::paint_shapes {shapes {dx 0} {dy 0}} {
+    set order {nwell hvpdiff hvndiff pdiff ndiff hvnsd hvpsd nsd psd hvpfet hvnfet pfet nfet poly
+               hvpdc hvndc pdc ndc hvnsc hvpsc nsc psc pc metal1 metal2 via1}
+    foreach layer $order {
+        foreach shape $shapes {
+            lassign $shape kind x1 y1 x2 y2
+            if {$kind eq $layer} {
+                meepa::rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+            }
+        }
+    }
+    foreach shape $shapes {
+        if {[lindex $shape 0] ni $order} {
+            error "meepa: no painting order for layer [lindex $shape 0]"
+        }
+    }
+}
+
+# meepa::new_cell loads NAME, and Magic then reads a NAME.mag left on its search path
+# (build/mag, where the last build wrote it): wipe whatever that brought in.
+proc meepa::fresh_cell {name} {
+    meepa::new_cell $name
+    select top cell
+    set box [box values]
+    if {[lindex $box 0] != [lindex $box 2] && [lindex $box 1] != [lindex $box 3]} {
+        erase *
+        erase labels
+        select top cell
+        foreach child [cellname list children $name] {
+            # no generator here places subcells; refuse rather than keep stale ones
+            error "meepa: stale cell $name places $child"
+        }
+    }
+    select clear
+    box values 0 0 0 0
+    return $name
+}
+
+proc meepa::guard_ring {given} {
+    lassign [meepa::ring_shapes $given] shapes geometry
+    meepa::paint_shapes $shapes
+    return $geometry
+}
+
+# A cell holding a ring alone, its origin at its lower-left corner, its net a port on
+# the ring's bottom side.  Parameters as for guard_ring, with the inner box given as
+# inner_w and inner_h instead of x1 y1 x2 y2.
+proc meepa::guard_ring_cell {name given} {
+    set p [meepa::parameters guard_ring_cell $given {width 0.4 hv auto} {inner_w inner_h kind net}]
+    meepa::require_number inner_w [dict get $p inner_w] $meepa::ring_min_inner
+    meepa::require_number inner_h [dict get $p inner_h] $meepa::ring_min_inner
+    set ring [dict merge [dict remove $p inner_w inner_h] \
+        [dict create x1 0 y1 0 x2 [dict get $p inner_w] y2 [dict get $p inner_h]]]
+    lassign [meepa::ring_shapes $ring] shapes geometry
+    lassign [dict get $geometry bbox] bx by
+    set dx [expr {-$bx}]
+    set dy [expr {-$by}]
+    meepa::fresh_cell $name
+    meepa::paint_shapes $shapes $dx $dy
+    lassign [dict get $geometry sides bottom] x1 y1 x2 y2
+    set w [dict get $geometry width]
+    meepa::label_port [dict get $p net] metal1 [expr {$x1 + $w + $dx}] [expr {$y1 + $dy}] \
+        [expr {$x2 - $w + $dx}] [expr {$y2 + $dy}]
+    return $name
+}

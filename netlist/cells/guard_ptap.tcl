@@ -1,0 +1,1 @@
+netlist::subckt guard_ptap {vss} {}

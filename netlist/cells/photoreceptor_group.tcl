@@ -1,0 +1,14 @@
+source [file join [file dirname [info script]] photoreceptor_pixel.tcl]
+source [file join [file dirname [info script]] biascap_group.tcl]
+
+set ports {}
+for {set pixel 0} {$pixel < $sizes::group_pixels} {incr pixel} {lappend ports pd$pixel}
+for {set pixel 0} {$pixel < $sizes::group_pixels} {incr pixel} {lappend ports vo$pixel}
+lappend ports vb vdd vss
+
+netlist::subckt photoreceptor_group $ports {
+    for {set pixel 0} {$pixel < $sizes::group_pixels} {incr pixel} {
+        netlist::line "Xpixel$pixel pd$pixel vo$pixel vb vdd vss photoreceptor_pixel"
+    }
+    netlist::line "Xbias vb vdd biascap_group"
+}
