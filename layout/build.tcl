@@ -25,9 +25,15 @@ if {[catch {
         error "layout: $script did not draw cell $cell"
     }
 
+    # write the cell and what this run generated (kit device cells), never the cells
+    # that it read: a rewrite of a placed cell can lose its half-grid coordinates
+    foreach name [cellname list allcells] {
+        if {$name eq $cell || ($name ne "(UNNAMED)" && ![file exists [file join $output $name.mag]])} {
+            load $name
+            save $name
+        }
+    }
     load $cell
-    select top cell
-    writeall force
     if {![file exists [file join $output $cell.mag]]} {
         error "layout: $cell.mag was not written"
     }
