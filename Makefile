@@ -8,14 +8,15 @@ CELLS = $(PRIMITIVES) $(BLOCKS)
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all layouts netlists signoff test unit clean
+.PHONY: all layouts netlists benches test unit clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists
+all: layouts netlists benches
 	signoff run signoff/photoreceptor.toml
 
 layouts: $(CELLS:%=build/mag/%.mag)
 netlists: $(CELLS:%=build/netlist/%.spice)
+benches: build/benches/sizes.spice
 
 build/mag/%.mag: layout/cells/%.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build
@@ -23,6 +24,9 @@ build/mag/%.mag: layout/cells/%.tcl $(LAYOUT_SOURCES)
 
 build/netlist/%.spice: netlist/cells/%.tcl $(NETLIST_SOURCES)
 	tclsh netlist/write.tcl build/netlist $*
+
+build/benches/sizes.spice: benches/sizes.tcl design/sizes.tcl
+	tclsh benches/sizes.tcl $@
 
 # the pixel places the primitive cells, and the group places the pixel
 build/mag/photoreceptor_pixel.mag: $(PRIMITIVES:%=build/mag/%.mag)
@@ -33,7 +37,7 @@ build/netlist/photoreceptor_group.spice: $(wildcard netlist/cells/*.tcl)
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: layouts netlists unit
+test: layouts netlists benches unit
 	signoff run signoff/primitives.toml
 	signoff run signoff/photoreceptor.toml
 

@@ -1,11 +1,21 @@
-photoreceptor group, response to a modulated photocurrent
+photoreceptor group, response to a photocurrent modulated by one e-fold
+
+* bench ac of the architecture (Testbenches): .op and .ac, all eight photocurrents
+* modulated together. gain is read on the plateau at the angular frequency
+* 0.01 Iph / (Cpd UT), UT at the corner's temperature; peak_gain is the largest
+* magnitude over four decades below and one above that point, and local_gain is the
+* plateau point with pixel 0 modulated alone. An AC magnitude of Iph on a source of
+* Iph is one e-fold, so the volts on vo0 are volts per e-fold.
 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
+
+* defaults for a run by hand; the corner's and the row's values come after them
+.param vdd=3.3 iph=1n cpd=1e-13
 
 Vsupply vdd 0 {vdd}
 Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd 0 photoreceptor_group
 
-* photodiodes, modulated by one e-fold
+* photodiodes
 Iph0 pd0 0 DC {iph} AC {iph}
 Iph1 pd1 0 DC {iph} AC {iph}
 Iph2 pd2 0 DC {iph} AC {iph}
@@ -23,14 +33,17 @@ Cpd5 pd5 0 {cpd}
 Cpd6 pd6 0 {cpd}
 Cpd7 pd7 0 {cpd}
 
+.include dc_path.spice
+
+* the circuit's temperature, for UT
 Btemperature temperature 0 V=temper
+Rtemperature temperature 0 1g
 .csparam cpd_value={cpd}
 
 .include op_check.spice
 
 .control
 if op_passed
-  * the plateau point and the sweep scale with Iph / (Cpd UT)
   let thermal_voltage = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
   let rate = check_iph / (cpd_value * thermal_voltage)
   let frequency = 0.01 * rate / (2 * pi)
@@ -45,8 +58,8 @@ if op_passed
   set sweep_peak = $&sweep_peak
 
   ac lin 1 $frequency $frequency
-  let gain = mag(v(vo0))
-  let peak_gain = max(gain, $sweep_peak)
+  let plateau = mag(v(vo0))
+  set plateau = $&plateau
 
   alter @iph1[acmag] = 0
   alter @iph2[acmag] = 0
@@ -56,11 +69,16 @@ if op_passed
   alter @iph6[acmag] = 0
   alter @iph7[acmag] = 0
   ac lin 1 $frequency $frequency
-  let local_gain = mag(v(vo0))
+  let local = mag(v(vo0))
+  let gain = $plateau
+  let peak_gain = $sweep_peak
+  if gain gt peak_gain
+    let peak_gain = gain
+  end
 
   echo "gain = $&gain"
   echo "peak_gain = $&peak_gain"
-  echo "local_gain = $&local_gain"
+  echo "local_gain = $&local"
 end
 .endc
 

@@ -1,21 +1,21 @@
-* operating-point check of the photoreceptor testbenches
+* operating-point check of the photoreceptor testbenches, with the bounds of the
+* architecture (Testbenches): every vo within 0.2 to 3.1 V, every pd within 0.05 to
+* 1.5 V, vb below vdd, and the supply current below 2 (1 + m) times the total
+* photocurrent. It sets op_passed to 1 only when all hold; a deck prints no figure
+* otherwise. The supply is the source Vsupply.
 .include ../build/benches/sizes.spice
 .csparam check_iph={iph}
 .csparam check_ratio={mirror_ratio}
 
 .control
-* the divider node settles through the element alone, which Newton and gmin stepping
-* cannot follow, so the op falls back to a transient long against the slowest node
-* (PSP's 1e-15 S across each device caps it near 2000 s per pF)
-optran 1 1 1 100 1e5 0
 op
 let op_passed = 0
 let op_failures = 0
 
-* a failed op leaves empty vectors, and an empty vector passes every comparison
+* a failed op leaves no vectors, and an empty vector passes every comparison
 if length(v(vdd)) ne 1
   echo "op_check failed: no operating point"
-  let op_failures = op_failures + 1
+  let op_failures = 1
 end
 
 if op_failures eq 0
@@ -41,7 +41,11 @@ if op_failures eq 0
 
   let current = -i(vsupply)
   let current_limit = 2 * (1 + check_ratio) * 8 * check_iph
-  if abs(current) ge current_limit
+  if current le 0
+    echo "op_check failed: supply current $&current A, not drawn from vdd"
+    let op_failures = op_failures + 1
+  end
+  if current ge current_limit
     echo "op_check failed: supply current $&current A, limit $&current_limit A"
     let op_failures = op_failures + 1
   end

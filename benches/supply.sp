@@ -1,6 +1,12 @@
 photoreceptor group, supply current
 
+* bench supply of the architecture (Testbenches): .op with all eight pixels at the
+* same photocurrent; current_na is the current from vdd per pixel, in nA.
+
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
+
+* defaults for a run by hand; the corner's and the row's values come after them
+.param vdd=3.3 iph=1n cpd=1e-13
 
 Vsupply vdd 0 {vdd}
 Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd 0 photoreceptor_group
@@ -23,6 +29,7 @@ Cpd5 pd5 0 {cpd}
 Cpd6 pd6 0 {cpd}
 Cpd7 pd7 0 {cpd}
 
+.include dc_path.spice
 .include op_check.spice
 
 .control

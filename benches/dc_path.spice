@@ -1,0 +1,24 @@
+* DC path of the testbenches across each pixel's adaptive element (testbench only)
+*
+* The feedback node vfb reaches vo only through the adaptive element (1e-15 to 1e-12 S)
+* and the MIM divider, which has no DC path. ngspice's Newton iteration then leaves
+* vfb floating and lands in a wrong state (pd near -0.2 V, microamps of supply current).
+* A 1 Gohm resistor in series with a 1e20 H inductor pins vfb to vo at DC, where the
+* element carries no current anyway, and is open at every frequency that a bench
+* sweeps: at 1e-4 rad/s the branch admits under 1e-16 S, against the element's 1e-15 S.
+Rdc0 vo0 dc0 1g
+Ldc0 dc0 xdut.xpixel0.vfb 1e20
+Rdc1 vo1 dc1 1g
+Ldc1 dc1 xdut.xpixel1.vfb 1e20
+Rdc2 vo2 dc2 1g
+Ldc2 dc2 xdut.xpixel2.vfb 1e20
+Rdc3 vo3 dc3 1g
+Ldc3 dc3 xdut.xpixel3.vfb 1e20
+Rdc4 vo4 dc4 1g
+Ldc4 dc4 xdut.xpixel4.vfb 1e20
+Rdc5 vo5 dc5 1g
+Ldc5 dc5 xdut.xpixel5.vfb 1e20
+Rdc6 vo6 dc6 1g
+Ldc6 dc6 xdut.xpixel6.vfb 1e20
+Rdc7 vo7 dc7 1g
+Ldc7 dc7 xdut.xpixel7.vfb 1e20

@@ -1,0 +1,181 @@
+"""The operating-point check of the photoreceptor testbenches, and their options.
+
+Each case runs the project's own deck (benches/ac.sp or benches/supply.sp, with
+op_check.spice and dc_path.spice) in ngspice against a stand-in photoreceptor_group
+made of sources, which puts every node where the case wants it. A deck given an
+operating point outside the architecture's bounds must print no figure; one inside
+them must print all of its figures. A stand-in that ngspice cannot solve, or that
+lacks a node the deck needs, must print no figure either.
+"""
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+FIGURES = {"ac.sp": ["gain", "peak_gain", "local_gain"], "supply.sp": ["current_na"]}
+
+# a good operating point at 1 nA, ratio 24: the current limit is 2 * 25 * 8 nA = 400 nA
+GOOD = {"vo": 1.0, "pd": 0.4, "vb": 2.5, "current": 200e-9}
+LIMIT = 2 * (1 + 24) * 8 * 1e-9
+
+
+def stand_in(levels, overrides=None, vfb=True):
+    """A photoreceptor_group of sources; overrides maps (net, pixel) to a level."""
+    overrides = overrides or {}
+    lines = []
+    for pixel in range(8):
+        vo = overrides.get(("vo", pixel), levels["vo"])
+        pd = overrides.get(("pd", pixel), levels["pd"])
+        lines += [
+            f".subckt stand_in_pixel{pixel} pd vo vb vdd vss",
+            f"Vpd pd vss {pd}",
+            f"Vvo vo vss {vo}",
+            # the supply current, an eighth in each pixel
+            f"Iload vdd vss {levels['current'] / 8}",
+        ]
+        if vfb:
+            lines.append("Rvfb vfb vss 1meg")
+        lines.append(".ends")
+    ports = " ".join([f"pd{n}" for n in range(8)] + [f"vo{n}" for n in range(8)])
+    lines.append(f".subckt photoreceptor_group {ports} vb vdd vss")
+    for pixel in range(8):
+        lines.append(f"Xpixel{pixel} pd{pixel} vo{pixel} vb vdd vss stand_in_pixel{pixel}")
+    lines.append(f"Vvb vb vss {levels['vb']}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(tmp_path, deck, group_text):
+    """Run a copy of the deck, with the stand-in group, and return the figures it printed."""
+    work = tmp_path / "benches"
+    work.mkdir(exist_ok=True)
+    for name in ("ac.sp", "supply.sp", "op_check.spice", "dc_path.spice"):
+        shutil.copy(BENCHES / name, work / name)
+    sizes = tmp_path / "build" / "benches" / "sizes.spice"
+    subprocess.run(["tclsh", str(BENCHES / "sizes.tcl"), str(sizes)], check=True)
+    (work / "group.spice").write_text(group_text)
+    title, body = (work / deck).read_text().split("\n", 1)
+    (work / "run.sp").write_text(title + "\n.include group.spice\n" + body)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
+                            text=True, timeout=120)
+    output = result.stdout + result.stderr
+    figures = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", output))
+    return figures, output
+
+
+def test_sizes_file_has_the_mirror_ratio(tmp_path):
+    out = tmp_path / "sizes.spice"
+    subprocess.run(["tclsh", str(BENCHES / "sizes.tcl"), str(out)], check=True)
+    assert re.search(r"(?m)^\.param mirror_ratio=24$", out.read_text())
+
+
+def test_sizes_file_needs_its_argument():
+    result = subprocess.run(["tclsh", str(BENCHES / "sizes.tcl")], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+def test_good_operating_point_prints_every_figure(tmp_path, deck):
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD))
+    assert "op_check passed" in output, output[-2000:]
+    assert sorted(figures) == sorted(FIGURES[deck]), output[-2000:]
+
+
+def test_supply_figure_is_the_current_per_pixel(tmp_path):
+    figures, output = run_deck(tmp_path, "supply.sp", stand_in(GOOD))
+    assert float(figures["current_na"]) == pytest.approx(GOOD["current"] * 1e9 / 8, rel=1e-6)
+
+
+# (case id, levels, per-pixel overrides): each is just past one bound, or the probe's wrong state
+WRONG = [
+    ("vo_low", GOOD, {("vo", 3): 0.19}),
+    ("vo_high", GOOD, {("vo", 7): 3.11}),
+    ("pd_low", GOOD, {("pd", 0): 0.04}),
+    ("pd_high", GOOD, {("pd", 5): 1.51}),
+    ("vb_at_vdd", dict(GOOD, vb=3.3), {}),
+    ("current_over", dict(GOOD, current=LIMIT * 1.01), {}),
+    ("current_reversed", dict(GOOD, current=-GOOD["current"]), {}),
+    ("review_probe_state", dict(GOOD, vo=0.58, pd=-0.15, current=11e-6), {}),
+]
+
+# the same bounds from the inside
+RIGHT = [
+    ("vo_low", GOOD, {("vo", 3): 0.21}),
+    ("vo_high", GOOD, {("vo", 7): 3.09}),
+    ("pd_low", GOOD, {("pd", 0): 0.06}),
+    ("pd_high", GOOD, {("pd", 5): 1.49}),
+    ("vb_below_vdd", dict(GOOD, vb=3.29), {}),
+    ("current_under", dict(GOOD, current=LIMIT * 0.99), {}),
+]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+@pytest.mark.parametrize("case,levels,overrides", WRONG, ids=[case[0] for case in WRONG])
+def test_wrong_operating_point_prints_no_figure(tmp_path, deck, case, levels, overrides):
+    figures, output = run_deck(tmp_path, deck, stand_in(levels, overrides))
+    assert "op_check failed" in output, output[-2000:]
+    assert figures == {}, output[-2000:]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+@pytest.mark.parametrize("case,levels,overrides", RIGHT, ids=[case[0] for case in RIGHT])
+def test_operating_point_inside_bounds_prints_figures(tmp_path, deck, case, levels, overrides):
+    figures, output = run_deck(tmp_path, deck, stand_in(levels, overrides))
+    assert sorted(figures) == sorted(FIGURES[deck]), output[-2000:]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+def test_unsolvable_circuit_prints_no_figure(tmp_path, deck):
+    # two sources in parallel on vb at different levels: ngspice finds no operating point
+    text = stand_in(GOOD).replace("Vvb vb vss 2.5", "Vvb vb vss 2.5\nVclash vb vss 2.4")
+    figures, output = run_deck(tmp_path, deck, text)
+    assert figures == {}, output[-2000:]
+
+
+# listed miss: ngspice makes a new top-level node of a hierarchical name that leads nowhere,
+# so a DC path to a feedback node that the group lacks dangles, and this stand-in, whose
+# levels do not depend on that node, still passes the check. In the real group a dangling
+# path leaves vfb floating, and the wrong state that follows is what the bounds catch.
+@pytest.mark.xfail(reason="listed miss: a DC path to a node that the group lacks is not detected", strict=True)
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+def test_missing_feedback_node_prints_no_figure(tmp_path, deck):
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD, vfb=False))
+    assert figures == {}, output[-2000:]
+
+
+OPTION_BOUNDS = {"gmin": 1e-15, "abstol": 1e-15, "chgtol": 1e-17}
+
+
+def deck_options(text):
+    options = {}
+    for line in re.findall(r"(?im)^\.options?\s+(.*)$", text):
+        for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            options[key.lower()] = float(value)
+    return options
+
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in BENCHES.glob("*.sp")))
+def test_every_deck_sets_tight_options(deck):
+    options = deck_options((BENCHES / deck).read_text())
+    for key, bound in OPTION_BOUNDS.items():
+        assert key in options, f"{deck} does not set {key}"
+        assert options[key] <= bound, f"{deck} sets {key}={options[key]}, above {bound}"
+
+
+@pytest.mark.parametrize("text,bad", [
+    (".option gmin=1e-12 abstol=1e-15 chgtol=1e-17", "gmin"),
+    (".option gmin=1e-15 abstol=1e-15", "chgtol"),
+    (".options gmin=1e-15 abstol=1.1e-15 chgtol=1e-17", "abstol"),
+])
+def test_option_check_refuses_loose_or_missing_options(text, bad):
+    options = deck_options(text)
+    assert bad not in options or options[bad] > OPTION_BOUNDS[bad]
+
+
+def test_option_check_refuses_garbled_value():
+    with pytest.raises(ValueError):
+        deck_options(".option gmin=1e-15x")
