@@ -1,5 +1,6 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON ?= python3
+# the venv that .ci/run makes, where there is one
+PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 
 PRIMITIVES = mirror_pixel row_m1 row_m2 element_pixel divider_pixel compensation_pixel biascap_group guard_ptap guard_ntap
 BLOCKS = photoreceptor_pixel photoreceptor_group

@@ -1,12 +1,5 @@
 photoreceptor group, response to a photocurrent modulated by one e-fold
 
-* bench ac of the architecture (Testbenches): .op and .ac, all eight photocurrents
-* modulated together. gain is read on the plateau at the angular frequency
-* 0.01 Iph / (Cpd UT), UT at the corner's temperature; peak_gain is the largest
-* magnitude over four decades below and one above that point, and local_gain is the
-* plateau point with pixel 0 modulated alone. An AC magnitude of Iph on a source of
-* Iph is one e-fold, so the volts on vo0 are volts per e-fold.
-
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
 * defaults for a run by hand; the corner's and the row's values come after them
@@ -35,7 +28,7 @@ Cpd7 pd7 0 {cpd}
 
 .include dc_path.spice
 
-* the circuit's temperature, for UT
+* circuit temperature, for UT
 Btemperature temperature 0 V=temper
 Rtemperature temperature 0 1g
 .csparam cpd_value={cpd}
@@ -43,6 +36,8 @@ Rtemperature temperature 0 1g
 .include op_check.spice
 
 .control
+* plateau at 0.01 Iph / (Cpd UT), peak over four decades below and one above
+* an AC magnitude of Iph on a source of Iph is one e-fold, so vo0 reads in V per e-fold
 if op_passed
   let thermal_voltage = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
   let rate = check_iph / (cpd_value * thermal_voltage)
@@ -61,6 +56,7 @@ if op_passed
   let plateau = mag(v(vo0))
   set plateau = $&plateau
 
+  * pixel 0 modulated alone
   alter @iph1[acmag] = 0
   alter @iph2[acmag] = 0
   alter @iph3[acmag] = 0

@@ -1,11 +1,10 @@
-* DC path of the testbenches across each pixel's adaptive element (testbench only)
+* dc path across each pixel's adaptive element, for the testbenches only
 *
-* The feedback node vfb reaches vo only through the adaptive element (1e-15 to 1e-12 S)
-* and the MIM divider, which has no DC path. ngspice's Newton iteration then leaves
-* vfb floating and lands in a wrong state (pd near -0.2 V, microamps of supply current).
-* A 1 Gohm resistor in series with a 1e20 H inductor pins vfb to vo at DC, where the
-* element carries no current anyway, and is open at every frequency that a bench
-* sweeps: at 1e-4 rad/s the branch admits under 1e-16 S, against the element's 1e-15 S.
+* vfb reaches vo only through the element (1e-15 to 1e-12 S) and the MIM divider, and
+* ngspice's Newton iteration then leaves it floating in a wrong state (pd near -0.2 V,
+* about 10 uA from vdd). 1 Gohm in series with 1e20 H pins vfb to vo at DC, where the
+* element carries no current anyway, and is open at every frequency that a bench sweeps
+* (under 1e-16 S at 1e-4 rad/s, against the element's 1e-15 S).
 Rdc0 vo0 dc0 1g
 Ldc0 dc0 xdut.xpixel0.vfb 1e20
 Rdc1 vo1 dc1 1g

@@ -1,8 +1,5 @@
-* operating-point check of the photoreceptor testbenches, with the bounds of the
-* architecture (Testbenches): every vo within 0.2 to 3.1 V, every pd within 0.05 to
-* 1.5 V, vb below vdd, and the supply current below 2 (1 + m) times the total
-* photocurrent. It sets op_passed to 1 only when all hold; a deck prints no figure
-* otherwise. The supply is the source Vsupply.
+* operating-point check of the photoreceptor testbenches
+* a deck prints its figures only when op_passed is 1
 .include ../build/benches/sizes.spice
 .csparam check_iph={iph}
 .csparam check_ratio={mirror_ratio}

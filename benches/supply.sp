@@ -1,8 +1,5 @@
 photoreceptor group, supply current
 
-* bench supply of the architecture (Testbenches): .op with all eight pixels at the
-* same photocurrent; current_na is the current from vdd per pixel, in nA.
-
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
 * defaults for a run by hand; the corner's and the row's values come after them

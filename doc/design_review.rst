@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had not written it and who had only the requirements and the plan. A second reading of the plan against the specification added cases S1 to S3. Each row gives the failing case that was shown, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had not written it and who had only the requirements and the plan. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 and F2. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
+
+Sign-off figures quoted here are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches.
 
 First review
 ------------
@@ -19,7 +21,7 @@ First review
      - Read as the largest magnitude of the .ac response, the gain is the resonant peak. At tt and 10 pA the plateau was 0.289 V and the peak 0.403 V per e-fold, and at 85 C the peak broke 0.4 V while the plateau met it. The doubled-Cf fault then escaped, and the step gain disagreed with the .ac gain by 40 %.
      - serious
      - ``gain`` is read on the plateau at the angular frequency 0.01 Iph / (Cpd UT), with UT taken at the simulation temperature. The peak is printed apart as ``peak_gain``.
-     - ``ac`` bench at every corner (row ``gain``). The step-against-.ac comparison and the divider fault are later work.
+     - ``ac`` bench at every corner (row ``gain``, 0.230 to 0.341 V per e-fold over the seven corners and four photocurrents, with ``peak_gain`` at most 0.005 V above the plateau). The step-against-.ac comparison and the divider fault are later work.
    * - R2
      - The step figures counted adaptation as overshoot. With an adaptation time of 100 rise times, a step at 85 C and 10 pA read 0.12 to 0.44 overshoot without any ringing.
      - serious
@@ -39,11 +41,11 @@ First review
      - M1, M2, the select switches and the column follower had no primitive, so a pixel drawn from the primitives alone could not pass LVS.
      - serious
      - The mirror procedure also draws a plain row of matched units with its own gate, drain and source and a dummy at each end. M1 and M2 are cells ``row_m1`` and ``row_m2`` of that procedure.
-     - LVS of ``row_m1`` and ``row_m2`` in the primitives sign-off.
+     - LVS of ``row_m1`` and ``row_m2`` in the primitives sign-off, which passes, and LVS of the pixel and group drawn from them.
    * - R6
      - The element's capacitance on ``vfb`` sits across Cf and the gate of M1 adds to Ca. With 10 fF units Acl falls 7 % below the drawn ratio.
      - minor
-     - Units of about 50 fF (5.6 um square, 6 for Cf and 14 for Ca). The model counts the parasitics on ``vfb``.
+     - Units of about 50 fF (5.6 um square, 6 for Cf and 14 for Ca), so the divider is about 1 pF. The plan's 3 and 7 units of 100 fF were not drawn, because two odd counts cannot both be placed point-symmetric about one centre. The model counts the parasitics on ``vfb``.
      - Extracted-against-drawn gain comparison (later work).
    * - R7
      - Vsettle was defined through the rise time and the rise time through Vsettle.
@@ -54,7 +56,7 @@ First review
      - With Acl 3.5 the plateau reaches 0.37 to 0.38 V at ss, 85 C and 10 nA, and the parasitics on ``vfb`` push it past 0.4 V.
      - minor
      - Acl is drawn at 20/6 = 3.33, near 3.3 with the parasitics on ``vfb``.
-     - ``ac`` bench at every corner.
+     - ``ac`` bench at every corner. The extracted group reads 0.230 V at ff_cold and 1 nA and 0.341 V at ss_hot and 10 nA.
    * - R9
      - At ff, 85 C and 10 pA the output rests near 0.26 V and a step down takes it to 0.11 V, where the gain of M2 collapses and an nMOS column follower is cut off.
      - minor
@@ -69,7 +71,7 @@ First review
      - The default abstol of 1 pA is a tenth of 10 pA, and the default chgtol of 10 fC exceeds the 1.4 fC that a 10 pA step moves on ``pd``.
      - minor
      - Every deck and the sign-off configurations set gmin 1e-15, abstol 1e-15 and chgtol 1e-17.
-     - Options of every deck and of ``[spice]``; the benches' tests.
+     - Options of every deck and of ``[spice]``, checked by ``tests/test_benches.py``. The ``ac`` bench runs at 10 pA at every corner.
    * - R12
      - PSP adds 1e-15 S between drain and source of every device, which caps a simulated adaptation time, and run lengths in tau_p make the 10 nA adaptation run 1000 times longer than needed.
      - minor
@@ -79,7 +81,7 @@ First review
      - A probe settled in a wrong DC state (``pd`` at -0.15 V, ``vo`` at 0.58 V, 11 uA of supply current) that a check of the outputs alone would pass.
      - minor
      - The operating-point check also bounds ``pd``, ``vb`` and the supply current, and a deck prints no figure when it fails.
-     - The benches' tests with a wrong operating point for each bound.
+     - ``tests/test_benches.py`` runs both decks on a stand-in group with each bound just broken and just held, and with the probe's wrong state. A DC path to a node that the group lacks is not detected by the check (a listed miss of those tests).
    * - R14
      - The element row asked for ten times the zero-volt conductance at 0.2 V, where the back-to-back pair gives only 2.2 to 2.6 times.
      - minor
@@ -106,8 +108,8 @@ Second reading
    * - S1
      - The overshoot row steps all eight pixels together. One pixel stepped alone while the other seven hold the shared bias is a statically biased second-order loop, and with the first-cut sizes its Q is about 1.55, or 35 % overshoot, while the uniform step hides the ring below Vsettle.
      - serious
-     - Binding rows of the project's own step one pixel while the other seven stay at 1, 5 and 10 times its photocurrent. The gate-drain capacitance of M2 is to be sized for them.
-     - Rows ``local_overshoot`` of the photoreceptor sign-off, on the ``step`` bench (later work, pending).
+     - A 15 fF MIM capacitor (``compensation_pixel``) from ``vo`` to ``pd`` adds to the gate-drain capacitance of M2 and damps the loop of a pixel stepped alone. The project's binding row ``local_overshoot`` steps pixel 0 alone while the other seven stay at 1, 5 and 10 times its photocurrent.
+     - ``benches/probes/local_step.sp`` on the schematic at tt, 100 pA and a step of 1.5: overshoot 0.0009, 0.0019 and 0.0016 for surrounds of 1, 5 and 10 times, against 0.015, 0.258 and 0.267 with the capacitor taken out of a copy of the netlist. Other corners and photocurrents were not probed. The row ``local_overshoot`` waits for its ``local_step`` bench and the shared step measurement (pending).
    * - S2
      - The select switch joins the weak pixel output straight to the column line. On selection ``vo`` jumps by about 80 mV, two e-folds of level, and overlapping selects short two outputs together.
      - serious
@@ -116,5 +118,29 @@ Second reading
    * - S3
      - An n-well of the element on ``vfb`` leaks into the floating node through its junction to the substrate, which neither the four-terminal model nor the extraction contains. A tenfold leak shortens adaptation at 10 pA to about 20 rise times.
      - serious
-     - The element's n-well and both sources sit on its middle node, never on a terminal. The n-well to substrate diode with a stated leakage at 85 C is not yet in the simulated netlist.
-     - LVS of ``element_pixel``, which ties the well to the middle node. The leakage diode in the benches is later work (pending).
+     - The element's n-well and both sources sit on its middle node, never on a terminal. The n-well to substrate diode with a stated leakage at 85 C is not yet in the simulated netlist, and is still open.
+     - LVS of ``element_pixel``, which ties the well to the middle node. The leakage in the transient benches is later work (pending with the ``overshoot`` row).
+
+Found during design
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - F1
+     - The kit's cap_cmim has no DC path, and the adaptive element conducts 1e-15 to 1e-12 S, so ``vfb`` has no usable DC path. The .op of the group settles in a wrong state. With the ``supply`` deck run without its DC path on the schematic at 1 nA, every one of the seven corners gave ``pd`` between -0.10 and -0.33 V and 9.7 to 11.7 uA from ``vdd``.
+     - serious
+     - The testbenches join each ``vfb`` to its ``vo`` through 1 Gohm and 1e20 H (``benches/dc_path.spice``). That branch pins the DC level, where the element carries no current, and admits under 1e-16 S at every frequency of the ``ac`` bench. The inductor stops a transient at its first step, so the transient benches will use a switch that opens 1 ns after the operating point, as the local step probe does. No cell carries either.
+     - The operating-point check of every deck, which rejected the wrong state at all seven corners in that run.
+   * - F2
+     - Magic's ``writeall`` in the run that draws a parent cell rewrote the placed cells on the 10 nm grid and dropped their 5 nm coordinates. The mirror, the element and the two rows then failed V1.c and V1.c1 once the group had been built, while each passed when built alone.
+     - serious
+     - A layout run writes only the cell that it draws and the kit cells that it generates, never a cell that it read.
+     - DRC of both sign-off configurations after a full build (``make -j8 layouts``).
+

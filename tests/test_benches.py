@@ -1,11 +1,7 @@
-"""The operating-point check of the photoreceptor testbenches, and their options.
+"""Operating-point check and options of the photoreceptor testbenches.
 
-Each case runs the project's own deck (benches/ac.sp or benches/supply.sp, with
-op_check.spice and dc_path.spice) in ngspice against a stand-in photoreceptor_group
-made of sources, which puts every node where the case wants it. A deck given an
-operating point outside the architecture's bounds must print no figure; one inside
-them must print all of its figures. A stand-in that ngspice cannot solve, or that
-lacks a node the deck needs, must print no figure either.
+The decks run against a stand-in photoreceptor_group of sources that puts every node at
+the level of the case.
 """
 import pathlib
 import re
@@ -158,7 +154,7 @@ def deck_options(text):
     return options
 
 
-@pytest.mark.parametrize("deck", sorted(path.name for path in BENCHES.glob("*.sp")))
+@pytest.mark.parametrize("deck", sorted(str(path.relative_to(BENCHES)) for path in BENCHES.rglob("*.sp")))
 def test_every_deck_sets_tight_options(deck):
     options = deck_options((BENCHES / deck).read_text())
     for key, bound in OPTION_BOUNDS.items():

@@ -1,0 +1,63 @@
+probe of one pixel stepped under a steady surround, on the schematic at tt and 27 C
+
+* run by hand from this folder with the kit's .spiceinit beside it and PDK=ihp-sg13g2:
+* ngspice -b local_step.sp
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../../build/netlist/photoreceptor_group.spice
+.option gmin=1e-15 abstol=1e-15 chgtol=1e-17
+.temp 27
+
+.param vdd=3.3 cpd=1e-13 iph=100p others=5 contrast=1.5
+.param tau={cpd * 0.025852 / iph}
+
+Vsupply vdd 0 {vdd}
+Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd 0 photoreceptor_group
+
+* pixel 0 steps at 10 tau_p, the others stay at others times its photocurrent
+Iph0 pd0 0 pwl(0 {iph} {10 * tau} {iph} {10 * tau + 1e-3 * tau} {contrast * iph})
+Iph1 pd1 0 {others * iph}
+Iph2 pd2 0 {others * iph}
+Iph3 pd3 0 {others * iph}
+Iph4 pd4 0 {others * iph}
+Iph5 pd5 0 {others * iph}
+Iph6 pd6 0 {others * iph}
+Iph7 pd7 0 {others * iph}
+Cpd0 pd0 0 {cpd}
+Cpd1 pd1 0 {cpd}
+Cpd2 pd2 0 {cpd}
+Cpd3 pd3 0 {cpd}
+Cpd4 pd4 0 {cpd}
+Cpd5 pd5 0 {cpd}
+Cpd6 pd6 0 {cpd}
+Cpd7 pd7 0 {cpd}
+
+* the dc path of the testbenches, as a switch that opens 1 ns after the operating point,
+* because the 1e20 H of dc_path.spice stops a transient at its first step
+.model dc_switch sw vt=0.5 vh=0.1 ron=1e9 roff=1e21
+Vopen open 0 pwl(0 1 1n 0)
+Sdc0 vo0 xdut.xpixel0.vfb open 0 dc_switch
+Sdc1 vo1 xdut.xpixel1.vfb open 0 dc_switch
+Sdc2 vo2 xdut.xpixel2.vfb open 0 dc_switch
+Sdc3 vo3 xdut.xpixel3.vfb open 0 dc_switch
+Sdc4 vo4 xdut.xpixel4.vfb open 0 dc_switch
+Sdc5 vo5 xdut.xpixel5.vfb open 0 dc_switch
+Sdc6 vo6 xdut.xpixel6.vfb open 0 dc_switch
+Sdc7 vo7 xdut.xpixel7.vfb open 0 dc_switch
+
+.control
+foreach surround 1 5 10
+  alterparam others = $surround
+  reset
+  tran 2.6e-8 2.86e-3
+  * vsettle at 100 tau_p after the step, tau_p = 25.85 us at 100 pA
+  meas tran before find v(vo0) at=2.5e-4
+  meas tran vsettle find v(vo0) at=2.8435e-3
+  meas tran peak max v(vo0) from=2.585e-4 to=2.86e-3
+  let overshoot = (peak - vsettle) / (vsettle - before)
+  echo "probe others = $surround: before $&before V, vsettle $&vsettle V, peak $&peak V, overshoot $&overshoot"
+end
+.endc
+
+.end
