@@ -69,11 +69,6 @@ proc meepa::biascap {parameters} {
     meepa::label_port top metal4 {*}$pad_top
     meepa::label_port bottom metal4 {*}$pad_bottom
 
-    select top cell
-    set bbox [box values]
-    select clear
-    if {abs([lindex $bbox 0]) > 1e-6 || abs([lindex $bbox 1]) > 1e-6} {
-        error "meepa: biascap drew a box from [lrange $bbox 0 1], not from the origin"
-    }
+    set bbox [meepa::top_bbox biascap]
     return [dict create bbox $bbox ports [dict create top [meepa::snap_box $pad_top] bottom [meepa::snap_box $pad_bottom]]]
 }

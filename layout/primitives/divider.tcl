@@ -367,12 +367,7 @@ proc meepa::divider {parameters} {
     meepa::label_port small metal4 {*}$pad_small
     meepa::label_port large metal4 {*}$pad_large
 
-    select top cell
-    set bbox [box values]
-    select clear
-    if {abs([lindex $bbox 0]) > 1e-6 || abs([lindex $bbox 1]) > 1e-6} {
-        error "meepa: divider drew a box from [lrange $bbox 0 1], not from the origin"
-    }
+    set bbox [meepa::top_bbox divider]
     return [dict create bbox $bbox columns $columns rows $rows kinds $kinds \
         ports [dict create common [meepa::snap_box $pad_common] small [meepa::snap_box $pad_small] \
             large [meepa::snap_box $pad_large]]]

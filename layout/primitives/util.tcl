@@ -77,20 +77,6 @@ proc meepa::place_device {parent device instname x y parameters {orientation 0}}
     return $instname
 }
 
-# a port label of a placed instance, as a point in parent coordinates
-proc meepa::pin {instname label} {
-    select clear
-    box values 0 0 0 0
-    if {[catch {findlabel $instname/$label}] } {
-        error "meepa: instance $instname has no label $label"
-    }
-    set point [box values]
-    if {$point eq "0 0 0 0"} {
-        error "meepa: instance $instname has no label $label"
-    }
-    return [list [lindex $point 0] [lindex $point 1]]
-}
-
 proc meepa::bbox {instname} {
     select clear
     select cell $instname
@@ -166,4 +152,15 @@ proc meepa::port_box {instname label} {
         error "meepa: instance $instname has no label $label"
     }
     return $found
+}
+
+# the top cell's box, which a generator must draw from the origin
+proc meepa::top_bbox {procname} {
+    select top cell
+    set bbox [box values]
+    select clear
+    if {abs([lindex $bbox 0]) > 1e-6 || abs([lindex $bbox 1]) > 1e-6} {
+        error "meepa: $procname drew a box from [lrange $bbox 0 1], not from the origin"
+    }
+    return $bbox
 }
