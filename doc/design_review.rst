@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had not written it and who had only the requirements and the plan. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 and F2. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
+The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 and F2. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
 
-Sign-off figures quoted here are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches.
+Sign-off figures quoted here are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - Read as the largest magnitude of the .ac response, the gain is the resonant peak. At tt and 10 pA the plateau was 0.289 V and the peak 0.403 V per e-fold, and at 85 C the peak broke 0.4 V while the plateau met it. The doubled-Cf fault then escaped, and the step gain disagreed with the .ac gain by 40 %.
      - serious
      - ``gain`` is read on the plateau at the angular frequency 0.01 Iph / (Cpd UT), with UT taken at the simulation temperature. The peak is printed apart as ``peak_gain``.
-     - ``ac`` bench at every corner (row ``gain``, 0.230 to 0.341 V per e-fold over the seven corners and four photocurrents, with ``peak_gain`` at most 0.005 V above the plateau). The step-against-.ac comparison and the divider fault are later work.
+     - ``ac`` bench at every corner (row ``gain``, 0.230 to 0.341 V per e-fold over the seven corners and four photocurrents, with ``peak_gain`` at most 0.005 V above the plateau). The doubled-Cf fault (``tests/faults/divider_small_doubled.patch``) is caught by the gain row, at 0.153 V per e-fold at ff_cold and 1 nA. The step-against-.ac comparison is later work.
    * - R2
      - The step figures counted adaptation as overshoot. With an adaptation time of 100 rise times, a step at 85 C and 10 pA read 0.12 to 0.44 overshoot without any ringing.
      - serious

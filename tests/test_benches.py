@@ -19,20 +19,23 @@ GOOD = {"vo": 1.0, "pd": 0.4, "vb": 2.5, "current": 200e-9}
 LIMIT = 2 * (1 + 24) * 8 * 1e-9
 
 
-def stand_in(levels, overrides=None, vfb=True):
-    """A photoreceptor_group of sources; overrides maps (net, pixel) to a level."""
+def stand_in(levels, overrides=None, vfb=True, tank=None):
+    """A photoreceptor_group of sources; overrides maps (net, pixel) to a level.
+
+    With tank = (omega, q, r, pixels), vo0 also carries the AC voltage of a parallel RLC
+    tank fed by the photocurrents of those pixels.
+    """
     overrides = overrides or {}
     lines = []
     for pixel in range(8):
         vo = overrides.get(("vo", pixel), levels["vo"])
-        pd = overrides.get(("pd", pixel), levels["pd"])
         lines += [
             f".subckt stand_in_pixel{pixel} pd vo vb vdd vss",
-            f"Vpd pd vss {pd}",
-            f"Vvo vo vss {vo}",
             # the supply current, an eighth in each pixel
             f"Iload vdd vss {levels['current'] / 8}",
         ]
+        if not (tank and pixel == 0):
+            lines.append(f"Vvo vo vss {vo}")
         if vfb:
             lines.append("Rvfb vfb vss 1meg")
         lines.append(".ends")
@@ -40,19 +43,31 @@ def stand_in(levels, overrides=None, vfb=True):
     lines.append(f".subckt photoreceptor_group {ports} vb vdd vss")
     for pixel in range(8):
         lines.append(f"Xpixel{pixel} pd{pixel} vo{pixel} vb vdd vss stand_in_pixel{pixel}")
+        lines.append(f"Vpd{pixel} pd{pixel} vss {overrides.get(('pd', pixel), levels['pd'])}")
     lines.append(f"Vvb vb vss {levels['vb']}")
+    if tank:
+        omega, q, r, pixels = tank
+        lines += [
+            f"Vbase base vss {overrides.get(('vo', 0), levels['vo'])}",
+            "Evo vo0 base tank vss 1",
+            f"Rtank tank vss {r}",
+            f"Ltank tank vss {r / (q * omega)}",
+            f"Ctank tank vss {q / (r * omega)}",
+        ]
+        lines += [f"Ftank{pixel} vss tank Vpd{pixel} 1" for pixel in pixels]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def run_deck(tmp_path, deck, group_text):
+def run_deck(tmp_path, deck, group_text, sizes=True):
     """Run a copy of the deck, with the stand-in group, and return the figures it printed."""
     work = tmp_path / "benches"
     work.mkdir(exist_ok=True)
     for name in ("ac.sp", "supply.sp", "op_check.spice", "dc_path.spice"):
         shutil.copy(BENCHES / name, work / name)
-    sizes = tmp_path / "build" / "benches" / "sizes.spice"
-    subprocess.run(["tclsh", str(BENCHES / "sizes.tcl"), str(sizes)], check=True)
+    if sizes:
+        subprocess.run(["tclsh", str(BENCHES / "sizes.tcl"), str(tmp_path / "build" / "benches" / "sizes.spice")],
+                       check=True)
     (work / "group.spice").write_text(group_text)
     title, body = (work / deck).read_text().split("\n", 1)
     (work / "run.sp").write_text(title + "\n.include group.spice\n" + body)
@@ -143,6 +158,12 @@ def test_missing_feedback_node_prints_no_figure(tmp_path, deck):
     assert figures == {}, output[-2000:]
 
 
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+def test_missing_sizes_file_prints_no_figure(tmp_path, deck):
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD), sizes=False)
+    assert figures == {}, output[-2000:]
+
+
 OPTION_BOUNDS = {"gmin": 1e-15, "abstol": 1e-15, "chgtol": 1e-17}
 
 
@@ -175,3 +196,45 @@ def test_option_check_refuses_loose_or_missing_options(text, bad):
 def test_option_check_refuses_garbled_value():
     with pytest.raises(ValueError):
         deck_options(".option gmin=1e-15x")
+
+
+# the plateau point of the ac deck at 1 nA, 100 fF and 27 C, from the same constants
+THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
+PLATEAU = 0.01 * 1e-9 / (1e-13 * THERMAL_VOLTAGE)
+
+
+def tank_gain(omega, tank):
+    centre, q, r, pixels = tank
+    admittance = 1 / r + 1j * (omega * q / (r * centre) - q * centre / (r * omega))
+    return abs(len(pixels) * 1e-9 / admittance)
+
+
+def test_gain_is_read_at_the_plateau_point(tmp_path):
+    # a narrow tank on the plateau point: a factor of 2 in frequency would read under 0.1 of it
+    tank = (PLATEAU, 20.0, 1e8, range(8))
+    figures, output = run_deck(tmp_path, "ac.sp", stand_in(GOOD, tank=tank))
+    assert float(figures["gain"]) == pytest.approx(0.8, rel=1e-3), output[-2000:]
+    assert tank_gain(2 * PLATEAU, tank) < 0.1 * 0.8
+
+
+def test_peak_above_the_plateau_is_printed_apart(tmp_path):
+    tank = (10 * PLATEAU, 5.0, 1e8, range(8))
+    figures, output = run_deck(tmp_path, "ac.sp", stand_in(GOOD, tank=tank))
+    assert float(figures["gain"]) == pytest.approx(tank_gain(PLATEAU, tank), rel=1e-3), output[-2000:]
+    assert float(figures["peak_gain"]) == pytest.approx(0.8, rel=1e-2)
+    assert float(figures["gain"]) < 0.1 * float(figures["peak_gain"])
+
+
+def test_peak_on_the_plateau_equals_the_gain(tmp_path):
+    tank = (PLATEAU, 5.0, 1e8, range(8))
+    figures, output = run_deck(tmp_path, "ac.sp", stand_in(GOOD, tank=tank))
+    assert float(figures["peak_gain"]) == pytest.approx(float(figures["gain"]), rel=1e-6), output[-2000:]
+
+
+@pytest.mark.parametrize("pixels,local", [(range(8), 0.1), (range(1, 8), 0.0)])
+def test_local_gain_modulates_pixel_zero_alone(tmp_path, pixels, local):
+    tank = (PLATEAU, 5.0, 1e8, pixels)
+    figures, output = run_deck(tmp_path, "ac.sp", stand_in(GOOD, tank=tank))
+    assert float(figures["gain"]) == pytest.approx(0.1 * len(pixels), rel=1e-3), output[-2000:]
+    assert float(figures["local_gain"]) == pytest.approx(local, abs=1e-6)
+

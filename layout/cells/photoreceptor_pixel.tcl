@@ -1,10 +1,8 @@
 meepa::new_cell photoreceptor_pixel
 
-# floorplan: transistors stacked under the divider, tracks in two channels
-set width 47.8
+# floorplan: transistors stacked under the divider, tracks in two channels, and
+# the outline from the capacitors' sizes
 set cells_x 4.3
-set track {vss 0.6 vdd 1.4 pd 2.2 vfb 3.0 vb_left 3.8 vo 40.2 vb_right 41.0}
-set rail {vss 46.5 vb 47.7 vdd 48.9}
 set bus {vfb 0.5 vss 1.6 vo 2.2 pd 3.0}
 
 proc center {box} {
@@ -30,11 +28,26 @@ proc ring_to_track {instname port x} {
 }
 
 meepa::place_cell photoreceptor_pixel divider_pixel divider 0 0
-meepa::place_cell photoreceptor_pixel compensation_pixel compensation 42.8 0
+lassign [meepa::bbox divider] - - divider_right divider_top
+meepa::place_cell photoreceptor_pixel compensation_pixel compensation [expr {$divider_right + 0.8}] 0
+lassign [meepa::bbox compensation] - - compensation_right
 meepa::place_cell photoreceptor_pixel mirror_pixel mirror $cells_x 34.0
 meepa::place_cell photoreceptor_pixel element_pixel element $cells_x 28.0 h
 meepa::place_cell photoreceptor_pixel row_m1 feedback $cells_x 22.0
 meepa::place_cell photoreceptor_pixel row_m2 amplifier $cells_x 14.0
+
+set cells_right 0
+set cells_top 0
+foreach instname {mirror element feedback amplifier} {
+    lassign [meepa::bbox $instname] - - right top
+    set cells_right [expr {max($cells_right, $right)}]
+    set cells_top [expr {max($cells_top, $top)}]
+}
+set track [dict create vss 0.6 vdd 1.4 pd 2.2 vfb 3.0 vb_left 3.8 \
+    vo [meepa::snap [expr {$cells_right + 0.82}]] vb_right [meepa::snap [expr {$cells_right + 1.62}]]]
+set width [meepa::snap [expr {max($compensation_right + 0.68, [dict get $track vb_right] + 0.65)}]]
+set height [meepa::snap [expr {max($divider_top, $cells_top + 5.09)}]]
+set rail [dict create vss [expr {$height - 3.72}] vb [expr {$height - 2.52}] vdd [expr {$height - 1.32}]]
 
 # every net: the y of each point where it meets its track
 set reach [dict create]
@@ -53,18 +66,22 @@ dict lappend reach vo [to_track amplifier d [dict get $track vo]]
 dict lappend reach vss [ring_to_track amplifier vss [dict get $track vss]]
 
 # Metal4 ports of the capacitors, brought down to Metal3
-proc capacitor_port {instname port x} {
+# a divider port at its outer edge is taken down away from the left tracks
+proc capacitor_port {instname port {from_right ""}} {
     lassign [meepa::port_box $instname $port] x1 y1 x2 y2
-    set y [expr {($y1 + $y2) / 2.0}]
+    lassign [center [list $x1 $y1 $x2 $y2]] x y
+    if {$from_right ne ""} {set x [expr {$x2 - $from_right}]}
+    set x [meepa::snap $x]
+    set y [meepa::snap $y]
     meepa::via 3 $x $y
     meepa::rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    return $y
+    return [list $x $y]
 }
-set small_y [capacitor_port divider small 1.4]
-set common_y [capacitor_port divider common 18.8]
-set large_y [capacitor_port divider large 41.5]
-set top_y [capacitor_port compensation top 44.4]
-set bottom_y [capacitor_port compensation bottom 46.3]
+lassign [capacitor_port divider small 0.6] small_x small_y
+lassign [capacitor_port divider common] common_x common_y
+lassign [capacitor_port divider large 0.5] large_x large_y
+lassign [capacitor_port compensation top] top_x top_y
+lassign [capacitor_port compensation bottom] bottom_x bottom_y
 
 # bottom bus lines on Metal2, joined to Metal3 at each end
 proc bus_line {y x1 x2} {
@@ -72,27 +89,28 @@ proc bus_line {y x1 x2} {
     meepa::via 2 $x1 $y
     meepa::via 2 $x2 $y
 }
-bus_line [dict get $bus vfb] 18.8 [dict get $track vfb]
-meepa::wire metal3 18.8 $common_y 18.8 [dict get $bus vfb]
+bus_line [dict get $bus vfb] $common_x [dict get $track vfb]
+meepa::wire metal3 $common_x $common_y $common_x [dict get $bus vfb]
 dict lappend reach vfb [dict get $bus vfb]
 
-bus_line [dict get $bus vss] 41.5 [dict get $track vss]
-meepa::wire metal3 41.5 $large_y 41.5 [dict get $bus vss]
+bus_line [dict get $bus vss] $large_x [dict get $track vss]
+meepa::wire metal3 $large_x $large_y $large_x [dict get $bus vss]
 dict lappend reach vss [dict get $bus vss]
 
-bus_line [dict get $bus vo] 1.4 46.3
-meepa::wire metal3 1.4 $small_y 1.4 [dict get $bus vo]
-meepa::wire metal3 46.3 $bottom_y 46.3 [dict get $bus vo]
+bus_line [dict get $bus vo] $small_x [expr {max($bottom_x, [dict get $track vo])}]
+meepa::wire metal3 $small_x $small_y $small_x [dict get $bus vo]
+meepa::wire metal3 $bottom_x $bottom_y $bottom_x [dict get $bus vo]
+meepa::via 2 $bottom_x [dict get $bus vo]
 meepa::via 2 [dict get $track vo] [dict get $bus vo]
 dict lappend reach vo [dict get $bus vo]
 
-bus_line [dict get $bus pd] [dict get $track pd] 44.4
-meepa::wire metal3 44.4 $top_y 44.4 [dict get $bus pd]
+bus_line [dict get $bus pd] [dict get $track pd] $top_x
+meepa::wire metal3 $top_x $top_y $top_x [dict get $bus pd]
 dict lappend reach pd [dict get $bus pd]
 
-# rails across the whole pixel, so that pixels placed side by side join them
+# rails from edge to edge, so that pixels placed side by side join them
 foreach {net y} $rail {
-    meepa::wire metal2 0.15 $y [expr {$width - 0.15}] $y 0.6
+    meepa::rect metal2 0 [expr {$y - 0.3}] $width [expr {$y + 0.3}]
 }
 dict lappend reach vss [dict get $rail vss]
 dict lappend reach vdd [dict get $rail vdd]
@@ -117,4 +135,4 @@ meepa::label_port vo metal2 20.0 [expr {[dict get $bus vo] - 0.15}] 21.0 [expr {
 
 # fixed outline, so that the group can place pixels at their pitch
 load photoreceptor_pixel
-property FIXED_BBOX "0 0 $width 50.22"
+property FIXED_BBOX "0 0 $width $height"

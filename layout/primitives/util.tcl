@@ -130,7 +130,8 @@ proc meepa::via_stack {low high x y} {
 proc meepa::place_cell {parent cell instname x y {orientation 0}} {
     load $parent
     select clear
-    box values 0 0 0 0
+    # magic refuses a cell dropped exactly on a copy of itself, so drop it far off and move it
+    box values -1000 -1000 -1000 -1000
     getcell $cell $orientation
     identify $instname
     lassign [meepa::bbox $instname] left bottom

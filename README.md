@@ -11,17 +11,17 @@ The pixel senses the photocurrent of an external photodiode on its input `pd` th
 | `photoreceptor_pixel` | 47.8 x 50.22 | `pd` photodiode input, `vo` output, `vb` shared bias, `vdd`, `vss` |
 | `photoreceptor_group` | 434.8 x 52.8 | `pd0` to `pd7`, `vo0` to `vo7`, `vb`, `vdd`, `vss` |
 
-Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`.
+Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, and the pixel's outline, tracks and pitch follow from the cells placed in it.
 
 | figure | limit | measured | run |
 |---|---|---|---|
-| pixel area | at most 3000 um2 | 2415.6 um2 | `signoff run signoff/photoreceptor.toml` |
+| pixel area | at most 3000 um2 | 2400.5 um2 | `signoff run signoff/photoreceptor.toml` |
 | group area per pixel | at most 3000 um2 | 2869.6 um2 | same |
 | plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.230 (ff_cold, 1 nA) to 0.341 (ss_hot, 10 nA) | same |
 | supply current per pixel at 1 nA | at most 200 nA | 25.1 to 25.2 nA | same |
 | gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00064 | same |
 
-The figures are from the extracted group, in the run of that command at the commit that added the testbenches. Overshoot, similarity and the primitives' own benches are not built yet and stand in `signoff/pending`.
+The figures are from the extracted group, in the run of that command at the commit that added the divider fault (the pixel area before that commit read 2415.6 um2, because its rails reached 0.15 um past its outline). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it with 0.153 V per e-fold at ff_cold and 1 nA. Overshoot, similarity and the primitives' own benches are not built yet and stand in `signoff/pending`.
 
 ## Building and testing
 
