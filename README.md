@@ -19,7 +19,7 @@ Both are drawn from the project's primitives alone. The pixel places the divider
 | group area per pixel | at most 3000 um2 | 2869.6 um2 | same |
 | plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.230 (ff_cold, 1 nA) to 0.341 (ss_hot, 10 nA) | same |
 | supply current per pixel at 1 nA | at most 200 nA | 25.1 to 25.2 nA | same |
-| gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00064 | same |
+| gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00055 | same |
 
 The figures are from the extracted group, in the run of that command at the commit that added the divider fault (the pixel area before that commit read 2415.6 um2, because its rails reached 0.15 um past its outline). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it with 0.153 V per e-fold at ff_cold and 1 nA. Overshoot, similarity and the primitives' own benches are not built yet and stand in `signoff/pending`.
 
