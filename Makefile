@@ -17,7 +17,7 @@ all: layouts netlists benches
 
 layouts: $(CELLS:%=build/mag/%.mag)
 netlists: $(CELLS:%=build/netlist/%.spice)
-benches: build/benches/sizes.spice
+benches: build/benches/sizes.spice build/benches/element_well.spice
 
 build/mag/%.mag: layout/cells/%.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build
@@ -28,6 +28,12 @@ build/netlist/%.spice: netlist/cells/%.tcl $(NETLIST_SOURCES)
 
 build/benches/sizes.spice: benches/sizes.tcl design/sizes.tcl
 	tclsh benches/sizes.tcl $@
+
+# the layout run of element_pixel writes this file before it saves the cell, so the file
+# is touched to stay newer than the cell
+build/benches/element_well.spice: build/mag/element_pixel.mag
+	@test -f $@ || { echo "$@ is missing, remove $< and build it again"; exit 1; }
+	@touch $@
 
 # the pixel places the primitive cells, and the group places the pixel
 build/mag/photoreceptor_pixel.mag: $(PRIMITIVES:%=build/mag/%.mag)

@@ -1,25 +1,5 @@
-# Guard rings of substrate taps (ptap) or n-well taps (ntap), on Metal1 with contacts.
-#
-#   meepa::guard_ring {x1 X y1 Y x2 X y2 Y kind ptap|ntap net NAME ?width W? ?hv 0|1?}
-#
-# draws a closed ring into the current edit cell around the inner box (x1 y1)-(x2 y2),
-# which stays clear: the ring's diffusion and Metal1 lie wholly outside it.  A ptap ring
-# is p+ diffusion in the substrate, an ntap ring is n+ diffusion, with an NWell that
-# covers the ring and the whole inside.  hv 1 draws thick-oxide taps (ThickGateOx then
-# covers the ring and reaches 0.27 um past it), hv 0 thin-oxide ones.  The default, auto,
-# is 1 for ntap: an NWell that holds sg13_hv devices may hold no thin-oxide n+ (Magic's
-# rules), and NW.e1 asks 0.62 um of NWell around the ring; and 0 for ptap, which keeps
-# ThickGateOx inside the ring (devices 0.54 um or more from it, TGO.a + TGO.b) and needs
-# only 0.24 um to a foreign NWell (NW.f, against 0.62 for a thick-oxide tie).  Plain substrate and
-# well diffusion is used (not Magic's ntap/ptap types, whose ntap grows an nBuLay), so
-# that extraction ties the ring's Metal1 straight to the substrate or the well.
-#
-# Returns a dict: ring (outer box of the diffusion and Metal1), inner (the inner box),
-# bbox (ring plus NWell), width, net, kind, well (NWell box, or empty for ptap), and
-# sides: for each of left right bottom top the Metal1 rectangle of that side.
-
 namespace eval meepa {
-    # NWell enclosure of an n+ tap (NW.e1 inside ThickGateOx, NW.e outside)
+    # n-well enclosure of an n+ tap (NW.e1 inside ThickGateOx, NW.e outside)
     variable ring_well_enclosure {1 0.62 0 0.24}
     # the kit's minimum tap width: a 0.16 um contact and 0.07 um of Activ either side
     variable ring_min_width 0.30
@@ -36,6 +16,8 @@ proc meepa::ring_parameters {given} {
     if {[dict get $p kind] ni {ptap ntap}} {
         error "meepa: guard_ring kind must be ptap or ntap, got '[dict get $p kind]'"
     }
+    # ntap rings are thick-oxide because magic allows no thin-oxide n+ in a well of sg13_hv
+    # devices, and ptap rings thin-oxide, which need 0.24 um to a foreign n-well, not 0.62 (NW.f)
     if {[dict get $p hv] eq "auto"} {
         dict set p hv [expr {[dict get $p kind] eq "ntap" ? 1 : 0}]
     }
@@ -53,7 +35,7 @@ proc meepa::ring_parameters {given} {
     return $p
 }
 
-# The shapes of a ring, as a list of {layer x1 y1 x2 y2}, and its geometry dict.
+# shapes as {layer x1 y1 x2 y2}, and the ring's geometry
 proc meepa::ring_shapes {given} {
     set p [meepa::ring_parameters $given]
     dict with p {}
@@ -62,6 +44,7 @@ proc meepa::ring_shapes {given} {
     set Y1 [expr {$y1 - $w}]
     set X2 [expr {$x2 + $w}]
     set Y2 [expr {$y2 + $w}]
+    # plain diffusion rather than magic's ntap and ptap types, whose ntap grows an nBuLay
     if {$kind eq "ptap"} {
         set diff [expr {$hv ? "hvpsd" : "psd"}]
         set cont [expr {$hv ? "hvpsc" : "psc"}]
@@ -118,8 +101,7 @@ proc meepa::paint_shapes {shapes {dx 0} {dy 0}} {
     }
 }
 
-# meepa::new_cell loads NAME, and Magic then reads a NAME.mag left on its search path
-# (build/mag, where the last build wrote it): wipe whatever that brought in.
+# magic reads back a NAME.mag that the last build left on its search path, so wipe it
 proc meepa::fresh_cell {name} {
     meepa::new_cell $name
     select top cell
@@ -129,7 +111,7 @@ proc meepa::fresh_cell {name} {
         erase labels
         select top cell
         foreach child [cellname list children $name] {
-            # no generator here places subcells; refuse rather than keep stale ones
+            # no generator here places subcells, so any child is stale
             error "meepa: stale cell $name places $child"
         }
     }
@@ -144,9 +126,6 @@ proc meepa::guard_ring {given} {
     return $geometry
 }
 
-# A cell holding a ring alone, its origin at its lower-left corner, its net a port on
-# the ring's bottom side.  Parameters as for guard_ring, with the inner box given as
-# inner_w and inner_h instead of x1 y1 x2 y2.
 proc meepa::guard_ring_cell {name given} {
     set p [meepa::parameters guard_ring_cell $given {width 0.4 hv auto} {inner_w inner_h kind net}]
     meepa::require_number inner_w [dict get $p inner_w] $meepa::ring_min_inner

@@ -1,37 +1,12 @@
-# Transistor arrays of sg13_hv devices: rows of units in shared diffusion, wired on
-# Metal1 and Metal2, inside a guard ring.  meepa::mirror and meepa::row are built on
-# meepa::array, which meepa::element (element.tcl) uses too.
-#
-#   meepa::mirror CELL {w W l L ratio N ?dummies 1? ?rows auto? ?kind pmos|nmos?}
-#   meepa::row    CELL {kind nmos|pmos w W l L ?count 1? ?dummies 1? ?fingers 1?}
-#
-# Each draws a new cell CELL with its origin at its lower-left corner and returns
-# a dict of what it drew (see meepa::array).
-#
-# Geometry of a row (y from the bottom of its diffusion, x along the gates' length):
-#   diffusion 0..w; poly end caps down to -0.18; above the diffusion a poly strap joins
-#   neighbouring gates of one net, with a poly contact, a Metal1 pad and (for the row's
-#   gate net) Via1 up to a Metal2 gate bus over the pads.  Every source/drain strip has a
-#   0.30 um Metal1 column over its contacts, with Via1 up to the Metal2 bus of its net;
-#   those buses lie below the gate bus, over (or, for narrow units, under) the diffusion.
-#   A gate whose net is that of a strip beside it (a dummy, a diode) is tied to that strip
-#   on Metal1.  Buses of the ring's net end on the ring's Metal1; buses of a net that more
-#   rows use are joined by a Metal1 trunk beside the rows; one bus of each port net goes
-#   on over the ring to the cell's edge, where its port label is.
-
 namespace eval meepa {
-    # device limits (w per finger: a contact strip needs 0.30 um of diffusion)
+    # device limits, w per finger because a contact strip needs 0.30 um of diffusion
     variable mos_wmin 0.30
     variable mos_wmax 50.0
     variable mos_lmin {pmos 0.40 nmos 0.45}
     variable mos_lmax 50.0
 }
 
-# ---------------------------------------------------------------------------
-# chains: units in shared diffusion
-
-# units: list of dicts {g NET d NET s NET dummy 0|1}.  Neighbours share a strip where
-# the facing terminals are one net; elsewhere the diffusion breaks.
+# neighbouring units share a strip where their facing terminals are one net
 proc meepa::chain {l units} {
     set end 0.34      ;# gate edge to the diffusion's end: 0.11 + 0.16 contact + 0.07
     set shared 0.38   ;# gate to gate over a shared strip: 0.11 + 0.16 + 0.11
@@ -85,15 +60,7 @@ proc meepa::chain {l units} {
     return [dict create strips $strips gates $gates islands $islands length $x]
 }
 
-# ---------------------------------------------------------------------------
-# the array builder
-
-# spec keys:
-#   type p|n, w (per unit), l, rows (list, bottom first, of unit lists for meepa::chain),
-#   ring {kind net}, exits {net left|right ...} (port nets and the side of their stub),
-#   order (nets in the order of their buses, nearest the gate bus first), ports (list of
-#   port nets, the ring's net among them if it is one)
-# Returns a dict: bbox, ring geometry (moved), ports {net {layer x1 y1 x2 y2}}, rows.
+# rows are listed bottom first, and order puts the bus nearest the gate bus first
 proc meepa::array {name spec} {
     set type [dict get $spec type]
     set w [dict get $spec w]
@@ -434,8 +401,13 @@ proc meepa::array {name spec} {
         meepa::label_port $net $layer {*}$box
         dict set moved $net [list $layer {*}[lmap v $box {meepa::snap $v}]]
     }
+    set well {}
+    if {[llength [dict get $ring well]] == 4} {
+        lassign [dict get $ring well] x1 y1 x2 y2
+        set well [lmap v [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]] {meepa::snap $v}]
+    }
     return [dict create cell $name bbox [list 0 0 [meepa::snap [expr {$bx2 - $bx1}]] [meepa::snap [expr {$by2 - $by1}]]] \
-        ports $moved rows $nrows]
+        ports $moved rows $nrows well $well]
 }
 
 proc meepa::nearest {middle a b} {
@@ -444,9 +416,6 @@ proc meepa::nearest {middle a b} {
     if {$da != $db} {return [expr {$da < $db ? -1 : 1}]}
     return [expr {$a < $b ? -1 : 1}]
 }
-
-# ---------------------------------------------------------------------------
-# checks shared by the procedures
 
 proc meepa::check_mos {procname p} {
     set kind [dict get $p kind]
@@ -466,9 +435,6 @@ proc meepa::dummies {net count} {
     for {set i 0} {$i < $count} {incr i} {lappend units [meepa::unit $net $net $net 1]}
     return $units
 }
-
-# ---------------------------------------------------------------------------
-# the ratioed current mirror
 
 # the width of a mirror row of n working units, roughly, in um
 proc meepa::mirror_row_length {l n dummies} {
@@ -525,9 +491,6 @@ proc meepa::mirror {name given} {
         ports [list in out $supply]]
     return [meepa::array $name $spec]
 }
-
-# ---------------------------------------------------------------------------
-# a plain row of matched units
 
 proc meepa::row {name given} {
     set p [meepa::parameters row $given {count 1 dummies 1 fingers 1} {kind w l}]
