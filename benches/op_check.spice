@@ -7,49 +7,105 @@
 .control
 op
 let op_passed = 0
-let op_failures = 0
+let op_count = 0
+let op_bounds = 21
 
-* a failed op leaves no vectors, and an empty vector passes every comparison
-if length(v(vdd)) ne 1
+* ngspice leaves a vector unchanged when its let cannot be evaluated, and takes the else
+* branch of an if that cannot be evaluated. Every bound therefore starts failed and adds
+* to op_count only once its comparison has been evaluated, so a missing vector fails.
+let op_found = 0
+let op_found = length(v(vdd)) eq 1
+if op_found eq 0
   echo "op_check failed: no operating point"
-  let op_failures = 1
 end
 
-if op_failures eq 0
-  foreach pixel 0 1 2 3 4 5 6 7
-    let level = v(vo$pixel)
-    if level lt 0.2 or level gt 3.1
-      echo "op_check failed: vo$pixel at $&level V, outside 0.2 to 3.1 V"
-      let op_failures = op_failures + 1
-    end
-    let level = v(pd$pixel)
-    if level lt 0.05 or level gt 1.5
-      echo "op_check failed: pd$pixel at $&level V, outside 0.05 to 1.5 V"
-      let op_failures = op_failures + 1
-    end
+* pixel levels
+foreach pixel 0 1 2 3 4 5 6 7
+  let op_bound = 0
+  let op_bound = v(vo$pixel) ge 0.2 and v(vo$pixel) le 3.1
+  let op_count = op_count + op_bound
+  let op_known = 0
+  let op_known = length(v(vo$pixel)) eq 1
+  if op_found and op_known eq 0
+    echo "op_check failed: no vo$pixel in the operating point"
+  end
+  if op_known and op_bound eq 0
+    let op_level = v(vo$pixel)
+    echo "op_check failed: vo$pixel at $&op_level V, outside 0.2 to 3.1 V"
   end
 
-  let level = v(vb)
-  let supply = v(vdd)
-  if level ge supply
-    echo "op_check failed: vb at $&level V, not below vdd"
-    let op_failures = op_failures + 1
+  let op_bound = 0
+  let op_bound = v(pd$pixel) ge 0.05 and v(pd$pixel) le 1.5
+  let op_count = op_count + op_bound
+  let op_known = 0
+  let op_known = length(v(pd$pixel)) eq 1
+  if op_found and op_known eq 0
+    echo "op_check failed: no pd$pixel in the operating point"
   end
-
-  let current = -i(vsupply)
-  let current_limit = 2 * (1 + check_ratio) * 8 * check_iph
-  if current le 0
-    echo "op_check failed: supply current $&current A, not drawn from vdd"
-    let op_failures = op_failures + 1
-  end
-  if current ge current_limit
-    echo "op_check failed: supply current $&current A, limit $&current_limit A"
-    let op_failures = op_failures + 1
+  if op_known and op_bound eq 0
+    let op_level = v(pd$pixel)
+    echo "op_check failed: pd$pixel at $&op_level V, outside 0.05 to 1.5 V"
   end
 end
 
-if op_failures eq 0
+* bias
+let op_bound = 0
+let op_bound = v(vb) lt v(vdd)
+let op_count = op_count + op_bound
+let op_known = 0
+let op_known = length(v(vb)) eq 1
+if op_found and op_known eq 0
+  echo "op_check failed: no vb in the operating point"
+end
+if op_found and op_known and op_bound eq 0
+  let op_level = v(vb)
+  echo "op_check failed: vb at $&op_level V, not below vdd"
+end
+
+* supply current
+let op_current_limit = 2 * (1 + check_ratio) * 8 * check_iph
+let op_known = 0
+let op_known = length(i(vsupply)) eq 1
+if op_found and op_known eq 0
+  echo "op_check failed: no supply current in the operating point"
+end
+unlet op_current
+let op_current = -i(vsupply)
+
+let op_bound = 0
+let op_bound = op_current gt 0
+let op_count = op_count + op_bound
+if op_known and op_bound eq 0
+  echo "op_check failed: supply current $&op_current A, not drawn from vdd"
+end
+
+let op_bound = 0
+let op_bound = op_current lt op_current_limit
+let op_count = op_count + op_bound
+if op_known and op_bound eq 0
+  echo "op_check failed: supply current $&op_current A, limit $&op_current_limit A"
+end
+
+* element well, whose diode is missing when a side is zero
+* ngspice reads a garbled size such as 24.1q as 24.1 m, hence the bound of 1 mm
+let op_bound = 0
+let op_bound = check_well_w gt 0 and check_well_w lt 1e-3
+let op_count = op_count + op_bound
+if op_bound eq 0
+  echo "op_check failed: element well width $&check_well_w m, outside 0 to 1 mm"
+end
+
+let op_bound = 0
+let op_bound = check_well_l gt 0 and check_well_l lt 1e-3
+let op_count = op_count + op_bound
+if op_bound eq 0
+  echo "op_check failed: element well length $&check_well_l m, outside 0 to 1 mm"
+end
+
+if op_count eq op_bounds
   let op_passed = 1
   echo "op_check passed"
+else
+  echo "op_check failed: $&op_count of $&op_bounds bounds passed"
 end
 .endc

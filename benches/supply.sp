@@ -27,6 +27,7 @@ Cpd6 pd6 0 {cpd}
 Cpd7 pd7 0 {cpd}
 
 .include dc_path.spice
+.include well_diodes.spice
 .include op_check.spice
 
 .control

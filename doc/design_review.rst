@@ -1,9 +1,9 @@
 Design review
 =============
 
-The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 and F2. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
+The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 and F2. The review of the changes after the first cells, which the design review of the plan records as worked on the project's own netlists, added C1 to C3. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
 
-Sign-off figures quoted here are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault.
+Sign-off figures in rows R1 to S3 are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault. Figures in rows C1 to C3 are from the run of the same command at the commit that moved the benches to the R and C extraction, and from ``tclsh benches/element_study.tcl``.
 
 First review
 ------------
@@ -118,8 +118,8 @@ Second reading
    * - S3
      - An n-well of the element on ``vfb`` leaks into the floating node through its junction to the substrate, which neither the four-terminal model nor the extraction contains. A tenfold leak shortens adaptation at 10 pA to about 20 rise times.
      - serious
-     - The element's n-well and both sources sit on its middle node, never on a terminal. The n-well to substrate diode with a stated leakage at 85 C is not yet in the simulated netlist, and is still open.
-     - LVS of ``element_pixel``, which ties the well to the middle node. The leakage in the transient benches is later work (pending with the ``overshoot`` row).
+     - Fixed in the circuit and the benches. The element's n-well and both sources sit on its middle node, never on a terminal, and every bench places the kit's n-well diode ``ddnwpsub`` under each element's well, sized from the drawn layout. What remains is the adaptation time at 85 C (C3).
+     - LVS of ``element_pixel``, which ties the well to the middle node. ``benches/well_diodes.spice`` in the ``ac``, ``supply`` and ``rest`` benches, and ``tests/test_element_well.py`` for the well size.
 
 Found during design
 -------------------
@@ -136,7 +136,7 @@ Found during design
    * - F1
      - The kit's cap_cmim has no DC path, and the adaptive element conducts 1e-15 to 1e-12 S, so ``vfb`` has no usable DC path. The .op of the group settles in a wrong state. With the ``supply`` deck run without its DC path on the schematic at 1 nA, every one of the seven corners gave ``pd`` between -0.10 and -0.33 V and 9.7 to 11.7 uA from ``vdd``.
      - serious
-     - The testbenches join each ``vfb`` to its ``vo`` through 1 Gohm and 1e20 H (``benches/dc_path.spice``). That branch pins the DC level, where the element carries no current, and admits under 1e-16 S at every frequency of the ``ac`` bench. The inductor stops a transient at its first step, so the transient benches will use a switch that opens 1 ns after the operating point, as the local step probe does. No cell carries either.
+     - The testbenches add DC paths (``benches/dc_path.spice``, described in ``doc/testbenches.rst``). The first form, 1 Gohm and 1e20 H from ``vo`` to ``vfb``, was replaced after C1 and after the R and C extraction, on which it found no operating point. No cell carries a path.
      - The operating-point check of every deck, which rejected the wrong state at all seven corners in that run.
    * - F2
      - Magic's ``writeall`` in the run that draws a parent cell rewrote the placed cells on the 10 nm grid and dropped their 5 nm coordinates. The mirror, the element and the two rows then failed V1.c and V1.c1 once the group had been built, while each passed when built alone.
@@ -144,3 +144,31 @@ Found during design
      - A layout run writes only the cell that it draws and the kit cells that it generates, never a cell that it read.
      - DRC of both sign-off configurations after a full build (``make -j8 layouts``).
 
+
+Review of the changes after the first cells
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - C1
+     - With the well diode in place, a DC path from ``vo`` forces ``vfb`` to ``vo``, while at rest ``vfb`` sits at the element's middle node and ``vo`` about 0.28 V above it. The forced state read a plateau gain of 0.179 at tt, 85 C and 10 pA, a false fail, and a transient without a step drifted 0.106 V by 100 tau_p.
+     - serious
+     - The DC path runs from the middle node to ``vfb``, opens 1 ns into a transient and is never seen by .ac. A link from ``vo`` to the middle node, 0.3 pS at 85 C, lets the operating point converge at 0 C and 27 C. With it the plateau gain at tt, 85 C and 10 pA reads 0.331.
+     - ``ac`` at every corner with the diodes. The ``rest`` bench (row ``rest_drift``) reads 4.9 mV at tt and 5.8 mV at ff, 85 C, against 1.3 mV, and is open (``doc/testbenches.rst``).
+   * - C2
+     - When the DC solution fails, the failed analysis leaves no vectors, the comparison raises an error, the ``if`` falls through, and the deck printed ``op_check passed`` and a gain.
+     - serious
+     - The check counts the bounds that passed and passes only when the count equals the number of bounds.
+     - ``tests/test_benches.py`` with ``tests/cases/no_operating_point.spice``, whose operating point fails in ngspice, and with a vector left out of the operating point. Neither prints a figure.
+   * - C3
+     - The well's leakage forward-biases the first device's junction, so the second device alone carries the adaptation. At 85 C with ``vo`` 0.1 V above rest it conducts 4.5 pS at tt and 9.2 pS at ff, and the adaptation time at 10 pA falls short of the 300 rise times of R2.
+     - serious
+     - Not fixed. The element study (``doc/element_study.rst``) gives Cf / g of 27, 17 and 46 rise times at tt, ff and ss, 85 C and 10 pA, or 90, 55 and 154 with (Cf + Ca) / g as the plan counted. Sizing the element against this is the next step.
+     - ``tclsh benches/element_study.tcl`` and its tests. The ``overshoot`` row stays pending with these figures.

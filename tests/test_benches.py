@@ -12,21 +12,38 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-FIGURES = {"ac.sp": ["gain", "peak_gain", "local_gain"], "supply.sp": ["current_na"]}
+CASES = ROOT / "tests" / "cases"
+FIGURES = {"ac.sp": ["gain", "peak_gain", "local_gain"], "supply.sp": ["current_na"], "rest.sp": ["drift_mv"]}
 
 # a good operating point at 1 nA, ratio 24: the current limit is 2 * 25 * 8 nA = 400 nA
 GOOD = {"vo": 1.0, "pd": 0.4, "vb": 2.5, "current": 200e-9}
 LIMIT = 2 * (1 + 24) * 8 * 1e-9
 
+# the photocurrent of every stand-in run
+IPH = "1n"
 
-def stand_in(levels, overrides=None, vfb=True, tank=None):
+# the element well of the drawn layout
+WELL = ("24.1u", "3.975u")
+
+
+def stand_in(levels, overrides=None, vfb=True, middle=True, tank=None):
     """A photoreceptor_group of sources; overrides maps (net, pixel) to a level.
 
-    With tank = (omega, q, r, pixels), vo0 also carries the AC voltage of a parallel RLC
-    tank fed by the photocurrents of those pixels.
+    With vfb or middle false, the feedback node or the element's middle node goes by
+    another name. With tank = (omega, q, r, pixels), vo0 also carries the AC voltage of a
+    parallel RLC tank fed by the photocurrents of those pixels.
     """
     overrides = overrides or {}
-    lines = []
+    feedback = "vfb" if vfb else "feedback"
+    lines = [
+        ".subckt ddnwpsub nwell bn w=1u l=1u",
+        "Rjunction nwell bn 1e12",
+        ".ends",
+        ".subckt stand_in_element vo vfb",
+        f"Rfirst vo {'middle' if middle else 'centre'} 1g",
+        f"Rsecond {'middle' if middle else 'centre'} vfb 1g",
+        ".ends",
+    ]
     for pixel in range(8):
         vo = overrides.get(("vo", pixel), levels["vo"])
         lines += [
@@ -36,8 +53,8 @@ def stand_in(levels, overrides=None, vfb=True, tank=None):
         ]
         if not (tank and pixel == 0):
             lines.append(f"Vvo vo vss {vo}")
-        if vfb:
-            lines.append("Rvfb vfb vss 1meg")
+        lines.append(f"Xelement vo {feedback} stand_in_element")
+        lines.append(f"Rvfb {feedback} vss 1meg")
         lines.append(".ends")
     ports = " ".join([f"pd{n}" for n in range(8)] + [f"vo{n}" for n in range(8)])
     lines.append(f".subckt photoreceptor_group {ports} vb vdd vss")
@@ -59,22 +76,31 @@ def stand_in(levels, overrides=None, vfb=True, tank=None):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(tmp_path, deck, group_text, sizes=True):
-    """Run a copy of the deck, with the stand-in group, and return the figures it printed."""
+def run_deck(tmp_path, deck, group_text, sizes=True, well=WELL):
+    """Run a copy of the deck, with the stand-in group, and return the figures it printed.
+
+    well is the (width, length) text of the element well file, or None to leave it out.
+    """
     work = tmp_path / "benches"
     work.mkdir(exist_ok=True)
-    for name in ("ac.sp", "supply.sp", "op_check.spice", "dc_path.spice"):
+    for name in ("ac.sp", "supply.sp", "rest.sp", "op_check.spice", "dc_path.spice", "well_diodes.spice"):
         shutil.copy(BENCHES / name, work / name)
+    generated = tmp_path / "build" / "benches"
+    generated.mkdir(parents=True, exist_ok=True)
     if sizes:
-        subprocess.run(["tclsh", str(BENCHES / "sizes.tcl"), str(tmp_path / "build" / "benches" / "sizes.spice")],
-                       check=True)
+        subprocess.run(["tclsh", str(BENCHES / "sizes.tcl"), str(generated / "sizes.spice")], check=True)
+    if well:
+        (generated / "element_well.spice").write_text(
+            f".param element_well_w={well[0]} element_well_l={well[1]}\n")
     (work / "group.spice").write_text(group_text)
     title, body = (work / deck).read_text().split("\n", 1)
+    # the row's values after the deck's defaults, as the sign-off writes them
+    body = re.sub(r"(?m)^\.end\s*$", f".param iph={IPH}\n.end", body)
     (work / "run.sp").write_text(title + "\n.include group.spice\n" + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
                             text=True, timeout=120)
     output = result.stdout + result.stderr
-    figures = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", output))
+    figures = dict(re.findall(r"(?m)^(\w+) = (.*?)\s*$", output))
     return figures, output
 
 
@@ -108,6 +134,7 @@ WRONG = [
     ("pd_low", GOOD, {("pd", 0): 0.04}),
     ("pd_high", GOOD, {("pd", 5): 1.51}),
     ("vb_at_vdd", dict(GOOD, vb=3.3), {}),
+    ("vb_above_vdd", dict(GOOD, vb=3.31), {}),
     ("current_over", dict(GOOD, current=LIMIT * 1.01), {}),
     ("current_reversed", dict(GOOD, current=-GOOD["current"]), {}),
     ("review_probe_state", dict(GOOD, vo=0.58, pd=-0.15, current=11e-6), {}),
@@ -148,13 +175,17 @@ def test_unsolvable_circuit_prints_no_figure(tmp_path, deck):
 
 
 # listed miss: ngspice makes a new top-level node of a hierarchical name that leads nowhere,
-# so a DC path to a feedback node that the group lacks dangles, and this stand-in, whose
-# levels do not depend on that node, still passes the check. In the real group a dangling
-# path leaves vfb floating, and the wrong state that follows is what the bounds catch.
-@pytest.mark.xfail(reason="listed miss: a DC path to a node that the group lacks is not detected", strict=True)
+# so the DC path and the well diode hang on such a node when the group lacks the feedback
+# node or the element's middle node. The path then pulls its loose end to the other end and
+# carries nothing, and this stand-in, whose levels do not depend on either node, still
+# passes the check. In the real group vfb then loses its DC level, and only the wrong state
+# that follows can be caught by the bounds.
+@pytest.mark.xfail(reason="listed miss: a DC path or a well diode on a node that the group lacks is not detected",
+                   strict=True)
 @pytest.mark.parametrize("deck", sorted(FIGURES))
-def test_missing_feedback_node_prints_no_figure(tmp_path, deck):
-    figures, output = run_deck(tmp_path, deck, stand_in(GOOD, vfb=False))
+@pytest.mark.parametrize("node", ["vfb", "middle"])
+def test_missing_element_node_prints_no_figure(tmp_path, deck, node):
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD, **{node: False}))
     assert figures == {}, output[-2000:]
 
 
@@ -162,6 +193,88 @@ def test_missing_feedback_node_prints_no_figure(tmp_path, deck):
 def test_missing_sizes_file_prints_no_figure(tmp_path, deck):
     figures, output = run_deck(tmp_path, deck, stand_in(GOOD), sizes=False)
     assert figures == {}, output[-2000:]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+def test_failed_operating_point_prints_no_figure(tmp_path, deck):
+    figures, output = run_deck(tmp_path, deck, (CASES / "no_operating_point.spice").read_text())
+    for step in ("gmin stepping failed", "source stepping failed", "Transient op failed"):
+        assert step in output, output[-2000:]
+    assert "op_check failed: no operating point" in output, output[-2000:]
+    assert "op_check passed" not in output, output[-2000:]
+    assert figures == {}, output[-2000:]
+
+
+# a well side at zero or past it
+WELL_WRONG = [
+    ("width_zero", ("0", WELL[1])),
+    ("length_zero", (WELL[0], "0")),
+    ("width_negative", ("-5n", WELL[1])),
+    ("length_negative", (WELL[0], "-5n")),
+]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+@pytest.mark.parametrize("case,well", WELL_WRONG, ids=[case[0] for case in WELL_WRONG])
+def test_empty_element_well_prints_no_figure(tmp_path, deck, case, well):
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD), well=well)
+    assert "op_check failed: element well" in output, output[-2000:]
+    assert figures == {}, output[-2000:]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+def test_smallest_element_well_prints_figures(tmp_path, deck):
+    # one database unit of 5 nm on each side
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD), well=("5n", "5n"))
+    assert sorted(figures) == sorted(FIGURES[deck]), output[-2000:]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+@pytest.mark.parametrize("well,passes", [(("0.99m", "3.975u"), True), (("1.01m", "3.975u"), False),
+                                         (("24.1u", "0.99m"), True), (("24.1u", "1.01m"), False)])
+def test_element_well_of_a_millimetre_is_refused(tmp_path, deck, well, passes):
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD), well=well)
+    assert (sorted(figures) == sorted(FIGURES[deck])) if passes else (figures == {}), output[-2000:]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+def test_missing_element_well_file_prints_no_figure(tmp_path, deck):
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD), well=None)
+    assert figures == {}, output[-2000:]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+@pytest.mark.parametrize("width", [
+    "none",
+    "",
+    "24.1q",
+    pytest.param("24.1uq", marks=pytest.mark.xfail(
+        reason="listed miss: ngspice reads the number and its unit prefix in front of a garbled well size and drops the rest",
+        strict=True)),
+])
+def test_garbled_element_well_prints_no_figure(tmp_path, deck, width):
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD), well=(width, WELL[1]))
+    assert figures == {}, output[-2000:]
+
+
+# every vector that the decks read; .save in the group file leaves one out of the plots
+SAVED = ["vdd", "vb", "temperature", "i(vsupply)"] + [f"{net}{pixel}" for net in ("vo", "pd") for pixel in range(8)]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+@pytest.mark.parametrize("missing", ["vo3", "pd6", "vb", "vdd", "i(vsupply)"])
+def test_bound_on_a_missing_vector_prints_no_figure(tmp_path, deck, missing):
+    saved = " ".join(vector for vector in SAVED if vector != missing)
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD) + f".save {saved}\n")
+    assert "op_check failed" in output, output[-2000:]
+    assert "op_check passed" not in output, output[-2000:]
+    assert figures == {}, output[-2000:]
+
+
+@pytest.mark.parametrize("deck", sorted(FIGURES))
+def test_every_vector_saved_prints_figures(tmp_path, deck):
+    figures, output = run_deck(tmp_path, deck, stand_in(GOOD) + f".save {' '.join(SAVED)}\n")
+    assert sorted(figures) == sorted(FIGURES[deck]), output[-2000:]
 
 
 OPTION_BOUNDS = {"gmin": 1e-15, "abstol": 1e-15, "chgtol": 1e-17}
@@ -238,3 +351,38 @@ def test_local_gain_modulates_pixel_zero_alone(tmp_path, pixels, local):
     assert float(figures["gain"]) == pytest.approx(0.1 * len(pixels), rel=1e-3), output[-2000:]
     assert float(figures["local_gain"]) == pytest.approx(local, abs=1e-6)
 
+
+
+# rest deck at 1 nA and 27 C: 100 tau_p is 100 * 1e-13 * UT / 1e-9
+REST_STOP = 100 * 1e-13 * THERMAL_VOLTAGE / 1e-9
+
+
+def ramp(start, change):
+    return f"pwl(0 {start} {REST_STOP} {start + change})"
+
+
+@pytest.mark.parametrize("first,second", [(1.0e-3, -1.5e-3), (-1.5e-3, 1.0e-3)])
+def test_drift_is_the_largest_of_any_output(tmp_path, first, second):
+    overrides = {("vo", 3): ramp(1.0, first), ("vo", 6): ramp(1.0, second)}
+    figures, output = run_deck(tmp_path, "rest.sp", stand_in(GOOD, overrides))
+    assert float(figures["drift_mv"]) == pytest.approx(1.5, rel=2e-3), output[-2000:]
+
+
+def test_drift_of_outputs_at_rest_is_zero(tmp_path):
+    figures, output = run_deck(tmp_path, "rest.sp", stand_in(GOOD))
+    assert float(figures["drift_mv"]) == pytest.approx(0, abs=1e-6), output[-2000:]
+
+
+def test_drift_counts_an_excursion_that_returns(tmp_path):
+    # 2 mV away at half the run and back by its end
+    middle = REST_STOP / 2
+    pulse = f"pwl(0 1.0 {0.4 * REST_STOP} 1.0 {middle} 1.002 {0.6 * REST_STOP} 1.0 {REST_STOP} 1.0)"
+    figures, output = run_deck(tmp_path, "rest.sp", stand_in(GOOD, {("vo", 5): pulse}))
+    assert float(figures["drift_mv"]) == pytest.approx(2.0, rel=2e-3), output[-2000:]
+
+
+def test_drift_window_is_100_tau_p(tmp_path):
+    # a ramp that starts at 100 tau_p lies past the window
+    late = f"pwl(0 1.0 {REST_STOP * 1.001} 1.0 {REST_STOP * 2} 1.1)"
+    figures, output = run_deck(tmp_path, "rest.sp", stand_in(GOOD, {("vo", 2): late}))
+    assert float(figures["drift_mv"]) < 0.2, output[-2000:]

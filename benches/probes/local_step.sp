@@ -5,6 +5,7 @@ probe of one pixel stepped under a steady surround, on the schematic at tt and 2
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
 .include ../../build/netlist/photoreceptor_group.spice
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 .temp 27
@@ -33,18 +34,9 @@ Cpd5 pd5 0 {cpd}
 Cpd6 pd6 0 {cpd}
 Cpd7 pd7 0 {cpd}
 
-* the dc path of the testbenches, as a switch that opens 1 ns after the operating point,
-* because the 1e20 H of dc_path.spice stops a transient at its first step
-.model dc_switch sw vt=0.5 vh=0.1 ron=1e9 roff=1e21
-Vopen open 0 pwl(0 1 1n 0)
-Sdc0 vo0 xdut.xpixel0.vfb open 0 dc_switch
-Sdc1 vo1 xdut.xpixel1.vfb open 0 dc_switch
-Sdc2 vo2 xdut.xpixel2.vfb open 0 dc_switch
-Sdc3 vo3 xdut.xpixel3.vfb open 0 dc_switch
-Sdc4 vo4 xdut.xpixel4.vfb open 0 dc_switch
-Sdc5 vo5 xdut.xpixel5.vfb open 0 dc_switch
-Sdc6 vo6 xdut.xpixel6.vfb open 0 dc_switch
-Sdc7 vo7 xdut.xpixel7.vfb open 0 dc_switch
+* dc paths and well diodes of the testbenches
+.include ../dc_path.spice
+.include ../well_diodes.spice
 
 .control
 foreach surround 1 5 10

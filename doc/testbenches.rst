@@ -1,0 +1,86 @@
+Testbenches
+===========
+
+Every testbench instantiates ``photoreceptor_group`` and models each photodiode as a current source of ``{iph}`` with the corner's ``cpd`` beside it at the input pin. The sign-off runs the decks on the group extracted with R and C (``parasitics = "rc"``). Besides the photodiodes, each deck adds two things that the extracted netlist cannot hold: the junction of each element's n-well to the substrate, and a DC path for the feedback node. Neither is part of a cell.
+
+Element well junction
+---------------------
+
+The adaptive element's two sg13_hv_pmos share one n-well, which sits on the element's internal middle node. The PSP model's bulk terminal is that well, but the model holds no junction from the well to the substrate, and Magic's extraction draws no device for it either. Without it the middle node carries no leakage, and at 85 C the simulated element behaves as if its well were ideal.
+
+The kit has no diode model named for a plain n-well. Its diode library does hold ``ddnwpsub``, the junction of an n-well to the p-substrate that forms the outer side of its isolation box, with area and perimeter terms and the kit's temperature law. That is the same junction as the one under the element's well, so each deck places one ``ddnwpsub`` from every middle node to ``vss`` (``benches/well_diodes.spice``). Its width and length are those of the drawn well, which the layout run of ``element_pixel`` writes to ``build/benches/element_well.spice`` from the generator's own geometry (24.1 um by 3.975 um today). ``tests/test_element_well.py`` checks that file against the box of the n-well that Magic reads back from the drawn cell. The model was fitted to isolation boxes, whose well also holds a buried n-layer, so the leakage it gives for a plain well is an estimate.
+
+At 85 C the well's leakage flows from ``vo`` through the forward-biased drain junction of the element's first device, so ``vo`` rests about 0.28 V above the middle node, and ``vfb`` rests at the middle node. The second device alone carries the adaptation. ``doc/element_study.rst`` gives the rest state and the conductance at every corner.
+
+DC paths
+--------
+
+The feedback node ``vfb`` is joined to the rest of the pixel only by the MIM divider and by the element, which conducts 1e-15 S when cold. On the R and C extraction ngspice then finds no operating point of its own. Gmin stepping and source stepping fail, and the transient fallback ends in wrong states that the operating-point check rejects. ``benches/dc_path.spice`` therefore adds two paths to each pixel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - between
+     - DC conductance
+   * - feedback path
+     - middle node and ``vfb``
+     - 1 nS
+   * - link
+     - ``vo`` and middle node
+     - 1e-10 S at 27 C, tenfold less every 23 K (1.5 nS at 0 C, 0.3 pS at 85 C)
+
+Each path is a resistor whose AC resistance is 1e30 ohm, so an ``.ac`` analysis never sees it, in series with a switch that is closed during the operating point and opens 1 ns into a transient. The feedback path runs from the middle node and never from ``vo``, because when the well leaks ``vfb`` rests at the middle node, and a path from ``vo`` forced a wrong state (a plateau gain of 0.179 at tt, 85 C and 10 pA). At rest the element carries no current through its second device, so the feedback path carries none either.
+
+The feedback path alone did not converge on the extraction at 0 C and 27 C, because there the element leaves the level of ``vo`` against the middle node set by femtoamperes. The link sets that level. At 85 C it stays about 300 times below the conductance of the forward-biased junction that carries the well's leakage (about 3 pA), so there the operating point is the rest state of the element. At 0 C and 27 C it is not: the element alone rests with its middle node 0.11 to 0.5 V below ``vo`` (``doc/element_study.rst``), while the link holds the middle node near ``vo``. The plateau gain hardly depends on that level, but a transient that starts from it drifts (below).
+
+These values come from operating points of the extracted group run by hand, outside the sign-off. With a weaker link, 1e-11 S at 27 C, one of the 40 mismatch samples at tt and 1 nA fell back to the transient operating point, and with 1e-12 S twelve of the 28 operating points (seven corners, four photocurrents) did. An inductor of 1e20 H in series with the feedback path, the earlier form, fell back at each of the four corners tried.
+
+Operating-point check
+---------------------
+
+Every deck includes ``benches/op_check.spice``, which runs ``.op`` first and prints no figure unless every bound below held. It counts the bounds that passed and compares the count with the number of bounds, because in ngspice a comparison on a vector that a failed analysis did not leave raises an error, and the ``if`` around it then falls through.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bound
+     - value
+   * - every ``vo``
+     - 0.2 to 3.1 V
+   * - every ``pd``
+     - 0.05 to 1.5 V
+   * - ``vb``
+     - below ``vdd``
+   * - supply current
+     - above 0, below 2 (1 + m) times the total photocurrent
+   * - element well width and length
+     - above 0 and below 1 mm
+
+``tests/test_benches.py`` runs the decks on a stand-in group with each bound just held and just broken, on a group whose operating point fails in ngspice (``tests/cases/no_operating_point.spice``), with a vector left out of the operating point, and with a missing, zero or garbled well size.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - figures
+   * - ``ac``
+     - .op and .ac, all eight photocurrents modulated together
+     - ``gain`` on the plateau at 0.01 Iph / (Cpd UT), ``peak_gain``, ``local_gain`` with pixel 0 modulated alone
+   * - ``supply``
+     - .op
+     - ``current_na``, the supply current per pixel
+   * - ``rest``
+     - .op, then a transient of 100 tau_p without a step
+     - ``drift_mv``, the largest change of any ``vo`` from its operating point
+
+Rest drift
+----------
+
+The ``rest`` bench checks that the operating point is the rest state. Its row ``rest_drift`` allows 1.3 mV, about 1 % of a step by 1.5. It is not met. In ``signoff run signoff/photoreceptor.toml`` at the commit that added the bench, the drift was 4.7 to 6.0 mV at 10 pA over the seven corners (4.9 mV at tt, 85 C and 5.8 mV at ff, 85 C).
+
+Two findings from runs of the same deck by hand bear on it. At 0 C and 27 C the link holds the middle node far from its rest level, as said above, and the middle node then discharges through the well diode once the paths open. At 85 C, where the operating point is the rest state, the drift still depends on the largest time step of the run: 1.7 mV with a step of tau_p, 4.9 mV with tau_p / 4. Tighter tolerances (reltol 1e-5, vntol 1e-12) made the operating point fall back to the transient solver. The schematic group drifts as well (3.0 mV at tt, 85 C and 5.8 mV at tt, 27 C), so the extraction is not the cause. The row stays in ``signoff/pending`` until the transient benches of the overshoot and similarity rows, which start from the same operating point, settle the matter.

@@ -17,11 +17,37 @@ Both are drawn from the project's primitives alone. The pixel places the divider
 |---|---|---|---|
 | pixel area | at most 3000 um2 | 2400.5 um2 | `signoff run signoff/photoreceptor.toml` |
 | group area per pixel | at most 3000 um2 | 2869.6 um2 | same |
-| plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.230 (ff_cold, 1 nA) to 0.341 (ss_hot, 10 nA) | same |
+| plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.233 (ff_cold, 1 nA) to 0.344 (ss_hot, 10 nA) | same |
 | supply current per pixel at 1 nA | at most 200 nA | 25.1 to 25.2 nA | same |
 | gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00055 | same |
+| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 4.7 to 6.0 mV, not met | same |
 
-The figures are from the extracted group, in the run of that command at the commit that added the divider fault (the pixel area before that commit read 2415.6 um2, because its rails reached 0.15 um past its outline). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it with 0.153 V per e-fold at ff_cold and 1 nA. Overshoot, similarity and the primitives' own benches are not built yet and stand in `signoff/pending`.
+The figures are from the group extracted with R and C, in the run of that command at the commit that moved the benches to that extraction and added the element's well diodes. The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The drift row is the project's own and is open (see `doc/testbenches.rst`). Overshoot, similarity and the primitives' own benches are not built yet and stand in `signoff/pending`.
+
+The R and C extraction moves the figures very little. At tt and 1 nA, with the same benches:
+
+| figure | C only | R and C | run |
+|---|---|---|---|
+| plateau gain | 0.26033 V per e-fold | 0.26030 V per e-fold | `signoff sim CONFIG ac --corner tt --at iph=1n --samples 0`, with `parasitics` set to `"c"` in a copy of `signoff/photoreceptor.toml` and as committed |
+| supply current per pixel | 25.146 nA | 25.152 nA | the same for the `supply` bench |
+
+## Primitives
+
+Each primitive is a Tcl procedure in `layout/primitives/` that takes its parameters as one key-value list and works in microns on the 5 nm grid. An unknown, missing or out-of-range parameter is refused with a `meepa:` error. The transistor primitives and `meepa::guard_ring_cell` start a new cell, named by their first argument, with its origin at the lower-left corner. `meepa::guard_ring`, `meepa::divider` and `meepa::biascap` draw into the edit cell, which the caller starts with `meepa::new_cell`. Defaults are given in parentheses.
+
+| procedure | parameters | what it draws | ports |
+|---|---|---|---|
+| `meepa::mirror CELL {...}` | `w`, `l`, `ratio` 1 to 256, `dummies` 0 to 8 (1), `rows` 1 to `ratio` + 1 (`auto`), `kind` `pmos` or `nmos` (`pmos`) | one diode-connected input unit and `ratio` output units in rows of shared diffusion, the input in the middle of the middle row, `dummies` units at each end of every row, and a guard ring on the bulk | `in` and `out` on Metal2 at the left and right edges, `vdd` or `vss` on the ring's bottom Metal1 |
+| `meepa::row CELL {...}` | `kind` `nmos` or `pmos`, `w` (shared out over the fingers), `l`, `count` 1 to 64 (1), `fingers` 1 to 16 (1), `dummies` 0 to 8 (1) | `count` units of `fingers` fingers each in one row of shared diffusion, with dummies tied to the bulk at both ends, and a guard ring on the bulk | `g` and `s` on Metal2 at the left edge, `d` on Metal2 at the right edge, `vdd` or `vss` on the ring's bottom Metal1 |
+| `meepa::element CELL {...}` | `w`, `l`, `rows` 1 or 2 (1) | two diode-connected sg13_hv_pmos back to back, with both sources, the n-well and its ntap ring on the internal node `middle`, side by side on a shared source strip (`rows` 1) or one above the other (`rows` 2) | `a` on Metal2 at the left edge, `b` on Metal2 at the right edge |
+| `meepa::guard_ring {...}` | `x1`, `y1`, `x2`, `y2` of an inner box at least 0.5 um each way, `kind` `ptap` or `ntap`, `net`, `width` 0.3 to 10 (0.4), `hv` 0 or 1 (1 for ntap, 0 for ptap) | a closed ring of tap diffusion and Metal1 with contacts, wholly outside the inner box, and for ntap an n-well over the ring and its inside | none |
+| `meepa::guard_ring_cell CELL {...}` | `inner_w` and `inner_h` at least 0.5, and `kind`, `net`, `width` and `hv` as for `meepa::guard_ring` | a ring alone around an opening of `inner_w` by `inner_h` | `net` on the ring's bottom Metal1 |
+| `meepa::divider {...}` | `unit` 2 to 30 in steps of 0.01 and at least 5.12 with dummies, `small` and `large` at least 1 and at most 256 together, `dummy` 0 or 1 (1) | `small` and `large` cap_cmim units of side `unit` in a point-symmetric common-centroid array, inside a ring of dummy units on `large`, with the active top plates on one TopMetal1 mesh | `common` (top plates) below the middle column, `small` and `large` (bottom plates) at the lower left and lower right, all on Metal4 |
+| `meepa::biascap {...}` | `unit` 2 to 30 in steps of 0.01 and at least 3.12 for one column, `rows` and `columns` 1 to 16 | `rows` by `columns` cap_cmim units with their top plates on a TopMetal1 mesh and their bottom plates joined by Metal5 tabs | `top` at the lower left and `bottom` at the lower right, on Metal4 |
+
+Every transistor primitive takes `w` from 0.3 um to 50 um with at least 0.3 um a finger, and `l` from 0.4 um (pMOS) or 0.45 um (nMOS) to 50 um. A pMOS array sits in an ntap ring on `vdd` and an nMOS array in a ptap ring on `vss`. With `rows` at `auto` the mirror takes the fewest rows, odd where it can, that keep a row within 40 um. The divider's array has as many columns as the largest divisor of `small` + `large` that is not above its square root, and when that sum is even both counts must be even.
+
+`meepa::mirror`, `meepa::row` and `meepa::element` return a dict of the cell's `bbox`, its `ports` (layer and box of each), its number of `rows` and the box of its n-well, `well`, which is empty in a ptap ring. `meepa::divider` and `meepa::biascap` return `bbox` and `ports` as well, and `meepa::guard_ring` returns the ring's geometry. `meepa::write_element_well PATH DRAWN` writes the x and y extent of the element's n-well as `.param element_well_w=...u element_well_l=...u`, and the layout run of `element_pixel` puts that line in `build/benches/element_well.spice` for the testbenches' `ddnwpsub` diodes. It refuses a dict without a well, and a well whose width or length is not positive.
 
 ## Building and testing
 
@@ -36,21 +62,15 @@ The tools needed are Magic, ngspice, KLayout, tclsh and Python 3, the IHP SG13G2
 
 ## Testbenches
 
-The testbenches in `benches/` instantiate `photoreceptor_group` and model each photodiode as a current source with the corner's `cpd` beside it. Every deck checks its operating point first and prints no figure when a bound is broken.
-
-| bound | value |
-|---|---|
-| every `vo` | 0.2 to 3.1 V |
-| every `pd` | 0.05 to 1.5 V |
-| `vb` | below `vdd` |
-| supply current | above 0, below 2 (1 + m) times the total photocurrent |
-
-The feedback node `vfb` has no DC path of its own, because the divider is MIM and the adaptive element conducts 1e-15 to 1e-12 S. Without help ngspice settles it in a wrong state (`pd` near -0.1 to -0.3 V and about 10 uA from `vdd`, which the check rejects). `benches/dc_path.spice` therefore joins each `vfb` to its `vo` through 1 Gohm and 1e20 H. That branch fixes the DC level, where the element carries no current, and is open at every frequency of the benches. It is part of the testbenches, never of a cell.
+The testbenches in `benches/` instantiate `photoreceptor_group` and model each photodiode as a current source with the corner's `cpd` beside it. Each adds the kit's n-well diode `ddnwpsub` under every element's well, sized from the layout, and DC paths that help ngspice find the operating point without loading the pixel at any frequency or time that a bench reads. Every deck checks its operating point first and prints no figure when a bound is broken. `doc/testbenches.rst` describes the diodes, the paths and the check.
 
 | bench | runs | figures |
 |---|---|---|
 | `ac` | .op and .ac, all eight photocurrents modulated together | `gain` on the plateau at 0.01 Iph / (Cpd UT), `peak_gain`, `local_gain` with pixel 0 modulated alone |
 | `supply` | .op | `current_na`, the supply current per pixel |
+| `rest` | .op, then a transient of 100 tau_p without a step | `drift_mv`, the largest change of any `vo` from its operating point |
+
+`tclsh benches/element_study.tcl` runs the study of the adaptive element at 10 pA over tt, ff and ss at 0, 27 and 85 C, with and without the well diode, and writes `doc/element_study.rst`.
 
 ## Layout of the repository
 
@@ -59,7 +79,7 @@ The feedback node `vfb` has no DC path of its own, because the divider is MIM an
 | `layout/` | Magic Tcl generators, with the primitives in `primitives/` and one script per cell in `cells/` |
 | `netlist/` | the schematic writer and one script per cell in `cells/` |
 | `design/` | `sizes.tcl`, the one file of device sizes |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches and the element study |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | pytest suites |
-| `doc/` | design review table |
+| `doc/` | testbenches, element study and design review table |
