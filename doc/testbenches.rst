@@ -83,4 +83,4 @@ Rest drift
 
 The ``rest`` bench checks that the operating point is the rest state. Its row ``rest_drift`` allows 1.3 mV, about 1 % of a step by 1.5. It is not met. In ``signoff run signoff/photoreceptor.toml`` at the commit that added the bench, the drift was 4.7 to 6.0 mV at 10 pA over the seven corners (4.9 mV at tt, 85 C and 5.8 mV at ff, 85 C).
 
-Two findings from runs of the same deck by hand bear on it. At 0 C and 27 C the link holds the middle node far from its rest level, as said above, and the middle node then discharges through the well diode once the paths open. At 85 C, where the operating point is the rest state, the drift still depends on the largest time step of the run: 1.7 mV with a step of tau_p, 4.9 mV with tau_p / 4. Tighter tolerances (reltol 1e-5, vntol 1e-12) made the operating point fall back to the transient solver. The schematic group drifts as well (3.0 mV at tt, 85 C and 5.8 mV at tt, 27 C), so the extraction is not the cause. The row stays in ``signoff/pending`` until the transient benches of the overshoot and similarity rows, which start from the same operating point, settle the matter.
+Two findings from runs of the same deck by hand bear on it. At 0 C and 27 C the link holds the middle node far from its rest level, as said above, and the middle node then discharges through the well diode once the paths open. At 85 C, where the operating point is the rest state, the drift still depends on how the run is solved, which points at the numerics of the transient rather than at the circuit. At tt, 85 C it was 1.7 mV with a largest step of tau_p and 4.9 mV with tau_p / 4, and 2.2 mV with the KLU solver in place of Sparse. At tt, 27 C the KLU solver gave 8.2 mV against 6.0 mV. Tighter tolerances (reltol 1e-5, vntol 1e-12) made the operating point fall back to the transient solver. The schematic group drifts as well (3.0 mV at tt, 85 C and 5.8 mV at tt, 27 C), so the extraction is not the cause, and at 27 C its output drifts down where the extracted group's drifts up. The row stays in ``signoff/pending`` until the transient benches of the overshoot and similarity rows, which start from the same operating point, settle the matter.
