@@ -75,9 +75,7 @@ proc study::well_size {path} {
     if {![file exists $path]} {
         error "element well file $path is missing, build it with make benches"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set size {}
     foreach side {w l} {
         if {![regexp "element_well_$side=(\\S+)u(\\s|\$)" $text -> value] || ![number $value] || $value <= 0} {
