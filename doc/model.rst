@@ -1,0 +1,264 @@
+Small-signal model
+==================
+
+The package ``model/`` holds the small-signal model of the self-biased adaptive photoreceptor as the case study on the self-biasing adaptive photoreceptor derives it (sections 2.4, 2.5 and 2.7). It is written in Python with numpy and scipy. Voltages are counted in UT, currents in the photocurrent and time in tau_p, the time constant of the input node ``pd``. Every conductance is divided by the source conductance gms1 of the feedback transistor M1, which is Iph / UT in weak inversion, so tau_p = Cin / gms1.
+
+The third-order model (``model.third_order``) has the nodes ``pd``, ``vo`` and ``vb`` and neglects the adaptive element. The statically biased second-order case is in ``model.second_order``, the fourth-order case with the element's conductance in ``model.fourth_order``, and ``model.pixel`` turns physical device quantities into the normalised parameters. Every parameter is checked when it is given, and a value that is missing, not a real number, not finite or out of its range raises an error.
+
+Parameters
+----------
+
+The case study uses one kappa for every device. The model keeps one for each of M1 to M4, because the nMOS and pMOS differ and M2 can leave weak inversion. With the four kappas equal it is the case study's model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - symbol
+     - meaning
+     - from device quantities
+     - reference set
+   * - A
+     - output conductance of ``vo`` as m / A
+     - gms2 / go
+     - 100
+   * - m
+     - amplifier current over photocurrent
+     - gms2 / gms1
+     - 47
+   * - Acl
+     - divider ratio from the gate of M1 to ``vo``
+     - (Cf + Ca) / Cf
+     - 9
+   * - kappa1
+     - feedback transistor M1
+     - gm1 / gms1
+     - 0.8
+   * - kappa2
+     - amplifier M2
+     - gm2 / gms2
+     - 0.8
+   * - kappa3
+     - mirror output M3
+     - gm3 / gms2
+     - 0.8
+   * - kappa4
+     - diode M4, one pixel's share
+     - gm4 / (8 gms1)
+     - 0.8
+   * - Ro
+     - output capacitance over Cin, divider in series included
+     - (Co + Cf Ca / (Cf + Ca)) / Cin
+     - 1
+   * - Rb
+     - bias capacitance of one pixel over Cin
+     - (Cb + Cgg on ``vb``) / (8 Cin)
+     - swept from 0.1 to 10
+
+The reference set is the one of equation 13 of the case study. M3 and M4 enter through their transconductance alone, because their sources and wells sit on ``vdd``. The ratio mirror = kappa3 / kappa4 is the mirror's small-signal gain over its current ratio, and it is 1 for a weak-inversion mirror whose two sides have the same kappa.
+
+Node equations and matrix
+-------------------------
+
+Equations 7 to 9 of the case study are Kirchhoff's current law at ``pd``, ``vo`` and ``vb``, with vfb = vo / Acl. In the model's notation, with s in units of 1 / tau_p:
+
+.. math::
+
+   s\,v_p &= -v_p - i_{ph} + \frac{\kappa_1}{A_{cl}} v_o \\
+   s\,R_o v_o &= -\frac{m}{A} v_o - m\kappa_2 v_p - m\kappa_3 v_b \\
+   s\,R_b v_b &= -\kappa_4 v_b - \frac{\kappa_1}{A_{cl}} v_o + v_p
+
+The current through M1 is (kappa1 vfb - vp) in these units. It charges ``pd`` and is drawn from ``vb``, so vp enters the third equation with a plus sign: a rise of ``pd`` cuts the current of M1, and ``vb`` rises. Dividing each row by its capacitance ratio gives the matrix of the homogeneous system,
+
+.. math::
+
+   M = \left(\begin{array}{ccc}
+   -1 & \kappa_1 / A_{cl} & 0 \\
+   -m\kappa_2 / R_o & -m / (A R_o) & -m\kappa_3 / R_o \\
+   1 / R_b & -\kappa_1 / (A_{cl} R_b) & -\kappa_4 / R_b
+   \end{array}\right)
+
+with the photocurrent entering the first row as -iph. The poles are the eigenvalues of M, and the characteristic polynomial is det(sI - M). Solving the three equations for vo gives
+
+.. math::
+
+   H(s) = \frac{v_o / U_T}{i_{ph} / I_{ph}}
+        = \frac{A_{cl}\left(\kappa_2 + \mu + \frac{\kappa_2 R_b}{\kappa_4} s\right)}
+               {\kappa_1\left(\kappa_2 + \left(\frac{\kappa_2 R_b}{\kappa_4} - \mu\right) s\right)
+                + \frac{A_{cl}}{A}(1 + s)\left(1 + \frac{R_b}{\kappa_4} s\right)\left(1 + \frac{A R_o}{m} s\right)},
+   \qquad \mu = \kappa_3 / \kappa_4
+
+which is equation 11 of the case study when the four kappas are equal. Equation 12 is the same function with s tau_p in place of s, and ``third_order.transfer`` takes tau_p for it. The denominator divided by its leading coefficient is the characteristic polynomial of M, and the tests check both that and the response solved from M at several points. The single zero lies at
+
+.. math::
+
+   s_z = -\frac{\kappa_2\kappa_4 + \kappa_3}{\kappa_2 R_b} \qquad (-(1 + \kappa)/R_b \text{ with one kappa})
+
+For the reference set at Rb = 3 the poles are -0.3974 and -0.6696 ± 1.4524j and the zero is -0.6.
+
+Plateau gain
+------------
+
+At s = 0 the bias follows the light, which is the uniform-light plateau of the MEEPA architecture (section Gain under uniform light). The model gives
+
+.. math::
+
+   G = H(0)\,U_T = \frac{A_{cl} U_T}{\kappa_1}\left(1 + \frac{\mu}{\kappa_2}\right)
+       \frac{1}{1 + A_{cl} / (A \kappa_1 \kappa_2)}
+
+in volts per e-fold. The architecture's form, Acl UT (1 + 0.98 / kappa2) / kappa1, is this limit with mu = 0.98 and an infinite A. The model has no loss of its own in the mirror, so the 0.98 is not a constant of the model. It comes out only when gm3 / gm4, per pixel, falls 2 % short of gms2 / gms1, and the model takes it from the operating points. The finite output conductance lowers the plateau further by 1 / (1 + Acl / (A kappa1 kappa2)), which is 12.3 % for the reference set (22.19 against 25.31 in units of UT). With one kappa and an infinite A the plateau is Acl UT (1 + kappa) / kappa^2. The gain of one pixel against a steady group, Acl UT / kappa1 for a large A, is A0 of the statically biased case below, not equation 11 at s = 0.
+
+Statically biased case
+----------------------
+
+With M3 biased apart from M4, ``vb`` drops out and m becomes the bias current over the photocurrent (section 2.5 of the case study). The matrix is the upper left block of M, and its transfer function is
+
+.. math::
+
+   H(s) = \frac{A_{cl}/\kappa}{1 + \frac{A_{cl}}{A\kappa^2}(1 + s)\left(1 + \frac{A R_o}{m} s\right)}
+        = \frac{A_0}{\tau^2 s^2 + \frac{\tau}{Q} s + 1}
+
+Comparing the coefficients gives
+
+.. math::
+
+   A_0 = \frac{A_{cl} A}{A_{cl}/\kappa + A\kappa}, \qquad
+   \tau = \sqrt{\frac{A_0 R_o}{m\kappa}}\,\tau_p, \qquad
+   Q = \frac{\sqrt{b\,(1 + A\kappa^2 / A_{cl})}}{1 + b}, \quad b = \frac{A R_o}{m}
+
+and tau is the inverse of the poles' common magnitude. Critical damping, Q = 1/2, holds at two output ratios whose product is (m / A)^2:
+
+.. math::
+
+   R_o = \frac{m}{A_{cl} A}\left(A_{cl} + 2\kappa^2 A \pm 2\kappa\sqrt{A A_{cl} + A^2\kappa^2}\right)
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, reference set with m = 47 as bias ratio
+     - value
+   * - A0
+     - 9.863
+   * - tau
+     - 0.5122 tau_p
+   * - Q
+     - 1.328
+   * - Ro at Q = 1/2
+     - 0.01545 and 14.29
+
+Adaptation
+----------
+
+The fourth-order case (section 2.7, equations 19 to 22 of the case study) keeps ``vfb`` as a node and adds the element's conductance ga, normalised by gms1, across the capacitor from ``vo`` to ``vfb``. The case study calls that capacitor Ra and the one from ``vfb`` to ground Rf, so its Ra is the project's Cf / Cin and its Rf is Ca / Cin, and Acl = (Ra + Rf) / Ra. Its Ro is the output's own capacitance, without the divider. The equations take the form s C x = G x with a capacitance matrix C, because Ra couples two nodes, and the state matrix is C^-1 G. ``fourth_order.from_third_order`` builds the case from third-order parameters and Ra.
+
+With ga = 0 the fourth pole sits at s = 0 and the other three and the response are those of the third-order model. For a small ga the adaptation pole lies near -ga (1 + A kappa^2) / (Ra + Rf + Ra A kappa^2), close to -ga / Ra for a large loop gain. Below it the element ties ``vfb`` to ``vo``, and the gain falls to the plateau with Acl = 1, (1 + kappa) / (kappa^2 + 1 / A) in units of UT.
+
+Device quantities
+-----------------
+
+``model.pixel.evaluate`` takes keyword arguments in SI units and reads no file. It checks that gm1 / kappa1 does not exceed the photocurrent over UT by more than 10 %, because a larger source conductance cannot occur and points to a unit error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - argument
+     - quantity
+   * - ``gm1``, ``kappa1``
+     - M1 gate transconductance and its kappa (gm / gms)
+   * - ``gm2``, ``kappa2``
+     - M2 gate transconductance and its kappa
+   * - ``gm3``
+     - M3 transconductance, one pixel (all m units)
+   * - ``gm4``
+     - conductance of the group's diode M4 seen from ``vb`` (gm + gds), all units together
+   * - ``go``
+     - output conductance on ``vo``, gds of M2 and M3
+   * - ``Cpd``
+     - photodiode capacitance
+   * - ``Cin_devices``
+     - device capacitance on ``pd`` beside the photodiode (gate of M2, source junction of M1), so Cin = Cpd + Cin_devices
+   * - ``Co``
+     - device capacitance on ``vo``, divider excluded
+   * - ``Cb``, ``Cb_devices``
+     - drawn bias capacitor of the group and the gates of every unit on ``vb``
+   * - ``Cf``, ``Ca``
+     - divider from ``vo`` to ``vfb`` and from ``vfb`` to ground, with the parasitics of ``vfb`` added to them
+   * - ``photocurrent``, ``temperature``
+     - Iph in A and the temperature in degrees Celsius (-60 to 200)
+   * - ``pixels``
+     - pixels on one bias node, 8
+
+It returns the normalised parameters, UT, Cin, tau_p, the three poles and the zero in rad/s, and the plateau gain in V per e-fold.
+
+Root locus
+----------
+
+``build/venv/bin/python -m model.root_locus`` sweeps Rb over 200 log-spaced points from 0.1 to 10 with the reference set and writes ``doc/root_locus.csv`` and ``doc/root_locus.png``. The table holds Rb, the real and imaginary parts of the three poles (the complex pair first), the zero, the damping of the complex pair and a stability flag. Both files are generated, and a test compares the committed table with a fresh one.
+
+.. figure:: root_locus.png
+
+   Poles, real parts and damping over Rb, made by ``build/venv/bin/python -m model.root_locus``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - result
+     - Rb
+   * - complex pair in the right half-plane
+     - 0.1 to 0.9086
+   * - stable
+     - 0.9086 to 10
+   * - damping of the pair below 0.25 (Q above 2)
+     - 0.9086 to 1.47
+   * - slowest pole changes from the pair to the real pole
+     - 2.341
+   * - greatest damping of the pair, 0.419
+     - 2.93
+   * - zero beyond every pole
+     - 0.1 to about 0.48
+
+The pair is complex over the whole sweep and its damping never exceeds 0.42, so the fast part of the response rings at every Rb. Above Rb = 3 the damping falls slowly, to 0.393 at Rb = 10, while the real pole moves towards zero and the slow rise grows longer.
+
+The recomputation agrees with section 2.8 of the case study that too small a bias capacitance makes the pole pair unstable, and that the best damping lies at a bias capacitance a few times the input capacitance. It disagrees in these points:
+
+* Section 2.4 calls the reference set unconditionally stable. The recomputed locus is unstable for every Rb below 0.9086.
+* The caption of figure 12 places the limit of stability at Rb = 1. The instability sets in lower, at Rb = 0.9086, and at Rb = 1 the pair is stable with a damping of 0.046. The case analysis of section 2.4 calls tau_b = tau_p marginally stable, which matches that small damping.
+* The same caption places a sudden swap of the poles at Rb = 1. Nothing changes there in the recomputation. The real pole and the pair change places as the slowest pole at Rb = 2.341.
+* The same caption states that the zero is always closer to the origin than one of the poles. Below Rb of about 0.48 it lies beyond every pole (at Rb = 0.1 the zero is at -18 and the real pole at -11.29), which lies inside the unstable range.
+
+Disagreements with the case study
+---------------------------------
+
+The model follows the derivation from the node equations wherever the printed equations of the case study disagree with it. Each point is pinned by a test in ``tests/test_model.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - equation
+     - as printed
+     - as derived
+     - effect
+   * - 10, row 3, column 1
+     - -1/Rb
+     - +1/Rb, from the +vp of equation 9
+     - coded as printed, a real pole lies in the right half-plane at every Rb (+0.3227 at Rb = 3, where the derived poles all lie in the left half-plane). Equation 11 follows from the derived matrix.
+   * - 17, tau
+     - sqrt(Ro / (A0 m kappa)) tau_p
+     - sqrt(A0 Ro / (m kappa)) tau_p
+     - the printed tau is A0 times too short (0.0519 against 0.5122 for the reference set). The derived tau is the inverse magnitude of the poles.
+   * - 17, Q
+     - sqrt(A0 kappa Ro) / (1 + A Ro / m)
+     - sqrt(b (1 + A kappa^2 / Acl)) / (1 + b)
+     - 0.898 printed against 1.328 from the poles for the reference set
+   * - 18
+     - root term 2 kappa sqrt(Acl / A + kappa / Acl)
+     - root term ± 2 kappa sqrt(A Acl + A^2 kappa^2)
+     - the printed ratio, Ro = 7.19, gives Q = 0.683, not 1/2
+   * - 14 and 15
+     - every entry of the matrix and the source with the opposite sign, and a denominator of -1 - (Acl / (A kappa^2)) (1 + s) (1 + A Ro s / m)
+     - the upper left block of equation 10 as derived, and +1
+     - coded as printed, both poles lie in the right half-plane and the gain is negative, while equation 17 gives a positive A0
+
+Not modelled
+------------
+
+The model holds what equations 7 to 9 hold. The compensation capacitor from ``vo`` to ``pd``, the gate-drain capacitances, the drain conductance of M1 on ``vb`` and any leakage are left out. The compensation capacitor adds a coupling term like Ra of the fourth-order case and moves the fast pair, so the comparison of poles with ngspice must either add it to the model or account for it.
