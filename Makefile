@@ -9,7 +9,7 @@ CELLS = $(PRIMITIVES) $(BLOCKS)
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all layouts netlists benches test unit clean
+.PHONY: all layouts netlists benches points test unit clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches
@@ -41,7 +41,12 @@ build/mag/photoreceptor_group.mag: build/mag/photoreceptor_pixel.mag build/mag/b
 build/netlist/photoreceptor_pixel.spice: $(wildcard netlist/cells/*.tcl)
 build/netlist/photoreceptor_group.spice: $(wildcard netlist/cells/*.tcl)
 
-unit:
+points: build/operating_points/operating_points.csv
+
+build/operating_points/operating_points.csv: benches/operating_points.tcl $(CELLS:%=build/netlist/%.spice) build/benches/sizes.spice build/benches/element_well.spice benches/dc_path.spice benches/well_diodes.spice benches/op_check.spice signoff/photoreceptor.limits.toml
+	tclsh benches/operating_points.tcl
+
+unit: points
 	$(PYTHON) -m pytest -q tests
 
 test: layouts netlists benches unit

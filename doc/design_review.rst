@@ -31,12 +31,12 @@ First review
      - Rb and tau_p left out the device capacitance. The gates of the 200 pMOS units on ``vb`` add 1.3 to 1.8 pF beside Cb, so the model's slow pole was about twice too fast. The same capacitance keeps Rb above 1.4 with no drawn Cb.
      - serious
      - The model takes node capacitances and a kappa per device from ngspice operating points, with Rb = (Cb + Cgg on ``vb``) / (8 Cin).
-     - Model tests and the pole comparison at 10 pA, 1 nA and 10 nA (later work).
+     - ``model.pixel`` and the sizing take Rb so, from the operating points of ``benches/operating_points.tcl`` (``doc/model.rst``, section Sizing). ``tests/test_sizing.py`` compares the model's plateau gain at tt and 1 nA with the ``ac`` bench (0.2583 against 0.2597 V per e-fold). The pole comparison at 10 pA, 1 nA and 10 nA is later work.
    * - R4
      - The 10 to 90 % rise time jumps about sixfold where the first peak stops clearing 90 %. With the first-cut Cb the edge lay inside the corner spread, and the spread at ff and 0 C was 6.7 to 8.6 against a limit of 3.
      - serious
      - Rb is kept at least 20 % clear of the edge at every corner and photocurrent, with Rb and Ro moved 20 % either way. Cb is drawn on the slow side (about 3.6 pF for the group) and the step bench prints ``first_peak``.
-     - Sizing over the seven corners, ``similarity`` and ``step`` benches with ff at 0 C and 10 pA as a named case (later work).
+     - The sizing over the seven corners with Rb and Ro moved 20 % (``doc/sizing.rst``). The first-cut sizes failed that check at ff, 0 C (spread up to 6.3 in the model), and the pixel now has 28 mirror units of W 1.75 um (at most 1.57). The ``similarity`` and ``step`` benches with ff at 0 C and 10 pA as a named case are later work.
    * - R5
      - M1, M2, the select switches and the column follower had no primitive, so a pixel drawn from the primitives alone could not pass LVS.
      - serious
@@ -56,7 +56,7 @@ First review
      - With Acl 3.5 the plateau reaches 0.37 to 0.38 V at ss, 85 C and 10 nA, and the parasitics on ``vfb`` push it past 0.4 V.
      - minor
      - Acl is drawn at 20/6 = 3.33, near 3.3 with the parasitics on ``vfb``.
-     - ``ac`` bench at every corner. The extracted group reads 0.230 V at ff_cold and 1 nA and 0.341 V at ss_hot and 10 nA.
+     - ``ac`` bench at every corner. At the commit that resized the mirror the extracted group reads 0.233 V at ff_cold and 1 nA and 0.347 V at ss_hot and 10 nA. The sizing keeps 0.02 V inside the band in the model.
    * - R9
      - At ff, 85 C and 10 pA the output rests near 0.26 V and a step down takes it to 0.11 V, where the gain of M2 collapses and an nMOS column follower is cut off.
      - minor
@@ -66,7 +66,7 @@ First review
      - Row 3 of equation 10 of the reference has -1/Rb where equation 9 gives +vp, which coded as printed puts a real pole at +0.32 for Rb = 3. Equation 17 gives a tau that differs from equation 15 by the factor A0.
      - minor
      - The model follows the derivation from the node equations and records both disagreements.
-     - Model tests that pin both points (later work).
+     - ``tests/test_model.py`` pins both, and three more points where equations 14, 15, 17 and 18 disagree with the derivation (``doc/model.rst``).
    * - R11
      - The default abstol of 1 pA is a tenth of 10 pA, and the default chgtol of 10 fC exceeds the 1.4 fC that a 10 pA step moves on ``pd``.
      - minor

@@ -262,3 +262,14 @@ Not modelled
 ------------
 
 The model holds what equations 7 to 9 hold. The compensation capacitor from ``vo`` to ``pd``, the gate-drain capacitances, the drain conductance of M1 on ``vb`` and any leakage are left out. The compensation capacitor adds a coupling term like Ra of the fourth-order case and moves the fast pair, so the comparison of poles with ngspice must either add it to the model or account for it.
+
+Sizing
+------
+
+The sizes of ``design/sizes.tcl`` come from the model in two steps. ``tclsh benches/operating_points.tcl`` (also ``make points``) runs ngspice operating points of the schematic group at the drawn sizes, at the seven corners of the specification and at 10 pA, 1 nA and 10 nA, and writes gm, gmb, gds, the gate capacitances and the terminal voltages of every device of pixel 0 (``doc/operating_points.rst``). ``build/venv/bin/python -m model.sizing`` (``model.sizing``) turns each operating point into the model of one pixel and judges every candidate of mirror ratio, mirror unit width, divider counts and bias array against the specification's rows, each with a margin, and writes the winner to ``design/sizes.tcl`` with ``--write``.
+
+The model takes kappa1 = gm1 / (gm1 + gmb1 + gds1) and kappa2 likewise for M2, the output conductance gds2 + m gds3, the gate capacitance on ``vb`` of the eight M4 and the 8 m M3 units (intrinsic and overlap), and on ``pd`` the gate of M2, the gate-source overlap of M1 and the 15 fF compensation capacitor. The divider and bias capacitors are 1.5 fF/um2 and 0.04 fF/um of edge at the typical MIM section, with the area term 10 % lower at bcs and 10 % higher at wcs, as ngspice measured the divider (``doc/element_study.rst``). The compensation capacitor is counted on ``pd`` only, although it couples ``vo`` to ``pd``.
+
+A candidate that differs from the operating points is scaled to first order: each mirror unit carries the photocurrent whatever its width, so its conductances stay and its gate capacitance follows the width, and the conductances of M2 follow its current. The winner is then drawn, its operating points are run again, and ``python -m model.sizing --check`` judges it on its own operating points without scaling. ``tests/test_sizing.py`` repeats that check in every ``make test``. The choice, its figures and the runner-up candidates are in ``doc/sizing.rst``. The whole search takes about 1.5 minutes with ``--workers 7`` and ``OPENBLAS_NUM_THREADS=1``, which keeps each worker's linear algebra on one thread.
+
+The first-cut sizes (24 mirror units of W 1 um) sat within 20 % of the rise-time edge. Their first peak reached 0.78 to 0.88 of the step at ff, 0 C, so with Rb 20 % lower it cleared 90 % there, and the rise-time spread read up to 6.3. The sizing moved the pixel to 28 mirror units of W 1.75 um, which puts 2.7 pF of gate capacitance on ``vb`` beside the 3.6 pF array and raises Rb at ff, 0 C and 1 nA from 4.1 to 5.3.

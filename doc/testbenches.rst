@@ -81,6 +81,11 @@ Benches
 Rest drift
 ----------
 
-The ``rest`` bench checks that the operating point is the rest state. Its row ``rest_drift`` allows 1.3 mV, about 1 % of a step by 1.5. It is not met. In ``signoff run signoff/photoreceptor.toml`` at the commit that added the bench, the drift was 4.7 to 6.0 mV at 10 pA over the seven corners (4.9 mV at tt, 85 C and 5.8 mV at ff, 85 C).
+The ``rest`` bench checks that the operating point is the rest state. Its row ``rest_drift`` allows 1.3 mV, about 1 % of a step by 1.5. It is not met. In ``signoff run signoff/photoreceptor.toml`` at the commit that added the bench, the drift was 4.7 to 6.0 mV at 10 pA over the seven corners (4.9 mV at tt, 85 C and 5.8 mV at ff, 85 C). At the commit that resized the mirror it was 3.9 to 10.0 mV, with the largest at tt, 27 C.
 
-Two findings from runs of the same deck by hand bear on it. At 0 C and 27 C the link holds the middle node far from its rest level, as said above, and the middle node then discharges through the well diode once the paths open. At 85 C, where the operating point is the rest state, the drift still depends on how the run is solved, which points at the numerics of the transient rather than at the circuit. At tt, 85 C it was 1.7 mV with a largest step of tau_p and 4.9 mV with tau_p / 4, and 2.2 mV with the KLU solver in place of Sparse. At tt, 27 C the KLU solver gave 8.2 mV against 6.0 mV. Tighter tolerances (reltol 1e-5, vntol 1e-12) made the operating point fall back to the transient solver. The schematic group drifts as well (3.0 mV at tt, 85 C and 5.8 mV at tt, 27 C), so the extraction is not the cause, and at 27 C its output drifts down where the extracted group's drifts up. The row stays in ``signoff/pending`` until the transient benches of the overshoot and similarity rows, which start from the same operating point, settle the matter.
+Two findings from runs of the same deck by hand, at the first-cut sizes, bear on it. At 0 C and 27 C the link holds the middle node far from its rest level, as said above, and the middle node then discharges through the well diode once the paths open. At 85 C, where the operating point is the rest state, the drift still depends on how the run is solved, which points at the numerics of the transient rather than at the circuit. At tt, 85 C it was 1.7 mV with a largest step of tau_p and 4.9 mV with tau_p / 4, and 2.2 mV with the KLU solver in place of Sparse. At tt, 27 C the KLU solver gave 8.2 mV against 6.0 mV. Tighter tolerances (reltol 1e-5, vntol 1e-12) made the operating point fall back to the transient solver. The schematic group drifts as well (3.0 mV at tt, 85 C and 5.8 mV at tt, 27 C), so the extraction is not the cause, and at 27 C its output drifts down where the extracted group's drifts up. The row stays in ``signoff/pending`` until the transient benches of the overshoot and similarity rows, which start from the same operating point, settle the matter.
+
+Operating points at 10 pA
+-------------------------
+
+The kit's cap_cmim holds 55 mohm in series with its capacitor. In a deck by hand at 10 pA, the four units of the bias array on ``vb`` moved the current of M4 by 2 to 2.5 % against that of M1, through rounding in the solver, and raising those resistors to 1 kohm removed the error. ``benches/operating_points.tcl`` raises them before its operating points for that reason. The sign-off benches keep the kit's value, so their figures at 10 pA carry an error of that size in the bias current. It did not cause the rest drift, which stayed at 5.9 mV at tt, 85 C and 4.3 mV at tt, 27 C with the resistors raised.

@@ -15,9 +15,12 @@ BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 FIGURES = {"ac.sp": ["gain", "peak_gain", "local_gain"], "supply.sp": ["current_na"], "rest.sp": ["drift_mv"]}
 
-# a good operating point at 1 nA, ratio 24: the current limit is 2 * 25 * 8 nA = 400 nA
+# the mirror ratio that design/sizes.tcl draws
+RATIO = int(re.search(r"(?m)^\s*variable mirror_ratio (\d+)\s*$", (ROOT / "design" / "sizes.tcl").read_text()).group(1))
+
+# a good operating point at 1 nA: the current limit is 2 (1 + ratio) 8 nA
 GOOD = {"vo": 1.0, "pd": 0.4, "vb": 2.5, "current": 200e-9}
-LIMIT = 2 * (1 + 24) * 8 * 1e-9
+LIMIT = 2 * (1 + RATIO) * 8 * 1e-9
 
 # the photocurrent of every stand-in run
 IPH = "1n"
@@ -107,7 +110,7 @@ def run_deck(tmp_path, deck, group_text, sizes=True, well=WELL):
 def test_sizes_file_has_the_mirror_ratio(tmp_path):
     out = tmp_path / "sizes.spice"
     subprocess.run(["tclsh", str(BENCHES / "sizes.tcl"), str(out)], check=True)
-    assert re.search(r"(?m)^\.param mirror_ratio=24$", out.read_text())
+    assert re.search(rf"(?m)^\.param mirror_ratio={RATIO}$", out.read_text())
 
 
 def test_sizes_file_needs_its_argument():

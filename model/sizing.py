@@ -1,0 +1,415 @@
+import argparse
+import csv
+import io
+import math
+import multiprocessing
+import pathlib
+import re
+import sys
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy import signal
+
+from model import pixel, step, third_order
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OPERATING_POINTS = ROOT / "build" / "operating_points" / "operating_points.csv"
+SIZES = ROOT / "design" / "sizes.tcl"
+
+CORNERS = ["tt", "tt_cold", "tt_hot", "ff_cold", "ff_hot", "ss_cold", "ss_hot"]
+PHOTOCURRENTS = [1e-11, 1e-9, 1e-8]
+ROLES = ["feedback", "amplifier", "mirror_input", "mirror_output", "element_vo", "element_vfb"]
+NUMBERS = ["temperature", "iph", "w", "l", "units", "id", "gm", "gmb", "gds", "cgg", "cgsol", "cgdol", "cgbov",
+           "vo", "pd", "vb", "vfb"]
+
+# the specification's rows, and the margin that the sizing keeps inside each
+GAIN = (0.2, 0.4)
+OVERSHOOT = 0.2
+SPREAD = 3.0
+SUPPLY = 200e-9
+MARGIN = {"gain": 0.02, "overshoot": 0.05, "spread": 0.5, "supply": 50e-9}
+
+# Rb and Ro move this far either way in the check of the rise-time edge
+DRIFT = 0.2
+
+PHOTODIODE = 100e-15
+COMPENSATION = 15e-15
+PIXELS = 8
+
+# cap_cmim: area and edge capacitance at the typical MIM section, and the area factor of
+# each MIM section as ngspice measured it on 5.6 um units (element study)
+MIM_AREA = 1.5e-3
+MIM_EDGE = 40e-12
+MIM_SECTION = {"tt": 1.0, "ff": 0.9, "ss": 1.1}
+
+# sizes that the sizing leaves as they are
+FIXED = {
+    "m1_w": 2.0, "m1_l": 2.0, "m2_w": 8.0, "m2_l": 2.0,
+    "mirror_l": 4.0,
+    "element_w": 0.3, "element_l": 10.0,
+    "divider_unit": 5.6, "compensation_unit": 3.12,
+    "group_pixels": 8,
+}
+
+# candidates: mirror ratio and unit width, divider counts and the bias array of 2 by 2
+# units. The set is bounded by layouts built once with make and measured by signoff (group
+# area a pixel, against 3000 um2): 33 mirror units of W 1.5 um took the group to 3110 um2,
+# a mirror unit of W 2 um raised the pixel to 55.2 um and the group to 3002 um2 with the
+# 24.3 um array, and a divider of two or three unit columns (4/10, 4/14, 6/12) is taller than
+# the pixel's transistors, which took 4/10 to 3100 um2
+RATIOS = [20, 24, 28]
+MIRROR_WIDTHS = [1.0, 1.5, 1.75]
+DIVIDERS = [(4, 12), (6, 14)]
+BIAS_UNITS = [20.0, 22.0, 24.3]
+BIAS_ROWS = 2
+BIAS_COLUMNS = 2
+
+
+@dataclass(frozen=True)
+class Candidate:
+    ratio: int
+    mirror_w: float
+    small: int
+    large: int
+    bias_unit: float
+
+    @property
+    def label(self):
+        return (f"ratio {self.ratio}, mirror unit W {self.mirror_w} um, divider {self.small}/{self.large}, "
+                f"bias 2x2 of {self.bias_unit} um")
+
+
+def mim(side, process):
+    return MIM_SECTION[process] * MIM_AREA * side * side * 1e-12 + MIM_EDGE * 4 * side * 1e-6
+
+
+def read_operating_points(text):
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise ValueError("the operating-point file holds no rows")
+    reader = csv.DictReader(io.StringIO("\n".join(lines)))
+    missing = [name for name in ["corner", "process", "role"] + NUMBERS if name not in (reader.fieldnames or [])]
+    if missing:
+        raise ValueError(f"the operating-point file lacks the columns {', '.join(missing)}")
+    points = {}
+    for number, row in enumerate(reader, start=2):
+        values = {}
+        for name in NUMBERS:
+            try:
+                value = float(row[name])
+            except (TypeError, ValueError):
+                raise ValueError(f"row {number}: {name} is not a number: {row[name]!r}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"row {number}: {name} is not finite: {row[name]!r}")
+            values[name] = value
+        values["process"] = row["process"]
+        key = (row["corner"], values["iph"])
+        role = row["role"]
+        if role in points.setdefault(key, {}):
+            raise ValueError(f"row {number}: {role} appears twice at {key}")
+        points[key][role] = values
+    for corner in CORNERS:
+        for current in PHOTOCURRENTS:
+            found = next((key for key in points if key[0] == corner and math.isclose(key[1], current)), None)
+            if found is None:
+                raise ValueError(f"no operating point at {corner} and {current:g} A")
+            absent = [role for role in ROLES if role not in points[found]]
+            if absent:
+                raise ValueError(f"no {', '.join(absent)} at {corner} and {current:g} A")
+    return points
+
+
+def operating_point(points, corner, current):
+    return next(value for key, value in points.items() if key[0] == corner and math.isclose(key[1], current))
+
+
+def pixel_model(devices, candidate):
+    """The model of one pixel from the operating points of its devices.
+
+    A candidate whose mirror ratio or unit width differs from the operating points' is
+    scaled to first order: every mirror unit carries the photocurrent whatever its width,
+    so its conductances stay and its gate capacitance follows the width, and M2's
+    conductances follow its current, as they do in weak inversion.
+    """
+    feedback = devices["feedback"]
+    amplifier = dict(devices["amplifier"])
+    process = feedback["process"]
+    width = candidate.mirror_w / devices["mirror_output"]["w"] * 1e-6
+    source = scaled(devices["mirror_input"], width)
+    output = scaled(devices["mirror_output"], width)
+    current = candidate.ratio / devices["mirror_output"]["units"]
+    for name in ("gm", "gmb", "gds"):
+        amplifier[name] *= current
+    ratio = candidate.ratio
+
+    def gate(device):
+        return device["cgg"] + device["cgsol"] + device["cgdol"]
+
+    Cf = candidate.small * mim(FIXED["divider_unit"], process)
+    Ca = candidate.large * mim(FIXED["divider_unit"], process)
+    Cb = BIAS_ROWS * BIAS_COLUMNS * mim(candidate.bias_unit, process)
+    return pixel.evaluate(
+        gm1=feedback["gm"],
+        kappa1=feedback["gm"] / (feedback["gm"] + feedback["gmb"] + feedback["gds"]),
+        gm2=amplifier["gm"],
+        kappa2=amplifier["gm"] / (amplifier["gm"] + amplifier["gmb"] + amplifier["gds"]),
+        gm3=ratio * output["gm"],
+        gm4=PIXELS * source["gm"],
+        go=amplifier["gds"] + ratio * output["gds"],
+        Cpd=PHOTODIODE,
+        Cin_devices=gate(amplifier) + feedback["cgsol"] + COMPENSATION,
+        Co=COMPENSATION + amplifier["cgdol"] + ratio * output["cgdol"],
+        Cb=Cb,
+        Cb_devices=PIXELS * (gate(source) + ratio * (output["cgg"] + output["cgsol"]) + feedback["cgdol"]),
+        Cf=Cf,
+        Ca=Ca,
+        photocurrent=feedback["iph"],
+        temperature=feedback["temperature"],
+        pixels=PIXELS,
+    )
+
+
+def scaled(device, width):
+    device = dict(device)
+    for name in ("cgg", "cgsol", "cgdol", "cgbov"):
+        device[name] *= width
+    return device
+
+
+def step_figures(parameters):
+    numerator, denominator = third_order.polynomials(parameters)
+    if not third_order.stable(third_order.poles(parameters)):
+        raise ValueError("the loop is unstable")
+    time = np.linspace(0.0, 110.0, 5501)
+    _, response = signal.step(signal.lti(numerator, denominator), T=time)
+    return step.measure(time, response, 0.0, 1.0)
+
+
+@dataclass(frozen=True)
+class Figures:
+    gain: dict
+    overshoot: dict
+    spread: dict
+    supply: float
+    first_peak: dict
+
+
+def evaluate(points, candidate):
+    gain, overshoot, first_peak, spread = {}, {}, {}, {}
+    for corner in CORNERS:
+        products = {}
+        for current in PHOTOCURRENTS:
+            model = pixel_model(operating_point(points, corner, current), candidate)
+            gain[(corner, current)] = model.plateau_gain
+            for rb in (1 - DRIFT, 1.0, 1 + DRIFT):
+                for ro in (1 - DRIFT, 1.0, 1 + DRIFT):
+                    moved = replace(model.parameters, Rb=model.parameters.Rb * rb, Ro=model.parameters.Ro * ro)
+                    figures = step_figures(moved)
+                    products.setdefault((rb, ro), []).append(figures.rise_time * model.tau_p * current)
+                    if rb == 1.0 and ro == 1.0:
+                        overshoot[(corner, current)] = figures.overshoot
+                        first_peak[(corner, current)] = figures.first_peak
+        spread[corner] = max(max(values) / min(values) for values in products.values())
+    return Figures(gain=gain, overshoot=overshoot, spread=spread, supply=(1 + candidate.ratio) * 1e-9,
+                   first_peak=first_peak)
+
+
+def worst(values, key=None):
+    """The item of a dict with the greatest value (or key of value), first in sorted order on a tie."""
+    if not values:
+        raise ValueError("no values to pick from")
+    key = key or (lambda value: value)
+    return max(sorted(values.items()), key=lambda item: key(item[1]))
+
+
+def score(figures):
+    """The least margin of every row, each counted in its own margin; below 0 misses a row."""
+    low = min(figures.gain.values())
+    high = max(figures.gain.values())
+    margins = {
+        "gain": min(low - GAIN[0], GAIN[1] - high) / MARGIN["gain"] - 1,
+        "overshoot": (OVERSHOOT - max(figures.overshoot.values())) / MARGIN["overshoot"] - 1,
+        "spread": (SPREAD - max(figures.spread.values())) / MARGIN["spread"] - 1,
+        "supply": (SUPPLY - figures.supply) / MARGIN["supply"] - 1,
+    }
+    return min(margins.values()), margins
+
+
+def judge(points, candidate):
+    try:
+        figures = evaluate(points, candidate)
+    except ValueError as error:
+        return candidate, None, -math.inf, {"error": str(error)}
+    least, margins = score(figures)
+    return candidate, figures, least, margins
+
+
+def choose(points, candidates, workers=1):
+    if workers > 1:
+        with multiprocessing.Pool(workers) as pool:
+            results = pool.starmap(judge, [(points, candidate) for candidate in candidates])
+    else:
+        results = [judge(points, candidate) for candidate in candidates]
+    # the least margin first, then the next least, so that a tie goes to the candidate
+    # with more room in its other rows
+    best = max(results, key=lambda item: sorted(value for value in item[3].values() if isinstance(value, float))
+               if item[1] is not None else [-math.inf])
+    if best[2] < 0:
+        raise ValueError(f"no candidate meets every row with its margin; the best, {best[0].label}, "
+                         f"has margins {best[3]}")
+    return best, results
+
+
+def candidates():
+    return [Candidate(ratio, width, small, large, unit) for ratio in RATIOS for width in MIRROR_WIDTHS
+            for small, large in DIVIDERS for unit in BIAS_UNITS]
+
+
+def drawn(points, sizes):
+    """The candidate that the sizes file draws, checked against the operating points."""
+    output = operating_point(points, "tt", 1e-9)["mirror_output"]
+    if int(output["units"]) != int(sizes["mirror_ratio"]) or not math.isclose(output["w"] * 1e6, sizes["mirror_w"]):
+        raise ValueError(f"the operating points hold {int(output['units'])} mirror units of W {output['w'] * 1e6:g} um, "
+                         f"the sizes file {sizes['mirror_ratio']} of W {sizes['mirror_w']} um")
+    if (sizes["biascap_rows"], sizes["biascap_columns"]) != (BIAS_ROWS, BIAS_COLUMNS):
+        raise ValueError("the sizing knows only a bias array of 2 by 2 units")
+    return Candidate(int(sizes["mirror_ratio"]), float(sizes["mirror_w"]), int(sizes["divider_small"]),
+                     int(sizes["divider_large"]), float(sizes["biascap_unit"]))
+
+
+def read_sizes(text):
+    sizes = {}
+    for name, value in re.findall(r"(?m)^\s*variable\s+(\w+)\s+(\S+)\s*$", text):
+        try:
+            sizes[name] = float(value)
+        except ValueError:
+            raise ValueError(f"size {name} is not a number: {value!r}") from None
+    needed = ["mirror_ratio", "mirror_w", "divider_small", "divider_large", "biascap_unit", "biascap_rows",
+              "biascap_columns"]
+    missing = [name for name in needed if name not in sizes]
+    if missing:
+        raise ValueError(f"the sizes file lacks {', '.join(missing)}")
+    return sizes
+
+
+def sizes_text(candidate, source):
+    values = dict(FIXED)
+    values.update(mirror_ratio=candidate.ratio, mirror_w=candidate.mirror_w, divider_small=candidate.small,
+                  divider_large=candidate.large, biascap_unit=candidate.bias_unit, biascap_rows=BIAS_ROWS,
+                  biascap_columns=BIAS_COLUMNS)
+    lines = [
+        f"# generated by build/venv/bin/python -m model.sizing from {source}, do not edit",
+        "namespace eval sizes {",
+        "    # feedback transistor M1 and amplifier M2, sg13_hv_nmos",
+        f"    variable m1_w {values['m1_w']}",
+        f"    variable m1_l {values['m1_l']}",
+        f"    variable m2_w {values['m2_w']}",
+        f"    variable m2_l {values['m2_l']}",
+        "",
+        "    # pMOS mirror, M4 is one unit and M3 is ratio units",
+        f"    variable mirror_w {values['mirror_w']}",
+        f"    variable mirror_l {values['mirror_l']}",
+        f"    variable mirror_ratio {values['mirror_ratio']}",
+        "",
+        "    # adaptive element, two sg13_hv_pmos",
+        f"    variable element_w {values['element_w']}",
+        f"    variable element_l {values['element_l']}",
+        "",
+        "    # feedback divider, Cf is small units and Ca large units",
+        f"    variable divider_unit {values['divider_unit']}",
+        f"    variable divider_small {values['divider_small']}",
+        f"    variable divider_large {values['divider_large']}",
+        "",
+        "    # compensation capacitor from vo to pd, against the ring of one pixel stepped alone",
+        f"    variable compensation_unit {values['compensation_unit']}",
+        "",
+        "    # shared bias capacitor of the group of eight",
+        f"    variable biascap_unit {values['biascap_unit']}",
+        f"    variable biascap_rows {values['biascap_rows']}",
+        f"    variable biascap_columns {values['biascap_columns']}",
+        "",
+        f"    variable group_pixels {values['group_pixels']}",
+        "}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def report(best, results):
+    candidate, figures, least, margins = best
+    lines = [f"chosen: {candidate.label}, least margin {least:.3f}"]
+    low_key, low = min(sorted(figures.gain.items()), key=lambda item: item[1])
+    high_key, high = worst(figures.gain)
+    lines.append(f"gain {low:.3f} ({low_key[0]}, {low_key[1]:g} A) to {high:.3f} ({high_key[0]}, {high_key[1]:g} A)")
+    over_key, over = worst(figures.overshoot)
+    lines.append(f"overshoot at most {over:.3f} ({over_key[0]}, {over_key[1]:g} A)")
+    spread_key, spread = worst(figures.spread)
+    lines.append(f"rise-time spread at most {spread:.2f} ({spread_key}), with Rb and Ro moved by 20 %")
+    lines.append(f"supply current per pixel at 1 nA {figures.supply * 1e9:.1f} nA")
+    ranked = sorted(results, key=lambda item: -item[2])
+    lines.append(f"the best {min(10, len(ranked))} of {len(ranked)} candidates:")
+    for candidate, _, least, margins in ranked[:10]:
+        shown = ", ".join(f"{name} {value:.2f}" if isinstance(value, float) else f"{name} {value}"
+                          for name, value in margins.items())
+        lines.append(f"  {candidate.label}: least margin {least:.3f} ({shown})")
+    return "\n".join(lines)
+
+
+def document(text, command):
+    lines = [
+        "Sizing",
+        "======",
+        "",
+        f"This page is generated by ``{command}`` from the operating points that",
+        "``tclsh benches/operating_points.tcl`` writes. The sizing evaluates the third-order model",
+        "of every candidate at the seven corners and at 10 pA, 1 nA and 10 nA, and keeps the",
+        "candidate whose least margin to the specification's rows is greatest. The margins are",
+        f"{MARGIN['gain']} V per e-fold on the gain band, {MARGIN['overshoot']} on the overshoot,",
+        f"{MARGIN['spread']} on the rise-time spread with Rb and Ro moved {DRIFT:.0%} either way,",
+        f"and {MARGIN['supply'] * 1e9:g} nA on the supply current. A margin is counted in units of its own",
+        "allowance, so 0 is a row met with exactly its margin. The step figures come from ``model.step``,",
+        "the measurement that the step bench is to share, with the settled value 100 tau_p after the step.",
+        "",
+        "::",
+        "",
+    ]
+    lines += ["    " + line for line in text.splitlines()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model.sizing")
+    parser.add_argument("--points", default=str(OPERATING_POINTS))
+    parser.add_argument("--write", help="the sizes file to write, design/sizes.tcl to replace it")
+    parser.add_argument("--check", action="store_true", help="judge the sizes of design/sizes.tcl alone")
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--document", help="an RST page of the result, doc/sizing.rst")
+    arguments = parser.parse_args(argv)
+
+    path = pathlib.Path(arguments.points)
+    if not path.exists():
+        print(f"sizing: {path} is missing, run tclsh benches/operating_points.tcl first", file=sys.stderr)
+        return 1
+    try:
+        points = read_operating_points(path.read_text())
+        if arguments.check:
+            best, results = choose(points, [drawn(points, read_sizes(SIZES.read_text()))])
+        else:
+            best, results = choose(points, candidates(), arguments.workers)
+    except ValueError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    text = report(best, results)
+    print(text)
+
+    if arguments.document:
+        command = "build/venv/bin/python -m model.sizing " + " ".join(argv if argv is not None else sys.argv[1:])
+        pathlib.Path(arguments.document).write_text(document(text, command))
+    if arguments.write:
+        source = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+        pathlib.Path(arguments.write).write_text(sizes_text(best[0], source))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,28 +8,28 @@ The pixel senses the photocurrent of an external photodiode on its input `pd` th
 
 | cell | size (um) | ports |
 |---|---|---|
-| `photoreceptor_pixel` | 47.8 x 50.22 | `pd` photodiode input, `vo` output, `vb` shared bias, `vdd`, `vss` |
-| `photoreceptor_group` | 434.8 x 52.8 | `pd0` to `pd7`, `vo0` to `vo7`, `vb`, `vdd`, `vss` |
+| `photoreceptor_pixel` | 47.8 x 53.97 | `pd` photodiode input, `vo` output, `vb` shared bias, `vdd`, `vss` |
+| `photoreceptor_group` | 434.8 x 53.99 | `pd0` to `pd7`, `vo0` to `vo7`, `vb`, `vdd`, `vss` |
 
-Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, and the pixel's outline, tracks and pitch follow from the cells placed in it.
+Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. Its mirror has 28 output units of W 1.75 um and L 4 um. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, which the sizing generates from ngspice operating points (`doc/model.rst`, section Sizing), and the pixel's outline, tracks and pitch follow from the cells placed in it.
 
 | figure | limit | measured | run |
 |---|---|---|---|
-| pixel area | at most 3000 um2 | 2400.5 um2 | `signoff run signoff/photoreceptor.toml` |
-| group area per pixel | at most 3000 um2 | 2869.6 um2 | same |
-| plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.233 (ff_cold, 1 nA) to 0.344 (ss_hot, 10 nA) | same |
-| supply current per pixel at 1 nA | at most 200 nA | 25.1 to 25.2 nA | same |
-| gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00055 | same |
-| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 4.7 to 6.0 mV, not met | same |
+| pixel area | at most 3000 um2 | 2579.8 um2 | `signoff run signoff/photoreceptor.toml` |
+| group area per pixel | at most 3000 um2 | 2934.3 um2 | same |
+| plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.233 (ff_cold, 1 nA) to 0.347 (ss_hot, 10 nA) | same |
+| supply current per pixel at 1 nA | at most 200 nA | 29.1 to 29.3 nA | same |
+| gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00054 | same |
+| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 3.9 to 10.0 mV, not met | same |
 
-The figures are from the group extracted with R and C, in the run of that command at the commit that moved the benches to that extraction and added the element's well diodes. The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The drift row is the project's own and is open (see `doc/testbenches.rst`). Overshoot, similarity and the primitives' own benches are not built yet and stand in `signoff/pending`.
+The figures are from the group extracted with R and C, in the run of that command at the commit that resized the mirror. The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The drift row is the project's own and is open (see `doc/testbenches.rst`). Overshoot, similarity and the primitives' own benches are not built yet and stand in `signoff/pending`.
 
 The R and C extraction moves the figures very little. At tt and 1 nA, with the same benches:
 
 | figure | C only | R and C | run |
 |---|---|---|---|
-| plateau gain | 0.26033 V per e-fold | 0.26030 V per e-fold | `signoff sim CONFIG ac --corner tt --at iph=1n --samples 0`, with `parasitics` set to `"c"` in a copy of `signoff/photoreceptor.toml` and as committed |
-| supply current per pixel | 25.146 nA | 25.152 nA | the same for the `supply` bench |
+| plateau gain | 0.25967 V per e-fold | 0.25971 V per e-fold | `signoff sim CONFIG ac --corner tt --at iph=1n --samples 0`, with `parasitics` set to `"c"` in a copy of `signoff/photoreceptor.toml` and as committed |
+| supply current per pixel | 29.185 nA | 29.180 nA | the same for the `supply` bench |
 
 ## Primitives
 
@@ -56,7 +56,7 @@ make
 make test
 ```
 
-`make` builds every layout, netlist and view from source and runs the photoreceptor sign-off. `make test` runs the unit tests and then every sign-off configuration whole. `.ci/run` makes a Python venv in `build/venv` with numpy, scipy and pytest, runs `make test` with it and prints the open items. The Makefile uses that venv where it exists.
+`make` builds every layout, netlist and view from source and runs the photoreceptor sign-off. `make test` writes the operating points, runs the unit tests and then every sign-off configuration whole. `.ci/run` makes a Python venv in `build/venv` with numpy, scipy and pytest, runs `make test` with it and prints the open items. The Makefile uses that venv where it exists.
 
 The tools needed are Magic, ngspice, KLayout, tclsh and Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, so it is not a sign-off either.
 
@@ -70,7 +70,7 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 | `supply` | .op | `current_na`, the supply current per pixel |
 | `rest` | .op, then a transient of 100 tau_p without a step | `drift_mv`, the largest change of any `vo` from its operating point |
 
-`tclsh benches/element_study.tcl` runs the study of the adaptive element at 10 pA over tt, ff and ss at 0, 27 and 85 C, with and without the well diode, and writes `doc/element_study.rst`.
+`make points` (`tclsh benches/operating_points.tcl`) writes the operating points of every device of pixel 0 at the seven corners and three photocurrents, and `build/venv/bin/python -m model.sizing --write design/sizes.tcl --document doc/sizing.rst` sizes the pixel from them (`doc/model.rst`). `tclsh benches/element_study.tcl` runs the study of the adaptive element at 10 pA over tt, ff and ss at 0, 27 and 85 C, with and without the well diode, and writes `doc/element_study.rst`.
 
 ## Layout of the repository
 
@@ -78,8 +78,9 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 |---|---|
 | `layout/` | Magic Tcl generators, with the primitives in `primitives/` and one script per cell in `cells/` |
 | `netlist/` | the schematic writer and one script per cell in `cells/` |
-| `design/` | `sizes.tcl`, the one file of device sizes |
+| `design/` | `sizes.tcl`, the one file of device sizes, generated by the sizing |
+| `model/` | the small-signal model of the photoreceptor, the step measurement and the sizing |
 | `benches/` | ngspice testbenches and the element study |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | pytest suites |
-| `doc/` | testbenches, element study and design review table |
+| `doc/` | model, sizing, operating points, testbenches, element study and design review table |
