@@ -13,4 +13,6 @@ file mkdir [file dirname $output]
 set handle [open $output w]
 puts $handle "* sizes for the testbenches, written by benches/sizes.tcl from design/sizes.tcl"
 puts $handle ".param mirror_ratio=$sizes::mirror_ratio"
+puts $handle ".param divider_small=$sizes::divider_small divider_large=$sizes::divider_large"
+puts $handle ".param biascap_unit=$sizes::biascap_unit biascap_rows=$sizes::biascap_rows biascap_columns=$sizes::biascap_columns"
 close $handle
