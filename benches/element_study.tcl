@@ -4,6 +4,8 @@ namespace eval study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 source [file join $study::root design sizes.tcl]
+source [file join $study::root benches ngspice_runs.tcl]
+namespace eval study {namespace import ::runs::*}
 
 namespace eval study {
     variable output [file join $root build element_study]
@@ -32,8 +34,6 @@ namespace eval study {
 
     variable criterion 300
     variable goal 1000
-    variable parallel 6
-    variable running 0
 }
 
 proc study::thermal_voltage {celsius} {
@@ -63,10 +63,6 @@ proc study::cases {} {
         }
     }
     return $cases
-}
-
-proc study::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 # inputs
@@ -303,84 +299,7 @@ proc study::element_deck {case rest_vo element_file well} {
     return [join $lines \n]\n
 }
 
-# runs
-
-proc study::prepare {directory deck} {
-    file mkdir $directory
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    set handle [open $kit]
-    set init [read $handle]
-    close $handle
-
-    # ngspice sets its own OpenMP thread count (two) and ignores OMP_NUM_THREADS
-    set handle [open [file join $directory .spiceinit] w]
-    puts $handle $init
-    puts $handle "set num_threads=1"
-    close $handle
-
-    set handle [open [file join $directory deck.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-}
-
-proc study::setup_environment {} {
-    # the kit's .spiceinit loads its models through PDK, which may name another kit here
-    set ::env(PDK) ihp-sg13g2
-    if {![info exists ::env(PDK_ROOT)]} {
-        set ::env(PDK_ROOT) /opt/pdk
-    }
-    set ::env(OMP_NUM_THREADS) 1
-}
-
-proc study::finish {channel log} {
-    variable running
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            puts $log "\nngspice exit status [lindex $code 2]"
-        }
-    }
-    close $log
-    incr running -1
-}
-
-proc study::run_decks {directories} {
-    variable running
-    variable parallel
-    foreach directory $directories {
-        while {$running >= $parallel} {
-            vwait study::running
-        }
-        set log [open [file join $directory deck.log] w]
-        set previous [pwd]
-        cd $directory
-        set channel [open |[list ngspice -b deck.sp 2>@1] r]
-        cd $previous
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list study::finish $channel $log]
-        incr running
-    }
-    while {$running > 0} {
-        vwait study::running
-    }
-}
-
 # readings
-
-proc study::read_text {path} {
-    if {![file exists $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc study::figures {text names} {
     if {[string match "*Transient op started*" $text]} {

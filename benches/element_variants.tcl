@@ -1209,7 +1209,7 @@ proc variants::main {} {
 
     set start [clock milliseconds]
     study::setup_environment
-    set study::parallel 4
+    set runs::parallel 4
     set reference [reference $reference_document]
     file delete -force $output
     file mkdir $output

@@ -170,5 +170,5 @@ Review of the changes after the first cells
    * - C3
      - The well's leakage forward-biases the first device's junction, so the second device alone carries the adaptation. At 85 C with ``vo`` 0.1 V above rest it conducts 4.5 pS at tt and 9.2 pS at ff, and the adaptation time at 10 pA falls short of the 300 rise times of R2.
      - serious
-     - Not fixed. The element study (``doc/element_study.rst``) gives Cf / g of 27, 17 and 46 rise times at tt, ff and ss, 85 C and 10 pA, or 90, 55 and 154 with (Cf + Ca) / g as the plan counted. Sizing the element against this is the next step.
-     - ``tclsh benches/element_study.tcl`` and its tests. The ``overshoot`` row stays pending with these figures.
+     - Not fixed. The element study (``doc/element_study.rst``) gives Cf / g of 21, 12 and 37 rise times at tt, ff and ss, 85 C and 10 pA, on the resized pixel (27, 17 and 46 on the first-cut sizes). The element variants (``doc/element_variants.rst``) show that the last device's channel carries at least 91 % of g, and that no length the primitive draws within the pixel's width reaches 300 rise times (the best, L 30, about 1.6 times the present figure).
+     - ``tclsh benches/element_study.tcl``, ``tclsh benches/element_variants.tcl`` and their tests, and the ``adaptation`` bench.
