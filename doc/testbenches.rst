@@ -77,11 +77,26 @@ Benches
    * - ``rest``
      - .op, then a transient of 100 tau_p without a step
      - ``drift_mv``, the largest change of any ``vo`` from its operating point
+   * - ``step``
+     - .op, then a transient with all eight photocurrents stepped by ``{contrast}`` at 10 tau_p, to 110 tau_p
+     - ``overshoot``, ``first_peak``, ``step_gain`` and ``rise_time_tau`` of pixel 0, ``minimum_output`` of all eight
+   * - ``similarity``
+     - four such transients at 10 pA, 100 pA, 1 nA and 10 nA
+     - ``risetime_spread``, the largest over the smallest product of rise time and photocurrent, and ``rise_time_tau_<I>`` and ``risetime_product_fc_<I>`` at each current
+   * - ``adaptation``
+     - .op, then the step transient, run again ten times longer until the output has settled
+     - ``time_constant_s``, the time in which the output returns by 1 / e from its value 100 tau_p after the step, and ``settled_run_s``, the length of the run that settled
+
+The step figures are taken in a fixed order from the waveform that the deck writes, by ``benches/step_figures.py`` with the measurement of ``model.step``, which the sizing uses as well. The settled value is the output 100 tau_p after the step. The rise time runs from 10 to 90 % of the settled value less the initial one, the overshoot is the peak above the settled value over that swing, the first peak is the first local maximum over the swing, and ``step_gain`` is the swing over ln(contrast). A step down is measured on the inverted waveform. A file that is missing, empty or garbled gives no figure.
+
+The adaptation time does not follow the light, because the element's conductance is set by the temperature and the well's leakage. The bench therefore starts with a run ten times the settling time of the step, and lengthens it tenfold until the output over the second half of the run moves by less than 5 % of its return, five runs at most (up to 1e5 settling times). A run that never settles gives no figure. At 0 C and 27 C the figure is not the element's: there the operating point holds the middle node off its rest level (see Rest drift), and the output then moves by about 0.2 V per second as the middle node finds that level, far faster than the element adapts. PSP adds 1e-15 S between drain and source of each device, so with the element's two devices in series a simulated time constant cannot exceed about Cf / 0.5 fS, near 600 s for the 0.29 pF of Cf.
+
+The primitives have benches of their own in ``signoff/primitives.toml``: ``mirror`` (ratio error with both drains at one voltage), ``divider`` (the extracted division ratio by .ac against the drawn counts), ``element`` (the incremental conductance at 0.4 V over that at 0 V, in both directions, by .ac) and ``biascap`` (the capacitance of the extracted array).
 
 Rest drift
 ----------
 
-The ``rest`` bench checks that the operating point is the rest state. Its row ``rest_drift`` allows 1.3 mV, about 1 % of a step by 1.5. It is not met. In ``signoff run signoff/photoreceptor.toml`` at the commit that added the bench, the drift was 4.7 to 6.0 mV at 10 pA over the seven corners (4.9 mV at tt, 85 C and 5.8 mV at ff, 85 C). At the commit that resized the mirror it was 3.9 to 10.0 mV, with the largest at tt, 27 C.
+The ``rest`` bench checks that the operating point is the rest state. Its row ``rest_drift`` allows 1.3 mV, about 1 % of a step by 1.5. It is not met. In ``signoff run signoff/photoreceptor.toml`` at the commit that added the bench, the drift was 4.7 to 6.0 mV at 10 pA over the seven corners (4.9 mV at tt, 85 C and 5.8 mV at ff, 85 C). At the commit that resized the mirror it was 3.9 to 10.0 mV, with the largest at tt, 27 C, and in a later run of the same layout 5.1 to 7.8 mV.
 
 Two findings from runs of the same deck by hand, at the first-cut sizes, bear on it. At 0 C and 27 C the link holds the middle node far from its rest level, as said above, and the middle node then discharges through the well diode once the paths open. At 85 C, where the operating point is the rest state, the drift still depends on how the run is solved, which points at the numerics of the transient rather than at the circuit. At tt, 85 C it was 1.7 mV with a largest step of tau_p and 4.9 mV with tau_p / 4, and 2.2 mV with the KLU solver in place of Sparse. At tt, 27 C the KLU solver gave 8.2 mV against 6.0 mV. Tighter tolerances (reltol 1e-5, vntol 1e-12) made the operating point fall back to the transient solver. The schematic group drifts as well (3.0 mV at tt, 85 C and 5.8 mV at tt, 27 C), so the extraction is not the cause, and at 27 C its output drifts down where the extracted group's drifts up. The row stays in ``signoff/pending`` until the transient benches of the overshoot and similarity rows, which start from the same operating point, settle the matter.
 
@@ -89,3 +104,5 @@ Operating points at 10 pA
 -------------------------
 
 The kit's cap_cmim holds 55 mohm in series with its capacitor. In a deck by hand at 10 pA, the four units of the bias array on ``vb`` moved the current of M4 by 2 to 2.5 % against that of M1, through rounding in the solver, and raising those resistors to 1 kohm removed the error. ``benches/operating_points.tcl`` raises them before its operating points for that reason. The sign-off benches keep the kit's value, so their figures at 10 pA carry an error of that size in the bias current. It did not cause the rest drift, which stayed at 5.9 mV at tt, 85 C and 4.3 mV at tt, 27 C with the resistors raised.
+
+The figures at 10 pA also move by up to about 10 % between two extractions of the same layout, whose netlists hold the same elements in another order. At tt the rise time read 23.3 tau_p in one and 24.5 tau_p in the other, and at ff, 85 C the overshoot 0.107 against 0.110. The rows at 10 pA keep margins well beyond that.

@@ -86,8 +86,8 @@ def run_deck(tmp_path, deck, group_text, sizes=True, well=WELL):
     """
     work = tmp_path / "benches"
     work.mkdir(exist_ok=True)
-    for name in ("ac.sp", "supply.sp", "rest.sp", "op_check.spice", "dc_path.spice", "well_diodes.spice"):
-        shutil.copy(BENCHES / name, work / name)
+    for path in list(BENCHES.glob("*.sp")) + list(BENCHES.glob("*.spice")):
+        shutil.copy(path, work / path.name)
     generated = tmp_path / "build" / "benches"
     generated.mkdir(parents=True, exist_ok=True)
     if sizes:

@@ -8,7 +8,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "element_variants.tcl"
 CASES = ROOT / "tests" / "cases"
-STUDY = ROOT / "doc" / "element_study.rst"
+# the study table as it read when these figures were taken, kept apart from the regenerated doc
+STUDY = ROOT / "tests" / "cases" / "element_variants_study.rst"
 
 # today's element at tt and 85 C, as the study's tables give it
 PAIR = "[dict create name pair_l10 devices {{0.3 10} {0.3 10}} last_node node1 last_device {0.3 10}]"

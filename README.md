@@ -20,9 +20,11 @@ Both are drawn from the project's primitives alone. The pixel places the divider
 | plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.233 (ff_cold, 1 nA) to 0.347 (ss_hot, 10 nA) | same |
 | supply current per pixel at 1 nA | at most 200 nA | 29.1 to 29.3 nA | same |
 | gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00054 | same |
-| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 3.9 to 10.0 mV, not met | same |
+| step overshoot, 10 pA to 10 nA, steps by 1.5 and 1/1.5 | at most 0.2 | 0.106 (ff_hot, 10 pA, up) | same |
+| rise-time spread over 10 pA to 10 nA | at most 3 | 1.27 (ss_hot) to 2.16 (ff_hot) | same |
+| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 4.4 to 8.4 mV, not met | same |
 
-The figures are from the group extracted with R and C, in the run of that command at the commit that resized the mirror. The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The drift row is the project's own and is open (see `doc/testbenches.rst`). Overshoot, similarity and the primitives' own benches are not built yet and stand in `signoff/pending`.
+The figures are from the group extracted with R and C, in the run of that command at the commit that added the step, similarity and adaptation benches. The overshoot at ff_hot and 10 pA is no ringing: the output peaks about 50 tau_p after the step and then droops, because at 85 C the element adapts within about 12 rise times (`doc/element_study.rst`). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The faults that cut the bias capacitor below one Cpd per pixel and halve the mirror are caught by no row and stand in `signoff/pending`, as do the drift row, which is the project's own (`doc/testbenches.rst`), and the local step row, whose bench is not built yet.
 
 The R and C extraction moves the figures very little. At tt and 1 nA, with the same benches:
 
@@ -69,6 +71,10 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 | `ac` | .op and .ac, all eight photocurrents modulated together | `gain` on the plateau at 0.01 Iph / (Cpd UT), `peak_gain`, `local_gain` with pixel 0 modulated alone |
 | `supply` | .op | `current_na`, the supply current per pixel |
 | `rest` | .op, then a transient of 100 tau_p without a step | `drift_mv`, the largest change of any `vo` from its operating point |
+| `step` | .op, then a transient with all eight photocurrents stepped by `{contrast}` | `overshoot`, `first_peak`, `step_gain`, `rise_time_tau`, `minimum_output` |
+| `similarity` | four such transients at 10 pA to 10 nA | `risetime_spread` and the rise time at each current |
+| `adaptation` | the step transient, lengthened until the output has returned | `time_constant_s` |
+| `mirror`, `divider`, `element`, `biascap` | the primitives' own benches, in `signoff/primitives.toml` | `ratio_error`, `ratio`, `expansion`, `capacitance_pf` |
 
 `make points` (`tclsh benches/operating_points.tcl`) writes the operating points of every device of pixel 0 at the seven corners and three photocurrents, and `build/venv/bin/python -m model.sizing --write design/sizes.tcl --document doc/sizing.rst` sizes the pixel from them (`doc/model.rst`). `tclsh benches/element_study.tcl` runs the study of the adaptive element at 10 pA over tt, ff and ss at 0, 27 and 85 C, with and without the well diode, and writes `doc/element_study.rst`.
 
