@@ -613,23 +613,6 @@ proc study::findings {hot bare failed resolution} {
     return $text
 }
 
-proc study::wrap {text} {
-    set lines {}
-    set line ""
-    foreach word [split $text " "] {
-        if {$line ne "" && [string length "$line $word"] > 92} {
-            lappend lines $line
-            set line $word
-        } elseif {$line eq ""} {
-            set line $word
-        } else {
-            append line " $word"
-        }
-    }
-    lappend lines $line
-    return [join $lines \n]
-}
-
 proc study::readings {rows} {
     set items {}
     foreach row $rows {

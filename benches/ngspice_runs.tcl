@@ -1,7 +1,7 @@
 namespace eval runs {
     variable parallel 6
     variable running 0
-    namespace export number read_text setup_environment prepare run_decks
+    namespace export number read_text setup_environment prepare run_decks wrap
 }
 
 proc runs::number {text} {
@@ -80,4 +80,22 @@ proc runs::run_decks {directories} {
     while {$running > 0} {
         vwait runs::running
     }
+}
+
+# words into lines of at most 92 characters, for the generated documents
+proc runs::wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [split $text " "] {
+        if {$line ne "" && [string length "$line $word"] > 92} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
 }

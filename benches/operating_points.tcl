@@ -541,7 +541,7 @@ proc points::table {headings rows} {
 }
 
 # lines break neither inside a literal nor between a number and its unit
-proc points::wrap {text} {
+proc points::wrap_document {text} {
     set parts [split [string map {`` \u0002} $text] \u0002]
     for {set index 1} {$index < [llength $parts]} {incr index 2} {
         lset parts $index [string map {" " \u00a0} [lindex $parts $index]]
@@ -549,20 +549,7 @@ proc points::wrap {text} {
     set text [join $parts ``]
     regsub -all {([0-9]) (pA|nA|C|%|kohm|mohm)\M} $text "\\1\u00a0\\2" text
 
-    set lines {}
-    set line ""
-    foreach word [split $text " "] {
-        if {$line ne "" && [string length "$line $word"] > 92} {
-            lappend lines $line
-            set line $word
-        } elseif {$line eq ""} {
-            set line $word
-        } else {
-            append line " $word"
-        }
-    }
-    lappend lines $line
-    return [string map {\u00a0 " "} [join $lines \n]]
+    return [string map {\u00a0 " "} [runs::wrap $text]]
 }
 
 # paragraphs are wrapped, and headings and tables keep their lines
@@ -572,7 +559,7 @@ proc points::reflow {text} {
         if {[regexp -line {^[=-]+( |$)} $block]} {
             lappend blocks $block
         } else {
-            lappend blocks [wrap [string map [list \n " "] $block]]
+            lappend blocks [wrap_document [string map [list \n " "] $block]]
         }
     }
     return [join $blocks \n\n]

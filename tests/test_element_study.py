@@ -1,8 +1,9 @@
 import math
 import pathlib
-import subprocess
 
 import pytest
+
+from tests.tcl_script import Script
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "element_study.tcl"
@@ -17,29 +18,11 @@ ELEMENT_NAMES = ("{element_middle element_vfb current_rest current_below current
 UNIT_TYPICAL = 1.5 * 5.6 ** 2 + 0.04 * 4 * 5.6
 
 
-def tcl(body):
-    """Run a Tcl body with the study's procedures loaded; return (ok, output)."""
-    script = (f"source {{{SCRIPT}}}\n"
-              f"if {{[catch {{\n{body}\n}} message]}} {{puts \"CASE-ERROR: $message\"; exit 1}}\n")
-    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-    return result.returncode == 0, result.stdout + result.stderr
-
-
-def tcl_value(body):
-    ok, output = tcl(body)
-    assert ok, output
-    return output.strip()
-
-
-def tcl_error(body):
-    ok, output = tcl(body)
-    assert not ok, output
-    return output
-
-
-def tcl_dict(body):
-    lines = tcl_value(f"dict for {{key value}} [{body}] {{puts \"$key\\t$value\"}}").splitlines()
-    return dict(line.split("\t", 1) for line in lines)
+SCRIPT_PROCEDURES = Script(SCRIPT)
+tcl = SCRIPT_PROCEDURES.run
+tcl_value = SCRIPT_PROCEDURES.value
+tcl_error = SCRIPT_PROCEDURES.error
+tcl_dict = SCRIPT_PROCEDURES.dict
 
 
 def log_text(name):

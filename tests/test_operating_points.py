@@ -7,6 +7,8 @@ import subprocess
 
 import pytest
 
+from tests.tcl_script import Script
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "operating_points.tcl"
 CASES = ROOT / "tests" / "cases"
@@ -27,29 +29,11 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 
-def tcl(body):
-    """Run a Tcl body with the script's procedures loaded; return (ok, output)."""
-    script = (f"source {{{SCRIPT}}}\n{SIZES}\n"
-              f"if {{[catch {{\n{body}\n}} message]}} {{puts \"CASE-ERROR: $message\"; exit 1}}\n")
-    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-    return result.returncode == 0, result.stdout + result.stderr
-
-
-def tcl_value(body):
-    ok, output = tcl(body)
-    assert ok, output
-    return output.strip()
-
-
-def tcl_error(body):
-    ok, output = tcl(body)
-    assert not ok, output
-    return output
-
-
-def tcl_dict(body):
-    lines = tcl_value(f"dict for {{key value}} [{body}] {{puts \"$key\\t$value\"}}").splitlines()
-    return dict(line.split("\t", 1) for line in lines)
+SCRIPT_PROCEDURES = Script(SCRIPT, SIZES)
+tcl = SCRIPT_PROCEDURES.run
+tcl_value = SCRIPT_PROCEDURES.value
+tcl_error = SCRIPT_PROCEDURES.error
+tcl_dict = SCRIPT_PROCEDURES.dict
 
 
 def case_rows(text, tmp_path, case=CASE_TT):
