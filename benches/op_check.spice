@@ -4,6 +4,11 @@
 .csparam check_iph={iph}
 .csparam check_ratio={mirror_ratio}
 
+* photocurrent of the whole group, which a deck that lights its pixels unequally sets again
+* after this file
+.param group_iph={8 * iph}
+.csparam check_group_iph={group_iph}
+
 .control
 op
 let op_passed = 0
@@ -63,7 +68,7 @@ if op_found and op_known and op_bound eq 0
 end
 
 * supply current
-let op_current_limit = 2 * (1 + check_ratio) * 8 * check_iph
+let op_current_limit = 2 * (1 + check_ratio) * check_group_iph
 let op_known = 0
 let op_known = length(i(vsupply)) eq 1
 if op_found and op_known eq 0

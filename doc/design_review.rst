@@ -109,7 +109,7 @@ Second reading
      - The overshoot row steps all eight pixels together. One pixel stepped alone while the other seven hold the shared bias is a statically biased second-order loop, and with the first-cut sizes its Q is about 1.55, or 35 % overshoot, while the uniform step hides the ring below Vsettle.
      - serious
      - A 15 fF MIM capacitor (``compensation_pixel``) from ``vo`` to ``pd`` adds to the gate-drain capacitance of M2 and damps the loop of a pixel stepped alone. The project's binding row ``local_overshoot`` steps pixel 0 alone while the other seven stay at 1, 5 and 10 times its photocurrent.
-     - ``benches/probes/local_step.sp`` on the schematic at tt, 100 pA and a step of 1.5: overshoot 0.0009, 0.0019 and 0.0016 for surrounds of 1, 5 and 10 times, against 0.015, 0.258 and 0.267 with the capacitor taken out of a copy of the netlist. Other corners and photocurrents were not probed. The row ``local_overshoot`` waits for its ``local_step`` bench and the shared step measurement (pending).
+     - ``benches/probes/local_step.sp`` on the schematic at tt, 100 pA and a step of 1.5: overshoot 0.0009, 0.0019 and 0.0016 for surrounds of 1, 5 and 10 times, against 0.015, 0.258 and 0.267 with the capacitor taken out of a copy of the netlist. Other corners and photocurrents were not probed. The ``local_step`` bench now runs the row ``local_overshoot`` on the extracted group at every corner (``signoff sim signoff/photoreceptor.toml local_step --samples 0`` at the commit that added it): it holds at 124 of 126 points and misses at ff, 85 C and 10 pA for a step down under a surround of 5 and 10 times (0.341 and 0.388), so the row stays pending.
    * - S2
      - The select switch joins the weak pixel output straight to the column line. On selection ``vo`` jumps by about 80 mV, two e-folds of level, and overlapping selects short two outputs together.
      - serious

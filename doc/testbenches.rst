@@ -53,7 +53,7 @@ Every deck includes ``benches/op_check.spice``, which runs ``.op`` first and pri
    * - ``vb``
      - below ``vdd``
    * - supply current
-     - above 0, below 2 (1 + m) times the total photocurrent
+     - above 0, below 2 (1 + m) times the total photocurrent of the group (``group_iph``, which the local step deck sets for its surround)
    * - element well width and length
      - above 0 and below 1 mm
 
@@ -83,6 +83,9 @@ Benches
    * - ``similarity``
      - four such transients at 10 pA, 100 pA, 1 nA and 10 nA
      - ``risetime_spread``, the largest over the smallest product of rise time and photocurrent, and ``rise_time_tau_<I>`` and ``risetime_product_fc_<I>`` at each current
+   * - ``local_step``
+     - the step transient with pixel 0 stepped alone, while the other seven stay at ``{others}`` times its photocurrent
+     - the step figures of pixel 0, for the project's row ``local_overshoot``
    * - ``adaptation``
      - .op, then the step transient, run again ten times longer until the output has settled
      - ``time_constant_s``, the time in which the output returns by 1 / e from its value 100 tau_p after the step, and ``settled_run_s``, the length of the run that settled

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from test_benches import CASES, GOOD, THERMAL_VOLTAGE, run_deck, stand_in
+from test_benches import CASES, GOOD, RATIO, THERMAL_VOLTAGE, run_deck, stand_in
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "step_figures.py"
@@ -488,5 +488,40 @@ def test_similarity_deck_with_a_failed_operating_point_prints_no_figure(tmp_path
     figures, output, code, post, post_output = run_similarity_deck(
         tmp_path, (CASES / "no_operating_point.spice").read_text())
     assert "op_check passed" not in output, output[-2000:]
+    assert figures == {}, output[-2000:]
+    assert code != 0 and post == {}, post_output
+
+
+def run_local_step_deck(tmp_path, group_text):
+    copy_deck(tmp_path, "local_step.sp")
+    figures, output = run_deck(tmp_path, "local_step.sp", group_text)
+    code, post, post_output = run_post(tmp_path / "benches", "step")
+    return figures, output, code, post, post_output
+
+
+def test_local_step_deck_steps_pixel_zero_alone(tmp_path):
+    # vo0 follows the sum of the eight photocurrents; the surround of 5 times 1 nA holds
+    # steady, so the swing is that of pixel 0 alone, an eighth of the uniform step's
+    resistance = 0.1 / 8e-9
+    group = lowpass_stand_in(resistance, 3 * TAU / resistance)
+    figures, output, code, post, post_output = run_local_step_deck(tmp_path, group)
+    assert "op_check passed" in output, output[-2000:]
+    assert sorted(figures) == ["minimum_output"], output[-2000:]
+    assert code == 0, post_output
+    assert post["step_gain"] == pytest.approx(0.1 / 8 * 0.5 / math.log(1.5), rel=2e-3)
+    assert post["rise_time_tau"] == pytest.approx(3 * LN9, rel=5e-3)
+
+
+def test_local_step_deck_bounds_the_supply_by_the_surround(tmp_path):
+    # 1 nA in pixel 0 and 5 nA in each other: limit 2 (1 + m) 36 nA, not 2 (1 + m) 8 nA
+    limit = 2 * (1 + RATIO) * 36e-9
+    for current, passes in ((limit * 0.99, True), (limit * 1.01, False)):
+        figures, output, code, post, post_output = run_local_step_deck(tmp_path, stand_in(dict(GOOD, current=current)))
+        assert ("op_check passed" in output) == passes, output[-2000:]
+
+
+def test_local_step_deck_with_a_failed_operating_point_prints_no_figure(tmp_path):
+    figures, output, code, post, post_output = run_local_step_deck(
+        tmp_path, (CASES / "no_operating_point.spice").read_text())
     assert figures == {}, output[-2000:]
     assert code != 0 and post == {}, post_output
