@@ -24,7 +24,7 @@ Both are drawn from the project's primitives alone. The pixel places the divider
 | rise-time spread over 10 pA to 10 nA | at most 3 | 1.27 (ss_hot) to 2.16 (ff_hot) | same |
 | drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 4.4 to 8.4 mV, not met | same |
 
-The figures are from the group extracted with R and C, in the run of that command at the commit that added the step, similarity and adaptation benches. The overshoot at ff_hot and 10 pA is no ringing: the output peaks about 50 tau_p after the step and then droops, because at 85 C the element adapts within about 12 rise times (`doc/element_study.rst`). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The faults that cut the bias capacitor below one Cpd per pixel and halve the mirror are caught by no row and stand in `signoff/pending`, as do the drift row, which is the project's own (`doc/testbenches.rst`), and the local step row, which misses at ff_hot and 10 pA for a step down under a brighter surround (0.388 against 0.2).
+The figures are from the group extracted with R and C, in the run of that command at the commit that added the step, similarity and adaptation benches. The overshoot at ff_hot and 10 pA is no ringing: the output peaks about 50 tau_p after the step and then droops, because at 85 C the element adapts within about 12 rise times (`doc/element_study.rst`). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The faults that cut the bias capacitor below one Cpd per pixel and halve the mirror are caught by no row and stand in `signoff/pending`, as do the drift row, which is the project's own (`doc/testbenches.rst`), and the local step row, which misses at ff_hot and 10 pA for a step down under a brighter surround (0.34 to 0.42 against 0.2, over two runs).
 
 The R and C extraction moves the figures very little. At tt and 1 nA, with the same benches:
 
