@@ -11,9 +11,10 @@ namespace eval sizes {
     variable mirror_l 4.0
     variable mirror_ratio 28
 
-    # adaptive element, two sg13_hv_pmos
+    # adaptive element, two sg13_hv_pmos, one to a row where rows is 2
     variable element_w 0.3
-    variable element_l 10.0
+    variable element_l 30.0
+    variable element_rows 2
 
     # feedback divider, Cf is small units and Ca large units
     variable divider_unit 5.6

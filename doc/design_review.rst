@@ -1,9 +1,9 @@
 Design review
 =============
 
-The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 and F2. The review of the changes after the first cells, which the design review of the plan records as worked on the project's own netlists, added C1 to C3. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
+The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 and F2. The review of the changes after the first cells, which the design review of the plan records as worked on the project's own netlists, added C1 to C3, and the benches at 10 pA found C4. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
 
-Sign-off figures in rows R1 to S3 are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault. Figures in rows C1 to C3 are from the run of the same command at the commit that moved the benches to the R and C extraction, and from ``tclsh benches/element_study.tcl``.
+Sign-off figures in rows R1 to S3 are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault. Figures in rows C1 to C3 are from the run of the same command at the commit that moved the benches to the R and C extraction, and from ``tclsh benches/element_study.tcl``, unless a row names a later run. Figures in C4 are from ngspice runs of the signoff decks on copies of one extraction, as ``doc/testbenches.rst`` describes.
 
 First review
 ------------
@@ -109,7 +109,7 @@ Second reading
      - The overshoot row steps all eight pixels together. One pixel stepped alone while the other seven hold the shared bias is a statically biased second-order loop, and with the first-cut sizes its Q is about 1.55, or 35 % overshoot, while the uniform step hides the ring below Vsettle.
      - serious
      - A 15 fF MIM capacitor (``compensation_pixel``) from ``vo`` to ``pd`` adds to the gate-drain capacitance of M2 and damps the loop of a pixel stepped alone. The project's binding row ``local_overshoot`` steps pixel 0 alone while the other seven stay at 1, 5 and 10 times its photocurrent.
-     - ``benches/probes/local_step.sp`` on the schematic at tt, 100 pA and a step of 1.5: overshoot 0.0009, 0.0019 and 0.0016 for surrounds of 1, 5 and 10 times, against 0.015, 0.258 and 0.267 with the capacitor taken out of a copy of the netlist. Other corners and photocurrents were not probed. The ``local_step`` bench now runs the row ``local_overshoot`` on the extracted group at every corner (``signoff sim signoff/photoreceptor.toml local_step --samples 0`` at the commit that added it): it holds at 124 of 126 points and misses at ff, 85 C and 10 pA for a step down under a surround of 5 and 10 times (0.341 and 0.388), so the row stays pending.
+     - ``benches/probes/local_step.sp`` on the schematic at tt, 100 pA and a step of 1.5: overshoot 0.0009, 0.0019 and 0.0016 for surrounds of 1, 5 and 10 times, against 0.015, 0.258 and 0.267 with the capacitor taken out of a copy of the netlist. Other corners and photocurrents were not probed. The ``local_step`` bench runs the row ``local_overshoot`` on the extracted group at every corner. With the element of L 10 um it missed at ff, 85 C and 10 pA for a step down under a brighter surround (0.341 and 0.388), which was the output's return by adaptation and the solver's rounding (C4), not ringing. With the element of L 30 um the row is met, at most 0.155 in ``signoff run signoff/photoreceptor.toml`` at the commit that lengthened the element and 0.185 in ``signoff sim signoff/photoreceptor.toml local_step --samples 0`` on another extraction of the same layout. ``local_overshoot_conditioned`` reads at most 0.083 in the same sign-off run.
    * - S2
      - The select switch joins the weak pixel output straight to the column line. On selection ``vo`` jumps by about 80 mV, two e-folds of level, and overlapping selects short two outputs together.
      - serious
@@ -161,7 +161,7 @@ Review of the changes after the first cells
      - With the well diode in place, a DC path from ``vo`` forces ``vfb`` to ``vo``, while at rest ``vfb`` sits at the element's middle node and ``vo`` about 0.28 V above it. The forced state read a plateau gain of 0.179 at tt, 85 C and 10 pA, a false fail, and a transient without a step drifted 0.106 V by 100 tau_p.
      - serious
      - The DC path runs from the middle node to ``vfb``, opens 1 ns into a transient and is never seen by .ac. A link from ``vo`` to the middle node, 0.3 pS at 85 C, lets the operating point converge at 0 C and 27 C. With it the plateau gain at tt, 85 C and 10 pA reads 0.331.
-     - ``ac`` at every corner with the diodes. The ``rest`` bench (row ``rest_drift``) reads 4.9 mV at tt and 5.8 mV at ff, 85 C, against 1.3 mV, and is open (``doc/testbenches.rst``).
+     - ``ac`` at every corner with the diodes. The ``rest`` bench (row ``rest_drift``) reads 4.6 to 7.0 mV against 1.3 mV, which is the solver's rounding (C4), and stands open as a tool row. ``rest_conditioned`` (row ``rest_drift_conditioned``) reads 0.13 to 0.43 mV in ``signoff run signoff/photoreceptor.toml`` at the commit that lengthened the element.
    * - C2
      - When the DC solution fails, the failed analysis leaves no vectors, the comparison raises an error, the ``if`` falls through, and the deck printed ``op_check passed`` and a gain.
      - serious
@@ -170,5 +170,10 @@ Review of the changes after the first cells
    * - C3
      - The well's leakage forward-biases the first device's junction, so the second device alone carries the adaptation. At 85 C with ``vo`` 0.1 V above rest it conducts 4.5 pS at tt and 9.2 pS at ff, and the adaptation time at 10 pA falls short of the 300 rise times of R2.
      - serious
-     - Not fixed. The element study (``doc/element_study.rst``) gives Cf / g of 21, 12 and 37 rise times at tt, ff and ss, 85 C and 10 pA, on the resized pixel (27, 17 and 46 on the first-cut sizes). The element variants (``doc/element_variants.rst``) show that the last device's channel carries at least 91 % of g, and that no length the primitive draws within the pixel's width reaches 300 rise times (the best, L 30, about 1.6 times the present figure).
-     - ``tclsh benches/element_study.tcl``, ``tclsh benches/element_variants.tcl`` and their tests, and the ``adaptation`` bench.
+     - Improved, not fixed. Each of the three routes was tried or computed. A longer element: the element is now two devices of L 30 um in two rows, which fits under the divider where the pixel's width holds no L 50 pair, The element study now gives Cf / g of 46, 19 and 99 rise times at tt, ff and ss, 85 C and 10 pA, against 21, 12 and 37 with L 10 um, and the ``adaptation`` bench on the extraction gives 41, 31 and 39 rise times (rise times from the ``similarity`` bench of the same run). Less junction area: the junction carries 0.044 of the 9.15 pS at ff, 85 C (``doc/element_variants.rst``), so no junction area would change the adaptation by less than 1 %. A larger divider: the adaptation time scales with Cf, so 300 rise times at ff, 85 C would need about ten times the divider's 2109 um2, against the pixel's 3000 um2. The fast side of the rise-time edge was not simulated, because a tenfold shorter rise time at 10 pA lies far outside the sizing's candidates (``doc/sizing.rst``).
+     - ``tclsh benches/element_study.tcl``, ``tclsh benches/element_variants.tcl`` and their tests, and the ``adaptation`` bench (stretch row ``adaptation_time``).
+   * - C4
+     - At 10 pA the transient figures on the extraction are set by ngspice's rounding. ``vfb`` carries femtoamperes, while its wiring holds pieces of 0.02 to 0.04 ohm and each cap_cmim 55 mohm in series, and the rounding leaves about 100 fA on the node. The rest drift read 8.19 mV at tt, 27 C, and a local step at ff, 0 C read an overshoot from 0.09 to 0.19 as the largest time step changed.
+     - serious
+     - Not fixable in the design, because the small resistances are the extraction's and the kit's. ``benches/conditioned.py`` runs the ``rest`` and ``local_step`` decks on a copy of the extraction whose resistors below 1 ohm are raised to 1 ohm and whose MIM series resistors are raised to 1 kohm. The drift at tt, 27 C then reads 0.135 mV, and the ``ac`` gain at tt and 1 nA moves from 0.257492 to 0.257489.
+     - Rows ``rest_drift_conditioned`` and ``local_overshoot_conditioned`` in ``signoff/photoreceptor.toml``, and ``tests/test_conditioned.py``. ``rest_drift`` stands in ``signoff/pending`` as a tool row.

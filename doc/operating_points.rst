@@ -16,7 +16,7 @@ units on ``vo``. The figures are in SI units as the PSP model gives them after t
 point. PSP reverses the sign of the currents and voltages of a pMOS, so that both kinds read
 positive in normal operation. The column ``id`` is the channel current, and ``id_total`` is
 the whole drain current with junction leakage, GIDL and impact ionization. At 10 pA an
-output unit carries up to 39 % more than its channel current (ff_hot), mostly through GIDL.
+output unit carries up to 36 % more than its channel current (ff_hot), mostly through GIDL.
 
 The capacitances keep PSP's signs, with ``cgg = dQg/dVg`` and ``cgx = -dQg/dVx`` for the
 other terminals, and they hold the intrinsic charge only. The overlap and fringe
@@ -39,8 +39,8 @@ M1        feedback      2 / 2      1     1        0.544   2.311   30.3        0.
 M2        amplifier     8 / 2      1     28.2     0.471   1.015   28.0        0.746 1.77     25.09
 M4        mirror_input  1.75 / 4   1     1        0.518   0.518   24.8        0.655 0.0065   11.91
 M3        mirror_output 1.75 / 4   28    1.01     0.518   2.285   24.8        0.655 0.0021   11.91
-element_a element_vo    0.3 / 10   1     1.86e-09 0.000   0.000   22.7        0.588 2.29e-05 6.07
-element_b element_vfb   0.3 / 10   1     3.73e-11 0.000   0.000   22.7        0.588 2.29e-05 6.07
+element_a element_vo    0.3 / 30   1     6.09e-10 0.000   0.000   22.7        0.588 7.51e-06 18.03
+element_b element_vfb   0.3 / 30   1     1e-11    0.000   0.000   22.7        0.588 7.52e-06 18.03
 ========= ============= ========== ===== ======== ======= ======= =========== ===== ======== ==========
 
 At 1 nA and every corner, the kappa of M1 and M2, and the gate capacitance on ``vb`` of one

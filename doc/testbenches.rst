@@ -86,22 +86,40 @@ Benches
    * - ``local_step``
      - the step transient with pixel 0 stepped alone, while the other seven stay at ``{others}`` times its photocurrent
      - the step figures of pixel 0, for the project's row ``local_overshoot``
+   * - ``rest_conditioned``, ``local_step_conditioned``
+     - the ``rest`` and ``local_step`` decks on the extraction conditioned for the solver, by ``benches/conditioned.py``
+     - the figures of those decks, for the rows ``rest_drift_conditioned`` and ``local_overshoot_conditioned``
    * - ``adaptation``
      - .op, then the step transient, run again ten times longer until the output has settled
      - ``time_constant_s``, the time in which the output returns by 1 / e from its value 100 tau_p after the step, and ``settled_run_s``, the length of the run that settled
 
 The step figures are taken in a fixed order from the waveform that the deck writes, by ``benches/step_figures.py`` with the measurement of ``model.step``, which the sizing uses as well. The settled value is the output 100 tau_p after the step. The rise time runs from 10 to 90 % of the settled value less the initial one, the overshoot is the peak above the settled value over that swing, the first peak is the first local maximum over the swing, and ``step_gain`` is the swing over ln(contrast). A step down is measured on the inverted waveform. A file that is missing, empty or garbled gives no figure.
 
-The adaptation time does not follow the light, because the element's conductance is set by the temperature and the well's leakage. The bench therefore starts with a run ten times the settling time of the step, and lengthens it tenfold until the output over the second half of the run moves by less than 5 % of its return, five runs at most (up to 1e5 settling times). A run that never settles gives no figure. At 0 C and 27 C the figure is not the element's: there the operating point holds the middle node off its rest level (see Rest drift), and the output then moves by about 0.2 V per second as the middle node finds that level, far faster than the element adapts. PSP adds 1e-15 S between drain and source of each device, so with the element's two devices in series a simulated time constant cannot exceed about Cf / 0.5 fS, near 600 s for the 0.29 pF of Cf.
+The adaptation time does not follow the light, because the element's conductance is set by the temperature and the well's leakage. The bench therefore starts with a run ten times the settling time of the step, and lengthens it tenfold until the output over the second half of the run moves by less than 5 % of its return, five runs at most (up to 1e5 settling times). A run that never settles gives no figure. At 0 C and 27 C the figure is not the element's, because there the rounding on ``vfb`` (see Rest drift and solver rounding) moves the output faster than the element adapts. PSP adds 1e-15 S between drain and source of each device, so with the element's two devices in series a simulated time constant cannot exceed about Cf / 0.5 fS, near 600 s for the 0.29 pF of Cf.
 
 The primitives have benches of their own in ``signoff/primitives.toml``: ``mirror`` (ratio error with both drains at one voltage), ``divider`` (the extracted division ratio by .ac against the drawn counts), ``element`` (the incremental conductance at 0.4 V over that at 0 V, in both directions, by .ac) and ``biascap`` (the capacitance of the extracted array).
 
-Rest drift
-----------
+Rest drift and solver rounding
+------------------------------
 
-The ``rest`` bench checks that the operating point is the rest state. Its row ``rest_drift`` allows 1.3 mV, about 1 % of a step by 1.5. It is not met. In ``signoff run signoff/photoreceptor.toml`` at the commit that added the bench, the drift was 4.7 to 6.0 mV at 10 pA over the seven corners (4.9 mV at tt, 85 C and 5.8 mV at ff, 85 C). At the commit that resized the mirror it was 3.9 to 10.0 mV, with the largest at tt, 27 C, and in a later run of the same layout 5.1 to 7.8 mV.
+The ``rest`` bench checks that the operating point is the rest state. Its row ``rest_drift`` allows 1.3 mV, about 1 % of a step by 1.5. On the extraction as signoff writes it, the outputs drift 4.6 to 7.0 mV over 100 tau_p at 10 pA (``signoff run signoff/photoreceptor.toml`` at the commit that lengthened the element), so the row is not met.
 
-Two findings from runs of the same deck by hand, at the first-cut sizes, bear on it. At 0 C and 27 C the link holds the middle node far from its rest level, as said above, and the middle node then discharges through the well diode once the paths open. At 85 C, where the operating point is the rest state, the drift still depends on how the run is solved, which points at the numerics of the transient rather than at the circuit. At tt, 85 C it was 1.7 mV with a largest step of tau_p and 4.9 mV with tau_p / 4, and 2.2 mV with the KLU solver in place of Sparse. At tt, 27 C the KLU solver gave 8.2 mV against 6.0 mV. Tighter tolerances (reltol 1e-5, vntol 1e-12) made the operating point fall back to the transient solver. The schematic group drifts as well (3.0 mV at tt, 85 C and 5.8 mV at tt, 27 C), so the extraction is not the cause, and at 27 C its output drifts down where the extracted group's drifts up. The row stays in ``signoff/pending`` until the transient benches of the overshoot and similarity rows, which start from the same operating point, settle the matter.
+The drift is ngspice's rounding, not the circuit. ``vfb`` has a DC conductance below 1 nS, while the pieces of its wiring in the R and C extraction are 0.02 to 0.04 ohm and each cap_cmim of the kit holds 55 mohm in series with its capacitor. Conductances of 20 to 50 S beside a node that carries femtoamperes leave about 100 fA of rounding current on it, which Cf integrates. At tt, 27 C and 10 pA the operating point put 99 fA through the 1 nS feedback path although no device feeds ``vfb``, and the same deck on copies of one extraction gave:
+
+=================================================== ==========
+extraction                                          drift (mV)
+=================================================== ==========
+as written                                          8.19
+wire pieces below 1 ohm raised to 1 ohm             0.79
+MIM series resistors raised to 1 kohm               3.34
+both                                                0.135
+=================================================== ==========
+
+Three attempts on the circuit and the solver left the row unmet. The element of L 30 um gave 7.3 mV against 7.3 mV at ff, 0 C. A reltol of 1e-5 gave 8.1 against 8.2 mV at tt, and 1e-6 lost the operating point at ff, 0 C. A largest step of tau_p and the KLU solver gave 1.7 and 2.2 mV against 4.9 mV at tt, 85 C, at the first-cut sizes. The schematic group drifts as well (3.0 mV at tt, 85 C), because its divider holds the same MIM resistors.
+
+``benches/conditioned.py`` therefore runs a deck again on a copy of the extraction with every resistor below 1 ohm raised to 1 ohm and the series resistor of every cap_cmim raised to 1 kohm. It builds the deck as signoff does, with the probe names of the hierarchy mapped onto the extraction's flat net names, and refuses a probe that the netlist lacks. The bench ``rest_conditioned`` gives the row ``rest_drift_conditioned``, which stands in for ``rest_drift`` in ``signoff/pending``, and ``local_step_conditioned`` gives ``local_overshoot_conditioned``. The raised resistors change nothing but the numerics: the ``ac`` gain at tt and 1 nA read 0.257492 as written and 0.257489 conditioned.
+
+The same rounding moves every transient figure at 10 pA. At ff, 0 C, a step down of pixel 0 under a surround of 10 times read an overshoot of 0.185 with a largest step of tau_p / 4, 0.104 with tau_p and 0.092 with tau_p / 16, against 0.005 and 0.010 on the conditioned copy, and a rise time of 1.9 to 2.4 tau_p against 3.2 tau_p. Two extractions of one layout gave 0.155 and 0.185 as the worst ``local_overshoot``. The rows on the extraction as written keep their own figures, and the conditioned rows show how far those are from the circuit.
 
 Operating points at 10 pA
 -------------------------

@@ -47,7 +47,7 @@ MIM_SECTION = {"tt": 1.0, "ff": 0.9, "ss": 1.1}
 FIXED = {
     "m1_w": 2.0, "m1_l": 2.0, "m2_w": 8.0, "m2_l": 2.0,
     "mirror_l": 4.0,
-    "element_w": 0.3, "element_l": 10.0,
+    "element_w": 0.3, "element_l": 30.0, "element_rows": 2,
     "divider_unit": 5.6, "compensation_unit": 3.12,
     "group_pixels": 8,
 }
@@ -312,9 +312,10 @@ def sizes_text(candidate, source):
         f"    variable mirror_l {values['mirror_l']}",
         f"    variable mirror_ratio {values['mirror_ratio']}",
         "",
-        "    # adaptive element, two sg13_hv_pmos",
+        "    # adaptive element, two sg13_hv_pmos, one to a row where rows is 2",
         f"    variable element_w {values['element_w']}",
         f"    variable element_l {values['element_l']}",
+        f"    variable element_rows {values['element_rows']}",
         "",
         "    # feedback divider, Cf is small units and Ca large units",
         f"    variable divider_unit {values['divider_unit']}",

@@ -11,20 +11,22 @@ The pixel senses the photocurrent of an external photodiode on its input `pd` th
 | `photoreceptor_pixel` | 47.8 x 53.97 | `pd` photodiode input, `vo` output, `vb` shared bias, `vdd`, `vss` |
 | `photoreceptor_group` | 434.8 x 53.99 | `pd0` to `pd7`, `vo0` to `vo7`, `vb`, `vdd`, `vss` |
 
-Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. Its mirror has 28 output units of W 1.75 um and L 4 um. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, which the sizing generates from ngspice operating points (`doc/model.rst`, section Sizing), and the pixel's outline, tracks and pitch follow from the cells placed in it.
+Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. Its mirror has 28 output units of W 1.75 um and L 4 um, and its adaptive element is two sg13_hv_pmos of W 0.3 um and L 30 um, one above the other. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, which the sizing generates from ngspice operating points (`doc/model.rst`, section Sizing), and the pixel's outline, tracks and pitch follow from the cells placed in it.
 
 | figure | limit | measured | run |
 |---|---|---|---|
 | pixel area | at most 3000 um2 | 2579.8 um2 | `signoff run signoff/photoreceptor.toml` |
 | group area per pixel | at most 3000 um2 | 2934.3 um2 | same |
-| plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.233 (ff_cold, 1 nA) to 0.347 (ss_hot, 10 nA) | same |
+| plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.231 (ff_cold, 1 nA) to 0.343 | same |
 | supply current per pixel at 1 nA | at most 200 nA | 29.1 to 29.3 nA | same |
-| gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00054 | same |
-| step overshoot, 10 pA to 10 nA, steps by 1.5 and 1/1.5 | at most 0.2 | 0.106 (ff_hot, 10 pA, up) | same |
-| rise-time spread over 10 pA to 10 nA | at most 3 | 1.27 (ss_hot) to 2.16 (ff_hot) | same |
-| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 4.4 to 8.4 mV, not met | same |
+| gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00048 | same |
+| step overshoot, 10 pA to 10 nA, steps by 1.5 and 1/1.5 | at most 0.2 | 0.024 (ff_hot, 10 pA, up) | same |
+| rise-time spread over 10 pA to 10 nA | at most 3 | 1.29 to 1.59 (ss_cold) | same |
+| overshoot of one pixel stepped under a steady surround | at most 0.2 | 0.155 (ff_hot, 10 pA, down, surround 10 times) | same |
+| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 4.6 to 7.0 mV, not met (solver rounding) | same |
+| the same on the extraction conditioned for the solver | at most 1.3 mV | 0.13 to 0.43 mV | same |
 
-The figures are from the group extracted with R and C, in the run of that command at the commit that added the step, similarity and adaptation benches. The overshoot at ff_hot and 10 pA is no ringing: the output peaks about 50 tau_p after the step and then droops, because at 85 C the element adapts within about 12 rise times (`doc/element_study.rst`). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The faults that cut the bias capacitor below one Cpd per pixel and halve the mirror are caught by no row and stand in `signoff/pending`, as do the drift row, which is the project's own (`doc/testbenches.rst`), and the local step row, which misses at ff_hot and 10 pA for a step down under a brighter surround (0.34 to 0.42 against 0.2, over two runs).
+The figures are from the group extracted with R and C, in the run of that command at the commit that lengthened the adaptive element to two devices of L 30 um. At 10 pA the transient figures on the extraction carry ngspice's rounding on the feedback node, which the drift row shows plainly. The benches `rest_conditioned` and `local_step_conditioned` run the same decks on a copy of the extraction whose sub-ohm resistors are raised, and their rows stand in for the drift row, which `signoff/pending` holds as a tool row (`doc/testbenches.rst`, section Rest drift and solver rounding). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The faults that cut the bias capacitor below one Cpd per pixel and halve the mirror are caught by no row and stand in `signoff/pending`. At 85 C and 10 pA the element adapts in 31 to 41 rise times, short of the 300 that the plan asks for (`doc/design_review.rst`, case C3).
 
 The R and C extraction moves the figures very little. At tt and 1 nA, with the same benches:
 
