@@ -9,19 +9,25 @@ CELLS = $(PRIMITIVES) $(BLOCKS)
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all layouts netlists benches points test unit clean
+.PHONY: all layouts gds netlists benches points test unit rules clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches
 	signoff run signoff/photoreceptor.toml
 
 layouts: $(CELLS:%=build/mag/%.mag)
+gds: $(CELLS:%=build/gds/%.gds)
 netlists: $(CELLS:%=build/netlist/%.spice)
 benches: build/benches/sizes.spice build/benches/element_well.spice
 
 build/mag/%.mag: layout/cells/%.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build
 	MEEPA_CELL=$* $(MAGIC) layout/build.tcl > build/$*.layout.log 2>&1 || (tail -20 build/$*.layout.log; exit 1)
+
+# each GDS holds its cell and every cell placed under it
+build/gds/%.gds: build/mag/%.mag layout/gds.tcl
+	@mkdir -p build
+	MEEPA_CELL=$* $(MAGIC) layout/gds.tcl > build/$*.gds.log 2>&1 || (tail -20 build/$*.gds.log; exit 1)
 
 build/netlist/%.spice: netlist/cells/%.tcl $(NETLIST_SOURCES)
 	tclsh netlist/write.tcl build/netlist $*
@@ -38,6 +44,8 @@ build/benches/element_well.spice: build/mag/element_pixel.mag
 # the pixel places the primitive cells, and the group places the pixel
 build/mag/photoreceptor_pixel.mag: $(PRIMITIVES:%=build/mag/%.mag)
 build/mag/photoreceptor_group.mag: build/mag/photoreceptor_pixel.mag build/mag/biascap_group.mag
+build/gds/photoreceptor_pixel.gds: $(PRIMITIVES:%=build/mag/%.mag)
+build/gds/photoreceptor_group.gds: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag
 build/netlist/photoreceptor_pixel.spice: $(wildcard netlist/cells/*.tcl)
 build/netlist/photoreceptor_group.spice: $(wildcard netlist/cells/*.tcl)
 
@@ -46,10 +54,13 @@ points: build/operating_points/operating_points.csv
 build/operating_points/operating_points.csv: benches/operating_points.tcl $(CELLS:%=build/netlist/%.spice) build/benches/sizes.spice build/benches/element_well.spice benches/dc_path.spice benches/well_diodes.spice benches/op_check.spice signoff/photoreceptor.limits.toml
 	tclsh benches/operating_points.tcl
 
+rules: gds
+	$(PYTHON) checks/layout_rules.py --report build/layout_rules/report.txt $(CELLS:%=build/gds/%.gds)
+
 unit: points
 	$(PYTHON) -m pytest -q tests
 
-test: layouts netlists benches unit
+test: layouts netlists benches rules unit
 	signoff run signoff/primitives.toml
 	signoff run signoff/photoreceptor.toml
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 and F2. The review of the changes after the first cells, which the design review of the plan records as worked on the project's own netlists, added C1 to C3, and the benches at 10 pA found C4. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
+The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 to F3. The review of the changes after the first cells, which the design review of the plan records as worked on the project's own netlists, added C1 to C3, and the benches at 10 pA found C4. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
 
 Sign-off figures in rows R1 to S3 are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault. Figures in rows C1 to C3 are from the run of the same command at the commit that moved the benches to the R and C extraction, and from ``tclsh benches/element_study.tcl``, unless a row names a later run. Figures in C4 are from ngspice runs of the signoff decks on copies of one extraction, as ``doc/testbenches.rst`` describes.
 
@@ -46,7 +46,7 @@ First review
      - The element's capacitance on ``vfb`` sits across Cf and the gate of M1 adds to Ca. With 10 fF units Acl falls 7 % below the drawn ratio.
      - minor
      - Units of about 50 fF (5.6 um square, 6 for Cf and 14 for Ca), so the divider is about 1 pF. The plan's 3 and 7 units of 100 fF were not drawn, because two odd counts cannot both be placed point-symmetric about one centre. The model counts the parasitics on ``vfb``.
-     - Extracted-against-drawn gain comparison (later work).
+     - ``extracted_gain`` bench (row ``extracted_gain_error``, at most 0.05): 0.0027 to 0.0033 over the seven corners in ``signoff sim signoff/photoreceptor.toml extracted_gain --samples 0`` at the commit that added it. The ``ac`` gain of the extracted group over that of the schematic group at tt and 1 nA is 0.9944, against 0.9970 for the Acl ratio (``doc/testbenches.rst``, section Extracted divider ratio).
    * - R7
      - Vsettle was defined through the rise time and the rise time through Vsettle.
      - minor
@@ -143,6 +143,11 @@ Found during design
      - serious
      - A layout run writes only the cell that it draws and the kit cells that it generates, never a cell that it read.
      - DRC of both sign-off configurations after a full build (``make -j8 layouts``).
+   * - F3
+     - The extraction holds no substrate coupling, so a guard ring taken away from the pixel's transistors changes no simulated figure, and neither DRC nor extraction measures the kit's latch-up tie distance (LU.b) or its wide-line spacing.
+     - serious
+     - The project's own layout check, ``checks/layout_rules.py``, measures LU.b, the wide-line spacing rules and a closed ring of taps on Metal1 around every transistor group, on the GDS of every cell.
+     - ``make rules`` in ``make test``, and the fault ``tests/faults/guard_ring_removed.patch`` of ``signoff/photoreceptor.toml``, which takes the taps out of the ptap rings of M1 and M2 and which the closed-ring rule catches. The kit's LVS catches that fault too (an untied substrate under 2 nMOS bodies in the pixel), and the check's LU.b rule reports no substrate tie. Worst LU.b distance 2.615 um, and every wide-line space at or above its limit (report ``build/layout_rules/report.txt``).
 
 
 Review of the changes after the first cells

@@ -92,12 +92,88 @@ Benches
    * - ``adaptation``
      - .op, then the step transient, run again ten times longer until the output has settled
      - ``time_constant_s``, the time in which the output returns by 1 / e from its value 100 tau_p after the step, and ``settled_run_s``, the length of the run that settled
+   * - ``extracted_gain``
+     - no simulation, the capacitances of the extraction with the MIM card of the corner
+     - ``extracted_gain_error``, the largest relative difference of Acl from the drawn ratio over the eight pixels, and ``acl_0`` to ``acl_7`` and ``drawn_acl``
 
 The step figures are taken in a fixed order from the waveform that the deck writes, by ``benches/step_figures.py`` with the measurement of ``model.step``, which the sizing uses as well. The settled value is the output 100 tau_p after the step. The rise time runs from 10 to 90 % of the settled value less the initial one, the overshoot is the peak above the settled value over that swing, the first peak is the first local maximum over the swing, and ``step_gain`` is the swing over ln(contrast). A step down is measured on the inverted waveform. A file that is missing, empty or garbled gives no figure.
 
 The adaptation time does not follow the light, because the element's conductance is set by the temperature and the well's leakage. The bench therefore starts with a run ten times the settling time of the step, and lengthens it tenfold until the output over the second half of the run moves by less than 5 % of its return, five runs at most (up to 1e5 settling times). A run that never settles gives no figure. At 0 C and 27 C the figure is not the element's, because there the rounding on ``vfb`` (see Rest drift and solver rounding) moves the output faster than the element adapts. PSP adds 1e-15 S between drain and source of each device, so with the element's two devices in series a simulated time constant cannot exceed about Cf / 0.5 fS, near 600 s for the 0.29 pF of Cf.
 
 The primitives have benches of their own in ``signoff/primitives.toml``: ``mirror`` (ratio error with both drains at one voltage), ``divider`` (the extracted division ratio by .ac against the drawn counts), ``element`` (the incremental conductance at 0.4 V over that at 0 V, in both directions, by .ac) and ``biascap`` (the capacitance of the extracted array).
+
+Extracted divider ratio
+-----------------------
+
+The bench ``extracted_gain`` (``benches/extracted_gain.py``) compares the closed-loop gain Acl of each pixel's divider in the R and C extraction with the drawn ratio (divider_small + divider_large) / divider_small of ``design/sizes.tcl``, 20/6 today. It runs no simulation. Every cap_cmim unit takes the capacitance of the kit's ``cmim_core`` card with its area and edge terms and its temperature coefficients, read from the MIM section that the header's ``.lib`` line of ``cornerCAP.lib`` names (``cap_typ`` at tt, ``cap_bcs`` at ff and ``cap_wcs`` at ss). The plain capacitors of the extraction keep their values, as in ngspice, and the pieces of one net that the R extraction split (``NET__...``) are joined.
+
+For pixel N, Cf is the capacitance from ``xpixelN_vfb`` to ``voN``, which is the small units and the parasitic capacitance between the two nets. Ca is the large units from ``vfb`` to ``vss``, and Cp is the rest of the capacitance on ``vfb``. A unit with both plates on one net is a dummy of the ring and is not counted. The element's middle node is the only other inner net of a pixel, and it floats at the frequency of the plateau. It is therefore eliminated from the network, so that the part of its coupling that it passes on to ``vo`` counts in Cf and the rest counts in Cp. Every pin other than ``voN`` is taken as AC ground. Then
+
+.. math::
+
+   A_{cl} = \frac{C_f + C_a + C_p}{C_f}
+
+and ``extracted_gain_error`` is the largest of :math:`|A_{cl} - 20/6| / (20/6)` over the eight pixels, which the row ``extracted_gain_error`` holds to at most 0.05. A netlist that is missing, empty or garbled, a netlist without cap_cmim, a pixel without Cf or Ca and a unit from ``vfb`` to any net other than ``voN`` or ``vss`` give no figure. On the schematic netlist, whose hierarchy the bench flattens, Acl is the drawn ratio.
+
+The parasitic capacitance on ``vfb`` of pixel 0 is 59.3 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - other net
+     - capacitance (fF)
+   * - ``vss``
+     - 29.0
+   * - element middle node
+     - 16.2
+   * - ``vo0``
+     - 9.1
+   * - ``vb``
+     - 2.3
+   * - ``pd0``
+     - 2.2
+   * - ``vdd``
+     - 0.5
+
+The middle node couples 17.3 fF to ``vo0`` and 4.0 fF to ``vss``, ``vdd`` and ``vb``, so 7.5 fF of its 16.2 fF reach Cf and 1.7 fF reach Cp. Capacitance towards ``vo`` raises Cf, and it weighs Acl - 1 times as much as the same capacitance to ground, so the parasitics nearly cancel. Counted whole as load, the 59.3 fF would give Acl = 3.540, 6.2 % above the drawn ratio, while ngspice shows the divider unchanged (below).
+
+The bench on the extraction at every corner (``signoff sim signoff/photoreceptor.toml extracted_gain --samples 0``) gave the same figures for all eight pixels to five digits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corners
+     - MIM section
+     - Cf (fF)
+     - Ca (fF)
+     - Cp (fF)
+     - Acl
+     - ``extracted_gain_error``
+   * - tt, tt_cold, tt_hot
+     - ``cap_typ``
+     - 304.2 to 304.3
+     - 671.0 to 671.2
+     - 35.7
+     - 3.3234
+     - 0.00298
+   * - ff_cold, ff_hot
+     - ``cap_bcs``
+     - 276.0 to 276.1
+     - 605.2 to 605.4
+     - 35.7
+     - 3.3224
+     - 0.00328
+   * - ss_cold, ss_hot
+     - ``cap_wcs``
+     - 332.4 to 332.5
+     - 736.9 to 737.1
+     - 35.7
+     - 3.3243
+     - 0.00272
+
+The edge term of the card does not scale with the section, and neither do the parasitics, so the figure differs slightly between sections.
+
+The bench was checked against the ``ac`` bench at tt and 1 nA, run once on the extraction and once on the schematic (``signoff sim signoff/photoreceptor.toml ac --corner tt --at iph=1n --samples 0``, and the same with ``--schematic``). The plateau gain read 0.257491 and 0.258932 V per e-fold, a ratio of 0.99443. The bench on the netlists of those two runs gave Acl = 3.32341 and 3.33333, a ratio of 0.99702, so the two ratios agree within 0.26 %. A copy of the same deck that printed the magnitude of v(vo) / v(vfb) of every pixel at the plateau frequency gave 3.3507 on the extraction and 3.3485 on the schematic, a ratio of 1.0007. The devices on ``vfb`` (the gate of M1 and the element) raise both by about 0.5 % over the capacitors alone. Against that ratio the bench reads the extraction 0.4 % low. The netlist holds neither the well diode nor the device capacitance on the middle node, which in ngspice hold that node at 0.41 of ``vo`` against 0.59 in the bench's network, and the bench takes ``pd`` and ``vb`` as AC ground although they move by 13 and 15 % of ``vo``. The remaining 0.6 % of the gain ratio lies outside the divider.
 
 Rest drift and solver rounding
 ------------------------------

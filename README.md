@@ -22,7 +22,9 @@ Both are drawn from the project's primitives alone. The pixel places the divider
 | gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00048 | same |
 | step overshoot, 10 pA to 10 nA, steps by 1.5 and 1/1.5 | at most 0.2 | 0.024 (ff_hot, 10 pA, up) | same |
 | rise-time spread over 10 pA to 10 nA | at most 3 | 1.29 to 1.59 (ss_cold) | same |
-| overshoot of one pixel stepped under a steady surround | at most 0.2 | 0.155 (ff_hot, 10 pA, down, surround 10 times) | same |
+| overshoot of one pixel stepped under a steady surround | at most 0.2 | 0.155 to 0.204 over three extractions, set by solver rounding at 10 pA | `signoff run signoff/photoreceptor.toml` at this and the previous commit, and `signoff sim signoff/photoreceptor.toml local_step --samples 0` |
+| the same on the extraction conditioned for the solver | at most 0.2 | 0.083 to 0.085 (ff_hot, 10 pA, up, surround 10 times) | `signoff run signoff/photoreceptor.toml` |
+| extracted Acl against the drawn 20/6 | relative error at most 0.05 | 0.0027 to 0.0033 | `signoff run signoff/photoreceptor.toml` at this commit |
 | drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 4.6 to 7.0 mV, not met (solver rounding) | same |
 | the same on the extraction conditioned for the solver | at most 1.3 mV | 0.13 to 0.43 mV | same |
 
@@ -61,6 +63,8 @@ make test
 ```
 
 `make` builds every layout, netlist and view from source and runs the photoreceptor sign-off. `make test` writes the operating points, runs the unit tests and then every sign-off configuration whole. `.ci/run` makes a Python venv in `build/venv` with numpy, scipy and pytest, runs `make test` with it and prints the open items. The Makefile uses that venv where it exists.
+
+`make rules` writes the GDS of every cell to `build/gds` (`make gds`) and runs the project's layout rule check, `checks/layout_rules.py`, on them, and `make test` runs it before the unit tests. The check measures LU.b, the wide-line spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) and the guard ring of every transistor group, prints each rule's figure for each cell and writes the same report to `build/layout_rules/report.txt`. Its doc string defines the terms of the rules. It needs the Python package klayout, which `.ci/run` installs in the venv.
 
 The tools needed are Magic, ngspice, KLayout, tclsh and Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, so it is not a sign-off either.
 
