@@ -9,16 +9,23 @@ CELLS = $(PRIMITIVES) $(BLOCKS)
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all layouts gds netlists benches points test unit rules clean
+.PHONY: all layouts gds lef netlists benches osdi points test unit rules datasheet clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists benches
+all: layouts netlists benches lef osdi
 	signoff run signoff/photoreceptor.toml
+	$(MAKE) --no-print-directory datasheet
 
 layouts: $(CELLS:%=build/mag/%.mag)
 gds: $(CELLS:%=build/gds/%.gds)
+lef: $(BLOCKS:%=build/lef/%.lef)
 netlists: $(CELLS:%=build/netlist/%.spice)
 benches: build/benches/sizes.spice build/benches/element_well.spice
+osdi: build/osdi/photoreceptor_pixel.osdi
+
+build/osdi/%.osdi: views/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
 
 build/mag/%.mag: layout/cells/%.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build
@@ -28,6 +35,11 @@ build/mag/%.mag: layout/cells/%.tcl $(LAYOUT_SOURCES)
 build/gds/%.gds: build/mag/%.mag layout/gds.tcl
 	@mkdir -p build
 	MEEPA_CELL=$* $(MAGIC) layout/gds.tcl > build/$*.gds.log 2>&1 || (tail -20 build/$*.gds.log; exit 1)
+
+# views/*.lef are copies of these, which the sign-off compares
+build/lef/%.lef: build/mag/%.mag layout/lef.tcl
+	@mkdir -p build
+	MEEPA_CELL=$* $(MAGIC) layout/lef.tcl > build/$*.lef.log 2>&1 || (tail -20 build/$*.lef.log; exit 1)
 
 build/netlist/%.spice: netlist/cells/%.tcl $(NETLIST_SOURCES)
 	tclsh netlist/write.tcl build/netlist $*
@@ -46,6 +58,8 @@ build/mag/photoreceptor_pixel.mag: $(PRIMITIVES:%=build/mag/%.mag)
 build/mag/photoreceptor_group.mag: build/mag/photoreceptor_pixel.mag build/mag/biascap_group.mag
 build/gds/photoreceptor_pixel.gds: $(PRIMITIVES:%=build/mag/%.mag)
 build/gds/photoreceptor_group.gds: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag
+build/lef/photoreceptor_pixel.lef: $(PRIMITIVES:%=build/mag/%.mag)
+build/lef/photoreceptor_group.lef: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag
 build/netlist/photoreceptor_pixel.spice: $(wildcard netlist/cells/*.tcl)
 build/netlist/photoreceptor_group.spice: $(wildcard netlist/cells/*.tcl)
 
@@ -60,9 +74,13 @@ rules: gds
 unit: points
 	$(PYTHON) -m pytest -q tests
 
-test: layouts netlists benches rules unit
+test: layouts netlists benches lef osdi rules unit
 	signoff run signoff/primitives.toml
 	signoff run signoff/photoreceptor.toml
+
+# from the last run of signoff/photoreceptor.toml, which this target does not start
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/photoreceptor
 
 clean:
 	rm -rf build

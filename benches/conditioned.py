@@ -10,7 +10,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
-STEP_MODES = ("step", "similarity")
+
+# the script and its arguments for each step mode
+POST = {
+    "step": ["step_figures.py", "step"],
+    "similarity": ["step_figures.py", "similarity"],
+    "model": ["model_comparison.py"],
+}
+STEP_MODES = tuple(POST)
 
 # wire pieces below this many ohms are raised to it
 WIRE_FLOOR = Decimal(1)
@@ -263,9 +270,10 @@ def build_deck(deck_path, header_path, netlist_path, cells):
 
 # simulation
 
-def simulate(folder, kit):
+def simulate(folder, kit, libraries=()):
     spiceinit = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
+    loads = "".join(f"osdi '{library}'\n" for library in libraries)
+    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n" + loads)
 
     # the shell may name another kit in PDK, which the kit's .spiceinit reads
     environment = dict(os.environ, PDK=KIT)
@@ -306,8 +314,9 @@ def figures(text, source):
 
 def post(folder, mode):
     """Step figures of the waveform that the deck wrote, by the signoff benches' own script."""
+    script, *options = POST[mode]
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(BENCHES / "step_figures.py"), mode], cwd=ROOT,
+    result = subprocess.run([sys.executable, str(BENCHES / script), *options], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     (folder / "post.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -322,10 +331,30 @@ def setting(name):
     return value
 
 
+def osdi_libraries(argv):
+    """The arguments without their --osdi PATH pairs, and each such library, resolved from the root."""
+    rest = []
+    libraries = []
+    position = 0
+    while position < len(argv):
+        if argv[position] != "--osdi":
+            rest.append(argv[position])
+            position += 1
+            continue
+        if position + 1 == len(argv):
+            raise ValueError("usage: --osdi needs the path of a compiled model")
+        library = (ROOT / argv[position + 1]).resolve()
+        if not library.is_file():
+            raise ValueError(f"no compiled model {library}")
+        libraries.append(library)
+        position += 2
+    return rest, libraries
+
+
 def arguments(argv):
     """Deck path and step mode from: NAME [--post MODE]."""
     if len(argv) not in (1, 3) or (len(argv) == 3 and argv[1] != "--post"):
-        raise ValueError("usage: conditioned.py DECK [--post step|similarity]")
+        raise ValueError("usage: conditioned.py DECK [--post step|similarity|model] [--osdi PATH]")
     deck = BENCHES / f"{argv[0]}.sp"
     if not deck.is_file():
         raise ValueError(f"no deck {deck}")
@@ -337,6 +366,7 @@ def arguments(argv):
 
 def main(argv):
     try:
+        argv, libraries = osdi_libraries(argv)
         deck_path, mode = arguments(argv)
         folder = pathlib.Path(setting("SIGNOFF_DIR"))
         header = pathlib.Path(setting("SIGNOFF_HEADER")).resolve()
@@ -354,7 +384,7 @@ def main(argv):
 
         deck = build_deck(deck_path, header, netlist, read_cells(text))
         (folder / "run.sp").write_text(deck)
-        found = simulate(folder, kit)
+        found = simulate(folder, kit, libraries)
         if mode is not None:
             found += post(folder, mode)
     except (OSError, ValueError) as error:

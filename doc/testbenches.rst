@@ -89,6 +89,9 @@ Benches
    * - ``rest_conditioned``, ``local_step_conditioned``
      - the ``rest`` and ``local_step`` decks on the extraction conditioned for the solver, by ``benches/conditioned.py``
      - the figures of those decks, for the rows ``rest_drift_conditioned`` and ``local_overshoot_conditioned``
+   * - ``model_step``
+     - the group and the Verilog-A model of one pixel side by side on the conditioned extraction at tt, steps by 1.5 and 1 / 1.5 at 10 pA, 1 nA and 10 nA
+     - ``gain_error`` and ``risetime_error``, the largest relative difference of the model's step gain and rise time from the group's, for the rows ``model_gain_error`` and ``model_risetime_error`` (``doc/behavioural_model.rst``)
    * - ``adaptation``
      - .op, then the step transient, run again ten times longer until the output has settled
      - ``time_constant_s``, the time in which the output returns by 1 / e from its value 100 tau_p after the step, and ``settled_run_s``, the length of the run that settled

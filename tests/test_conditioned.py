@@ -2,6 +2,7 @@ import importlib.util
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 from decimal import Decimal
@@ -228,3 +229,67 @@ def test_arguments():
 def test_bad_arguments_fail(argv, reason):
     with pytest.raises(ValueError, match=reason):
         bench.arguments(argv)
+
+
+# compiled models and the model mode
+
+def test_osdi_arguments_are_taken_out():
+    rest, libraries = bench.osdi_libraries(["model_step", "--osdi", "benches/model_step.sp", "--post", "model"])
+    assert rest == ["model_step", "--post", "model"]
+    assert libraries == [ROOT / "benches/model_step.sp"]
+    assert bench.arguments(rest) == (ROOT / "benches/model_step.sp", "model")
+
+
+def test_arguments_without_osdi_are_kept():
+    assert bench.osdi_libraries(["local_step", "--post", "step"]) == (["local_step", "--post", "step"], [])
+
+
+@pytest.mark.parametrize("argv, reason", [
+    (["model_step", "--osdi"], "needs the path"),
+    (["model_step", "--osdi", "build/osdi/nomodel.osdi"], "no compiled model"),
+])
+def test_bad_osdi_arguments_fail(argv, reason):
+    with pytest.raises(ValueError, match=reason):
+        bench.osdi_libraries(argv)
+
+
+def test_missing_compiled_model_gives_no_figure(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    result = subprocess.run([sys.executable, str(SCRIPT), "model_step", "--post", "model", "--osdi",
+                             "build/osdi/nomodel.osdi"], cwd=ROOT, env=environment, capture_output=True,
+                            text=True, timeout=60)
+    no_figure(result, "no compiled model")
+
+
+def test_model_mode_runs_the_comparison_script():
+    script, *options = bench.POST["model"]
+    assert (bench.BENCHES / script).is_file() and options == []
+    assert bench.POST["step"] == ["step_figures.py", "step"]
+    assert bench.POST["similarity"] == ["step_figures.py", "similarity"]
+
+
+def test_simulation_loads_the_compiled_model(tmp_path):
+    assert shutil.which("openvaf"), "openvaf is not on PATH"
+    library = tmp_path / "photoreceptor_pixel.osdi"
+    compiled = subprocess.run(["openvaf", str(ROOT / "views/photoreceptor_pixel.va"), "-o", str(library)],
+                              capture_output=True, text=True, timeout=300)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    (tmp_path / "run.sp").write_text("\n".join([
+        "behavioural pixel at 1 nA",
+        "Vsupply vdd 0 3.3",
+        "Nmodel pd vo vb vdd 0 meepa_pixel",
+        ".model meepa_pixel photoreceptor_pixel",
+        "Iph pd 0 1n",
+        ".control",
+        "op",
+        'echo "op_check passed"',
+        'echo "level = $&v(vo)"',
+        ".endc",
+        ".end",
+    ]) + "\n")
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / bench.KIT
+    found = dict(bench.simulate(tmp_path, kit, [library]))
+    assert f"osdi '{library}'" in (tmp_path / ".spiceinit").read_text().splitlines()
+    level = re.search(r"(?m)^\s*parameter real vo_1n = (\S+);", (ROOT / "views/photoreceptor_pixel.va").read_text())
+    assert float(found["level"]) == pytest.approx(float(level.group(1)), abs=1e-5)

@@ -1,0 +1,93 @@
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import step_figures  # noqa: E402
+from model import step  # noqa: E402
+
+COLUMNS = ["time", "v(vo0)", "v(model_vo)"]
+
+# the runs that the model_step deck writes
+RUNS = ["10p_up", "10p_down", "1n_up", "1n_down", "10n_up", "10n_down"]
+
+
+def read_waveforms(path):
+    """Time, the group's v(vo0) and the model's v(model_vo) from a wrdata file of the deck."""
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != COLUMNS:
+        raise ValueError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
+    rows = lines[1:]
+    if len(rows) < 3:
+        raise ValueError(f"{path} holds {len(rows)} rows, fewer than 3")
+    if any(len(row) != len(COLUMNS) for row in rows):
+        raise ValueError(f"{path} holds a row that is not {len(COLUMNS)} numbers")
+    data = np.array(rows, dtype=float)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def figures_of(time, output, record):
+    result = step.measure(time, output, record["step_time"], record["tau_p"], down=record["contrast"] < 1)
+    return (result.settled - result.initial) / math.log(record["contrast"]), result.rise_time / record["tau_p"]
+
+
+def relative_error(model, transistor):
+    if transistor == 0:
+        raise ValueError("the group's figure is 0, so no relative difference can be taken")
+    return abs(model - transistor) / abs(transistor)
+
+
+def compare(pairs):
+    """Largest relative difference of the model from the group over (model, group) pairs."""
+    if not pairs:
+        raise ValueError("there is no step to compare")
+    return max(relative_error(model, transistor) for model, transistor in pairs)
+
+
+def comparison_figures(folder):
+    records = {record["name"]: record for record in step_figures.read_steps(folder)}
+    if sorted(records) != sorted(RUNS):
+        raise ValueError(f"the model_step deck writes the runs {' '.join(RUNS)}, not {' '.join(records)}")
+    figures = {}
+    gains = []
+    rise_times = []
+    for name in RUNS:
+        record = records[name]
+        time, group_output, model_output = read_waveforms(folder / record["waveform"])
+        group_gain, group_rise = figures_of(time, group_output, record)
+        model_gain, model_rise = figures_of(time, model_output, record)
+        figures[f"step_gain_{name}"] = group_gain
+        figures[f"model_step_gain_{name}"] = model_gain
+        figures[f"rise_time_tau_{name}"] = group_rise
+        figures[f"model_rise_time_tau_{name}"] = model_rise
+        gains.append((model_gain, group_gain))
+        rise_times.append((model_rise, group_rise))
+    figures["gain_error"] = compare(gains)
+    figures["risetime_error"] = compare(rise_times)
+    return figures
+
+
+def main(arguments):
+    if arguments:
+        print("usage: model_comparison.py, in a run folder named by SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("model_comparison: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = comparison_figures(pathlib.Path(folder))
+    except (OSError, ValueError) as error:
+        print(f"model_comparison: no figures, {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

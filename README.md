@@ -9,7 +9,7 @@ The pixel senses the photocurrent of an external photodiode on its input `pd` th
 | cell | size (um) | ports |
 |---|---|---|
 | `photoreceptor_pixel` | 47.8 x 53.97 | `pd` photodiode input, `vo` output, `vb` shared bias, `vdd`, `vss` |
-| `photoreceptor_group` | 434.8 x 53.99 | `pd0` to `pd7`, `vo0` to `vo7`, `vb`, `vdd`, `vss` |
+| `photoreceptor_group` | 434.95 x 53.97 | `pd0` to `pd7`, `vo0` to `vo7`, `vb`, `vdd`, `vss` |
 
 Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. Its mirror has 28 output units of W 1.75 um and L 4 um, and its adaptive element is two sg13_hv_pmos of W 0.3 um and L 30 um, one above the other. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, which the sizing generates from ngspice operating points (`doc/model.rst`, section Sizing), and the pixel's outline, tracks and pitch follow from the cells placed in it.
 
@@ -62,11 +62,15 @@ make
 make test
 ```
 
-`make` builds every layout, netlist and view from source and runs the photoreceptor sign-off. `make test` writes the operating points, runs the unit tests and then every sign-off configuration whole. `.ci/run` makes a Python venv in `build/venv` with numpy, scipy and pytest, runs `make test` with it and prints the open items. The Makefile uses that venv where it exists.
+`make` builds every layout, netlist and view from source and runs the photoreceptor sign-off. `make test` writes the operating points, runs the unit tests and then every sign-off configuration whole. `.ci/run` makes a Python venv in `build/venv` with numpy, scipy, pytest, klayout and matplotlib, runs `make test` with it and prints the open items. The Makefile uses that venv where it exists.
 
 `make rules` writes the GDS of every cell to `build/gds` (`make gds`) and runs the project's layout rule check, `checks/layout_rules.py`, on them, and `make test` runs it before the unit tests. The check measures LU.b, the wide-line spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) and the guard ring of every transistor group, prints each rule's figure for each cell and writes the same report to `build/layout_rules/report.txt`. Its doc string defines the terms of the rules. It needs the Python package klayout, which `.ci/run` installs in the venv.
 
-The tools needed are Magic, ngspice, KLayout, tclsh and Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, so it is not a sign-off either.
+`make lef` writes the LEF of the pixel and the group to `build/lef` with `layout/lef.tcl` (Magic's `lef write -pinonly`, so each pin is its labelled Metal2 box and all other metal is an obstruction), and the sign-off holds the copies in `views/` equal to it. After a layout change they are refreshed with `cp build/lef/*.lef views/`. `views/` also holds the xschem symbols of both cells and a testbench of the group, `photoreceptor_group_tb.sch`. The symbols include `build/netlist/CELL.spice`, so `make netlists` must run first, and xschem is started with the kit's xschemrc, `PDK=ihp-sg13g2` and `views` on `XSCHEM_USER_LIBRARY_PATH`. `make osdi` compiles the Verilog-A model of the pixel, `views/photoreceptor_pixel.va`, with OpenVAF to `build/osdi` (`doc/behavioural_model.rst`).
+
+`make datasheet` runs `doc/datasheet.py` on the last `signoff run signoff/photoreceptor.toml` in `build/signoff/photoreceptor`, and `make` ends with it. It writes `doc/datasheet.rst` and its two plots, naming the run's commit and date, with every row of the specification, its least and greatest figure and the corner of each, and the open items. `.ci/run` installs matplotlib in the venv for it.
+
+The tools needed are Magic, ngspice, KLayout, xschem, OpenVAF, tclsh and Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, so it is not a sign-off either.
 
 ## Testbenches
 
@@ -81,6 +85,9 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 | `similarity` | four such transients at 10 pA to 10 nA | `risetime_spread` and the rise time at each current |
 | `adaptation` | the step transient, lengthened until the output has returned | `time_constant_s` |
 | `local_step` | pixel 0 stepped alone under a surround of `{others}` times its photocurrent | the step figures of pixel 0 |
+| `rest_conditioned`, `local_step_conditioned` | the `rest` and `local_step` decks on a copy of the extraction conditioned for the solver (`benches/conditioned.py`) | the figures of those decks |
+| `extracted_gain` | reads the extracted capacitors of the group | `extracted_gain_error`, Acl of each pixel against the drawn 20/6 |
+| `model_step` | the Verilog-A model beside the conditioned group, steps by 1.5 and 1/1.5 at 10 pA, 1 nA and 10 nA, at tt | `gain_error`, `risetime_error` |
 | `mirror`, `divider`, `element`, `biascap` | the primitives' own benches, in `signoff/primitives.toml` | `ratio_error`, `ratio`, `expansion`, `capacitance_pf` |
 
 `make points` (`tclsh benches/operating_points.tcl`) writes the operating points of every device of pixel 0 at the seven corners and three photocurrents, and `build/venv/bin/python -m model.sizing --write design/sizes.tcl --document doc/sizing.rst` sizes the pixel from them (`doc/model.rst`). `tclsh benches/element_study.tcl` runs the study of the adaptive element at 10 pA over tt, ff and ss at 0, 27 and 85 C, with and without the well diode, and writes `doc/element_study.rst`.
@@ -96,4 +103,6 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 | `benches/` | ngspice testbenches and the element study |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | pytest suites |
-| `doc/` | model, sizing, operating points, testbenches, element study and design review table |
+| `doc/` | model, sizing, operating points, testbenches, element study, behavioural model, design review table and the generated datasheet |
+| `views/` | xschem symbols and testbench, the generated LEF and the Verilog-A model |
+| `checks/` | the project's layout rule check |
