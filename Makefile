@@ -72,11 +72,12 @@ rules: gds
 	$(PYTHON) checks/layout_rules.py --report build/layout_rules/report.txt $(CELLS:%=build/gds/%.gds)
 
 unit: points
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m 'not after_signoff' tests
 
 test: layouts netlists benches lef osdi rules unit
 	signoff run signoff/primitives.toml
 	signoff run signoff/photoreceptor.toml
+	$(PYTHON) -m pytest -q -m after_signoff tests
 
 # from the last run of signoff/photoreceptor.toml, which this target does not start
 datasheet:

@@ -33,3 +33,7 @@ def run_magic(body, timeout=300):
 @pytest.fixture
 def magic():
     return run_magic
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "after_signoff: needs the last sign-off run, so make test runs it after the sign-off")

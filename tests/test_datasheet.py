@@ -243,8 +243,10 @@ def test_figure_against_the_report_fixture(tmp_path):
     assert "verdict PASS" in output.read_text()
 
 
-@pytest.mark.skipif(not (RUN / "report.json").is_file(), reason="no sign-off run of the photoreceptor")
+# runs after the sign-off in make test, and fails where there is no run
+@pytest.mark.after_signoff
 def test_figures_against_the_last_run(tmp_path):
+    assert (RUN / "report.json").is_file(), f"no sign-off run in {RUN}"
     result, output = run_datasheet(RUN, tmp_path, pending=PENDING)
     assert result.returncode == 0, result.stderr
     rows = spec_table(output.read_text())
