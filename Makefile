@@ -2,17 +2,18 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # the venv that .ci/run makes, where there is one
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 
-PRIMITIVES = mirror_pixel row_m1 row_m2 element_pixel divider_pixel compensation_pixel biascap_group guard_ptap guard_ntap
-BLOCKS = photoreceptor_pixel photoreceptor_group
+PRIMITIVES = mirror_pixel row_m1 row_m2 element_pixel divider_pixel compensation_pixel biascap_group guard_ptap guard_ntap \
+	row_follower row_select column_load
+BLOCKS = photoreceptor_pixel photoreceptor_group photoreceptor_column
 CELLS = $(PRIMITIVES) $(BLOCKS)
 
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all layouts gds lef netlists benches osdi points test unit rules datasheet clean
+.PHONY: all layouts gds lef netlists benches osdi points test unit rules datasheet clean scanner cosim
 .DELETE_ON_ERROR:
 
-all: layouts netlists benches lef osdi
+all: layouts netlists benches lef osdi cosim
 	signoff run signoff/photoreceptor.toml
 	$(MAKE) --no-print-directory datasheet
 
@@ -26,6 +27,25 @@ osdi: build/osdi/photoreceptor_pixel.osdi
 build/osdi/%.osdi: views/%.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
+
+# the scanner's testbench under Icarus, and its library for ngspice's d_cosim
+scanner: build/scanner/scanner_tb.vvp
+	vvp -n $<
+
+build/scanner/scanner_tb.vvp: rtl/scanner.v rtl/scanner_tb.v
+	@mkdir -p build/scanner
+	iverilog -g2012 -Wall -o $@ $^
+
+cosim: build/scanner/scanner.so
+
+# vlnggen builds in its working folder, names the library after its first source and exits
+# with 0 when Verilator fails, so the old library is removed first and the new one looked for after
+build/scanner/scanner.so: rtl/scanner.v rtl/scanner_cosim.v
+	@mkdir -p build/scanner
+	rm -rf $@ build/scanner/scanner_obj_dir
+	cd build/scanner && ngspice vlnggen -- --build-jobs 2 --top-module scanner_cosim $(addprefix $(CURDIR)/,$^) \
+		> vlnggen.log 2>&1
+	@test -f $@ || { tail -20 build/scanner/vlnggen.log; exit 1; }
 
 build/mag/%.mag: layout/cells/%.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build
@@ -62,6 +82,10 @@ build/lef/photoreceptor_pixel.lef: $(PRIMITIVES:%=build/mag/%.mag)
 build/lef/photoreceptor_group.lef: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag
 build/netlist/photoreceptor_pixel.spice: $(wildcard netlist/cells/*.tcl)
 build/netlist/photoreceptor_group.spice: $(wildcard netlist/cells/*.tcl)
+build/mag/photoreceptor_column.mag: build/mag/photoreceptor_group.mag build/mag/column_load.mag
+build/gds/photoreceptor_column.gds: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag build/mag/photoreceptor_group.mag
+build/lef/photoreceptor_column.lef: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag build/mag/photoreceptor_group.mag
+build/netlist/photoreceptor_column.spice: $(wildcard netlist/cells/*.tcl)
 
 points: build/operating_points/operating_points.csv
 
@@ -74,7 +98,7 @@ rules: gds
 unit: points
 	$(PYTHON) -m pytest -q -m 'not after_signoff' tests
 
-test: layouts netlists benches lef osdi rules unit
+test: layouts netlists benches lef osdi cosim scanner rules unit
 	signoff run signoff/primitives.toml
 	signoff run signoff/photoreceptor.toml
 	$(PYTHON) -m pytest -q -m after_signoff tests

@@ -9,7 +9,8 @@ photoreceptor group, return of the output after a step, over many adaptation tim
 .param step_time={10 * cpd * 0.025865 / iph}
 
 Vsupply vdd 0 {vdd}
-Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd 0 photoreceptor_group
+* every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
+Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 photoreceptor_group
 
 * photodiodes, stepped together
 Iph0 pd0 0 pwl(0 {iph} {step_time} {iph} {step_time * 1.0001} {contrast * iph})

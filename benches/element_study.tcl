@@ -195,7 +195,10 @@ proc study::group_deck {case group_file well} {
     set ports {}
     for {set pixel 0} {$pixel < $pixels} {incr pixel} {lappend ports pd$pixel}
     for {set pixel 0} {$pixel < $pixels} {incr pixel} {lappend ports vo$pixel}
-    lappend lines "Xdut $ports vb vdd 0 photoreceptor_group"
+    # every select off with its sel_n on vdd, and col on ground
+    lappend ports vb 0
+    for {set pixel 0} {$pixel < $pixels} {incr pixel} {lappend ports vdd}
+    lappend lines "Xdut $ports vdd 0 photoreceptor_group"
 
     lappend lines "* every pixel is stepped by the contrast 10 tau_p into the run"
     for {set pixel 0} {$pixel < $pixels} {incr pixel} {

@@ -162,7 +162,7 @@ proc points::device {cells path} {
     }
     set map {}
     foreach port [dict get $cells $cell ports] {
-        dict set map $port [expr {$port eq "vss" ? "0" : $port}]
+        dict set map $port [expr {$port in {vss col} ? "0" : [string match sel_n* $port] ? "vdd" : $port}]
     }
     set prefix xdut
     foreach name $path {
@@ -291,7 +291,10 @@ proc points::group_deck {case cells devices} {
     lappend lines ".temp [dict get $case temperature]"
     lappend lines ".param vdd=[dict get $case vdd] iph=[dict get $case iph] cpd=[dict get $case cpd]"
     lappend lines "Vsupply vdd 0 {vdd}"
-    set ports [lmap port [dict get $cells photoreceptor_group ports] {expr {$port eq "vss" ? "0" : $port}}]
+    # every select off with its sel_n on vdd, and col on ground, which loads no pixel
+    set ports [lmap port [dict get $cells photoreceptor_group ports] {
+        expr {$port in {vss col} ? "0" : [string match sel_n* $port] ? "vdd" : $port}
+    }]
     lappend lines "Xdut $ports photoreceptor_group"
 
     lappend lines "* photodiodes"

@@ -6,7 +6,8 @@ photoreceptor group, step response at 10 pA, 100 pA, 1 nA and 10 nA, all eight p
 .param vdd=3.3 iph=10p cpd=1e-13 contrast=1.5
 
 Vsupply vdd 0 {vdd}
-Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd 0 photoreceptor_group
+* every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
+Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 photoreceptor_group
 
 * photodiodes, whose step the control block places once tau_p is known
 Iph0 pd0 0 pwl(0 {iph} 1 {iph})

@@ -6,7 +6,8 @@ photoreceptor group, supply current
 .param vdd=3.3 iph=1n cpd=1e-13
 
 Vsupply vdd 0 {vdd}
-Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd 0 photoreceptor_group
+* every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
+Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 photoreceptor_group
 
 * photodiodes
 Iph0 pd0 0 {iph}

@@ -30,4 +30,14 @@ namespace eval sizes {
     variable biascap_columns 2
 
     variable group_pixels 8
+
+    # read-out: follower and active-low select in each pixel, sg13_hv_pmos
+    variable follower_w 0.3
+    variable follower_l 0.4
+    variable select_w 0.3
+    variable select_l 0.4
+
+    # column load, one sg13_hv_pmos current source from vdd into col
+    variable column_load_w 2.0
+    variable column_load_l 4.0
 }

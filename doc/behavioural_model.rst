@@ -3,7 +3,7 @@ Behavioural model
 
 The Verilog-A module ``photoreceptor_pixel`` in ``views/photoreceptor_pixel.va`` describes the large-signal behaviour of one pixel under the uniform light of its group, at tt, 27 C and 3.3 V. It has the pins of the subcircuit and can replace a pixel instance in a netlist. ``make osdi`` compiles it with OpenVAF to ``build/osdi/photoreceptor_pixel.osdi``, which ngspice loads with an ``osdi`` line in ``.spiceinit`` or ``pre_osdi`` in a control block::
 
-   Npixel pd vo vb vdd vss meepa_pixel
+   Npixel pd vo vb col sel_n vdd vss meepa_pixel
    .model meepa_pixel photoreceptor_pixel
 
 The photocurrent is the current drawn out of ``pd``, as by the testbenches' current source from ``pd`` to ground.
@@ -22,6 +22,8 @@ Pins
      - an ideal voltage source against ``vss``
    * - ``vb``
      - the diode M4, which feeds ``vb`` from ``vdd`` with the current reference exp((V(vdd) - V(vb) - bias_drop) / bias_slope)
+   * - ``col``, ``sel_n``
+     - nothing, because the model holds no read-out, so each needs a DC path in the netlist
    * - ``vdd``
      - the current of M4 and the amplifier current, amplifier_ratio times the current of the bias stage
    * - ``vss``

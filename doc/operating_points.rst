@@ -39,8 +39,8 @@ M1        feedback      2 / 2      1     1        0.544   2.311   30.3        0.
 M2        amplifier     8 / 2      1     28.2     0.471   1.015   28.0        0.746 1.77     25.09
 M4        mirror_input  1.75 / 4   1     1        0.518   0.518   24.8        0.655 0.0065   11.91
 M3        mirror_output 1.75 / 4   28    1.01     0.518   2.285   24.8        0.655 0.0021   11.91
-element_a element_vo    0.3 / 30   1     6.09e-10 0.000   0.000   22.7        0.588 7.51e-06 18.03
-element_b element_vfb   0.3 / 30   1     1e-11    0.000   0.000   22.7        0.588 7.52e-06 18.03
+element_a element_vo    0.3 / 30   1     6.54e-10 0.000   0.000   22.7        0.588 7.51e-06 18.03
+element_b element_vfb   0.3 / 30   1     1.5e-11  0.000   0.000   22.7        0.588 7.52e-06 18.03
 ========= ============= ========== ===== ======== ======= ======= =========== ===== ======== ==========
 
 At 1 nA and every corner, the kappa of M1 and M2, and the gate capacitance on ``vb`` of one

@@ -3,6 +3,8 @@ Testbenches
 
 Every testbench instantiates ``photoreceptor_group`` and models each photodiode as a current source of ``{iph}`` with the corner's ``cpd`` beside it at the input pin. The sign-off runs the decks on the group extracted with R and C (``parasitics = "rc"``). Besides the photodiodes, each deck adds two things that the extracted netlist cannot hold: the junction of each element's n-well to the substrate, and a DC path for the feedback node. Neither is part of a cell.
 
+Every deck also ties each ``sel_n`` to ``vdd`` and ``col`` to ground. No pixel is then selected, so the followers draw no current and load no pixel, and the ground is the DC path that ngspice needs on ``col``.
+
 Element well junction
 ---------------------
 

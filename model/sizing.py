@@ -50,6 +50,8 @@ FIXED = {
     "element_w": 0.3, "element_l": 30.0, "element_rows": 2,
     "divider_unit": 5.6, "compensation_unit": 3.12,
     "group_pixels": 8,
+    "follower_w": 0.3, "follower_l": 0.4, "select_w": 0.3, "select_l": 0.4,
+    "column_load_w": 2.0, "column_load_l": 4.0,
 }
 
 # candidates: mirror ratio and unit width, divider counts and the bias array of 2 by 2
@@ -331,6 +333,16 @@ def sizes_text(candidate, source):
         f"    variable biascap_columns {values['biascap_columns']}",
         "",
         f"    variable group_pixels {values['group_pixels']}",
+        "",
+        "    # read-out: follower and active-low select in each pixel, sg13_hv_pmos",
+        f"    variable follower_w {values['follower_w']}",
+        f"    variable follower_l {values['follower_l']}",
+        f"    variable select_w {values['select_w']}",
+        f"    variable select_l {values['select_l']}",
+        "",
+        "    # column load, one sg13_hv_pmos current source from vdd into col",
+        f"    variable column_load_w {values['column_load_w']}",
+        f"    variable column_load_l {values['column_load_l']}",
         "}",
     ]
     return "\n".join(lines) + "\n"

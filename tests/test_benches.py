@@ -60,7 +60,8 @@ def stand_in(levels, overrides=None, vfb=True, middle=True, tank=None):
         lines.append(f"Rvfb {feedback} vss 1meg")
         lines.append(".ends")
     ports = " ".join([f"pd{n}" for n in range(8)] + [f"vo{n}" for n in range(8)])
-    lines.append(f".subckt photoreceptor_group {ports} vb vdd vss")
+    selects = " ".join(f"sel_n{n}" for n in range(8))
+    lines.append(f".subckt photoreceptor_group {ports} vb col {selects} vdd vss")
     for pixel in range(8):
         lines.append(f"Xpixel{pixel} pd{pixel} vo{pixel} vb vdd vss stand_in_pixel{pixel}")
         lines.append(f"Vpd{pixel} pd{pixel} vss {overrides.get(('pd', pixel), levels['pd'])}")

@@ -17,7 +17,7 @@ specification = importlib.util.spec_from_file_location("conditioned", SCRIPT)
 bench = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(bench)
 
-PINS = "pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd vss"
+PINS = "pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb col sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 vdd vss"
 HEADER = "* tt iph=10p\n.temp 27\n.param vdd=3.3\n.param cpd=1e-13\n.param iph=10p\n"
 
 
@@ -147,8 +147,8 @@ def test_probe_names_of_one_and_two_levels_are_flattened():
 
 
 def test_probe_names_through_a_real_instance_are_kept():
-    netlist = (f".subckt photoreceptor_group {PINS}\nXpixel0 pd0 vo0 vb vdd vss photoreceptor_pixel\n.ends\n"
-               ".subckt photoreceptor_pixel pd vo vb vdd vss\nR1 vo vfb 1k\n.ends\n")
+    netlist = (f".subckt photoreceptor_group {PINS}\nXpixel0 pd0 vo0 vb col sel_n0 vdd vss photoreceptor_pixel\n.ends\n"
+               ".subckt photoreceptor_pixel pd vo vb col sel_n vdd vss\nR1 vo vfb 1k\n.ends\n")
     lines = bench.flatten_probes([f"Xdut {PINS} photoreceptor_group", "R1 xdut.xpixel0.vfb 0 1g"],
                                  bench.read_cells(netlist))
     assert lines[1] == "R1 xdut.xpixel0.vfb 0 1g"
@@ -278,7 +278,7 @@ def test_simulation_loads_the_compiled_model(tmp_path):
     (tmp_path / "run.sp").write_text("\n".join([
         "behavioural pixel at 1 nA",
         "Vsupply vdd 0 3.3",
-        "Nmodel pd vo vb vdd 0 meepa_pixel",
+        "Nmodel pd vo vb 0 vdd vdd 0 meepa_pixel",
         ".model meepa_pixel photoreceptor_pixel",
         "Iph pd 0 1n",
         ".control",

@@ -19,7 +19,7 @@ specification = importlib.util.spec_from_file_location("extracted_gain", SCRIPT)
 bench = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(bench)
 
-PINS = "pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd vss"
+PINS = "pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb col sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 vdd vss"
 SIZES = bench.drawn_sizes()
 DRAWN = bench.drawn_ratio(SIZES)
 SMALL, LARGE = SIZES["divider_small"], SIZES["divider_large"]

@@ -58,7 +58,7 @@ def run_model(folder, library, iph, contrast=None, cpd=1e-13, length=112.0, over
         ".endc",
         ".option gmin=1e-15 abstol=1e-15 chgtol=1e-17",
         "Vsupply vdd 0 3.3",
-        "Nmodel pd vo vb vdd 0 meepa_pixel",
+        "Nmodel pd vo vb 0 vdd vdd 0 meepa_pixel",
         f".model meepa_pixel photoreceptor_pixel {overrides}",
         f"Iph pd 0 pwl(0 {iph} 1 {iph})",
         f"Cpd pd 0 {cpd}",
@@ -132,7 +132,7 @@ def test_eight_models_share_vb_like_the_group(tmp_path, library):
              ".option gmin=1e-15 abstol=1e-15 chgtol=1e-17", "Vsupply vdd 0 3.3",
              ".model meepa_pixel photoreceptor_pixel", "Cbias vb vdd 3.6p"]
     for pixel, current in enumerate(currents):
-        lines += [f"N{pixel} pd{pixel} vo{pixel} vb vdd 0 meepa_pixel", f"I{pixel} pd{pixel} 0 {current}"]
+        lines += [f"N{pixel} pd{pixel} vo{pixel} vb 0 vdd vdd 0 meepa_pixel", f"I{pixel} pd{pixel} 0 {current}"]
     lines += [".control", "op", 'echo "bias = $&v(vb)"', 'echo "last = $&v(vo7)"', ".endc", ".end"]
     (tmp_path / "eight.sp").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "eight.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)

@@ -23,9 +23,14 @@ C {photoreceptor_pixel.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -80 -20 0 0 {name=l1 lab=pd}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l2 lab=vo}
 C {devices/lab_pin.sym} -80 20 0 0 {name=l3 lab=vb}
+C {devices/lab_pin.sym} 80 20 0 1 {name=l6 lab=col}
+C {devices/lab_pin.sym} -80 40 0 0 {name=l7 lab=sel_n}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 0 80 0 0 {name=l5 lab=vss}
 """
+
+# the testbench deselects every pixel and ties col to vss
+TESTBENCH_NETS = {"col": "vss", **{f"sel_n{pixel}": "vdd" for pixel in range(8)}}
 
 # the pins that each damaged symbol swaps, and the one that it renames
 DAMAGE = {
@@ -82,6 +87,8 @@ def netlist(schematic, library, tmp_path):
 
 
 def instance_nets(text, cell):
+    # xschem breaks a long instance line onto continuation lines
+    text = text.replace("\n+", " ")
     lines = [line.split() for line in text.splitlines()]
     found = [words for words in lines
              if len(words) > 1 and words[0].lower().startswith("x") and words[-1] == cell]
@@ -134,6 +141,7 @@ def test_instance_line_follows_subcircuit(cell, tmp_path):
     ports = subckt_ports(cell, tmp_path)
     if cell == "photoreceptor_group":
         schematic = VIEWS / "photoreceptor_group_tb.sch"
+        ports = [TESTBENCH_NETS.get(port, port) for port in ports]
     else:
         schematic = schematic_for(cell, tmp_path)
     text = netlist(schematic, VIEWS, tmp_path)
@@ -150,6 +158,8 @@ def test_damaged_symbol_is_caught(cell, damage, tmp_path):
     library = tmp_path / "library"
     library.mkdir()
     (library / f"{cell}.sym").write_text(swapped if damage == "swapped" else renamed)
+    if cell == "photoreceptor_group":
+        ports = [TESTBENCH_NETS.get(port, port) for port in ports]
     text = netlist(schematic_for(cell, library), library, tmp_path)
     assert instance_nets(text, cell) != ports
 

@@ -7,6 +7,7 @@ E {}
 T {photodiodes, one current source and 100 fF on each pd input} -1100 -520 0 0 0.3 0.3 {}
 T {pixel 0 is stepped up by 1.5 at 100 us} -1100 -490 0 0 0.25 0.25 {}
 T {vb is the group's shared bias node, brought out for probing only} -460 30 0 0 0.25 0.25 {}
+T {every sel_n is on vdd, so no pixel is selected, and col is tied to vss} 180 30 0 0 0.25 0.25 {}
 T {views must be on XSCHEM_USER_LIBRARY_PATH, and make netlists must have run} -1100 140 0 0 0.25 0.25 {}
 T {the benches' dc paths let ngspice find the operating point, and open 1 ns into the transient} -1100 170 0 0 0.25 0.25 {}
 N -1100 -430 -1040 -430 {
@@ -43,8 +44,17 @@ C {devices/lab_pin.sym} 140 -60 0 1 {name=l_vo5 lab=vo5}
 C {devices/lab_pin.sym} 140 -40 0 1 {name=l_vo6 lab=vo6}
 C {devices/lab_pin.sym} 140 -20 0 1 {name=l_vo7 lab=vo7}
 C {devices/lab_pin.sym} -140 40 0 0 {name=l_vb lab=vb}
+C {devices/lab_pin.sym} 140 40 0 1 {name=l_col lab=vss}
+C {devices/lab_pin.sym} -140 80 0 0 {name=l_sel0 lab=vdd}
+C {devices/lab_pin.sym} -140 100 0 0 {name=l_sel1 lab=vdd}
+C {devices/lab_pin.sym} -140 120 0 0 {name=l_sel2 lab=vdd}
+C {devices/lab_pin.sym} -140 140 0 0 {name=l_sel3 lab=vdd}
+C {devices/lab_pin.sym} -140 160 0 0 {name=l_sel4 lab=vdd}
+C {devices/lab_pin.sym} -140 180 0 0 {name=l_sel5 lab=vdd}
+C {devices/lab_pin.sym} -140 200 0 0 {name=l_sel6 lab=vdd}
+C {devices/lab_pin.sym} -140 220 0 0 {name=l_sel7 lab=vdd}
 C {devices/lab_pin.sym} 0 -220 0 0 {name=l_vdd lab=vdd}
-C {devices/lab_pin.sym} 0 100 0 0 {name=l_vss lab=vss}
+C {devices/lab_pin.sym} 0 280 0 0 {name=l_vss lab=vss}
 C {devices/isource.sym} -1100 -400 0 0 {name=Iph0 value="dc \{iph\} pulse(\{iph\} \{1.5 * iph\} 100u 1u 1u 1 2)"}
 C {devices/capa.sym} -1040 -400 0 0 {name=Cpd0 m=1 value=100f}
 C {devices/lab_pin.sym} -1100 -430 0 0 {name=l_d0 lab=pd0}

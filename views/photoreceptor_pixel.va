@@ -3,9 +3,10 @@
 
 `include "disciplines.vams"
 
-module photoreceptor_pixel(pd, vo, vb, vdd, vss);
-    inout pd, vo, vb, vdd, vss;
-    electrical pd, vo, vb, vdd, vss;
+// col and sel_n are ports alone, because the model holds no read-out
+module photoreceptor_pixel(pd, vo, vb, col, sel_n, vdd, vss);
+    inout pd, vo, vb, col, sel_n, vdd, vss;
+    electrical pd, vo, vb, col, sel_n, vdd, vss;
 
     // states in e-folds of current over reference: the fast loop, the bias and the
     // adapted level of the element

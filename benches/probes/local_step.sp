@@ -14,7 +14,8 @@ probe of one pixel stepped under a steady surround, on the schematic at tt and 2
 .param tau={cpd * 0.025852 / iph}
 
 Vsupply vdd 0 {vdd}
-Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd 0 photoreceptor_group
+* every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
+Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 photoreceptor_group
 
 * pixel 0 steps at 10 tau_p, the others stay at others times its photocurrent
 Iph0 pd0 0 pwl(0 {iph} {10 * tau} {iph} {10 * tau + 1e-3 * tau} {contrast * iph})

@@ -10,7 +10,7 @@ for {set pixel 1} {$pixel < $pixels} {incr pixel} {
 
 # the rails' heights, from the ports of the first pixel
 set rail {}
-foreach net {vss vb vdd} {
+foreach net {vss vb vdd col} {
     lassign [meepa::port_box pixel0 $net] - y1 - y2
     dict set rail $net [meepa::snap [expr {($y1 + $y2) / 2.0}]]
 }
@@ -40,10 +40,11 @@ bias_port top vb [expr {($x1 + $x2) / 2.0}]
 lassign [meepa::port_box bias bottom] x1 - x2
 bias_port bottom vdd [expr {($x1 + $x2) / 2.0}]
 
-# ports: each pixel's pd and vo on its bottom bus lines, the shared nets on the rails
+# ports: each pixel's pd and vo on its bottom bus lines and its sel_n, the shared nets on
+# the rails
 set boxes {}
 for {set pixel 0} {$pixel < $pixels} {incr pixel} {
-    foreach net {pd vo} {
+    foreach net {pd vo sel_n} {
         dict set boxes $net$pixel [meepa::port_box pixel$pixel $net]
     }
 }

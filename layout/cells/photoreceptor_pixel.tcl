@@ -4,6 +4,8 @@ meepa::new_cell photoreceptor_pixel
 # the outline from the capacitors' sizes
 set cells_x 4.3
 set bus {vfb 0.5 vss 1.6 vo 2.2 pd 3.0}
+set column_rail 4.25
+set column_shield 3.55
 
 proc center {box} {
     lassign $box x1 y1 x2 y2
@@ -35,6 +37,8 @@ meepa::place_cell photoreceptor_pixel mirror_pixel mirror $cells_x 34.0
 meepa::place_cell photoreceptor_pixel element_pixel element $cells_x 28.0 h
 meepa::place_cell photoreceptor_pixel row_m1 feedback $cells_x 22.0
 meepa::place_cell photoreceptor_pixel row_m2 amplifier $cells_x 14.0
+meepa::place_cell photoreceptor_pixel row_select select $cells_x 9.3
+meepa::place_cell photoreceptor_pixel row_follower follower $cells_x 4.6
 
 set cells_right 0
 set cells_top 0
@@ -47,7 +51,8 @@ set track [dict create vss 0.6 vdd 1.4 pd 2.2 vfb 3.0 vb_left 3.8 \
     vo [meepa::snap [expr {$cells_right + 0.82}]] vb_right [meepa::snap [expr {$cells_right + 1.62}]]]
 set width [meepa::snap [expr {max($compensation_right + 0.68, [dict get $track vb_right] + 0.65)}]]
 set height [meepa::snap [expr {max($divider_top, $cells_top + 5.09)}]]
-set rail [dict create vss [expr {$height - 3.72}] vb [expr {$height - 2.52}] vdd [expr {$height - 1.32}]]
+set rail [dict create vss [expr {$height - 3.72}] vb [expr {$height - 2.52}] vdd [expr {$height - 1.32}] \
+    col $column_rail]
 
 # every net: the y of each point where it meets its track
 set reach [dict create]
@@ -64,6 +69,8 @@ dict lappend reach pd [to_track amplifier g [dict get $track pd]]
 dict lappend reach vss [to_track amplifier s [dict get $track vss]]
 dict lappend reach vo [to_track amplifier d [dict get $track vo]]
 dict lappend reach vss [ring_to_track amplifier vss [dict get $track vss]]
+dict lappend reach vdd [ring_to_track select vdd [dict get $track vdd]]
+dict lappend reach vdd [ring_to_track follower vdd [dict get $track vdd]]
 
 # Metal4 ports of the capacitors, brought down to Metal3
 # a divider port at its outer edge is taken down away from the left tracks
@@ -108,6 +115,48 @@ bus_line [dict get $bus pd] [dict get $track pd] $top_x
 meepa::wire metal3 $top_x $top_y $top_x [dict get $bus pd]
 dict lappend reach pd [dict get $bus pd]
 
+# read-out: a port taken sideways on Metal2 and down or up on Metal3 to a line at y
+proc drop {instname port x y} {
+    lassign [center [meepa::port_box $instname $port]] px py
+    meepa::wire metal2 $px $py $x $py 0.2
+    meepa::via 2 $x $py
+    meepa::wire metal3 $x $py $x $y
+    meepa::via 2 $x $y
+}
+lassign [center [meepa::port_box select s]] - select_source
+lassign [center [meepa::port_box follower s]] source_x
+drop follower s $source_x $select_source
+drop follower g [expr {$cells_x - 0.75}] [dict get $bus vo]
+lassign [meepa::port_box follower d] - - follower_right
+drop follower d [expr {$follower_right + 0.6}] [dict get $bus vss]
+set column_drop [expr {$follower_right + 1.4}]
+drop select d $column_drop $column_rail
+
+# col shields: a vss line between the pd bus and the col rail, from edge to edge like the
+# rails, and a vss cover on Metal3 between the rail and what lies over it on vo (the
+# divider's Metal4 fingers and the compensation capacitor's bottom plate).
+# Unshielded, the rail coupled 4.2 fF into each pd and 0.5 fF into each vo, and a column
+# swing of 1 V would move vo by more than 1 mV.
+meepa::rect metal2 0 [expr {$column_shield - 0.1}] $width [expr {$column_shield + 0.1}]
+meepa::via 2 [dict get $track vss] $column_shield
+dict lappend reach vss $column_shield
+set cover_bottom [expr {$column_shield - 0.15}]
+set cover_top [expr {$column_rail + 0.45}]
+foreach {left right} [list [expr {$cells_x - 0.2}] [expr {$column_drop - 0.5}] \
+        [expr {$column_drop + 0.5}] [expr {[dict get $track vo] - 0.5}] \
+        [expr {[dict get $track vo] + 0.5}] [expr {$width - 0.2}]] {
+    meepa::rect metal3 $left $cover_bottom $right $cover_top
+    set pieces [expr {max(1, int(($right - $left) / 5.0))}]
+    for {set piece 0} {$piece <= $pieces} {incr piece} {
+        set x [meepa::snap [expr {$left + 0.15 + ($right - $left - 0.3) * $piece / $pieces}]]
+        meepa::via 2 $x $column_shield
+    }
+}
+
+# sel_n, on a stub left of the select's gate
+lassign [center [meepa::port_box select g]] gate_x gate_y
+meepa::wire metal2 $gate_x $gate_y [expr {$cells_x - 0.8}] $gate_y 0.2
+
 # rails from edge to edge, so that pixels placed side by side join them
 foreach {net y} $rail {
     meepa::rect metal2 0 [expr {$y - 0.3}] $width [expr {$y + 0.3}]
@@ -132,6 +181,7 @@ foreach {net y} $rail {
 }
 meepa::label_port pd metal2 20.0 [expr {[dict get $bus pd] - 0.15}] 21.0 [expr {[dict get $bus pd] + 0.15}]
 meepa::label_port vo metal2 20.0 [expr {[dict get $bus vo] - 0.15}] 21.0 [expr {[dict get $bus vo] + 0.15}]
+meepa::label_port sel_n metal2 [expr {$cells_x - 0.8}] [expr {$gate_y - 0.15}] [expr {$cells_x + 0.2}] [expr {$gate_y + 0.15}]
 
 # fixed outline, so that the group can place pixels at their pitch
 load photoreceptor_pixel

@@ -309,11 +309,22 @@ proc meepa::array {name spec} {
                 }
             }
             # and clear of a strip beside it that reaches up for another net
+            set free {left 1 right 1}
             foreach side {left right} {
                 set k [dict get $g $side]
                 if {[dict exists $reach $k] && [dict get [lindex $strips $k] net] ne [dict get $g net]} {
                     if {$side eq "left"} {set pa [expr {max($pa, $gx1 + 0.14)}]} else {set pb [expr {min($pb, $gx2 - 0.14)}]}
+                    dict set free $side 0
                 }
+            }
+            # a pad under 0.09 um2 (M1.d) grows over the strips below it that stay low, which
+            # leaves every pad of a gate 0.43 um long or more as it was
+            set short [expr {0.43 - ($pb - $pa)}]
+            set sides [expr {[dict get $free left] + [dict get $free right]}]
+            if {$short > 1e-9 && $sides > 0} {
+                set grow [expr {ceil($short / $sides * 200.0 - 1e-6) / 200.0}]
+                if {[dict get $free left]} {set pa [expr {$pa - $grow}]}
+                if {[dict get $free right]} {set pb [expr {$pb + $grow}]}
             }
             # the poly contact lies on the gate, under the pad, 0.07 um inside both
             set ca [expr {max($gx1, $pa) + 0.07}]

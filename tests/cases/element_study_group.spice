@@ -15,7 +15,7 @@ Bvo vo vss V = {level} + 10 * v(lag)
 Xelement vo vfb stand_in_element rest={rest}
 Cvfb vfb vss 1p
 .ends stand_in_pixel
-.subckt photoreceptor_group pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd vss
+.subckt photoreceptor_group pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb col sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 vdd vss
 Xpixel0 pd0 vo0 vb vdd vss stand_in_pixel level=0.8 rest=0.45
 Xpixel1 pd1 vo1 vb vdd vss stand_in_pixel
 Xpixel2 pd2 vo2 vb vdd vss stand_in_pixel

@@ -53,7 +53,7 @@ Vvo vo vss 1.0
 Xelement vo vfb stand_in_element
 Rvfb vfb vss 1meg
 .ends
-.subckt photoreceptor_group pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb vdd vss
+.subckt photoreceptor_group pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb col sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 vdd vss
 Xpixel0 pd0 vo0 vb vdd vss stand_in_pixel0
 Vpd0 pd0 vss 0.4
 Xpixel1 pd1 vo1 vb vdd vss stand_in_pixel1

@@ -1,0 +1,222 @@
+import bisect
+import math
+import os
+import pathlib
+import sys
+
+PATTERNS = ["forward", "reversed"]
+PIXELS = 8
+SCAN_COLUMNS = ["pattern", "waveform", "begin", "end", "power_w"]
+SAMPLE_COLUMNS = ["pattern", "pixel", "iph", "vo", "select_time", "sample_time", "sample"]
+TRANSFER_COLUMNS = ["vo", "col"]
+WAVEFORM_COLUMNS = ["time", "v(col)"] + [f"v(vo{pixel})" for pixel in range(PIXELS)]
+
+# col is settled once it stays within this band of its sample
+BAND = 1e-3
+
+# a column still outside the band this late in its dwell has no known final value
+SETTLED_BY = 0.9
+
+
+def read_table(path, columns):
+    """Rows of a text table whose first line names the columns, as lists of fields."""
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != columns:
+        raise ValueError(f"{path} does not start with the columns {' '.join(columns)}")
+    rows = lines[1:]
+    for fields in rows:
+        if len(fields) != len(columns):
+            raise ValueError(f"{path} holds a line of {len(fields)} fields: {' '.join(fields)}")
+    if not rows:
+        raise ValueError(f"{path} holds no row")
+    return rows
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{what} is {text}, not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is {text}")
+    return value
+
+
+def read_scans(folder):
+    scans = {}
+    for fields in read_table(folder / "scans.txt", SCAN_COLUMNS):
+        name = fields[0]
+        if name not in PATTERNS or name in scans:
+            raise ValueError(f"scans.txt lists the pattern {name} twice or by an unknown name")
+        scan = {"waveform": fields[1]}
+        for key, text in zip(SCAN_COLUMNS[2:], fields[2:]):
+            scan[key] = number(text, f"{key} of the {name} scan")
+        if scan["end"] <= scan["begin"]:
+            raise ValueError(f"the {name} scan ends at {scan['end']} s, not after it begins")
+        if scan["power_w"] <= 0:
+            raise ValueError(f"the scanner power of the {name} scan is {scan['power_w']} W")
+        scans[name] = scan
+    if sorted(scans) != sorted(PATTERNS):
+        raise ValueError(f"scans.txt lists {' '.join(scans)}, not {' '.join(PATTERNS)}")
+    return scans
+
+
+def read_samples(folder):
+    """Samples of each pattern by pixel, each with its photocurrent, vo, times and sample."""
+    samples = {name: {} for name in PATTERNS}
+    for fields in read_table(folder / "samples.txt", SAMPLE_COLUMNS):
+        name = fields[0]
+        if name not in samples:
+            raise ValueError(f"samples.txt holds the unknown pattern {name}")
+        if fields[1] not in [str(pixel) for pixel in range(PIXELS)]:
+            raise ValueError(f"samples.txt holds the pixel {fields[1]} in the {name} scan")
+        pixel = int(fields[1])
+        if pixel in samples[name]:
+            raise ValueError(f"samples.txt holds pixel {pixel} of the {name} scan twice")
+        record = {}
+        for key, text in zip(SAMPLE_COLUMNS[2:], fields[2:]):
+            record[key] = number(text, f"{key} of pixel {pixel} in the {name} scan")
+        if record["sample_time"] <= record["select_time"]:
+            raise ValueError(f"pixel {pixel} of the {name} scan is sampled before it is selected")
+        samples[name][pixel] = record
+    for name in PATTERNS:
+        missing = [str(pixel) for pixel in range(PIXELS) if pixel not in samples[name]]
+        if missing:
+            raise ValueError(f"the {name} scan has no sample of pixel {' '.join(missing)}")
+    return samples
+
+
+def read_transfer(folder):
+    points = [(number(vo, "vo of the transfer"), number(col, "col of the transfer"))
+              for vo, col in read_table(folder / "transfer.txt", TRANSFER_COLUMNS)]
+    if len(points) < 2:
+        raise ValueError("the transfer holds fewer than 2 points")
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise ValueError("the vo of the transfer does not rise from point to point")
+    return points
+
+
+def read_waveform(path):
+    """Time and the columns of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
+    rows = read_table(path, WAVEFORM_COLUMNS)
+    data = [[number(text, f"a value in {path.name}") for text in fields] for fields in rows]
+    if len(data) < 3:
+        raise ValueError(f"{path} holds {len(data)} rows, fewer than 3")
+    if any(later[0] <= earlier[0] for earlier, later in zip(data, data[1:])):
+        raise ValueError(f"the time in {path} does not rise from row to row")
+    return {name: [row[index] for row in data] for index, name in enumerate(WAVEFORM_COLUMNS)}
+
+
+def through(points, vo):
+    """col of the transfer at vo, linear between its points; vo outside them is refused."""
+    levels = [point[0] for point in points]
+    if not levels[0] <= vo <= levels[-1]:
+        raise ValueError(f"vo of {vo} V lies outside the transfer, {levels[0]} to {levels[-1]} V")
+    index = min(max(bisect.bisect_right(levels, vo), 1), len(points) - 1)
+    (x0, y0), (x1, y1) = points[index - 1], points[index]
+    return y0 + (y1 - y0) * (vo - x0) / (x1 - x0)
+
+
+def ranks(values):
+    order = sorted(range(len(values)), key=lambda index: values[index])
+    result = [0] * len(values)
+    for rank, index in enumerate(order):
+        result[index] = rank
+    return result
+
+
+def order_errors(levels, samples, transfer):
+    """Positions whose sample ranks otherwise than the pixel's own vo taken through the transfer."""
+    expected = ranks([through(transfer, level) for level in levels])
+    found = ranks(samples)
+    return sum(1 for want, got in zip(expected, found) if want != got)
+
+
+def settling(time, col, start, stop, final):
+    """Time from start until col stays within BAND of final, up to stop."""
+    first = bisect.bisect_left(time, start)
+    last = bisect.bisect_right(time, stop)
+    if last - first < 2:
+        raise ValueError(f"the waveform holds fewer than 2 points from {start} to {stop} s")
+    outside = None
+    for index in range(first, last):
+        if abs(col[index] - final) >= BAND:
+            outside = index
+    if outside is None:
+        return 0.0
+    if outside == last - 1 or time[outside] > start + SETTLED_BY * (stop - start):
+        raise ValueError(f"col is not within {BAND * 1e3:g} mV of its sample by "
+                         f"{SETTLED_BY:g} of the dwell that starts at {start} s")
+
+    # the crossing of the band between the last point outside it and the next
+    inner = outside + 1
+    before = abs(col[outside] - final) - BAND
+    after = abs(col[inner] - final) - BAND
+    crossing = time[outside] + (time[inner] - time[outside]) * before / (before - after)
+    return crossing - start
+
+
+def disturbance(waveform, begin, end, levels):
+    """Largest change of any vo between begin and end from its level before the scan."""
+    time = waveform["time"]
+    first = bisect.bisect_left(time, begin)
+    last = bisect.bisect_right(time, end)
+    if last - first < 2:
+        raise ValueError(f"the waveform holds fewer than 2 points from {begin} to {end} s")
+    largest = 0.0
+    for pixel, level in enumerate(levels):
+        trace = waveform[f"v(vo{pixel})"][first:last]
+        largest = max(largest, max(abs(value - level) for value in trace))
+    return largest
+
+
+def scan_figures(folder):
+    scans = read_scans(folder)
+    samples = read_samples(folder)
+    transfer = read_transfer(folder)
+
+    figures = {}
+    worst_settling = 0.0
+    worst_disturbance = 0.0
+    for name in PATTERNS:
+        records = [samples[name][pixel] for pixel in range(PIXELS)]
+        levels = [record["vo"] for record in records]
+        errors = order_errors(levels, [record["sample"] for record in records], transfer)
+        figures["order_errors" if name == "forward" else "reversed_errors"] = errors
+
+        scan = scans[name]
+        waveform = read_waveform(folder / scan["waveform"])
+        for pixel, record in enumerate(records):
+            if not scan["begin"] <= record["select_time"] < record["sample_time"] <= scan["end"]:
+                raise ValueError(f"pixel {pixel} of the {name} scan is selected or sampled outside the scan")
+            time = settling(waveform["time"], waveform["v(col)"], record["select_time"],
+                            record["sample_time"], record["sample"])
+            worst_settling = max(worst_settling, time)
+        worst_disturbance = max(worst_disturbance, disturbance(waveform, scan["begin"], scan["end"], levels))
+
+    figures["settling_ns"] = worst_settling * 1e9
+    figures["power_uw"] = max(scan["power_w"] for scan in scans.values()) * 1e6
+    figures["vo_disturbance_mv"] = worst_disturbance * 1e3
+    return figures
+
+
+def main(arguments):
+    if arguments:
+        print("usage: scan_figures.py, in a run folder named by SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("scan_figures: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = scan_figures(pathlib.Path(folder))
+    except (OSError, ValueError) as error:
+        print(f"scan_figures: no figures, {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

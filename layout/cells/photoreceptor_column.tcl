@@ -1,0 +1,66 @@
+meepa::new_cell photoreceptor_column
+
+# the load at the left, its vdd line and col_bias port left of it, then the group
+set supply_x 0.5
+set load_x 1.9
+meepa::place_cell photoreceptor_column column_load load $load_x 6.0
+lassign [meepa::bbox load] - - load_right
+set group_x [meepa::snap [expr {$load_right + 2.0}]]
+meepa::place_cell photoreceptor_column photoreceptor_group group $group_x 0
+
+proc center {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# the group's rails, from its ports
+set rail {}
+foreach net {vss vb vdd col} {
+    lassign [meepa::port_box group $net] - y1 - y2
+    dict set rail $net [meepa::snap [expr {($y1 + $y2) / 2.0}]]
+}
+
+# load drain to the col rail
+lassign [center [meepa::port_box load d]] drain_x drain_y
+set drop_x [expr {$group_x - 1.0}]
+meepa::wire metal2 $drain_x $drain_y $drop_x $drain_y 0.2
+meepa::via 2 $drop_x $drain_y
+meepa::wire metal3 $drop_x $drain_y $drop_x [dict get $rail col]
+meepa::via 2 $drop_x [dict get $rail col]
+meepa::wire metal2 $drop_x [dict get $rail col] [expr {$group_x + 0.5}] [dict get $rail col] 0.6
+
+# load source and ring up to the vdd rail
+lassign [meepa::port_box load vdd] x1 y1 x2 y2
+set ring_y [expr {($y1 + $y2) / 2.0}]
+meepa::rect metal1 [expr {$supply_x - 0.15}] $y1 [expr {$x1 + 0.5}] $y2
+meepa::via_stack 1 3 $supply_x $ring_y
+lassign [center [meepa::port_box load s]] source_x source_y
+meepa::wire metal2 $source_x $source_y $supply_x $source_y 0.2
+meepa::via 2 $supply_x $source_y
+meepa::wire metal3 $supply_x $ring_y $supply_x [dict get $rail vdd]
+meepa::via 2 $supply_x [dict get $rail vdd]
+meepa::wire metal2 $supply_x [dict get $rail vdd] [expr {$group_x + 0.5}] [dict get $rail vdd] 0.6
+
+# ports: the group's own, and col_bias on a stub left of the load's gate
+set boxes {}
+for {set pixel 0} {$pixel < $sizes::group_pixels} {incr pixel} {
+    foreach net {pd vo sel_n} {
+        dict set boxes $net$pixel [meepa::port_box group $net$pixel]
+    }
+}
+dict for {name box} $boxes {
+    meepa::label_port $name metal2 {*}$box
+}
+foreach {net y} $rail {
+    meepa::label_port $net metal2 [expr {$group_x + 0.15}] [expr {$y - 0.3}] [expr {$group_x + 1.15}] [expr {$y + 0.3}]
+}
+lassign [center [meepa::port_box load g]] gate_x gate_y
+meepa::wire metal2 $gate_x $gate_y [expr {$load_x - 0.7}] $gate_y 0.2
+meepa::label_port col_bias metal2 [expr {$load_x - 0.7}] [expr {$gate_y - 0.15}] [expr {$load_x + 0.3}] [expr {$gate_y + 0.15}]
+
+# fixed outline: the pixels' height, from the left edge to the group's right end
+lassign [meepa::bbox group] - - group_right
+load photoreceptor_pixel
+lassign [property FIXED_BBOX] - - - pixel_height
+load photoreceptor_column
+property FIXED_BBOX "0 0 $group_right $pixel_height"

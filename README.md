@@ -2,14 +2,15 @@
 
 MEEPA (Matched Elements for Event Photoreceptor Arrays) is a library of SG13G2 layout primitives written as Magic Tcl generators, and the self-biased adaptive photoreceptor that is built from them. Every device is an sg13_hv_nmos, an sg13_hv_pmos or a cap_cmim, and the block runs from one 3.3 V supply.
 
-The pixel senses the photocurrent of an external photodiode on its input `pd` through the feedback transistor M1. The diode-connected pMOS M4 carries that current, so the bias node `vb` follows the light, and the mirror M3 biases the common-source amplifier M2 with a ratio of the photocurrent. The output `vo` feeds back to the gate of M1 through a MIM divider, and an adaptive element of two back-to-back pMOS sets the DC level of the feedback node. Eight pixels form a group that shares one bias capacitor on `vb`, so the speed of every pixel follows the mean light of its group.
+The pixel senses the photocurrent of an external photodiode on its input `pd` through the feedback transistor M1. The diode-connected pMOS M4 carries that current, so the bias node `vb` follows the light, and the mirror M3 biases the common-source amplifier M2 with a ratio of the photocurrent. The output `vo` feeds back to the gate of M1 through a MIM divider, and an adaptive element of two back-to-back pMOS sets the DC level of the feedback node. Eight pixels form a group that shares one bias capacitor on `vb`, so the speed of every pixel follows the mean light of its group. Each pixel drives the column line `col` through its own pMOS follower and an active-low pMOS select, and the column cell adds one pMOS load on `col` (reference manual, Read-out).
 
 ## Cells
 
 | cell | size (um) | ports |
 |---|---|---|
-| `photoreceptor_pixel` | 47.8 x 53.97 | `pd` photodiode input, `vo` output, `vb` shared bias, `vdd`, `vss` |
-| `photoreceptor_group` | 434.95 x 53.97 | `pd0` to `pd7`, `vo0` to `vo7`, `vb`, `vdd`, `vss` |
+| `photoreceptor_pixel` | 47.8 x 53.97 | `pd` photodiode input, `vo` output, `vb` shared bias, `col` column line, `sel_n` select (low active), `vdd`, `vss` |
+| `photoreceptor_group` | 434.95 x 53.97 | `pd0` to `pd7`, `vo0` to `vo7`, `vb`, `col`, `sel_n0` to `sel_n7`, `vdd`, `vss` |
+| `photoreceptor_column` | 456.53 x 53.97 | the group's ports, with `col_bias` after `col` |
 
 Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. Its mirror has 28 output units of W 1.75 um and L 4 um, and its adaptive element is two sg13_hv_pmos of W 0.3 um and L 30 um, one above the other. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, which the sizing generates from ngspice operating points (`doc/model.rst`, section Sizing), and the pixel's outline, tracks and pitch follow from the cells placed in it.
 
