@@ -22,11 +22,12 @@ Both are drawn from the project's primitives alone. The pixel places the divider
 | gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00048 | same |
 | step overshoot, 10 pA to 10 nA, steps by 1.5 and 1/1.5 | at most 0.2 | 0.024 (ff_hot, 10 pA, up) | same |
 | rise-time spread over 10 pA to 10 nA | at most 3 | 1.29 to 1.59 (ss_cold) | same |
-| overshoot of one pixel stepped under a steady surround | at most 0.2 | 0.155 to 0.204 over three extractions, set by solver rounding at 10 pA | `signoff run signoff/photoreceptor.toml` at this and the previous commit, and `signoff sim signoff/photoreceptor.toml local_step --samples 0` |
+| overshoot of one pixel stepped under a steady surround | at most 0.2 | 0.155 to 0.251 over four extractions, set by solver rounding at 10 pA | `signoff run signoff/photoreceptor.toml` at this and the previous commit, and `signoff sim signoff/photoreceptor.toml local_step --samples 0` |
 | the same on the extraction conditioned for the solver | at most 0.2 | 0.083 to 0.085 (ff_hot, 10 pA, up, surround 10 times) | `signoff run signoff/photoreceptor.toml` |
+| behavioural model against the group, step gain and rise time at tt | relative error at most 0.10 each | 0.040 and 0.027 | `signoff run signoff/photoreceptor.toml` at the commit that added the views |
 | extracted Acl against the drawn 20/6 | relative error at most 0.05 | 0.0027 to 0.0033 | `signoff run signoff/photoreceptor.toml` at this commit |
-| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 4.6 to 7.0 mV, not met (solver rounding) | same |
-| the same on the extraction conditioned for the solver | at most 1.3 mV | 0.13 to 0.43 mV | same |
+| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 3.9 to 8.0 mV over two extractions, not met (solver rounding) | same, and the CI run at the commit that added the layout check |
+| the same on the extraction conditioned for the solver | at most 1.3 mV | 0.11 to 0.48 mV | same |
 
 The figures are from the group extracted with R and C, in the run of that command at the commit that lengthened the adaptive element to two devices of L 30 um. At 10 pA the transient figures on the extraction carry ngspice's rounding on the feedback node, which the drift row shows plainly. The benches `rest_conditioned` and `local_step_conditioned` run the same decks on a copy of the extraction whose sub-ohm resistors are raised, and their rows stand in for the drift row, which `signoff/pending` holds as a tool row (`doc/testbenches.rst`, section Rest drift and solver rounding). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The faults that cut the bias capacitor below one Cpd per pixel and halve the mirror are caught by no row and stand in `signoff/pending`. At 85 C and 10 pA the element adapts in 31 to 41 rise times, short of the 300 that the plan asks for (`doc/design_review.rst`, case C3).
 
