@@ -9,10 +9,10 @@ CELLS = $(PRIMITIVES) $(BLOCKS)
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all layouts gds lef netlists benches osdi points test unit rules datasheet clean
+.PHONY: all layouts gds lef netlists benches osdi points test unit rules datasheet clean scanner cosim
 .DELETE_ON_ERROR:
 
-all: layouts netlists benches lef osdi
+all: layouts netlists benches lef osdi cosim
 	signoff run signoff/photoreceptor.toml
 	$(MAKE) --no-print-directory datasheet
 
@@ -26,6 +26,25 @@ osdi: build/osdi/photoreceptor_pixel.osdi
 build/osdi/%.osdi: views/%.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
+
+# the scanner's testbench under Icarus, and its library for ngspice's d_cosim
+scanner: build/scanner/scanner_tb.vvp
+	vvp -n $<
+
+build/scanner/scanner_tb.vvp: rtl/scanner.v rtl/scanner_tb.v
+	@mkdir -p build/scanner
+	iverilog -g2012 -Wall -o $@ $^
+
+cosim: build/scanner/scanner.so
+
+# vlnggen builds in its working folder, names the library after its first source and exits
+# with 0 when Verilator fails, so the old library is removed first and the new one looked for after
+build/scanner/scanner.so: rtl/scanner.v rtl/scanner_cosim.v
+	@mkdir -p build/scanner
+	rm -rf $@ build/scanner/scanner_obj_dir
+	cd build/scanner && ngspice vlnggen -- --build-jobs 2 --top-module scanner_cosim $(addprefix $(CURDIR)/,$^) \
+		> vlnggen.log 2>&1
+	@test -f $@ || { tail -20 build/scanner/vlnggen.log; exit 1; }
 
 build/mag/%.mag: layout/cells/%.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build
@@ -74,7 +93,7 @@ rules: gds
 unit: points
 	$(PYTHON) -m pytest -q -m 'not after_signoff' tests
 
-test: layouts netlists benches lef osdi rules unit
+test: layouts netlists benches lef osdi cosim scanner rules unit
 	signoff run signoff/primitives.toml
 	signoff run signoff/photoreceptor.toml
 	$(PYTHON) -m pytest -q -m after_signoff tests

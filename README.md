@@ -71,7 +71,9 @@ make test
 
 `make datasheet` runs `doc/datasheet.py` on the last `signoff run signoff/photoreceptor.toml` in `build/signoff/photoreceptor`, and `make` ends with it. It writes `doc/datasheet.rst` and its two plots, naming the run's commit and date, with every row of the specification, its least and greatest figure and the corner of each, and the open items. `.ci/run` installs matplotlib in the venv for it.
 
-The tools needed are Magic, ngspice, KLayout, xschem, OpenVAF, tclsh and Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, so it is not a sign-off either.
+`make scanner` runs the self-checking testbench of the 8-stage scanner, `rtl/scanner.v`, under Icarus Verilog, and `make cosim` builds its library for ngspice's `d_cosim` with Verilator (`ngspice vlnggen`) in `build/scanner`. `benches/scanner.spice` places that library with bridges that drive the eight active-low selects at 0 and 3.3 V (`doc/scanner.rst`). `make test` runs both.
+
+The tools needed are Magic, ngspice, KLayout, xschem, OpenVAF, Icarus Verilog, Verilator, tclsh and Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, so it is not a sign-off either.
 
 ## Testbenches
 
@@ -107,3 +109,4 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 | `doc/` | model, sizing, operating points, testbenches, element study, behavioural model, design review table and the generated datasheet |
 | `views/` | xschem symbols and testbench, the generated LEF and the Verilog-A model |
 | `checks/` | the project's layout rule check |
+| `rtl/` | the scanner, its Icarus testbench and the wrapper of its d_cosim library |
