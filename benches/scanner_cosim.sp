@@ -2,6 +2,8 @@ scanner cosimulation, one scan of the eight select lines
 
 .include scanner.spice
 
+.option gmin=1e-15 abstol=1e-15 chgtol=1e-17
+
 .param vdd=3.3 load=50f
 
 Vscanner scan_vdd 0 {vdd}
