@@ -35,14 +35,22 @@ def numbers(text):
 
 # generator
 
-def test_generator_writes_the_committed_cases(tmp_path):
-    result = subprocess.run([sys.executable, str(GENERATOR), str(tmp_path)], capture_output=True, text=True, timeout=300)
+# the cases are GDS, which is never committed, so the tests write them first
+@pytest.fixture(scope="module", autouse=True)
+def written_cases():
+    result = subprocess.run([sys.executable, str(GENERATOR)], capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
-    written = sorted(path.name for path in tmp_path.glob("*.gds"))
-    committed = sorted(path.name for path in CASES.glob("*.gds"))
-    assert written == committed
-    for name in written:
-        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), f"{name} differs from the generator's"
+
+
+def test_generator_is_repeatable(tmp_path):
+    for folder in ("first", "second"):
+        result = subprocess.run([sys.executable, str(GENERATOR), str(tmp_path / folder)],
+                                capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stderr
+    first = sorted(path.name for path in (tmp_path / "first").glob("*.gds"))
+    assert first == sorted(path.name for path in CASES.glob("*.gds"))
+    for name in first:
+        assert (tmp_path / "first" / name).read_bytes() == (tmp_path / "second" / name).read_bytes(), name
 
 
 # LU.b
