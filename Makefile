@@ -82,7 +82,7 @@ build/lef/photoreceptor_pixel.lef: $(PRIMITIVES:%=build/mag/%.mag)
 build/lef/photoreceptor_group.lef: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag
 build/netlist/photoreceptor_pixel.spice: $(wildcard netlist/cells/*.tcl)
 build/netlist/photoreceptor_group.spice: $(wildcard netlist/cells/*.tcl)
-build/mag/photoreceptor_column.mag: build/mag/photoreceptor_group.mag build/mag/column_load.mag
+build/mag/photoreceptor_column.mag: build/mag/photoreceptor_group.mag build/mag/column_load.mag build/mag/row_follower.mag build/mag/row_select.mag
 build/gds/photoreceptor_column.gds: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag build/mag/photoreceptor_group.mag
 build/lef/photoreceptor_column.lef: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag build/mag/photoreceptor_group.mag
 build/netlist/photoreceptor_column.spice: $(wildcard netlist/cells/*.tcl)
@@ -101,6 +101,7 @@ unit: points
 test: layouts netlists benches lef osdi cosim scanner rules unit
 	signoff run signoff/primitives.toml
 	signoff run signoff/photoreceptor.toml
+	signoff run signoff/readout.toml
 	$(PYTHON) -m pytest -q -m after_signoff tests
 
 # from the last run of signoff/photoreceptor.toml, which this target does not start

@@ -9,6 +9,11 @@
 .param group_iph={8 * iph}
 .csparam check_group_iph={group_iph}
 
+* current of a column load that a read-out deck biases at the operating point, set again by
+* that deck
+.param readout_current=0
+.csparam check_readout_current={readout_current}
+
 .control
 op
 let op_passed = 0
@@ -68,7 +73,7 @@ if op_found and op_known and op_bound eq 0
 end
 
 * supply current
-let op_current_limit = 2 * (1 + check_ratio) * check_group_iph
+let op_current_limit = 2 * (1 + check_ratio) * check_group_iph + check_readout_current
 let op_known = 0
 let op_known = length(i(vsupply)) eq 1
 if op_found and op_known eq 0

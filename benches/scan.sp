@@ -3,7 +3,7 @@ photoreceptor column, eight pixels under unequal light scanned onto the column, 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
 * defaults for a run by hand; the corner's values come after them
-.param vdd=3.3 cpd=1e-13 csample=100f col_bias=2.4 dwell=1u wait=2u
+.param vdd=3.3 cpd=1e-13 csample=100f col_bias=2.4 col_park=1 dwell=1u wait=1u
 
 * eight photocurrents from 10 pA to 10 nA, 1000^(1/7) apart
 .param level0=10p level1=26.83p level2=71.97p level3=193.1p
@@ -14,8 +14,9 @@ photoreceptor column, eight pixels under unequal light scanned onto the column, 
 
 Vsupply vdd 0 {vdd}
 Vcol_bias col_bias 0 {col_bias}
-Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb col col_bias
-+ gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 vdd 0 photoreceptor_column
+Vcol_park col_park 0 {col_park}
+Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb col col_bias col_park
++ gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 park_gate vdd 0 photoreceptor_column
 Csample col 0 {csample}
 
 * photodiodes in a scrambled order, which the control block reverses for the second scan
@@ -41,24 +42,25 @@ Cpd7 pd7 0 {cpd}
 * scanner on its own supply, so that its power is read alone
 .include scanner.spice
 Vscanner scanner_vdd 0 {vdd}
-Xscanner clock reset start sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 scanner_vdd scanner
+Xscanner clock reset start sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 park_n scanner_vdd
++ scanner
 
-* clock edges at every whole dwell, reset over the first half dwell
-.param flush_end={9.5 * dwell}
+* clock edges at every whole dwell, reset over the first half dwell, and the selects held
+* off until half a dwell after the first edge
+.param flush_end={1.5 * dwell}
 .param begin={ceil((flush_end + wait) / dwell) * dwell}
 .param end={begin + 9 * dwell}
 Vclock clock 0 pulse(0 {vdd} {dwell} 1n 1n {dwell / 2 - 1n} {dwell})
 Vreset reset 0 pwl(0 {vdd} {dwell / 2} {vdd} {dwell / 2 + 1n} 0)
 
-* start over the edge at one dwell passes a token through every stage once, and start over
-* the edge at begin is the scan
-Vstart start 0 pwl(0 0 {dwell / 2} 0 {dwell / 2 + 1n} {vdd} {1.5 * dwell} {vdd} {1.5 * dwell + 1n} 0
-+ {begin - dwell / 2} 0 {begin - dwell / 2 + 1n} {vdd} {begin + dwell / 2} {vdd} {begin + dwell / 2 + 1n} 0)
+* start over the edge at begin is the scan
+Vstart start 0 pwl(0 0 {begin - dwell / 2} 0 {begin - dwell / 2 + 1n} {vdd} {begin + dwell / 2} {vdd}
++ {begin + dwell / 2 + 1n} 0)
 
-* The selects are held off from vdd until a first token has passed, so that neither
-* operating point depends on the state in which the scanner's model starts. Through the
-* scan the hold switches are open and the pass switches closed, and the scanner carries
-* the select load itself.
+* The selects are held off from vdd, and the park select on, until the reset has cleared
+* the register, so that neither operating point depends on the state in which the scanner's
+* model starts. Through the scan the hold switches are open and the pass switches closed,
+* and the scanner carries the select load itself.
 .model scan_switch sw vt=0.5 vh=0.1 ron=1 roff=1e21
 Vhold hold 0 pwl(0 1 {flush_end} 1 {flush_end + 1n} 0)
 Vpass pass 0 pwl(0 0 {flush_end} 0 {flush_end + 1n} 1)
@@ -70,6 +72,7 @@ Shold4 vdd gate4 hold 0 scan_switch
 Shold5 vdd gate5 hold 0 scan_switch
 Shold6 vdd gate6 hold 0 scan_switch
 Shold7 vdd gate7 hold 0 scan_switch
+Shold_park park_gate 0 hold 0 scan_switch
 Spass0 sel_n0 gate0 pass 0 scan_switch
 Spass1 sel_n1 gate1 pass 0 scan_switch
 Spass2 sel_n2 gate2 pass 0 scan_switch
@@ -78,6 +81,7 @@ Spass4 sel_n4 gate4 pass 0 scan_switch
 Spass5 sel_n5 gate5 pass 0 scan_switch
 Spass6 sel_n6 gate6 pass 0 scan_switch
 Spass7 sel_n7 gate7 pass 0 scan_switch
+Spass_park park_n park_gate pass 0 scan_switch
 
 * spare follower, select and load of the column's sizes on a supply of their own, the
 * follower's gate stepped over the bounds of vo
@@ -89,7 +93,7 @@ Xload col col_bias vdd vdd sg13_hv_pmos w={column_load_w * 1u} l={column_load_l 
 Vspare_supply spare_vdd 0 {vdd}
 Xspare spare_vo spare_col col_bias spare_vdd 0 column_spare
 Cspare spare_col 0 {csample}
-.param stair_start=0.2 stair_step=0.1 stairs=30 stair_time={dwell / 2}
+.param stair_start=0.2 stair_step=0.1 stairs=30 stair_time={dwell / 3}
 Vspare spare_vo 0 pwl(0 {stair_start} 1 {stair_start})
 
 .csparam scan_dwell={dwell}
@@ -107,11 +111,19 @@ Vspare spare_vo 0 pwl(0 {stair_start} 1 {stair_start})
 .include op_check.spice
 .param group_iph={level0 + level1 + level2 + level3 + level4 + level5 + level6 + level7}
 
+* the parked column draws the load current, under 1 uA at col_bias = 2.4 V at every corner
+.param readout_current=1u
+
 .control
 * benches/scan_figures.py reads the files that this block writes
 if op_passed
   set wr_singlescale
   set wr_vecnames
+
+  * the park level is the mean of the eight outputs, so that col idles near the levels it reads
+  let park_level = (v(vo0) + v(vo1) + v(vo2) + v(vo3) + v(vo4) + v(vo5) + v(vo6) + v(vo7)) / 8
+  alter vcol_park dc = $&park_level
+  echo "scan: col_park at $&park_level V"
   let half = scan_vdd / 2
   let largest_step = scan_dwell / 1000
   set largest_step = $&largest_step

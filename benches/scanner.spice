@@ -6,17 +6,19 @@
 .model scanner_select dac_bridge out_low=3.3 out_high=0 t_rise=0.5n t_fall=0.5n
 .model scanner_output dac_bridge out_low=0 out_high=3.3 t_rise=0.5n t_fall=0.5n
 
-.subckt scanner clock reset start sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 vdd
+.subckt scanner clock reset start sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 park_n vdd
 + params: clock_cap=100f
 
 Ainput [clock reset start] [clock_logic reset_logic start_logic] scanner_input
 
-* the library reports the selects active high, and the shim reports a vector most significant bit first
+* the library reports the selects active high and park_n as it is, and the shim reports a vector
+* most significant bit first
 Alogic [clock_logic reset_logic start_logic]
-+ [select7 select6 select5 select4 select3 select2 select1 select0] scanner_logic
++ [select7 select6 select5 select4 select3 select2 select1 select0 park_logic] scanner_logic
 
 Aselect [select0 select1 select2 select3 select4 select5 select6 select7]
 + [level0 level1 level2 level3 level4 level5 level6 level7] scanner_select
+Apark [park_logic] [level_park] scanner_output
 Aclock [clock_logic] [clock_level] scanner_output
 
 * output stages
@@ -63,6 +65,11 @@ Csmooth7 smooth7 0 0.5p
 Ebuffer7 drive7 0 smooth7 0 1
 Vload7 drive7 sel_n7 0
 
+Rsmooth_park level_park smooth_park 1k
+Csmooth_park smooth_park 0 0.5p
+Ebuffer_park drive_park 0 smooth_park 0 1
+Vload_park drive_park park_n 0
+
 * register load, switched once a clock cycle
 Rsmooth_clock clock_level smooth_clock 1k
 Csmooth_clock smooth_clock 0 0.5p
@@ -70,9 +77,9 @@ Ebuffer_clock drive_clock 0 smooth_clock 0 1
 Vload_clock drive_clock clock_internal 0
 Cclock clock_internal 0 {clock_cap}
 
-* supply, the charge that raises every select line and the register load
+* supply, the charge that raises every output line and the register load
 Bsupply vdd 0 i = max(i(Vload0), 0) + max(i(Vload1), 0) + max(i(Vload2), 0) + max(i(Vload3), 0)
 + + max(i(Vload4), 0) + max(i(Vload5), 0) + max(i(Vload6), 0) + max(i(Vload7), 0)
-+ + max(i(Vload_clock), 0)
++ + max(i(Vload_park), 0) + max(i(Vload_clock), 0)
 
 .ends scanner

@@ -1,4 +1,4 @@
-scanner cosimulation, one scan of the eight select lines
+scanner cosimulation, one scan of the eight select lines and the park line
 
 .include scanner.spice
 
@@ -7,14 +7,14 @@ scanner cosimulation, one scan of the eight select lines
 .param vdd=3.3 load=50f
 
 Vscanner scan_vdd 0 {vdd}
-Xscanner clock reset start sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 scan_vdd scanner
+Xscanner clock reset start sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 park_n scan_vdd scanner
 
 * rising clock edges at 50 ns and every 100 ns after it, reset until 150 ns, start over the edge at 250 ns
 Vclock clock 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Vreset reset 0 pwl(0 {vdd} 150n {vdd} 151n 0)
 Vstart start 0 pwl(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0)
 
-* select loads, a stand-in for the pixels' select switches and their wiring
+* output loads, a stand-in for the pixels' select switches, the column's park switch and their wiring
 Cload0 sel_n0 0 {load}
 Cload1 sel_n1 0 {load}
 Cload2 sel_n2 0 {load}
@@ -23,6 +23,7 @@ Cload4 sel_n4 0 {load}
 Cload5 sel_n5 0 {load}
 Cload6 sel_n6 0 {load}
 Cload7 sel_n7 0 {load}
+Cload_park park_n 0 {load}
 
 .control
 tran 0.1n 1400n
@@ -36,7 +37,15 @@ while stage < 8
   let stage = stage + 1
 end
 
-* supply over nine clock edges, which raise every select once
+* edges of the park line
+meas tran park_rise find time when v(park_n)=1.65 rise=1
+meas tran park_fall find time when v(park_n)=1.65 fall=1
+let park_rise_ns = park_rise * 1e9
+let park_fall_ns = park_fall * 1e9
+echo "park_rise_ns = $&park_rise_ns"
+echo "park_fall_ns = $&park_fall_ns"
+
+* supply over nine clock edges, which raise every select and the park line once
 meas tran charge integ i(vscanner) from=245n to=1145n
 let power_uw = -charge * mean(v(scan_vdd)) / 900n * 1e6
 echo "power_uw = $&power_uw"
@@ -44,9 +53,11 @@ echo "power_uw = $&power_uw"
 set wr_singlescale
 set wr_vecnames
 wrdata scanner_cosim.txt v(clock) v(reset) v(start) v(sel_n0) v(sel_n1) v(sel_n2) v(sel_n3) v(sel_n4) v(sel_n5) v(sel_n6) v(sel_n7)
++ v(park_n)
 
-* the stage whose select is low in the middle of each cycle, -1 for none and 8 for more than one
-linearize v(sel_n0) v(sel_n1) v(sel_n2) v(sel_n3) v(sel_n4) v(sel_n5) v(sel_n6) v(sel_n7)
+* the stage whose select is low in the middle of each cycle, -1 for none and 8 for more than one,
+* and whether the park line is low there
+linearize v(sel_n0) v(sel_n1) v(sel_n2) v(sel_n3) v(sel_n4) v(sel_n5) v(sel_n6) v(sel_n7) v(park_n)
 let slot = 0
 while slot < 12
   let index = 1000 * slot + 1000
@@ -64,6 +75,12 @@ while slot < 12
     let stage = stage + 1
   end
   echo "selected_$&slot = $&selected"
+  let parked = 0
+  let level = v(park_n)[$&index]
+  if level < 1.65
+    let parked = 1
+  end
+  echo "parked_$&slot = $&parked"
   let slot = slot + 1
 end
 .endc

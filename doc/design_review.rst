@@ -114,7 +114,7 @@ Second reading
      - The select switch joins the weak pixel output straight to the column line. On selection ``vo`` jumps by about 80 mV, two e-folds of level, and overlapping selects short two outputs together.
      - serious
      - Each pixel gets its own pMOS follower input device ahead of an active-low pMOS select, and the column shares one load. The scan bench runs at a stated dwell from 10 pA to 10 nA and compares against ``vo`` taken before selection.
-     - ``scan`` bench of ``signoff/readout.toml`` (``benches/scan.sp``): at tt on the extracted column no sample is out of place in either order, and the largest disturbance of a ``vo`` is 3.9 mV, against 1 mV (``signoff sim signoff/readout.toml scan --corner tt``, at the commit that merged the read-out). The other corners are not run yet, and the read-out stands in ``signoff/pending``.
+     - ``scan`` bench of ``signoff/readout.toml`` (``benches/scan.sp``): at all seven corners on the extracted column no sample is out of place in either order, and the largest disturbance of a ``vo`` is 0.57 to 0.74 mV, against 1 mV (``signoff run signoff/readout.toml``, at the commit that parked the column). ``signoff run signoff/readout.toml`` runs the bench in ``make test``.
    * - S3
      - An n-well of the element on ``vfb`` leaks into the floating node through its junction to the substrate, which neither the four-terminal model nor the extraction contains. A tenfold leak shortens adaptation at 10 pA to about 20 rise times.
      - serious

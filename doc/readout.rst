@@ -3,7 +3,9 @@ Read-out
 
 Each pixel buffers its output ``vo`` with its own pMOS source follower, whose drain is on ``vss``. An active-low pMOS select joins the follower's source to the column line ``col``, which runs as a rail through every pixel of the group. The column cell ``photoreceptor_column`` places the group and one column load, a pMOS current source from ``vdd`` into ``col`` with its gate on ``col_bias``. While ``sel_n`` of one pixel is low, the load current flows through that pixel's select and follower to ``vss``, and ``col`` sits one source-gate voltage of the follower, plus the small drop of the select, above ``vo``. Every other select is off and its follower's source floats. The gate of the follower is the only load that the read-out puts on ``vo``.
 
-All three devices are sg13_hv_pmos drawn with ``meepa::row``, so each sits in an ntap ring on ``vdd`` and its body is ``vdd``.
+While no pixel is selected the column is parked. A park follower of the pixel's size, with its gate on ``col_park``, drives ``col`` through a park select on ``park_n``, which the scanner asserts low whenever it holds no token (Scanner). With ``col_park`` in the middle of the pixels' outputs, ``col`` idles within about 0.15 V of every level that it reads, so the first select edge of a scan does not take it down from ``vdd``.
+
+All five devices are sg13_hv_pmos drawn with ``meepa::row``, so each sits in an ntap ring on ``vdd`` and its body is ``vdd``.
 
 Ports
 -----
@@ -18,7 +20,7 @@ Ports
    * - ``photoreceptor_group``
      - ``pd0`` to ``pd7``, ``vo0`` to ``vo7``, ``vb col``, ``sel_n0`` to ``sel_n7``, ``vdd vss``
    * - ``photoreceptor_column``
-     - ``pd0`` to ``pd7``, ``vo0`` to ``vo7``, ``vb col col_bias``, ``sel_n0`` to ``sel_n7``, ``vdd vss``
+     - ``pd0`` to ``pd7``, ``vo0`` to ``vo7``, ``vb col col_bias col_park``, ``sel_n0`` to ``sel_n7``, ``park_n vdd vss``
 
 .. list-table::
    :header-rows: 1
@@ -31,6 +33,10 @@ Ports
      - column line, shared by the eight pixels and the load
    * - ``col_bias``
      - gate of the column load, 2.20 to 2.36 V for 1 uA (below)
+   * - ``col_park``
+     - gate of the park follower, the middle of the pixels' outputs (the scan bench takes the mean of the eight)
+   * - ``park_n``
+     - park select, asserted low (0 V) while no ``sel_n`` is low
 
 Sizes
 -----
@@ -52,6 +58,10 @@ The sizes are in ``design/sizes.tcl``, which ``model.sizing`` writes from its fi
      - ``row_select``
      - 0.3 / 0.4
      - the least junction on ``col``, with a drop of 13 to 92 mV at 1 uA
+   * - park follower and park select
+     - ``row_follower``, ``row_select``
+     - 0.3 / 0.4
+     - the pixel's own cells, so that the parked column sits where a pixel at ``col_park`` would put it
    * - column load
      - ``column_load``
      - 2 / 4
@@ -123,7 +133,7 @@ The load current stays within 1.002 and 0.997 uA over the range at every corner.
 Column capacitance
 ------------------
 
-The column is loaded by its own wire, by the drain junctions of the eight selects and of the load, and by the sampling capacitor of whatever reads it. The extraction of ``photoreceptor_column`` with R and C (``signoff run signoff/readout.toml --only drc,lvs,pex``) holds 138.4 fF of wiring capacitance on ``col``, about 16 fF for each pixel, of which 107.6 fF is to ``vss`` because of the shields below. At tt an AC measurement of the extracted column gives 138.7 fF with the load off and 142.3 fF with the load biased, at col = 2 V, so the junctions add less than 1 fF. The scan bench is to place a sampling capacitance of 100 fF on ``col``, which brings the column to about 240 fF.
+The column is loaded by its own wire, by the drain junctions of the eight selects, the park select and the load, and by the sampling capacitor of whatever reads it. The extraction of ``photoreceptor_column`` with R and C (``signoff run signoff/readout.toml --only drc,lvs,pex``) holds 132.2 fF of wiring capacitance on ``col``, of which 100.0 fF is to ``vss`` because of the shields over and beside the rail. With the 100 fF sampling capacitance of the scan bench and about 3 fF of junctions and overlaps, the column holds about 235 fF.
 
 .. list-table::
    :header-rows: 1
@@ -131,31 +141,33 @@ The column is loaded by its own wire, by the drain junctions of the eight select
    * - coupling from ``col``, each pixel
      - extracted (fF)
    * - ``vo``
-     - 0.213
+     - 0.051
    * - ``pd``
-     - 0.078
+     - 0.017
    * - ``vfb``
-     - 0.048
+     - 0.003
    * - follower source
-     - 0.95
+     - 0.91
    * - ``sel_n``
      - 0.89
    * - ``col_bias`` (load only)
-     - 3.47
+     - 3.57
 
 Disturbance of vo
 -----------------
 
-A scan may move no ``vo`` by 1 mV or more, against about 0.3 pF on ``vo``. Two paths couple into ``vo``.
+A scan may move no ``vo`` by 1 mV or more. The pixel's output sits on about 0.3 pF, but a charge on ``pd`` or ``vfb`` reaches ``vo`` through the pixel's gain, at 10 pA over microseconds, so those nodes must see far less of the column than ``vo`` itself. Three paths remain.
 
-The follower's gate capacitance couples the jump of its source when its pixel is selected. With select edges of 50 ns, two pixels at 0.11 and 1.6 V selected in turn on a column of 240 fF moved the second pixel's ``vo`` by at most 0.93 mV (ff_hot, column falling from 2.55 to 1.49 V), and by 0.55 mV with edges of 200 ns. These figures are from a transient run by hand on the schematic cells with each ``vo`` held through 1 Gohm and 0.3 pF, which also settled the column to 1 mV within 0.41 us of the select edge at every corner. The scanner must therefore drive ``sel_n`` with edges of 50 ns or slower, and a dwell of 1 us per pixel leaves more than twice the settling time.
+The follower's gate capacitance couples the jump of its source when its pixel is selected, from a level just above ``vo`` to one source-gate voltage above it. This moves the selected pixel's ``vo`` by up to about 0.6 mV at tt. The wiring from the follower's source into ``vo`` adds about 0.2 mV: on an extraction where it held 0.23 fF, a forward scan at tt read 0.82 mV, and 0.61 mV with that wiring taken out of the netlist. The Metal4 link of the source (below) has since brought it to 0.17 fF.
 
-The wiring couples every swing of the column into every ``vo`` of the column, selected or not, by 0.21 fF, which is 0.7 mV for a column step of 1 V into 0.3 pF. A step over the whole range (1.25 V) therefore takes up most of the budget on its own. Two shields keep this coupling down: a ``vss`` line on Metal2 between the ``pd`` bus and the ``col`` rail, and a ``vss`` cover on Metal3 between the rail and the divider's Metal4 fingers and the compensation capacitor above it. Without them the rail coupled 4.2 fF into each ``pd`` and 0.49 fF into each ``vo``. What remains is the crossing of the ``vo`` wires over the rail and the gaps of the cover.
+The column couples every swing into every pixel, selected or not, through the wiring above and through each deselected follower's source, which follows ``col`` through the 0.91 fF of its select. Before the column was parked, the first select edge of a scan took ``col`` 1.2 V down from ``vdd`` and moved every ``vo`` by up to 1.4 mV over the following microseconds, and up to 3.9 mV before the shields were completed. Parked, the column moves by at most 0.15 V at an edge, and the pixels that are not selected move by less than 0.04 mV.
+
+The shields are a ``vss`` plate on Metal2 over the ``col`` rail, which runs on Metal1, a ``vss`` line on Metal1 between the rail and the ``pd`` bus, a ``vss`` cover on Metal3 over the plate and over the follower's and the select's straps, and a ``vss`` piece on Metal3 between the follower's gate strap and the Metal4 link of its source. The select's drain comes down to the rail on Metal1, so the plate has no opening. With the rail on Metal2 and only a ``vss`` line beside it, the Metal3 tracks of ``pd``, ``vfb`` and ``vo`` crossed it, and the column coupled 0.078 fF into each ``pd``, 0.048 fF into each ``vfb`` and 0.21 fF into each ``vo``.
 
 Layout
 ------
 
-The follower and the select sit below the amplifier in the free band under the divider, the follower at y = 4.6 um and the select at 9.3 um, both at x = 4.3 um like the other transistor cells. Their rings join the ``vdd`` track on Metal1. The ``col`` rail is a Metal2 line 0.6 um wide at y = 4.25 um from edge to edge, so that the pixels of the group join it by abutment like the other rails, and the ``vss`` shield line at 3.55 um runs from edge to edge as well. ``sel_n`` is a Metal2 pin left of the select's gate. The pixel keeps its outline of 47.8 by 53.97 um (2579.8 um2), and the group keeps 2934.3 um2 for each pixel. ``photoreceptor_column`` places the load 1.9 um from its left edge and the group 2 um to the right of it, takes the load's drain onto the ``col`` rail and its source and ring onto the ``vdd`` rail, and brings ``col_bias`` out left of the load's gate.
+The follower and the select sit below the amplifier in the free band under the divider, the follower at y = 4.6 um and the select at 9.3 um, both at x = 4.3 um like the other transistor cells. Their rings join the ``vdd`` track on Metal1. The ``col`` rail is a Metal1 line 0.6 um wide at y = 4.25 um from edge to edge, under the ``vss`` plate from 3.45 to 4.85 um, so that the pixels of the group join both by abutment like the other rails. ``sel_n`` is a Metal2 pin left of the select's gate. The pixel keeps its outline of 47.8 by 53.97 um (2579.8 um2), and the group keeps 2934.3 um2 for each pixel. ``photoreceptor_column`` places the load 1.9 um from its left edge, the park select and the park follower above it, and the group 2 um to the right of the load. The load's and the park select's drains go down to the ``col`` rail, the park follower's drain up to the ``vss`` rail, and the three rings and the load's source onto the ``vdd`` rail. ``col_bias``, ``col_park`` and ``park_n`` are Metal2 pins left of the gates.
 
 Testbenches
 -----------
@@ -182,18 +194,20 @@ The bench ``scan`` lights the eight pixels of ``photoreceptor_column`` unequally
      - 100 fF (``csample``)
    * - ``col_bias``
      - 2.4 V, a load of 463 nA at tt
+   * - ``col_park``
+     - the mean of the eight ``vo`` at the operating point, 0.98 V (ff_cold) to 1.23 V (ss_hot)
    * - dwell
      - 1 us, one clock period per stage
    * - wait before the scan
-     - 2 us (``wait``)
+     - 1 us (``wait``)
    * - sample
      - ``col`` 10 ns before the clock edge that ends the dwell
    * - largest time step
      - 1 ns
 
-Each scan is a transient of its own, from its own operating point, so the reversed pattern settles as the first one does. The DC paths and element well diodes are those of the photoreceptor testbenches, in ``benches/column_paths.spice`` because the column holds its pixels one level down. Through the operating point and the first 9.5 us the select gates are held at ``vdd`` by switches, while a first token passes through the scanner, and switches then hand the gates to the scanner. The scan starts at the first clock edge 2 us later (12 us), where each pixel's ``vo`` is recorded, ``sel_n0`` falls about 3 ns after that edge, and every following edge selects the next pixel. The run ends one dwell after the last select opens (21 us).
+Each scan is a transient of its own, from its own operating point, so the reversed pattern settles as the first one does. The DC paths and element well diodes are those of the photoreceptor testbenches, in ``benches/column_paths.spice`` because the column holds its pixels one level down. Through the operating point and the first 1.5 us the select gates are held at ``vdd`` and the park select's gate at ground by switches, while the reset clears the scanner, and switches then hand the gates to the scanner, whose ``park_n`` is low by then. The column therefore starts parked. The scan starts at the clock edge 1 us later (3 us), where each pixel's ``vo`` is recorded, ``sel_n0`` falls and ``park_n`` rises about 3 ns after that edge, and every following edge selects the next pixel. The run ends one dwell after the last select opens (12 us). The operating-point check allows 1 uA of supply current for the parked load on top of the pixels' own limit.
 
-The follower's transfer is read in the same run from a spare follower, select and load of the column's sizes, with its own supply and 100 fF. Its select gate is at ``vss``, and its follower gate steps from 0.2 to 3.1 V, the bounds of the operating-point check, by 0.1 V every 0.5 us. The spare is a schematic copy on the extraction too.
+The follower's transfer is read in the same run from a spare follower, select and load of the column's sizes, with its own supply and 100 fF. Its select gate is at ``vss``, and its follower gate steps from 0.2 to 3.1 V, the bounds of the operating-point check, by 0.1 V every 1/3 us. The spare is a schematic copy on the extraction too.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +225,7 @@ The follower's transfer is read in the same run from a spare follower, select an
    * - ``vo_disturbance_mv``
      - the largest change of any ``vo`` during the scan from its value as the scan began, over both scans, which must stay below 1 mV
 
-The scanner's power counts the charge that raises each select line, here the gate of one pixel's select and its wiring, and 100 fF of register load each clock period (Scanner, section Power). A missing or garbled file, a missing sample, a ``vo`` outside the transfer and a column that is not within 1 mV of its sample by 0.9 of the dwell give no figure.
+The scanner's power counts the charge that raises each select line and ``park_n``, here the gate of one select and its wiring, and 100 fF of register load each clock period (Scanner, section Power). A missing or garbled file, a missing sample, a ``vo`` outside the transfer and a column that is not within 1 mV of its sample by 0.9 of the dwell give no figure.
 
 Note that the order count compares ranks position by position. One sample that moves from the lowest rank to the highest shifts the rank of every other pixel and counts 8, not 1. A reversed pattern read as the forward one counts 8 as well. ``tests/test_scan_figures.py`` holds the first case as an expected failure.
 
@@ -221,27 +235,55 @@ Figures
 .. list-table::
    :header-rows: 1
 
-   * - netlist at tt
+   * - corner, R and C extraction
      - ``order_errors``
      - ``reversed_errors``
      - ``settling_ns``
      - ``power_uw``
      - ``vo_disturbance_mv``
-   * - schematic
+   * - tt
      - 0
      - 0
-     - 114.9
-     - 1.226
-     - 1.447
-   * - R and C extraction
-     - no figure (5)
-     - no figure (5)
-     - no figure
-     - no figure (1.792)
-     - no figure (164.6)
+     - 270.7
+     - 1.631
+     - 0.683
+   * - tt_cold
+     - 0
+     - 0
+     - 275.0
+     - 1.628
+     - 0.738
+   * - tt_hot
+     - 0
+     - 0
+     - 262.0
+     - 1.680
+     - 0.614
+   * - ff_cold
+     - 0
+     - 0
+     - 206.8
+     - 1.647
+     - 0.715
+   * - ff_hot
+     - 0
+     - 0
+     - 215.4
+     - 1.614
+     - 0.654
+   * - ss_cold
+     - 0
+     - 0
+     - 389.4
+     - 1.650
+     - 0.717
+   * - ss_hot
+     - 0
+     - 0
+     - 328.7
+     - 1.671
+     - 0.569
 
-The runs were ``signoff sim signoff/readout.toml scan --corner tt --samples 0 --schematic`` and the same without ``--schematic``. On the schematic the samples rise with ``vo`` by 0.75 V per volt, from 2.046 V at 10 pA to 2.216 V at 10 nA. The largest disturbance is that of the first pixel selected, whose select edge takes ``col`` down from ``vdd`` by 1.2 V, and every later edge moves a ``vo`` by 0.42 mV at most. The first edge of a scan also sets the settling time.
+The run was ``signoff run signoff/readout.toml`` at the commit that parked the column, which ended in ``SIGNOFF PASS``. An earlier ``signoff sim signoff/readout.toml scan --samples 0`` on another extraction of the same layout read the same counts, settling within 0.5 ns and disturbances within 0.01 mV, but scanner powers of 1.559 to 1.703 uW. At tt the samples rise with ``vo`` by 0.75 V per volt, from 2.046 V at 10 pA to 2.217 V at 10 nA, and the largest disturbance is that of a selected pixel. ``scan_order`` and ``scan_reversed`` are met at every corner.
 
-On the extraction the post script gave no figure, because ``col`` was not within 1 mV of its sample by 0.9 of the first dwell. The figures in parentheses were taken from the same files by the functions of the script. ``col`` couples 4.2 fF to each ``pd`` in the extraction, and its first fall of 1.16 V pushes every ``pd`` down, so every ``vo`` rises by 50 to 164 mV over the following microseconds, at 10 pA the most. The samples then follow the moving outputs and five of eight are out of place in each scan. The coupling must be removed from the layout before the rows can be met.
-
-The settling time can be checked by hand at tt. The follower carries the load current of 463 nA with gm + gmb = 5.66 uS, and the select conducts 39 uS, so the column sees 1 / 5.66 uS + 25.6 kohm = 202 kohm. ``col`` holds 103 fF of wiring in the extraction, 100 fF of ``csample`` and about 3 fF of drain junctions and overlaps, 206 fF in all, or 103 fF on the schematic. The time constant is 21 ns on the schematic and 42 ns on the extraction, and a linear step of 1.2 V settles to 1 mV in ln(1200) = 7.1 time constants, 147 ns and 295 ns. The schematic reads 114.9 ns, below the linear figure, because the follower conducts far more than the load current while ``col`` falls.
+The settling time can be checked by hand at tt. The follower carries the load current of 463 nA with gm + gmb = 5.66 uS, and the select conducts 39 uS, so the column sees 1 / 5.66 uS + 25.6 kohm = 202 kohm. With 235 fF on ``col`` the time constant is 47 ns. The largest step between two pixels at tt is 0.145 V, which settles to 1 mV in ln(145) = 5.0 time constants, 236 ns. The bench reads 204 ns for the falling step of 0.148 V and 271 ns for the rising step of 0.145 V, because the follower conducts more than the load current while ``col`` falls and less while it rises.

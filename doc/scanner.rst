@@ -1,7 +1,7 @@
 Scanner
 =======
 
-The scanner selects the eight pixels of a group one after another for readout. It is a one-hot shift register of eight stages, described in ``rtl/scanner.v`` as the module ``scanner``, and each stage drives one active-low select line. A token enters only at stage 0 on a start, which clears the other stages at the same edge, so the register never holds more than one token.
+The scanner selects the eight pixels of a group one after another for readout. It is a one-hot shift register of eight stages, described in ``rtl/scanner.v`` as the module ``scanner``, and each stage drives one active-low select line. A ninth output, ``park_n``, is low while no stage holds the token. A token enters only at stage 0 on a start, which clears the other stages at the same edge, so the register never holds more than one token.
 
 Ports
 -----
@@ -24,18 +24,23 @@ Ports
    * - ``select_n[7:0]``
      - output
      - ``select_n[k]`` is low while stage k holds the token
+   * - ``park_n``
+     - output
+     - low while no stage holds the token
 
 Operation
 ---------
 
 After reset no stage holds the token and every select line is high. A rising clock edge with ``start`` high loads the token into stage 0 and clears every other stage. Each following rising edge moves the token one stage on, so ``select_n[k]`` is low for exactly one clock period, k periods after the start. The edge after stage 7 shifts the token out, and all select lines stay high until the next start. While a scan is under way exactly one select line is low.
 
+``park_n`` is the OR of the eight stages. It is low after reset and between scans, rises with the falling edge of ``select_n[0]`` and falls again with the rising edge of ``select_n[7]``. The column read-out uses it to park the column line on a reference follower while no pixel is selected. The column then waits at the reference level instead of ``vdd``, and the first select edge of a scan does not have to pull it down from the supply.
+
 A start during a scan restarts it from stage 0. With ``start`` held high over several edges the token stays in stage 0, and it moves on from the first edge after ``start`` falls. Reset clears the register at once, without a clock edge, and it wins over ``start``.
 
 Testbench
 ---------
 
-``rtl/scanner_tb.v`` is a self-checking testbench for Icarus Verilog. It checks the select lines after reset, through a whole scan one clock at a time, after a start at stage 4, with ``start`` held over two edges, after a reset raised between two edges at stage 5, and with reset and start together. It prints ``scanner_tb PASS``, or ``scanner_tb FAIL`` with the count of errors and ends with ``$fatal``, so ``vvp`` exits with a non-zero status. ``make scanner`` compiles and runs it, and ``make test`` depends on that target.
+``rtl/scanner_tb.v`` is a self-checking testbench for Icarus Verilog. It checks the select lines and ``park_n`` after reset, through a whole scan one clock at a time, after a start at stage 4, with ``start`` held over two edges, after a reset raised between two edges at stage 5, and with reset and start together. It prints ``scanner_tb PASS``, or ``scanner_tb FAIL`` with the count of errors and ends with ``$fatal``, so ``vvp`` exits with a non-zero status. ``make scanner`` compiles and runs it, and ``make test`` depends on that target.
 
 ``tests/test_scanner.py`` runs the same testbench with ``iverilog`` and ``vvp`` and fails when either tool is missing. It then applies each of the following faults to a copy of the RTL, whose first line marks the copy as a deliberate test bug, and expects the testbench to fail.
 
@@ -52,6 +57,10 @@ Testbench
      - the reset is synchronous
    * - ``token_wraps_around``
      - the token returns from stage 7 to stage 0
+   * - ``park_misses_stage_7``
+     - ``park_n`` ignores stage 7
+   * - ``park_inverted``
+     - ``park_n`` is high while idle
 
 Cosimulation model
 ------------------
@@ -62,13 +71,15 @@ Cosimulation model
 
 The result is ``build/scanner/scanner.so``, named after the first source, with the Verilator output in ``build/scanner/scanner_obj_dir`` and the log in ``build/scanner/vlnggen.log``. The build uses Verilator's default flags with ``-fpic`` and ``-Os``. The script exits with status 0 even when Verilator fails, so the Makefile removes the old library first and checks that a new one was written.
 
-The top of the library is ``scanner_cosim``, which instantiates ``scanner`` and presents its selects active high as ``select[7:0]``, and the subcircuit inverts them back. ``d_cosim`` starts every output at 0 before the model has reported anything, and the shim keeps the last state that it reported from one run to the next, in the same ngspice session. With active-high selects both of these starting states are the idle state of the register, so every select line is high in the operating point whatever the level of ``reset``, and a second transient in the same session scans like the first.
+The top of the library is ``scanner_cosim``, which instantiates ``scanner``, presents its selects active high as ``select[7:0]`` and passes ``park_n`` through unchanged. The subcircuit inverts the selects back. The shim lists the outputs in the order of declaration with a vector's most significant bit first, so the outputs of the ``d_cosim`` instance are ``select[7]`` to ``select[0]`` followed by ``park_n``.
+
+``d_cosim`` starts every output at 0 before the model has reported anything, and the shim keeps the last state that it reported from one run to the next, in the same ngspice session. Every output of the library is 0 while the register is idle, and both of these starting states are therefore the idle state. Every select line is high and ``park_n`` is low in the operating point whatever the level of ``reset``, and a second transient in the same session scans like the first. Note that the shim reports an output only when it changes. An output that idled at 1 would stay at 0 through the idle part of a second transient, which is why ``park_n`` is not inverted like the selects.
 
 ``benches/scanner.spice`` holds the subcircuit ``scanner`` and its models, for a testbench to include::
 
    .include scanner.spice
    Vscanner scanner_vdd 0 {vdd}
-   Xscanner clock reset start sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 scanner_vdd scanner
+   Xscanner clock reset start sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 park_n scanner_vdd scanner
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +90,8 @@ The top of the library is ``scanner_cosim``, which instantiates ``scanner`` and 
      - analog inputs at 0 and 3.3 V, read by ``adc_bridge`` instances with one threshold at 1.65 V and a delay of 1 ns
    * - ``sel_n0`` to ``sel_n7``
      - analog outputs at 0 and 3.3 V, ``sel_n0`` for stage 0, each driven by an ideal buffer
+   * - ``park_n``
+     - analog output at 0 and 3.3 V, driven like a select line
    * - ``vdd``
      - the supply that the model draws its current from, at 3.3 V
 
@@ -88,19 +101,21 @@ The library path is given as ``$ROOT/build/scanner/scanner.so``. The sign-off re
 
 A select line crosses 1.65 V 2.4 ns after its clock edge does (1 ns in the input bridge, 1 ns in ``d_cosim`` and the rest in the output stage). Each output is a ``dac_bridge`` ramp of 0.5 ns smoothed by an RC of 0.5 ns in front of the buffer, which gives rise and fall times of 1.1 ns from 10 to 90 %, whatever the load. The RC keeps the solver's step small over the edge. Without it, trapezoidal integration leaves the current of an ideal ramp into a capacitor ringing about zero after the ramp, and that ringing would be counted as supply charge.
 
+``park_n`` has the same output stage behind a non-inverting ``dac_bridge``. It crosses 1.65 V 2.7 ns after its clock edge, 0.3 ns after the select edge that starts or ends the scan. At the end of a scan the column line is therefore held by neither the last pixel nor the reference follower for about 0.3 ns in the model.
+
 Power
 -----
 
-``d_cosim`` has no supply pin, so the subcircuit draws a supply current from ``vdd`` that stands for a CMOS driver. It is the sum of the currents that raise each select line and the ``clock_cap`` node, while falling edges return their charge to ground. The power read from the ``vdd`` source therefore counts two things:
+``d_cosim`` has no supply pin, so the subcircuit draws a supply current from ``vdd`` that stands for a CMOS driver. It is the sum of the currents that raise each select line, ``park_n`` and the ``clock_cap`` node, while falling edges return their charge to ground. The power read from the ``vdd`` source therefore counts two things:
 
-* C V\ :sup:`2` per rising select edge, where C is the load that the testbench places on the line,
+* C V\ :sup:`2` per rising edge of a select line or ``park_n``, where C is the load that the testbench places on the line,
 * ``clock_cap`` V\ :sup:`2` per clock period for the register.
 
 It does not count short-circuit current, leakage, the load of the inputs on the clock, reset and start drivers, or the register's own output drivers. The 100 fF of ``clock_cap`` is an allowance of about six inverter inputs per stage, each an sg13_hv_nmos of W 0.3 um and an sg13_hv_pmos of W 0.6 um with 2.1 fF at tt, and it is not taken from a drawn scanner. The figure is an estimate until the scanner exists as a transistor netlist.
 
-``benches/scanner_cosim.sp`` runs one scan at a clock period of 100 ns into 50 fF on each select line. It prints the stage whose select line is low in the middle of each period (-1 for none and 8 for more than one), the time of each falling select edge and ``power_uw`` over nine clock edges. The expected supply charge in that window is 9 x 100 fF x 3.3 V plus 8 x 50 fF x 3.3 V, 4.29 pC, and the deck reads 4.30 pC (15.75 uW). With the gate of an sg13_hv_nmos of W 20 um and L 0.45 um on each line in place of the capacitors, the select charge at the deck's step is 1.8 % above the charge with the step limited to 10 ps, where the trapezoidal and Gear methods agree.
+``benches/scanner_cosim.sp`` runs one scan at a clock period of 100 ns into 50 fF on each select line and on ``park_n``. It prints the stage whose select line is low in the middle of each period (-1 for none and 8 for more than one) and whether ``park_n`` is low there, the time of each falling select edge, both edges of ``park_n`` and ``power_uw`` over nine clock edges. The window holds one rising edge of each select line and of ``park_n``. The expected supply charge is 9 x 100 fF x 3.3 V plus 9 x 50 fF x 3.3 V, 4.455 pC, and the deck reads 4.461 pC (16.36 uW). With the gate of an sg13_hv_nmos of W 20 um and L 0.45 um on each line in place of the capacitors, the select charge at the deck's step is 1.8 % above the charge with the step limited to 10 ps, where the trapezoidal and Gear methods agree.
 
-``tests/test_scanner_cosim.py`` builds the library in a temporary folder with the same command, and runs the deck with ngspice in a folder that holds the kit's ``.spiceinit`` with ``set num_threads=1``, with ``PDK=ihp-sg13g2``. It checks that every select line swings between 0 and 3.3 V, falls once within 5 ns of its clock edge, in order from stage 0, stays low for one period, and that no two are low at once. It also checks the supply charge at 50 fF and 500 fF a line, all select lines high after a reset raised during a scan, a scan with ``reset`` low from time 0, a second transient after a first one that ended with stage 3 selected, and that the same checks fail on a library built from a copy that skips stage 3.
+``tests/test_scanner_cosim.py`` builds the library in a temporary folder with the same command, and runs the deck with ngspice in a folder that holds the kit's ``.spiceinit`` with ``set num_threads=1``, with ``PDK=ihp-sg13g2``. It checks that every select line swings between 0 and 3.3 V, falls once within 5 ns of its clock edge, in order from stage 0, stays low for one period, and that no two are low at once. ``park_n`` must be low in the operating point, rise once within 5 ns of the edge that starts the scan, fall once within 5 ns of the edge that shifts the token out of stage 7, and be low in settled time exactly when no select line is low. The tests also check the supply charge at 50 fF and 500 fF a line, all select lines high and ``park_n`` low after a reset raised during a scan, a scan with ``reset`` low from time 0, a second transient after a first one that ended with stage 3 selected, another after a first one that ended idle, and that the same checks fail on libraries built from a copy that skips stage 3 and from a copy whose ``park_n`` ignores stage 7.
 
 Limits
 ------

@@ -5,7 +5,8 @@ module scanner (
     input  wire       clock,
     input  wire       reset,
     input  wire       start,
-    output wire [7:0] select_n
+    output wire [7:0] select_n,
+    output wire       park_n
 );
 
     reg [7:0] token;
@@ -20,6 +21,7 @@ module scanner (
             token <= {token[6:0], 1'b0};
 
     assign select_n = ~token;
+    assign park_n = |token;
 
 endmodule
 

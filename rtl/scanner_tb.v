@@ -7,6 +7,7 @@ module scanner_tb;
     reg reset = 1'b0;
     reg start = 1'b0;
     wire [7:0] select_n;
+    wire park_n;
     integer errors = 0;
     integer stage;
 
@@ -14,7 +15,8 @@ module scanner_tb;
         .clock(clock),
         .reset(reset),
         .start(start),
-        .select_n(select_n)
+        .select_n(select_n),
+        .park_n(park_n)
     );
 
     always #5 clock = ~clock;
@@ -22,6 +24,7 @@ module scanner_tb;
     // stage -1 means that no stage holds the token
     task expect_stage(input integer expected, input [8*40-1:0] step);
         reg [7:0] wanted;
+        reg wanted_park_n;
         begin
             wanted = 8'hff;
             if (expected >= 0)
@@ -29,6 +32,13 @@ module scanner_tb;
             if (select_n !== wanted) begin
                 errors = errors + 1;
                 $display("error at %0t ns, %0s: select_n %b, expected %b", $time, step, select_n, wanted);
+            end
+
+            // parked exactly when no select is low
+            wanted_park_n = (wanted != 8'hff);
+            if (park_n !== wanted_park_n) begin
+                errors = errors + 1;
+                $display("error at %0t ns, %0s: park_n %b, expected %b", $time, step, park_n, wanted_park_n);
             end
         end
     endtask

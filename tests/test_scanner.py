@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "rtl" / "scanner.v"
 TESTBENCH = ROOT / "rtl" / "scanner_tb.v"
 SHIFT = "token <= {token[6:0], 1'b0};"
+PARK = "assign park_n = |token;"
 
 # each fault is (text in rtl/scanner.v, its replacement)
 FAULTS = {
@@ -15,6 +16,8 @@ FAULTS = {
     "start_keeps_token": ("token <= 8'b1;", "token <= {token[6:0], 1'b1};"),
     "reset_waits_for_clock": ("always @(posedge clock or posedge reset)", "always @(posedge clock)"),
     "token_wraps_around": (SHIFT, "token <= {token[6:0], token[7]};"),
+    "park_misses_stage_7": (PARK, "assign park_n = |token[6:0];"),
+    "park_inverted": (PARK, "assign park_n = ~|token;"),
 }
 
 

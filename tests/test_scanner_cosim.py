@@ -67,12 +67,19 @@ def run_cosim(folder, model_root, change=None):
     return figures, data, output
 
 
+def crossings(level):
+    """Indices of the falling and the rising crossings of half the supply."""
+    falls = np.flatnonzero((level[:-1] >= HIGH / 2) & (level[1:] < HIGH / 2))
+    rises = np.flatnonzero((level[:-1] < HIGH / 2) & (level[1:] >= HIGH / 2))
+    return falls, rises
+
+
 def scan_problems(data):
     """Everything in the waveforms that is not one clean scan, stage 0 first, one stage a period."""
-    time, selects = data[:, 0], data[:, 4:12]
+    if data.shape[1] != 13:
+        return [f"{data.shape[1]} columns in the waveforms"]
+    time, selects, park = data[:, 0], data[:, 4:12], data[:, 12]
     problems = []
-    if selects.shape[1] != 8:
-        return [f"{selects.shape[1]} select columns"]
 
     # levels
     for stage in range(8):
@@ -82,9 +89,7 @@ def scan_problems(data):
 
     # one falling and one rising crossing of every select, in order
     for stage in range(8):
-        level = selects[:, stage]
-        falls = np.flatnonzero((level[:-1] >= HIGH / 2) & (level[1:] < HIGH / 2))
-        rises = np.flatnonzero((level[:-1] < HIGH / 2) & (level[1:] >= HIGH / 2))
+        falls, rises = crossings(selects[:, stage])
         if len(falls) != 1 or len(rises) != 1:
             problems.append(f"sel_n{stage} falls {len(falls)} and rises {len(rises)} times")
             continue
@@ -94,6 +99,21 @@ def scan_problems(data):
             problems.append(f"sel_n{stage} falls at {fall * 1e9:.2f} ns, not within 5 ns after {expected * 1e9:.0f} ns")
         if abs(rise - fall - PERIOD) > 1e-9:
             problems.append(f"sel_n{stage} is low for {(rise - fall) * 1e9:.2f} ns")
+
+    # park line, low but for the scan
+    low, high = park.min(), park.max()
+    if low > 0.05 or abs(high - HIGH) > 0.05:
+        problems.append(f"park_n swings from {low:.3f} V to {high:.3f} V")
+    falls, rises = crossings(park)
+    if len(falls) != 1 or len(rises) != 1:
+        problems.append(f"park_n falls {len(falls)} and rises {len(rises)} times")
+    else:
+        rise, fall = time[rises[0]], time[falls[0]]
+        if not FIRST_EDGE < rise < FIRST_EDGE + 5e-9:
+            problems.append(f"park_n rises at {rise * 1e9:.2f} ns, not within 5 ns after {FIRST_EDGE * 1e9:.0f} ns")
+        last = FIRST_EDGE + 8 * PERIOD
+        if not last < fall < last + 5e-9:
+            problems.append(f"park_n falls at {fall * 1e9:.2f} ns, not within 5 ns after {last * 1e9:.0f} ns")
 
     # away from the edges, at most one select is low and the rest are at the rail
     settled = np.ones(len(time), dtype=bool)
@@ -105,6 +125,11 @@ def scan_problems(data):
         problems.append("two selects low at once")
     if np.any(~(low | high)):
         problems.append("a settled select away from both rails")
+    parked = park[settled] < 0.05
+    if np.any(~parked & (np.abs(park[settled] - HIGH) >= 0.05)):
+        problems.append("a settled park line away from both rails")
+    if np.any(parked != ~low.any(axis=1)):
+        problems.append("park_n is not low exactly when no select is low")
     return problems
 
 
@@ -118,7 +143,7 @@ def test_library_builds_without_native_code(tmp_path):
     outputs = (tmp_path / "build" / "scanner" / "scanner_obj_dir" / "outputs.h").read_text()
     # the include's port order
     assert re.findall(r"VL_DATA\(\d+,(\w+),", inputs) == ["clock", "reset", "start"]
-    assert re.findall(r"VL_DATA\(\d+,(\w+),(\d+),(\d+)\)", outputs) == [("select", "7", "0")]
+    assert re.findall(r"VL_DATA\(\d+,(\w+),(\d+),(\d+)\)", outputs) == [("select", "7", "0"), ("park_n", "0", "0")]
 
 
 # the deck
@@ -129,39 +154,46 @@ def test_selects_fall_in_order_at_3v3(tmp_path, model_root):
 
     # operating point with reset asserted
     assert np.all(np.abs(data[0, 4:12] - HIGH) < 1e-3)
+    assert abs(data[0, 12]) < 1e-3
 
     sequence = [int(figures[f"selected_{slot}"]) for slot in range(12)]
     assert sequence == [-1, -1, 0, 1, 2, 3, 4, 5, 6, 7, -1, -1], output[-3000:]
+    parked = [int(figures[f"parked_{slot}"]) for slot in range(12)]
+    assert parked == [int(stage == -1) for stage in sequence], output[-3000:]
     falls = [figures[f"fall_ns_{stage}"] for stage in range(8)]
     assert np.allclose(np.diff(falls), PERIOD * 1e9, atol=0.01)
     # adc bridge 1 ns, d_cosim 1 ns, the dac ramp and the smoothing
     assert 252 < falls[0] < 254
+    assert 252 < figures["park_rise_ns"] < 254
+    assert 252 + 8 * PERIOD * 1e9 < figures["park_fall_ns"] < 254 + 8 * PERIOD * 1e9
 
 
-def test_supply_counts_the_rising_selects_and_the_register(tmp_path, model_root):
+def test_supply_counts_the_rising_outputs_and_the_register(tmp_path, model_root):
     figures, _, output = run_cosim(tmp_path / "run", model_root)
-    # nine clock edges and eight rising selects in the window of 900 ns
-    charge = 9 * CLOCK_CAP * HIGH + 8 * LOAD * HIGH
+    # nine clock edges, eight rising selects and the rising park line in the window of 900 ns
+    charge = 9 * CLOCK_CAP * HIGH + 9 * LOAD * HIGH
     assert figures["power_uw"] == pytest.approx(charge * HIGH / 900e-9 * 1e6, rel=0.01), output[-3000:]
 
 
 def test_supply_follows_the_load(tmp_path, model_root):
     figures, _, output = run_cosim(tmp_path / "run", model_root,
                                    lambda deck: deck.replace("load=50f", "load=500f"))
-    charge = 9 * CLOCK_CAP * HIGH + 8 * 500e-15 * HIGH
+    charge = 9 * CLOCK_CAP * HIGH + 9 * 500e-15 * HIGH
     assert figures["power_uw"] == pytest.approx(charge * HIGH / 900e-9 * 1e6, rel=0.01), output[-3000:]
 
 
-def test_reset_during_a_scan_raises_every_select(tmp_path, model_root):
+def test_reset_during_a_scan_raises_every_select_and_parks(tmp_path, model_root):
     # reset from 520 ns to 580 ns, with stage 2 selected
     change = lambda deck: re.sub(r"(?m)^Vreset .*$", "Vreset reset 0 pwl(0 3.3 150n 3.3 151n 0 520n 0 521n 3.3 "
                                  "580n 3.3 581n 0)", deck)
     _, data, output = run_cosim(tmp_path / "run", model_root, change)
-    time, selects = data[:, 0], data[:, 4:12]
+    time, selects, park = data[:, 0], data[:, 4:12], data[:, 12]
     before = np.searchsorted(time, 515e-9)
     assert list(np.flatnonzero(selects[before] < 0.05)) == [2], output[-3000:]
+    assert abs(park[before] - HIGH) < 0.05
     after = (time > 526e-9) & (time < 1400e-9)
     assert np.all(np.abs(selects[after] - HIGH) < 0.05)
+    assert np.all(np.abs(park[after]) < 0.05)
 
 
 def test_check_finds_a_scanner_that_skips_stage_3(tmp_path, model_root):
@@ -177,10 +209,24 @@ def test_check_finds_a_scanner_that_skips_stage_3(tmp_path, model_root):
     assert any("sel_n3" in problem for problem in problems), problems
 
 
+def test_check_finds_a_park_line_that_misses_stage_7(tmp_path, model_root):
+    text = SOURCE.read_text()
+    park = "assign park_n = |token;"
+    assert text.count(park) == 1
+    broken = tmp_path / "scanner.v"
+    broken.write_text("// deliberate test bug, the park line drops at stage 7\n"
+                      + text.replace(park, "assign park_n = |token[6:0];"))
+    build_library(tmp_path / "broken", broken)
+    _, data, _ = run_cosim(tmp_path / "run", tmp_path / "broken")
+    problems = scan_problems(data)
+    assert any("park_n" in problem for problem in problems), problems
+
+
 def test_selects_are_high_at_the_operating_point_without_reset(tmp_path, model_root):
     _, data, output = run_cosim(tmp_path / "run", model_root,
                                       lambda deck: re.sub(r"(?m)^Vreset .*$", "Vreset reset 0 0", deck))
     assert np.all(np.abs(data[0, 4:12] - HIGH) < 1e-3)
+    assert abs(data[0, 12]) < 1e-3
     assert scan_problems(data) == [], output[-3000:]
 
 
@@ -190,8 +236,18 @@ def test_second_transient_after_a_run_that_ended_in_a_scan(tmp_path, model_root)
     figures, data, output = run_cosim(tmp_path / "run", model_root, change)
     assert (tmp_path / "run" / "scanner_cosim.sp").read_text().count("\ntran ") == 2
     assert np.all(np.abs(data[0, 4:12] - HIGH) < 1e-3)
+    assert abs(data[0, 12]) < 1e-3
     assert scan_problems(data) == [], output[-3000:]
     assert [int(figures[f"selected_{slot}"]) for slot in range(12)] == [-1, -1, 0, 1, 2, 3, 4, 5, 6, 7, -1, -1]
+
+
+def test_second_transient_after_a_run_that_ended_idle(tmp_path, model_root):
+    # the shim reports only changes, so an output that was idle at 1 would stay at 0 here
+    change = lambda deck: deck.replace("tran 0.1n 1400n", "tran 0.1n 200n\ntran 0.1n 1400n", 1)
+    figures, data, output = run_cosim(tmp_path / "run", model_root, change)
+    assert abs(data[0, 12]) < 1e-3
+    assert scan_problems(data) == [], output[-3000:]
+    assert [int(figures[f"parked_{slot}"]) for slot in range(12)] == [1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1]
 
 
 # known limits of the include
@@ -199,7 +255,8 @@ def test_second_transient_after_a_run_that_ended_in_a_scan(tmp_path, model_root)
 @pytest.mark.xfail(strict=True, reason="a second instance of the same d_cosim model ends ngspice with a "
                                        "segmentation fault, and the shim's output state is static in the library")
 def test_two_scanners_in_one_deck(tmp_path, model_root):
-    second = ("Xother clock reset 0 other0 other1 other2 other3 other4 other5 other6 other7 scan_vdd scanner\n"
+    second = ("Xother clock reset 0 other0 other1 other2 other3 other4 other5 other6 other7 other_park scan_vdd "
+              "scanner\n"
               "Cother other0 0 1f\n")
     _, data, output = run_cosim(tmp_path / "run", model_root,
                                 lambda deck: deck.replace("\n.control", "\n" + second + "\n.control", 1))

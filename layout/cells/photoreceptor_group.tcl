@@ -51,6 +51,8 @@ for {set pixel 0} {$pixel < $pixels} {incr pixel} {
 dict for {name box} $boxes {
     meepa::label_port $name metal2 {*}$box
 }
+# col is on Metal1, under the pixels' vss plate
 foreach {net y} $rail {
-    meepa::label_port $net metal2 0.15 [expr {$y - 0.3}] 1.15 [expr {$y + 0.3}]
+    set layer [expr {$net eq "col" ? "metal1" : "metal2"}]
+    meepa::label_port $net $layer 0.15 [expr {$y - 0.3}] 1.15 [expr {$y + 0.3}]
 }

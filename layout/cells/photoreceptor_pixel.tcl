@@ -7,6 +7,12 @@ set bus {vfb 0.5 vss 1.6 vo 2.2 pd 3.0}
 set column_rail 4.25
 set column_shield 3.55
 
+# the rails are on Metal2, but col runs on Metal1 under its vss plate
+proc rail_layer {net} {
+    if {$net eq "col"} {return metal1}
+    return metal2
+}
+
 proc center {box} {
     lassign $box x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
@@ -123,27 +129,48 @@ proc drop {instname port x y} {
     meepa::wire metal3 $x $py $x $y
     meepa::via 2 $x $y
 }
+# follower source to select source on Metal4, over a vss piece on Metal3 that keeps it off
+# the follower's gate strap
 lassign [center [meepa::port_box select s]] - select_source
-lassign [center [meepa::port_box follower s]] source_x
-drop follower s $source_x $select_source
+lassign [center [meepa::port_box follower s]] source_x follower_source
+foreach y [list $follower_source $select_source] {
+    meepa::via_stack 2 4 $source_x $y
+}
+meepa::wire metal4 $source_x $follower_source $source_x $select_source
+set source_shield_left [expr {$cells_x - 0.35}]
+set source_shield_right [meepa::snap [expr {$source_x + 0.45}]]
+meepa::rect metal3 $source_shield_left [expr {$follower_source + 0.45}] \
+    $source_shield_right [expr {$select_source - 0.45}]
 drop follower g [expr {$cells_x - 0.75}] [dict get $bus vo]
 lassign [meepa::port_box follower d] - - follower_right
 drop follower d [expr {$follower_right + 0.6}] [dict get $bus vss]
 set column_drop [expr {$follower_right + 1.4}]
-drop select d $column_drop $column_rail
+# the select's drain comes down to the col rail on Metal1, under the vss plate and cover
+lassign [center [meepa::port_box select d]] drain_x drain_y
+meepa::wire metal2 $drain_x $drain_y $column_drop $drain_y 0.2
+meepa::via 1 $column_drop $drain_y
+meepa::wire metal1 $column_drop $drain_y $column_drop $column_rail
 
-# col shields: a vss line between the pd bus and the col rail, from edge to edge like the
-# rails, and a vss cover on Metal3 between the rail and what lies over it on vo (the
-# divider's Metal4 fingers and the compensation capacitor's bottom plate).
-# Unshielded, the rail coupled 4.2 fF into each pd and 0.5 fF into each vo, and a column
-# swing of 1 V would move vo by more than 1 mV.
-meepa::rect metal2 0 [expr {$column_shield - 0.1}] $width [expr {$column_shield + 0.1}]
+# col shields: the col rail is on Metal1 under a vss plate on Metal2, from edge to edge like
+# the rails, so that the Metal3 tracks of pd, vfb and vo cross a grounded plate and not the
+# rail; a vss line on Metal1 beside the rail, tied up to the plate, between the rail's
+# fringe and the pd bus; and a vss cover on Metal3 over the plate, under what lies over it
+# on vo (the divider's Metal4 fingers and the compensation capacitor's bottom plate).
+# Unshielded, the rail coupled 4.2 fF into each pd and 0.5 fF into each vo. With the rail on
+# Metal2 and only a vss line beside it, the tracks crossing it still coupled 0.078 fF into
+# each pd and 0.048 fF into each vfb, and the first select edge of a scan, which takes col
+# about 1.2 V down from vdd, moved every vo by up to 3.9 mV through the pixel's gain.
+set plate_top [expr {$column_rail + 0.6}]
+meepa::rect metal2 0 [expr {$column_shield - 0.1}] $width $plate_top
+meepa::rect metal1 0 [expr {$column_shield - 0.1}] $width [expr {$column_shield + 0.1}]
+for {set x 0.6} {$x < $width} {set x [expr {$x + 5.0}]} {
+    meepa::via 1 [meepa::snap $x] $column_shield
+}
 meepa::via 2 [dict get $track vss] $column_shield
 dict lappend reach vss $column_shield
 set cover_bottom [expr {$column_shield - 0.15}]
 set cover_top [expr {$column_rail + 0.45}]
-foreach {left right} [list [expr {$cells_x - 0.2}] [expr {$column_drop - 0.5}] \
-        [expr {$column_drop + 0.5}] [expr {[dict get $track vo] - 0.5}] \
+foreach {left right} [list [expr {$cells_x - 0.2}] [expr {[dict get $track vo] - 0.5}] \
         [expr {[dict get $track vo] + 0.5}] [expr {$width - 0.2}]] {
     meepa::rect metal3 $left $cover_bottom $right $cover_top
     set pieces [expr {max(1, int(($right - $left) / 5.0))}]
@@ -153,13 +180,19 @@ foreach {left right} [list [expr {$cells_x - 0.2}] [expr {$column_drop - 0.5}] \
     }
 }
 
+# a vss cover on Metal3 over the follower's and the select's straps, right of the source's
+# drop, under the divider's Metal4 fingers (col to vo 0.051 fF with it, 0.060 fF without)
+lassign [meepa::port_box select d] - - - select_top
+set cover_left $source_shield_right
+meepa::rect metal3 $cover_left $cover_bottom [expr {$column_drop - 0.5}] [meepa::snap $select_top]
+
 # sel_n, on a stub left of the select's gate
 lassign [center [meepa::port_box select g]] gate_x gate_y
 meepa::wire metal2 $gate_x $gate_y [expr {$cells_x - 0.8}] $gate_y 0.2
 
 # rails from edge to edge, so that pixels placed side by side join them
 foreach {net y} $rail {
-    meepa::rect metal2 0 [expr {$y - 0.3}] $width [expr {$y + 0.3}]
+    meepa::rect [rail_layer $net] 0 [expr {$y - 0.3}] $width [expr {$y + 0.3}]
 }
 dict lappend reach vss [dict get $rail vss]
 dict lappend reach vdd [dict get $rail vdd]
@@ -177,7 +210,7 @@ dict for {name points} $reach {
 
 # ports
 foreach {net y} $rail {
-    meepa::label_port $net metal2 0.15 [expr {$y - 0.3}] 1.15 [expr {$y + 0.3}]
+    meepa::label_port $net [rail_layer $net] 0.15 [expr {$y - 0.3}] 1.15 [expr {$y + 0.3}]
 }
 meepa::label_port pd metal2 20.0 [expr {[dict get $bus pd] - 0.15}] 21.0 [expr {[dict get $bus pd] + 0.15}]
 meepa::label_port vo metal2 20.0 [expr {[dict get $bus vo] - 0.15}] 21.0 [expr {[dict get $bus vo] + 0.15}]

@@ -2,7 +2,7 @@
 
 MEEPA (Matched Elements for Event Photoreceptor Arrays) is a library of SG13G2 layout primitives written as Magic Tcl generators, and the self-biased adaptive photoreceptor that is built from them. Every device is an sg13_hv_nmos, an sg13_hv_pmos or a cap_cmim, and the block runs from one 3.3 V supply.
 
-The pixel senses the photocurrent of an external photodiode on its input `pd` through the feedback transistor M1. The diode-connected pMOS M4 carries that current, so the bias node `vb` follows the light, and the mirror M3 biases the common-source amplifier M2 with a ratio of the photocurrent. The output `vo` feeds back to the gate of M1 through a MIM divider, and an adaptive element of two back-to-back pMOS sets the DC level of the feedback node. Eight pixels form a group that shares one bias capacitor on `vb`, so the speed of every pixel follows the mean light of its group. Each pixel drives the column line `col` through its own pMOS follower and an active-low pMOS select, and the column cell adds one pMOS load on `col` (reference manual, Read-out).
+The pixel senses the photocurrent of an external photodiode on its input `pd` through the feedback transistor M1. The diode-connected pMOS M4 carries that current, so the bias node `vb` follows the light, and the mirror M3 biases the common-source amplifier M2 with a ratio of the photocurrent. The output `vo` feeds back to the gate of M1 through a MIM divider, and an adaptive element of two back-to-back pMOS sets the DC level of the feedback node. Eight pixels form a group that shares one bias capacitor on `vb`, so the speed of every pixel follows the mean light of its group. Each pixel drives the column line `col` through its own pMOS follower and an active-low pMOS select, and the column cell adds one pMOS load on `col` and a park follower that holds `col` near the pixels' levels while no pixel is selected (reference manual, Read-out).
 
 ## Cells
 
@@ -10,7 +10,7 @@ The pixel senses the photocurrent of an external photodiode on its input `pd` th
 |---|---|---|
 | `photoreceptor_pixel` | 47.8 x 53.97 | `pd` photodiode input, `vo` output, `vb` shared bias, `col` column line, `sel_n` select (low active), `vdd`, `vss` |
 | `photoreceptor_group` | 434.95 x 53.97 | `pd0` to `pd7`, `vo0` to `vo7`, `vb`, `col`, `sel_n0` to `sel_n7`, `vdd`, `vss` |
-| `photoreceptor_column` | 456.53 x 53.97 | the group's ports, with `col_bias` after `col` |
+| `photoreceptor_column` | 456.53 x 53.97 | the group's ports, with `col_bias` (load gate) and `col_park` (park level) after `col`, and `park_n` (park select, low active) after `sel_n7` |
 
 Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. Its mirror has 28 output units of W 1.75 um and L 4 um, and its adaptive element is two sg13_hv_pmos of W 0.3 um and L 30 um, one above the other. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, which the sizing generates from ngspice operating points (`doc/model.rst`, section Sizing), and the pixel's outline, tracks and pitch follow from the cells placed in it.
 
@@ -38,6 +38,15 @@ The R and C extraction moves the figures very little. At tt and 1 nA, with the s
 |---|---|---|---|
 | plateau gain | 0.25967 V per e-fold | 0.25971 V per e-fold | `signoff sim CONFIG ac --corner tt --at iph=1n --samples 0`, with `parasitics` set to `"c"` in a copy of `signoff/photoreceptor.toml` and as committed |
 | supply current per pixel | 29.185 nA | 29.180 nA | the same for the `supply` bench |
+
+The column read-out is signed off on its own in `signoff/readout.toml`, on `photoreceptor_column` extracted with R and C, where the scan bench scans eight pixels lit from 10 pA to 10 nA onto the column with the scanner's Verilator model in ngspice, then reverses the pattern (reference manual, Read-out).
+
+| figure | limit | measured | run |
+|---|---|---|---|
+| samples out of place, forward and reversed, seven corners | 0 | 0 and 0 | `signoff run signoff/readout.toml`, which ends in `SIGNOFF PASS` |
+| column settling to 1 mV after a select edge | stretch, no limit | 207 (ff_cold) to 389 ns (ss_cold) | same |
+| scanner power while scanning | stretch, no limit | 1.61 to 1.68 uW | same |
+| largest change of any `vo` during a scan | below 1 mV | 0.57 (ss_hot) to 0.74 mV (tt_cold) | same |
 
 ## Primitives
 
@@ -72,7 +81,7 @@ make test
 
 `make datasheet` runs `doc/datasheet.py` on the last `signoff run signoff/photoreceptor.toml` in `build/signoff/photoreceptor`, and `make` ends with it. It writes `doc/datasheet.rst` and its two plots, naming the run's commit and date, with every row of the specification, its least and greatest figure and the corner of each, and the open items. `.ci/run` installs matplotlib in the venv for it.
 
-`make scanner` runs the self-checking testbench of the 8-stage scanner, `rtl/scanner.v`, under Icarus Verilog, and `make cosim` builds its library for ngspice's `d_cosim` with Verilator (`ngspice vlnggen`) in `build/scanner`. `benches/scanner.spice` places that library with bridges that drive the eight active-low selects at 0 and 3.3 V (`doc/scanner.rst`). `make test` runs both.
+`make scanner` runs the self-checking testbench of the 8-stage scanner, `rtl/scanner.v`, under Icarus Verilog, and `make cosim` builds its library for ngspice's `d_cosim` with Verilator (`ngspice vlnggen`) in `build/scanner`. `benches/scanner.spice` places that library with bridges that drive the eight active-low selects and `park_n` at 0 and 3.3 V (`doc/scanner.rst`). `make test` runs both.
 
 The tools needed are Magic, ngspice, KLayout, xschem, OpenVAF, Icarus Verilog, Verilator, tclsh and Python 3, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, so it is not a sign-off either.
 
