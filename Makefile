@@ -2,8 +2,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # the venv that .ci/run makes, where there is one
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 
-PRIMITIVES = mirror_pixel row_m1 row_m2 element_pixel divider_pixel compensation_pixel biascap_group guard_ptap guard_ntap
-BLOCKS = photoreceptor_pixel photoreceptor_group
+PRIMITIVES = mirror_pixel row_m1 row_m2 element_pixel divider_pixel compensation_pixel biascap_group guard_ptap guard_ntap \
+	row_follower row_select column_load
+BLOCKS = photoreceptor_pixel photoreceptor_group photoreceptor_column
 CELLS = $(PRIMITIVES) $(BLOCKS)
 
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
@@ -81,6 +82,10 @@ build/lef/photoreceptor_pixel.lef: $(PRIMITIVES:%=build/mag/%.mag)
 build/lef/photoreceptor_group.lef: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag
 build/netlist/photoreceptor_pixel.spice: $(wildcard netlist/cells/*.tcl)
 build/netlist/photoreceptor_group.spice: $(wildcard netlist/cells/*.tcl)
+build/mag/photoreceptor_column.mag: build/mag/photoreceptor_group.mag build/mag/column_load.mag build/mag/row_follower.mag build/mag/row_select.mag
+build/gds/photoreceptor_column.gds: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag build/mag/photoreceptor_group.mag
+build/lef/photoreceptor_column.lef: $(PRIMITIVES:%=build/mag/%.mag) build/mag/photoreceptor_pixel.mag build/mag/photoreceptor_group.mag
+build/netlist/photoreceptor_column.spice: $(wildcard netlist/cells/*.tcl)
 
 points: build/operating_points/operating_points.csv
 
@@ -96,6 +101,7 @@ unit: points
 test: layouts netlists benches lef osdi cosim scanner rules unit
 	signoff run signoff/primitives.toml
 	signoff run signoff/photoreceptor.toml
+	signoff run signoff/readout.toml
 	$(PYTHON) -m pytest -q -m after_signoff tests
 
 # from the last run of signoff/photoreceptor.toml, which this target does not start
