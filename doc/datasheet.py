@@ -30,6 +30,8 @@ PIXEL_PINS = {
     "pd": ("input", "photodiode cathode, with the anode on vss (the photocurrent flows out of the pin)"),
     "vo": ("output", "logarithmic output"),
     "vb": ("bias", "bias node of the mirror, joined to every pixel of the group and to the bias capacitor"),
+    "col": ("output", "column line, driven by the pixel's follower while it is selected"),
+    "sel_n": ("input", "select, asserted low (0 V), with vdd deselecting the pixel"),
     "vdd": ("supply", "3.3 V supply"),
     "vss": ("ground", "ground and substrate"),
 }
@@ -37,6 +39,8 @@ GROUP_PINS = {
     "pd": ("input", "photodiode cathode of pixel N"),
     "vo": ("output", "output of pixel N"),
     "vb": ("bias", "shared bias node of the eight pixels, on the bias capacitor"),
+    "col": ("output", "column line of the eight pixels"),
+    "sel_n": ("input", "select of pixel N, asserted low (0 V)"),
     "vdd": ("supply", "3.3 V supply"),
     "vss": ("ground", "ground and substrate"),
 }
