@@ -10,7 +10,7 @@ CELLS = $(PRIMITIVES) $(BLOCKS)
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all layouts gds lef netlists benches osdi points test unit rules datasheet clean scanner cosim
+.PHONY: all layouts gds lef netlists extracted order-test stand-in-check benches osdi points test unit rules datasheet clean scanner cosim
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches lef osdi cosim
@@ -21,12 +21,22 @@ layouts: $(CELLS:%=build/mag/%.mag)
 gds: $(CELLS:%=build/gds/%.gds)
 lef: $(BLOCKS:%=build/lef/%.lef)
 netlists: $(CELLS:%=build/netlist/%.spice)
+extracted: $(BLOCKS:%=build/extracted/own/%.spice)
 benches: build/benches/sizes.spice build/benches/element_well.spice
 osdi: build/osdi/photoreceptor_pixel.osdi
 
 build/osdi/%.osdi: views/%.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
+
+# figures at 10 pA over two clean clones' extractions and a shuffled copy, and the conditioned
+# copy against the extraction as written; each takes about 30 CPU minutes, so neither is in make test
+order-test:
+	$(PYTHON) benches/order_test.py
+
+stand-in-check: layouts netlists
+	signoff extract signoff/photoreceptor.toml photoreceptor_group
+	$(PYTHON) benches/stand_in_check.py build/extracted/photoreceptor_group.spice
 
 # the scanner's testbench under Icarus, and its library for ngspice's d_cosim
 scanner: build/scanner/scanner_tb.vvp
@@ -60,6 +70,11 @@ build/gds/%.gds: build/mag/%.mag layout/gds.tcl
 build/lef/%.lef: build/mag/%.mag layout/lef.tcl
 	@mkdir -p build
 	MEEPA_CELL=$* $(MAGIC) layout/lef.tcl > build/$*.lef.log 2>&1 || (tail -20 build/$*.lef.log; exit 1)
+
+# the project's own R and C extraction, flat, in the schematic's port order
+build/extracted/own/%.spice: build/mag/%.mag build/netlist/%.spice layout/extract.tcl layout/extracted_netlist.tcl
+	@mkdir -p build
+	MEEPA_CELL=$* $(MAGIC) layout/extract.tcl > build/$*.extract.log 2>&1 || (tail -20 build/$*.extract.log; exit 1)
 
 build/netlist/%.spice: netlist/cells/%.tcl $(NETLIST_SOURCES)
 	tclsh netlist/write.tcl build/netlist $*

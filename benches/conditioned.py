@@ -19,9 +19,10 @@ POST = {
 }
 STEP_MODES = tuple(POST)
 
-# wire pieces below this many ohms are raised to it
-WIRE_FLOOR = Decimal(1)
-CMIM_SERIES = "1k"
+# wire pieces below this many ohms are raised to it; at 1 ohm and 1 kohm the 10 pA figures
+# still followed the order of the netlist's cards (testbenches reference, Order test)
+WIRE_FLOOR = Decimal(100)
+CMIM_SERIES = "10k"
 CMIM = "cap_cmim"
 CMIM_CONDITIONED = "cap_cmim_conditioned"
 CMIM_KEYS = {"l", "w", "m"}
@@ -62,8 +63,8 @@ def is_card(fields):
 
 # kit capacitor
 
-def conditioned_cmim(kit_text):
-    """The kit's cap_cmim under another name, with its series resistor at CMIM_SERIES."""
+def conditioned_cmim(kit_text, series=CMIM_SERIES):
+    """The kit's cap_cmim under another name, with its series resistor at series."""
     header = None
     body = []
     for line in logical_lines(kit_text):
@@ -99,10 +100,11 @@ def conditioned_cmim(kit_text):
     if len(cores) != 1:
         raise ValueError(f"the kit's {CMIM} does not hold exactly one cmim_core card without ic")
 
+    parse_value(series)
     return "\n".join([
-        f"* the kit's {CMIM} with a series resistor of {CMIM_SERIES}",
+        f"* the kit's {CMIM} with a series resistor of {series}",
         " ".join([".subckt", CMIM_CONDITIONED, *pins, *defaults]),
-        " ".join([*resistor[:3], f"r={CMIM_SERIES}"]),
+        " ".join([*resistor[:3], f"r={series}"]),
         " ".join(cores[0]),
         f".ends {CMIM_CONDITIONED}",
     ]) + "\n"
@@ -110,8 +112,8 @@ def conditioned_cmim(kit_text):
 
 # netlist
 
-def condition_card(line):
-    """The card with a sub-ohm resistance raised or its cap_cmim renamed, and its kind."""
+def condition_card(line, wire_floor=WIRE_FLOOR):
+    """The card with a resistance below wire_floor raised or its cap_cmim renamed, and its kind."""
     fields = line.split()
     if not is_card(fields):
         return line, None
@@ -123,8 +125,8 @@ def condition_card(line):
         value = parse_value(match.group(4))
         if value < 0:
             raise ValueError(f"negative resistance: {line}")
-        if value < WIRE_FLOOR:
-            return f"{match.group(1)} {match.group(2)} {match.group(3)} {WIRE_FLOOR}", "raised"
+        if value < wire_floor:
+            return f"{match.group(1)} {match.group(2)} {match.group(3)} {wire_floor}", "raised"
         return line, "kept"
 
     if any(field.lower() == CMIM for field in fields):
@@ -140,12 +142,12 @@ def condition_card(line):
     return line, fields[0].lower()
 
 
-def condition_netlist(text, cmim_subckt):
+def condition_netlist(text, cmim_subckt, wire_floor=WIRE_FLOOR):
     """Conditioned netlist text, and the count of each kind of card."""
     lines = []
     counts = {"raised": 0, "kept": 0, CMIM: 0, ".subckt": 0}
     for line in logical_lines(text):
-        line, kind = condition_card(line)
+        line, kind = condition_card(line, wire_floor)
         if kind in counts:
             counts[kind] += 1
         lines.append(line)

@@ -3,7 +3,7 @@ photoreceptor group at rest, drift of every output over 100 tau_p without a step
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
 * defaults for a run by hand; the corner's and the row's values come after them
-.param vdd=3.3 iph=10p cpd=1e-13
+.param vdd=3.3 iph=10p cpd=1e-13 step_division=4
 
 Vsupply vdd 0 {vdd}
 * every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
@@ -34,6 +34,7 @@ Cpd7 pd7 0 {cpd}
 Btemperature temperature 0 V=temper
 Rtemperature temperature 0 1g
 .csparam cpd_value={cpd}
+.csparam largest_step_division={step_division}
 
 .include op_check.spice
 
@@ -43,7 +44,7 @@ if op_passed
   let thermal_voltage = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
   let tau = cpd_value * thermal_voltage / check_iph
   let stop = 100 * tau
-  let largest_step = tau / 4
+  let largest_step = tau / largest_step_division
   set stop = $&stop
   set largest_step = $&largest_step
   tran $largest_step $stop 0 $largest_step

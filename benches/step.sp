@@ -3,7 +3,7 @@ photoreceptor group, step response to all eight photocurrents stepped together b
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
 * defaults for a run by hand; the corner's and the row's values come after them
-.param vdd=3.3 iph=1n cpd=1e-13 contrast=1.5
+.param vdd=3.3 iph=1n cpd=1e-13 contrast=1.5 step_division=4
 
 Vsupply vdd 0 {vdd}
 * every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
@@ -34,6 +34,7 @@ Cpd7 pd7 0 {cpd}
 Btemperature temperature 0 V=temper
 Rtemperature temperature 0 1g
 .csparam cpd_value={cpd}
+.csparam largest_step_division={step_division}
 .csparam step_contrast={contrast}
 
 .include op_check.spice
@@ -48,7 +49,7 @@ if op_passed
   let step_end = step_time + 1e-3 * tau
   let stepped = step_contrast * check_iph
   let stop = 112 * tau
-  let largest_step = tau / 4
+  let largest_step = tau / largest_step_division
   set tau = $&tau
   set step_time = $&step_time
   set step_end = $&step_end

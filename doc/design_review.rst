@@ -1,9 +1,9 @@
 Design review
 =============
 
-The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 to F3. The review of the changes after the first cells, which the design review of the plan records as worked on the project's own netlists, added C1 to C3, and the benches at 10 pA found C4. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
+The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 to F3. The review of the changes after the first cells, which the design review of the plan records as worked on the project's own netlists, added C1 to C3, and the benches at 10 pA found C4. The review of the sign-off, model and corner changes added N1 to N5. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
 
-Sign-off figures in rows R1 to S3 are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault. Figures in rows C1 to C3 are from the run of the same command at the commit that moved the benches to the R and C extraction, and from ``tclsh benches/element_study.tcl``, unless a row names a later run. Figures in C4 are from ngspice runs of the signoff decks on copies of one extraction, as ``doc/testbenches.rst`` describes.
+Sign-off figures in rows R1 to S3 are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault. Figures in rows C1 to C3 are from the run of the same command at the commit that moved the benches to the R and C extraction, and from ``tclsh benches/element_study.tcl``, unless a row names a later run. Figures in C4 are from ngspice runs of the signoff decks on copies of one extraction, and those in N1 from the order test, as ``doc/testbenches.rst`` describes.
 
 First review
 ------------
@@ -180,5 +180,46 @@ Review of the changes after the first cells
    * - C4
      - At 10 pA the transient figures on the extraction are set by ngspice's rounding. ``vfb`` carries femtoamperes, while its wiring holds pieces of 0.02 to 0.04 ohm and each cap_cmim 55 mohm in series, and the rounding leaves about 100 fA on the node. The rest drift read 8.19 mV at tt, 27 C, and a local step at ff, 0 C read an overshoot from 0.09 to 0.19 as the largest time step changed.
      - serious
-     - Not fixable in the design, because the small resistances are the extraction's and the kit's. ``benches/conditioned.py`` runs the ``rest`` and ``local_step`` decks on a copy of the extraction whose resistors below 1 ohm are raised to 1 ohm and whose MIM series resistors are raised to 1 kohm. The drift at tt, 27 C then reads 0.135 mV, and the ``ac`` gain at tt and 1 nA moves from 0.257492 to 0.257489.
+     - Not fixable in the design, because the small resistances are the extraction's and the kit's. ``benches/conditioned.py`` runs the ``rest`` and ``local_step`` decks on a copy of the extraction whose resistors below 1 ohm are raised to 1 ohm and whose MIM series resistors are raised to 1 kohm. The drift at tt, 27 C then reads 0.135 mV, and the ``ac`` gain at tt and 1 nA moves from 0.257492 to 0.257489. Those floors left part of the rounding (N1), and the copy now raises the wire pieces below 100 ohm to 100 ohm and the MIM series resistors to 10 kohm.
      - Rows ``rest_drift_conditioned`` and ``local_overshoot_conditioned`` in ``signoff/photoreceptor.toml``, and ``tests/test_conditioned.py``. ``rest_drift`` stands in ``signoff/pending`` as a tool row.
+
+
+Review of the sign-off, model and corner changes
+------------------------------------------------
+
+The changes after the read-out (crossed MOS and MIM corners, repeatable figures at 10 pA, the CI budget, the noise bench and the acceptance of the model on the circuit) were read against a clean clone's sign-off run, one extraction in two folders, ``signoff validate`` on a trial limits file and numpy evaluations of the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - N1
+     - Two extractions of one layout differ in their node names and order, by folder and environment, and each fault runs in a copy in another folder, so the 10 pA figures moved between runs. A clean clone read ``local_overshoot`` 0.2345 at ff_hot, 10 pA, step down, surround 10, a worst point that no document recorded.
+     - serious
+     - The 10 pA transient rows are judged on the conditioned copy, whose figures must agree within 2 % of each row's limit over two clean clones' extractions and a shuffled copy. With the wire floor at 1 ohm and the MIM series resistors at 1 kohm the copy missed that test (rest drift 0.22 to 0.34 mV at ff_cold, local step rise time 10.0 to 10.7 tau_p), so the floors are now 100 ohm and 10 kohm. The raw rows stay tool rows.
+     - ``make order-test`` and ``make stand-in-check`` (``doc/testbenches.rst``, section Order test), with ``tests/test_order_test.py``.
+   * - N2
+     - The noise transient held only the photodiode's shot noise, while ``.noise`` also holds that of M1, which gives about 1.41 times the rms at tt and 1 nA. On the extraction as written the rounding on ``vfb`` ramps the output by millivolts over the run. The 10 % window was three standard errors of the mean square, not of the rms.
+     - serious
+     - The trnoise source carries the whole input-referred density of ``.noise``, on the conditioned copy with the trend removed, within three standard errors of the rms.
+     - The noise bench, not built yet (stretch row ``noise``).
+   * - N3
+     - A clean clone's CI took 36 minutes and about 260 CPU minutes on eight cores, so on two cores it would not end within the hour.
+     - serious
+     - A budget of measured parts, reached by cutting CPU and never by dropping a row, corner, point, sample or fault.
+     - The two-core CI run, not done yet.
+   * - N4
+     - A limits file that holds only the crossed corners is refused, and adding tt judges the tt rows twice. The scan and the conditioned local step were not crossed.
+     - minor
+     - The crossings lock holds tt and six crossed corners with the rows restricted to the crossed ones, and the project adds ``local_overshoot_conditioned`` there.
+     - ``signoff/crossings.toml``, not written yet (``crossings:*`` in ``signoff/pending``).
+   * - N5
+     - The circuit does not ring on a uniform step, while the model without the compensation capacitor rings with Q near 1.6 at tt and 1 nA, so a pole-by-pole comparison is undefined. ``first_peak`` reads 1 both with no peak and with a peak that clears 90 %. With the mirror's gates alone Rb stays near 2.4, so no bias array fails the overshoot row.
+     - serious
+     - Cc enters the model first, the fit is compared by a pair's natural frequency and Q and by real poles and the zero, the edge is located by sweeping the bias array, and the step measurement reports a step without a peak apart.
+     - The model's acceptance on the circuit, not built yet (``meepa:accept:*`` and the two uncaught faults in ``signoff/pending``).

@@ -183,7 +183,7 @@ The bench was checked against the ``ac`` bench at tt and 1 nA, run once on the e
 Rest drift and solver rounding
 ------------------------------
 
-The ``rest`` bench checks that the operating point is the rest state. Its row ``rest_drift`` allows 1.3 mV, about 1 % of a step by 1.5. On the extraction as signoff writes it, the outputs drift 4.6 to 7.0 mV over 100 tau_p at 10 pA (``signoff run signoff/photoreceptor.toml`` at the commit that lengthened the element), so the row is not met.
+The ``rest`` bench checks that the operating point is the rest state. Its row ``rest_drift`` allows 1.3 mV, about 1 % of a step by 1.5. On the extraction as signoff writes it, the outputs drift by several millivolts over 100 tau_p at 10 pA, so the row is not met.
 
 The drift is ngspice's rounding, not the circuit. ``vfb`` has a DC conductance below 1 nS, while the pieces of its wiring in the R and C extraction are 0.02 to 0.04 ohm and each cap_cmim of the kit holds 55 mohm in series with its capacitor. Conductances of 20 to 50 S beside a node that carries femtoamperes leave about 100 fA of rounding current on it, which Cf integrates. At tt, 27 C and 10 pA the operating point put 99 fA through the 1 nS feedback path although no device feeds ``vfb``, and the same deck on copies of one extraction gave:
 
@@ -198,9 +198,184 @@ both                                                0.135
 
 Three attempts on the circuit and the solver left the row unmet. The element of L 30 um gave 7.3 mV against 7.3 mV at ff, 0 C. A reltol of 1e-5 gave 8.1 against 8.2 mV at tt, and 1e-6 lost the operating point at ff, 0 C. A largest step of tau_p and the KLU solver gave 1.7 and 2.2 mV against 4.9 mV at tt, 85 C, at the first-cut sizes. The schematic group drifts as well (3.0 mV at tt, 85 C), because its divider holds the same MIM resistors.
 
-``benches/conditioned.py`` therefore runs a deck again on a copy of the extraction with every resistor below 1 ohm raised to 1 ohm and the series resistor of every cap_cmim raised to 1 kohm. It builds the deck as signoff does, with the probe names of the hierarchy mapped onto the extraction's flat net names, and refuses a probe that the netlist lacks. The bench ``rest_conditioned`` gives the row ``rest_drift_conditioned``, which stands in for ``rest_drift`` in ``signoff/pending``, and ``local_step_conditioned`` gives ``local_overshoot_conditioned``. The raised resistors change nothing but the numerics: the ``ac`` gain at tt and 1 nA read 0.257492 as written and 0.257489 conditioned.
+``benches/conditioned.py`` therefore runs a deck again on a copy of the extraction, the stand-in, with every resistor below 100 ohm raised to 100 ohm and the series resistor of every cap_cmim raised to 10 kohm. It builds the deck as signoff does, with the probe names of the hierarchy mapped onto the extraction's flat net names, and refuses a probe that the netlist lacks. The bench ``rest_conditioned`` gives the row ``rest_drift_conditioned``, which stands in for ``rest_drift`` in ``signoff/pending``, and ``local_step_conditioned`` gives ``local_overshoot_conditioned``. The highest corner that the floors put in is 10 kohm with a 0.89 pF unit of the bias array, near 18 MHz, far above every pole of the pixel. The floors were 1 ohm and 1 kohm until the order test below showed that those left part of the rounding in place.
 
-The same rounding moves every transient figure at 10 pA. At ff, 0 C, a step down of pixel 0 under a surround of 10 times read an overshoot of 0.185 with a largest step of tau_p / 4, 0.104 with tau_p and 0.092 with tau_p / 16, against 0.005 and 0.010 on the conditioned copy, and a rise time of 1.9 to 2.4 tau_p against 3.2 tau_p. Two extractions of one layout gave 0.155 and 0.185 as the worst ``local_overshoot``. The rows on the extraction as written keep their own figures, and the conditioned rows show how far those are from the circuit.
+Order test
+----------
+
+Magic's resistance extraction names and orders the pieces of a net by memory address, so two extractions of one layout differ in their node names and in the order of their cards, and the solver's rounding follows that order. ``benches/order_test.py`` (``make order-test``) clones the committed project twice, once into ``build/order_test/clone`` and once into a folder whose path is 24 characters longer, builds the layouts in each and extracts the group with ``signoff extract``. It adds a third netlist, the first with the element cards of every subcircuit shuffled by a fixed seed, and checks that the shuffle changed nothing but the order by comparing the sorted cards. It then runs the 10 pA points of ``rest``, ``step`` and ``local_step`` on the stand-in of each netlist and on each netlist as written, with the corner files, options and parameters that signoff writes for its decks (``benches/corner_runs.py``, whose header a test compares with one that signoff wrote).
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - corners
+     - points at 10 pA
+   * - ``rest``
+     - ss_cold (the worst of ``rest_drift_conditioned``), ff_cold
+     - one
+   * - ``step``
+     - ff_hot (the worst of ``overshoot``), ff_cold
+     - contrast 1.5 and 1 / 1.5
+   * - ``local_step``
+     - ff_hot (the worst of ``local_overshoot_conditioned``), ff_cold
+     - contrast 1.5 and 1 / 1.5, surround 1, 5 and 10 times
+
+ff_cold is the worst corner of both raw rows. A figure of the stand-in must agree over the three netlists within 2 % of its row's limit: the drift within 0.026 mV (``rest_drift``), the overshoot within 0.004 (``overshoot`` and ``local_overshoot``), the step gain within 0.008 V per e-fold (the upper limit of ``gain``) and the rise time within 2 % of its value, because at the limit of ``similarity`` a 2 % change of one rise time moves the spread by 2 % of that limit. The first peak and the lowest output have no row and are recorded. The script exits with 1 when a stand-in figure misses and with 2 when a netlist is missing or is not the group, when a run fails or when a figure cannot be read, and writes its report to ``build/order_test/report.txt``. Its tests are in ``tests/test_order_test.py``.
+
+The largest spread of each figure over the three netlists, with the stand-in's floors at 1 ohm and 1 kohm and at 100 ohm and 10 kohm, and on the netlists as written:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - allowed
+     - stand-in, 1 ohm, 1 kohm
+     - stand-in, 100 ohm, 10 kohm
+     - as written
+   * - drift (mV)
+     - 0.026
+     - 0.121, ff_cold (0.222 to 0.343)
+     - 0.0004, ss_cold (0.0758 to 0.0761)
+     - 3.95, ss_cold (3.06 to 7.01); 7.47 to 9.18 at ff_cold
+   * - overshoot
+     - 0.004
+     - 0.0069, ``local_step`` ff_cold, 1 / 1.5, surround 10
+     - 0.00003, the same point
+     - 0.309, the same point (0.0037 to 0.312)
+   * - step gain (V per e-fold)
+     - 0.008
+     - 0.0008
+     - 0.000004
+     - 0.028
+   * - rise time (relative)
+     - 0.02
+     - 0.068, ``local_step`` ff_cold, 1.5, surround 1 (10.00 to 10.68 tau_p)
+     - 0.0004, the same point (10.013 to 10.017 tau_p)
+     - 28, ``local_step`` ff_cold, 1.5, surround 10 (1.77 to 52.0 tau_p)
+
+The first column is from ``build/venv/bin/python benches/order_test.py`` (12 of 54 stand-in figures missed), and the second from ``benches/order_test.py --netlist clone=build/order_test/clone.spice --netlist longer_path=build/order_test/longer_path.spice`` on the same two extractions (none missed), both at the commit that added the order test. The worst stand-in figures of the second run are 0.0761 mV of drift at ss_cold and an overshoot of 0.0840 for ``local_step`` at ff_hot, 1.5, surround 10. On the netlists as written the local step at ff_cold, 1 / 1.5, surround 10 read 0.312 and 0.253 on the two clones, past the limit of ``local_overshoot``, and 0.004 on the shuffled copy. The two clones agree with each other more closely than with the shuffled copy, because the memory order of one build changes little with the folder, while the shuffle reorders every card.
+
+The stand-in against the extraction
+-----------------------------------
+
+``benches/stand_in_check.py`` (``make stand-in-check``) runs three comparisons on signoff's extraction of the group, and its report goes to ``build/stand_in_check/report.txt``.
+
+At 1 nA and 10 nA, where the rounding is negligible, the stand-in and the extraction as written must give the same figures within 1 %, at tt, ff_cold and ss_hot, for the plateau gain of ``ac`` and the step gain and rise time of ``step`` (steps by 1.5 and 1 / 1.5). The overshoot there is 0 to 0.005, so it is held within 1 % of its limit, 0.002. At 10 pA, raising both floors tenfold (1 kohm and 100 kohm) must move no stand-in figure of ``rest`` and ``local_step`` by more than 2 % of its row's limit, at every corner and point of those rows, with the tolerances of the order test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - comparison
+     - figure
+     - largest difference
+     - allowed
+     - at
+   * - stand-in against extraction, 1 nA and 10 nA
+     - plateau gain
+     - 0.14 %
+     - 1 %
+     - ff_cold, 10 nA (0.25751 against 0.25714)
+   * -
+     - step gain
+     - 0.17 %
+     - 1 %
+     - ff_cold, 10 nA, 1.5
+   * -
+     - rise time
+     - 0.30 %
+     - 1 %
+     - ss_hot, 1 nA, 1.5 (22.417 against 22.484 tau_p)
+   * -
+     - overshoot
+     - 0.0003
+     - 0.002
+     - ss_hot, 1 nA, 1.5
+   * - floors tenfold, 10 pA
+     - drift
+     - 0.0072 mV
+     - 0.026 mV
+     - ss_hot (0.0582 against 0.0509 mV)
+   * -
+     - overshoot
+     - 0.00008
+     - 0.004
+     - ``local_step`` ff_cold, 1 / 1.5, surround 10
+   * -
+     - step gain
+     - 0.00002
+     - 0.008
+     -
+   * -
+     - rise time
+     - 0.11 %
+     - 2 %
+     - ``local_step`` ss_hot, 1.5, surround 1
+
+The run was ``build/venv/bin/python benches/stand_in_check.py build/order_test/clone.spice``, with no figure outside its tolerance. With the earlier floors of 1 ohm and 1 kohm the same check found 22 figures past their tolerance: the drift at five corners (at ss_cold from 0.465 to 0.097 mV) and 17 local step figures at ff_cold, ss_cold and ss_hot, which is the rounding that the order test found.
+
+The third comparison is the lone step of ``local_step`` by 1.5 at 1 nA, at tt and ss_hot, with the largest time step cut from tau_p / 4 to tau_p / 8 and tau_p / 16 (deck parameter ``step_division``). An earlier run had read the stand-in's rise time 1.6 and 2.3 % below the raw one there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest step
+     - stand-in rise time (tau_p)
+     - raw rise time (tau_p)
+   * - tt
+     - tau_p / 4, / 8, / 16
+     - 10.7551, 10.7516, 10.7517
+     - 10.8031, 10.9617, 10.7925
+   * - ss_hot
+     - tau_p / 4, / 8, / 16
+     - 8.5529, 8.5486, 8.5484
+     - 8.8082, 8.9465, 8.9962
+
+The stand-in's rise time moves by at most 0.05 % as the time step is cut fourfold, which is its numerical resolution, while the raw one moves by 1.6 to 2.1 % and does not converge. The difference is therefore the rounding that still reaches the raw netlist at 1 nA in the local step, not the time step of the decks.
+
+Own extraction
+--------------
+
+A project-own R and C extraction could replace both the extraction that signoff writes and the stand-in, if it met ``rest_drift`` and ``local_overshoot`` at every corner, held the order test and agreed with signoff's extraction within 1 % at 1 nA and 10 nA. ``layout/extract.tcl`` (``make extracted``) writes it to ``build/extracted/own/CELL.spice`` for the pixel, the group and the column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - setting
+     - reason
+   * - ``flatten -dotoplabels``
+     - one flat cell with the top cell's labels
+     - the hierarchical extraction split the pixel into per-cell networks with 84 extraction errors
+   * - ``extract all``
+     - Magic's defaults, with ``extract path`` in ``build/extracted/own/CELL``
+     - as signoff's own extraction, and no ``.ext`` file beside the cells in ``build/mag``
+   * - ``extresist``
+     - ``threshold 0``, ``tolerance 1e-6``, ``simplify on``
+     - every net gets its network, and Magic's own reduction is used (4239 resistors in the group, as with ``simplify off``)
+   * - capacitance
+     - each net keeps the capacitors of the plain extraction, its substrate part spread over its pieces
+     - ``extresist`` replaces a net's substrate capacitance with a second copy of its coupling, and ``ext2spice`` drops the coupling of the nets that it split (6.07 pF in the group against 3.26 pF without the step)
+   * - ``ext2spice``
+     - ``format ngspice``, ``hierarchy off``, ``subcircuit top on``, ``cthresh 0``, ``extresist on``
+     -
+   * - wire pieces
+     - every R card below 1 ohm raised to 1 ohm, an unreadable one stops the script
+     - the floor that the plan named for this evaluation
+   * - MOS cards
+     - ``pre_layout=0`` added, every other kit card left as written
+     - the extraction holds the layout's parasitics, and signoff does the same on its own extraction
+   * - ports
+     - the schematic's order
+     - signoff matches the ports by name and order
+
+signoff accepts the group's netlist as ``extracted``: it matches the schematic and holds 3262 fF of wiring against the 3198 fF that Magic finds in signoff's extraction. 1229 of its 4239 resistors are raised, the smallest was 0.0023 ohm and the largest is 73 kohm. Two extractions in folders of different path length differ in 5720 of 7396 lines, all in the numbering of the pieces, and once each piece is named by its net only two capacitors differ, in their last digit.
+
+The evaluation ends there, with the stand-in kept, for two reasons.
+
+1. The kit's MIM holds its 55 mohm series resistor in every extraction that leaves the kit's models alone, and that resistor alone keeps the rounding on ``vfb`` above the row. On signoff's extractions with every wire piece below 1 ohm raised to 1 ohm and the MIM as it is, the drift at 10 pA read 1.79 to 1.89 mV at tt_cold and 1.58 to 1.62 mV at ss_cold against 1.3 mV, and it missed the order test at four corners (spread 0.097 mV at tt_cold) and the local step's rise time at tt_cold (3.1 %). ``local_overshoot`` was met there, at most 0.082, and held the order test. The run was ``benches/order_test.py --netlist clone=build/order_test/clone.spice --netlist longer_path=build/order_test/longer_path.spice --only wires --every-point`` at the commit that added the order test.
+2. The flat extraction names the inner nets of the pixel after Magic's geometry (``w_860_5600#`` for the well of the element), not after the schematic, so the benches' DC paths and well diodes, which reach ``xpixelN.vfb`` and ``xpixelN.xelement.middle``, find no net. ngspice then makes new nodes of those names, which the decks do not detect (the listed miss in ``tests/test_benches.py``), so a run on this netlist simulates a pixel without its DC paths and well diodes. Its ``ac`` gain at tt and 1 nA, 0.2514 against 0.2570 on signoff's extraction, and a scan of the column with 5.8 mV of ``vo`` disturbance and two reversed samples out of place are figures of that broken bench and not of the layout. Naming the nets as the schematic does needs the correspondence of an LVS run, which signoff's own extraction already carries.
 
 Operating points at 10 pA
 -------------------------

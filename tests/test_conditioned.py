@@ -26,7 +26,7 @@ def group_netlist(pixels=range(8), capacitor=True, wire="0.0336463"):
     lines = ["* stand-in for photoreceptor_group", f".subckt photoreceptor_group {PINS}"]
     for pixel in pixels:
         lines.append(f"Rw{pixel} xpixel{pixel}_vfb xpixel{pixel}_vfb__a_{pixel} {wire}")
-        lines.append(f"Rm{pixel} vo{pixel} xpixel{pixel}_xelement_middle 17.0005")
+        lines.append(f"Rm{pixel} vo{pixel} xpixel{pixel}_xelement_middle 117.0005")
         if capacitor:
             lines.append(f"X{pixel} xpixel{pixel}_vfb__a_{pixel} vss cap_cmim l=5.6u w=5.6u")
     lines.append(".ends photoreceptor_group")
@@ -76,14 +76,14 @@ def test_garbled_value_fails(text):
 # resistors and capacitors
 
 @pytest.mark.parametrize("value, raised", [
-    ("0.999", True), ("999.999m", True), ("0.0336463", True), ("0", True),
-    ("1.0", False), ("1", False), ("1000m", False), ("19.1293", False),
+    ("99.999", True), ("99999.9m", True), ("0.0336463", True), ("0", True), ("19.1293", True),
+    ("100.0", False), ("100", False), ("100000m", False), ("0.1k", False), ("119.1293", False),
 ])
-def test_resistor_below_one_ohm_is_raised(value, raised):
+def test_resistor_below_the_floor_is_raised(value, raised):
     line = f"Rw7 vb__label17xt25 vb__label17xt27 {value}"
     card, kind = bench.condition_card(line)
     if raised:
-        assert (card, kind) == ("Rw7 vb__label17xt25 vb__label17xt27 1", "raised")
+        assert (card, kind) == ("Rw7 vb__label17xt25 vb__label17xt27 100", "raised")
     else:
         assert (card, kind) == (line, "kept")
 
@@ -121,7 +121,7 @@ def test_conditioned_capacitor_keeps_the_kit_core():
     kit = (KIT_MODELS / "capacitors_mod.lib").read_text()
     cards = bench.conditioned_cmim(kit).splitlines()
     assert cards[1].startswith(".subckt cap_cmim_conditioned PLUS MINUS ")
-    assert cards[2] == "R1 PLUS 1 r=1k"
+    assert cards[2] == "R1 PLUS 1 r=10k"
     assert "cmim_core" in cards[3] and "ic=" not in cards[3]
     assert cards[3] in [line.strip() for line in kit.splitlines()]
 
@@ -129,7 +129,7 @@ def test_conditioned_capacitor_keeps_the_kit_core():
 def test_netlist_counts():
     text, counts = bench.condition_netlist(group_netlist(), "* core\n")
     assert (counts["raised"], counts["kept"], counts["cap_cmim"]) == (8, 8, 8)
-    assert "Rm0 vo0 xpixel0_xelement_middle 17.0005" in text
+    assert "Rm0 vo0 xpixel0_xelement_middle 117.0005" in text
     assert " cap_cmim " not in text
 
 
