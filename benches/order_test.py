@@ -218,6 +218,15 @@ def judge(results, names, modes, points, allowed, judged=("conditioned",)):
     return lines, misses, errors
 
 
+def finish(lines, misses, errors, out):
+    """Write and print the report; the exit status is 2 on an error, 1 on a miss."""
+    (out / "report.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if errors:
+        return 2
+    return 1 if misses else 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="figures of the group at 10 pA over extractions of one layout")
     parser.add_argument("--netlist", action="append", default=[], metavar="NAME=PATH",
@@ -262,11 +271,7 @@ def main(argv):
     lines, misses, errors = judge(results, list(netlists), [mode for mode, *_ in modes], points, allowed,
                                   judged=(CONDITIONED[0], WIRES[0]))
     lines.append(f"order test: {misses} judged figures outside their share of the limit, {errors} errors")
-    (out / "report.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    if errors:
-        return 2
-    return 1 if misses else 0
+    return finish(lines, misses, errors, out)
 
 
 if __name__ == "__main__":

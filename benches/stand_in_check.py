@@ -101,11 +101,7 @@ def main(argv):
         misses += part_misses
         errors += part_errors
     lines.append(f"stand-in check: {misses} figures outside their tolerance, {errors} errors")
-    (out / "report.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    if errors:
-        return 2
-    return 1 if misses else 0
+    return order_test.finish(lines, misses, errors, out)
 
 
 if __name__ == "__main__":

@@ -260,3 +260,9 @@ def test_agreement_with_a_missing_netlist_fails(tmp_path, capsys):
                                   "--out", str(tmp_path / "out")])
     assert status == 2
     assert "no netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("misses, errors, status", [(0, 0, 0), (1, 0, 1), (0, 1, 2), (3, 1, 2)])
+def test_exit_status(tmp_path, misses, errors, status):
+    assert order_test.finish(["a line"], misses, errors, tmp_path) == status
+    assert (tmp_path / "report.txt").read_text() == "a line\n"
