@@ -236,25 +236,27 @@ The largest spread of each figure over the three netlists, with the stand-in's f
    * - drift (mV)
      - 0.026
      - 0.121, ff_cold (0.222 to 0.343)
-     - 0.0004, ss_cold (0.0758 to 0.0761)
-     - 3.95, ss_cold (3.06 to 7.01); 7.47 to 9.18 at ff_cold
+     - 0.0021, ss_cold (0.0750 to 0.0772)
+     - 6.26, ff_cold (3.46 to 9.73); 0.53 to 4.17 at ss_cold
    * - overshoot
      - 0.004
      - 0.0069, ``local_step`` ff_cold, 1 / 1.5, surround 10
-     - 0.00003, the same point
-     - 0.309, the same point (0.0037 to 0.312)
+     - 0.00006, the same point
+     - 0.18, the same point (0.005 to 0.187)
    * - step gain (V per e-fold)
      - 0.008
      - 0.0008
-     - 0.000004
-     - 0.028
+     - 0.000007
+     - 0.017
    * - rise time (relative)
      - 0.02
      - 0.068, ``local_step`` ff_cold, 1.5, surround 1 (10.00 to 10.68 tau_p)
-     - 0.0004, the same point (10.013 to 10.017 tau_p)
-     - 28, ``local_step`` ff_cold, 1.5, surround 10 (1.77 to 52.0 tau_p)
+     - 0.0006, the same point (10.011 to 10.018 tau_p)
+     - 17.8, ``local_step`` ff_cold, 1.5, surround 10 (1.77 to 33.2 tau_p)
 
-The first column is from ``build/venv/bin/python benches/order_test.py`` (12 of 54 stand-in figures missed), and the second from ``benches/order_test.py --netlist clone=build/order_test/clone.spice --netlist longer_path=build/order_test/longer_path.spice`` on the same two extractions (none missed), both at the commit that added the order test. The worst stand-in figures of the second run are 0.0761 mV of drift at ss_cold and an overshoot of 0.0840 for ``local_step`` at ff_hot, 1.5, surround 10. On the netlists as written the local step at ff_cold, 1 / 1.5, surround 10 read 0.312 and 0.253 on the two clones, past the limit of ``local_overshoot``, and 0.004 on the shuffled copy. The two clones agree with each other more closely than with the shuffled copy, because the memory order of one build changes little with the folder, while the shuffle reorders every card.
+The first column is from ``build/venv/bin/python benches/order_test.py`` on clones of the commit before the order test (12 of 54 stand-in figures missed), and the other two from ``make order-test`` at the commit that added it, on two new clones (no stand-in figure missed). The worst stand-in figures of that run are 0.0772 mV of drift at ss_cold and an overshoot of 0.0840 for ``local_step`` at ff_hot, 1.5, surround 10. On the netlists as written the figures of both runs together span 0.53 to 7.01 mV of drift at ss_cold and 3.46 to 9.73 mV at ff_cold, and an overshoot of 0.004 to 0.312 for the local step at ff_cold, 1 / 1.5, surround 10, past the limit of ``local_overshoot`` on two of the six netlists. One clone read 0.53 mV at ss_cold, which meets ``rest_drift`` by chance. The clones of one run agree with each other more closely than with the shuffled copy, because the memory order of one build changes little with the folder, while the shuffle reorders every card.
+
+The locked rows ``overshoot`` and ``similarity`` run on the extraction as written, and their 10 pA points carry the same rounding. In the order test the uniform step at ff_cold and 10 pA read a rise time of 20.8 to 30.4 tau_p on the six raw netlists against 21.11 tau_p on every stand-in, and ``similarity`` has read a worst spread of 1.51 to 1.73 in sign-off runs of one layout. Both rows meet their limits by a wide margin on every extraction seen, so they have no stand-in, but their 10 pA figures are not repeatable to the order test's tolerance.
 
 The stand-in against the extraction
 -----------------------------------

@@ -14,23 +14,23 @@ The pixel senses the photocurrent of an external photodiode on its input `pd` th
 
 Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. Its mirror has 28 output units of W 1.75 um and L 4 um, and its adaptive element is two sg13_hv_pmos of W 0.3 um and L 30 um, one above the other. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, which the sizing generates from ngspice operating points (`doc/model.rst`, section Sizing), and the pixel's outline, tracks and pitch follow from the cells placed in it.
 
-| figure | limit | measured | run |
-|---|---|---|---|
-| pixel area | at most 3000 um2 | 2579.8 um2 | `signoff run signoff/photoreceptor.toml` |
-| group area per pixel | at most 3000 um2 | 2934.3 um2 | same |
-| plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.231 (ff_cold, 1 nA) to 0.343 | same |
-| supply current per pixel at 1 nA | at most 200 nA | 29.1 to 29.3 nA | same |
-| gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00048 | same |
-| step overshoot, 10 pA to 10 nA, steps by 1.5 and 1/1.5 | at most 0.2 | 0.024 (ff_hot, 10 pA, up) | same |
-| rise-time spread over 10 pA to 10 nA | at most 3 | 1.29 to 1.59 (ss_cold) | same |
-| overshoot of one pixel stepped under a steady surround | at most 0.2 | 0.155 to 0.251 over four extractions, set by solver rounding at 10 pA | `signoff run signoff/photoreceptor.toml` at this and the previous commit, and `signoff sim signoff/photoreceptor.toml local_step --samples 0` |
-| the same on the extraction conditioned for the solver | at most 0.2 | 0.083 to 0.085 (ff_hot, 10 pA, up, surround 10 times) | `signoff run signoff/photoreceptor.toml` |
-| behavioural model against the group, step gain and rise time at tt | relative error at most 0.10 each | 0.040 and 0.027 | `signoff run signoff/photoreceptor.toml` at the commit that added the views |
-| extracted Acl against the drawn 20/6 | relative error at most 0.05 | 0.0027 to 0.0033 | `signoff run signoff/photoreceptor.toml` at this commit |
-| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 3.9 to 8.0 mV over two extractions, not met (solver rounding) | same, and the CI run at the commit that added the layout check |
-| the same on the extraction conditioned for the solver | at most 1.3 mV | 0.11 to 0.48 mV | same |
+| figure | limit | measured |
+|---|---|---|
+| pixel area | at most 3000 um2 | 2579.8 um2 |
+| group area per pixel | at most 3000 um2 | 2934.3 um2 |
+| plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.2301 (ff_cold, 1 nA) to 0.3429 (ss_hot, 10 nA) |
+| supply current per pixel at 1 nA | at most 200 nA | 29.15 to 29.26 nA |
+| gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00059 |
+| step overshoot, 10 pA to 10 nA, steps by 1.5 and 1/1.5 | at most 0.2 | 0.031 (ff_hot, 10 pA, up) |
+| rise-time spread over 10 pA to 10 nA | at most 3 | 1.29 (tt) to 1.51 (ff_hot) |
+| overshoot of one pixel stepped under a steady surround, 10 pA to 1 nA | at most 0.2 | 0.285 (ff_cold, 10 pA, down, surround 10 times), not met, solver rounding |
+| the same on the stand-in | at most 0.2 | 0.084 (ff_hot, 10 pA, up, surround 10 times) |
+| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 2.86 to 8.80 mV, not met, solver rounding |
+| the same on the stand-in | at most 1.3 mV | 0.058 to 0.158 mV |
+| extracted Acl against the drawn 20/6 | relative error at most 0.05 | 0.0047 to 0.0057 |
+| behavioural model against the group, step gain and rise time at tt | relative error at most 0.10 each | 0.040 and 0.035 |
 
-The figures are from the group extracted with R and C, in the run of that command at the commit that lengthened the adaptive element to two devices of L 30 um. At 10 pA the transient figures on the extraction carry ngspice's rounding on the feedback node, which the drift row shows plainly. The benches `rest_conditioned` and `local_step_conditioned` run the same decks on a copy of the extraction whose sub-ohm resistors are raised, and their rows stand in for the drift row, which `signoff/pending` holds as a tool row (`doc/testbenches.rst`, section Rest drift and solver rounding). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The faults that cut the bias capacitor below one Cpd per pixel and halve the mirror are caught by no row and stand in `signoff/pending`. At 85 C and 10 pA the element adapts in 31 to 41 rise times, short of the 300 that the plan asks for (`doc/design_review.rst`, case C3).
+The figures are from the group extracted with R and C, in the run of `signoff run signoff/photoreceptor.toml` at commit 07d9590, from which `doc/datasheet.rst` is generated. At 10 pA the transient figures on the extraction as signoff writes it carry ngspice's rounding on the feedback node and follow the order of the netlist's cards. Over four clean clones' extractions and two shuffled copies, the drift at 10 pA read 0.53 to 7.0 mV at ss_cold and 3.5 to 9.7 mV at ff_cold, and the local step at ff_cold, 10 pA, down under a surround of 10 times read an overshoot of 0.004 to 0.312. The benches `rest_conditioned` and `local_step_conditioned` run the same decks on the stand-in, a copy of the extraction whose wire pieces below 100 ohm are raised to 100 ohm and whose MIM series resistors are raised to 10 kohm. On those six netlists the stand-in's figures agreed within 0.0021 mV of drift and 0.00006 of overshoot, and its rows stand in for the two raw rows, which `signoff/pending` holds as tool rows (`doc/testbenches.rst`, sections Order test and The stand-in against the extraction). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The faults that cut the bias capacitor below one Cpd per pixel and halve the mirror are caught by no row and stand in `signoff/pending`. At 85 C and 10 pA the element adapts in 31 to 41 rise times, short of the 300 that the design review asks for (`doc/design_review.rst`, case C3).
 
 The R and C extraction moves the figures very little. At tt and 1 nA, with the same benches:
 
@@ -98,10 +98,12 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 | `similarity` | four such transients at 10 pA to 10 nA | `risetime_spread` and the rise time at each current |
 | `adaptation` | the step transient, lengthened until the output has returned | `time_constant_s` |
 | `local_step` | pixel 0 stepped alone under a surround of `{others}` times its photocurrent | the step figures of pixel 0 |
-| `rest_conditioned`, `local_step_conditioned` | the `rest` and `local_step` decks on a copy of the extraction conditioned for the solver (`benches/conditioned.py`) | the figures of those decks |
+| `rest_conditioned`, `local_step_conditioned` | the `rest` and `local_step` decks on the stand-in, a copy of the extraction conditioned for the solver (`benches/conditioned.py`) | the figures of those decks |
 | `extracted_gain` | reads the extracted capacitors of the group | `extracted_gain_error`, Acl of each pixel against the drawn 20/6 |
-| `model_step` | the Verilog-A model beside the conditioned group, steps by 1.5 and 1/1.5 at 10 pA, 1 nA and 10 nA, at tt | `gain_error`, `risetime_error` |
+| `model_step` | the Verilog-A model beside the group on the stand-in, steps by 1.5 and 1/1.5 at 10 pA, 1 nA and 10 nA, at tt | `gain_error`, `risetime_error` |
 | `mirror`, `divider`, `element`, `biascap` | the primitives' own benches, in `signoff/primitives.toml` | `ratio_error`, `ratio`, `expansion`, `capacitance_pf` |
+
+`make order-test` (`benches/order_test.py`) clones the committed project into two folders of different path length, extracts the group in each with `signoff extract`, adds a copy of the first with its cards shuffled, and runs the 10 pA points of `rest`, `step` and `local_step` on the stand-in and on the extraction as written. Each stand-in figure must agree over the three netlists within 2 % of its row's limit. `make stand-in-check` (`benches/stand_in_check.py`) compares the stand-in with the extraction as written at 1 nA and 10 nA, and with a copy whose floors are ten times higher at 10 pA. Each takes about 30 CPU minutes, so neither is part of `make test`. `make extracted` writes the project's own R and C extraction of the pixel, the group and the column with `layout/extract.tcl`, which was evaluated as a netlist for every bench and not taken (`doc/testbenches.rst`, section Own extraction).
 
 `make points` (`tclsh benches/operating_points.tcl`) writes the operating points of every device of pixel 0 at the seven corners and three photocurrents, and `build/venv/bin/python -m model.sizing --write design/sizes.tcl --document doc/sizing.rst` sizes the pixel from them (`doc/model.rst`). `tclsh benches/element_study.tcl` runs the study of the adaptive element at 10 pA over tt, ff and ss at 0, 27 and 85 C, with and without the well diode, and writes `doc/element_study.rst`.
 
