@@ -203,7 +203,7 @@ Three attempts on the circuit and the solver left the row unmet. The element of 
 Order test
 ----------
 
-Magic's resistance extraction names and orders the pieces of a net by memory address, so two extractions of one layout differ in their node names and in the order of their cards, and the solver's rounding follows that order. ``benches/order_test.py`` (``make order-test``) clones the committed project twice, once into ``build/order_test/clone`` and once into a folder whose path is 24 characters longer, builds the layouts in each and extracts the group with ``signoff extract``. It adds a third netlist, the first with the element cards of every subcircuit shuffled by a fixed seed, and checks that the shuffle changed nothing but the order by comparing the sorted cards. It then runs the 10 pA points of ``rest``, ``step`` and ``local_step`` on the stand-in of each netlist and on each netlist as written, with the corner files, options and parameters that signoff writes for its decks (``benches/corner_runs.py``, whose header a test compares with one that signoff wrote).
+Magic's resistance extraction names and orders the pieces of a net by memory address, so two extractions of one layout differ in their node names and in the order of their cards, and the solver's rounding follows that order. ``benches/order_test.py`` (``make order-test``) clones the committed project twice, once into ``build/order_test/clone`` and once into a folder whose path is 24 characters longer, builds the layouts in each and extracts the group with ``signoff extract``. It adds a third netlist, the first with the element cards of every subcircuit shuffled by a fixed seed, and checks that the shuffle changed nothing but the order by comparing the sorted cards. It then runs the 10 pA points of ``rest``, ``step`` and ``local_step`` on the stand-in of each netlist and on each netlist as written, with the corner files, options and parameters that signoff writes for its decks (``benches/corner_runs.py``, whose header a test compares with one that signoff wrote). On the netlist of a ``signoff sim signoff/photoreceptor.toml rest_conditioned --corner ff_cold --samples 0`` run, with the floors then at 1 ohm and 1 kohm, the script's runner read the same drift as signoff, 0.28566 mV.
 
 .. list-table::
    :header-rows: 1
