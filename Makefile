@@ -7,10 +7,14 @@ PRIMITIVES = mirror_pixel row_m1 row_m2 element_pixel divider_pixel compensation
 BLOCKS = photoreceptor_pixel photoreceptor_group photoreceptor_column
 CELLS = $(PRIMITIVES) $(BLOCKS)
 
+# the sign-off configurations, and the part timer of make test
+CONFIGS = primitives photoreceptor readout
+TIMED = bash .ci/timed
+
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all layouts gds lef netlists extracted order-test stand-in-check benches osdi points test unit rules datasheet clean scanner cosim
+.PHONY: all $(CONFIGS:%=signoff-%) layouts gds lef netlists extracted order-test stand-in-check benches osdi points test unit rules datasheet clean scanner cosim
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches lef osdi cosim
@@ -113,11 +117,18 @@ rules: gds
 unit: points
 	$(PYTHON) -m pytest -q -m 'not after_signoff' tests
 
-test: layouts netlists benches lef osdi cosim scanner rules unit
-	signoff run signoff/primitives.toml
-	signoff run signoff/photoreceptor.toml
-	signoff run signoff/readout.toml
-	$(PYTHON) -m pytest -q -m after_signoff tests
+# Each part prints its wall and CPU time (.ci/timed). The three sign-offs run side by side, each
+# on every core that the process may use, so that the long runs of one overlap the others; -k lets
+# each finish when another fails, and -Otarget prints each one's output whole as it ends.
+test:
+	$(TIMED) layouts $(MAKE) --no-print-directory -j$(shell nproc) layouts netlists benches lef osdi cosim scanner
+	$(TIMED) "own checks" $(MAKE) --no-print-directory -j$(shell nproc) rules
+	$(TIMED) "unit tests" $(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) -Otarget $(CONFIGS:%=signoff-%)
+	$(TIMED) "tests after the sign-offs" $(PYTHON) -m pytest -q -m after_signoff tests
+
+$(CONFIGS:%=signoff-%): signoff-%:
+	$(TIMED) "signoff $*" signoff run signoff/$*.toml
 
 # from the last run of signoff/photoreceptor.toml, which this target does not start
 datasheet:

@@ -5,6 +5,11 @@ photoreceptor group, return of the output after a step, over many adaptation tim
 * defaults for a run by hand; the corner's and the row's values come after them
 .param vdd=3.3 iph=10p cpd=1e-13 contrast=1.5
 
+* the runs are ten settling times long and each ten times longer than the one before, up to the
+* first of at least last_length seconds; a run that looks for the settled output has its largest
+* step at a coarse_points-th of its length, and the run that gives the figure at a thousandth
+.param last_length=1000 coarse_points=100
+
 * the step comes 10 tau_p in, with tau_p taken at 27 C
 .param step_time={10 * cpd * 0.025865 / iph}
 
@@ -38,28 +43,37 @@ Btemperature temperature 0 V=temper
 Rtemperature temperature 0 1g
 .csparam cpd_value={cpd}
 .csparam step_value={step_time}
+.csparam last_length_s={last_length}
+.csparam coarse_points={coarse_points}
 
 .include op_check.spice
 
 .control
 * The run is repeated, each time ten times longer, until the output has settled, because the
-* element's conductance spans six decades over the corners and does not follow the light.
-* A run that has not settled by the last length prints no figure. Loop state is kept in
-* shell variables, since each transient makes a new plot.
+* element's conductance spans six decades over the corners and does not follow the light. On the
+* conditioned copy its time constant is about 0.2 s at ff_hot and 200 s at ss_cold at every
+* photocurrent. The runs that look for the settled output are coarse,
+* and the first length at which one has settled is run again with the fine step, whose output
+* must have settled as well and gives the figure; if it has not, the search goes on. A run that
+* has not settled by last_length prints no time constant, says why and gives its length. Loop
+* state is kept in shell variables, since each transient makes a new plot.
 if op_passed
   let thermal_voltage = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
   let tau = cpd_value * thermal_voltage / check_iph
   let settle_at = step_value + 100 * tau
   set settle_at = $&settle_at
-  let run_length = settle_at
+  let run_length = settle_at * 10
   set run_length = $&run_length
-  set found = 0
-  repeat 5
-    if $found eq 0
-      let run_length = $run_length * 10
-      set run_length = $&run_length
+  let last_length = last_length_s
+  set last_length = $&last_length
+  let points = coarse_points
+  set points = $&points
+  set done = 0
+  set fine = 0
+  repeat 30
+    if $done eq 0
       let stop = $settle_at + $run_length
-      let largest_step = stop / 1000
+      let largest_step = stop / $points
       let half_at = $settle_at + $run_length / 2
       set stop = $&stop
       set largest_step = $&largest_step
@@ -69,19 +83,39 @@ if op_passed
       meas tran halfway find v(vo0) at=$half_at
       let final = v(vo0)[length(v(vo0)) - 1]
       let excursion = settled - final
-      if abs(halfway - final) lt 0.05 * abs(excursion) and abs(excursion) gt 1e-4
-        let level = final + excursion / 2.718281828
-        set level = $&level
-        meas tran returned when v(vo0)=$level cross=1 from=$settle_at
-        let time_constant_s = returned - $settle_at
-        echo "time_constant_s = $&time_constant_s"
-        echo "settled_run_s = $run_length"
-        set found = 1
+      let moved = abs(halfway - final)
+      let moved_mv = moved * 1e3
+      let return_mv = abs(excursion) * 1e3
+      if moved lt 0.05 * abs(excursion) and abs(excursion) gt 1e-4
+        if $fine eq 1
+          let level = final + excursion / 2.718281828
+          set level = $&level
+          meas tran returned when v(vo0)=$level cross=1 from=$settle_at
+          let time_constant_s = returned - $settle_at
+          echo "time_constant_s = $&time_constant_s"
+          echo "settled_run_s = $run_length"
+          set done = 1
+        else
+          echo "adaptation: the coarse run of $run_length s after settling has settled, moving $&moved_mv mV over its second half against a return of $&return_mv mV; the fine run follows"
+          set fine = 1
+          set points = 1000
+        end
+      else
+        echo "adaptation: the run of $run_length s after settling, with its largest step at its length over $points, has not settled: over its second half vo0 moved $&moved_mv mV against a return of $&return_mv mV, and a settled run moves less than 5 % of a return of more than 0.1 mV"
+        set fine = 0
+        let points = coarse_points
+        set points = $&points
+        let longer = $run_length * 10
+        let past = $run_length ge $last_length
+        if past
+          echo "adaptation: no figure: the output has not settled within $run_length s, the longest run, so its time constant is longer than about a sixth of that or its return is below 0.1 mV"
+          echo "unsettled_run_s = $run_length"
+          set done = 1
+        else
+          set run_length = $&longer
+        end
       end
     end
-  end
-  if $found eq 0
-    echo "adaptation: no settled output within the longest run"
   end
 end
 .endc

@@ -250,7 +250,8 @@ def flatten_probes(lines, cells):
     return [line if line.lstrip().startswith("*") else pattern.sub(flatten, line) for line in lines]
 
 
-def build_deck(deck_path, header_path, netlist_path, cells):
+def build_deck(deck_path, header_path, netlist_path, cells, klu=False):
+    """The deck on the conditioned netlist; klu selects ngspice's KLU solver in place of Sparse."""
     lines = read_deck(deck_path)
     title = lines[0]
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
@@ -264,6 +265,7 @@ def build_deck(deck_path, header_path, netlist_path, cells):
         title,
         f".include {header_path}",
         f".include {netlist_path}",
+        *([".option klu"] if klu else []),
         *body,
         *values,
         ".end",
@@ -353,10 +355,15 @@ def osdi_libraries(argv):
     return rest, libraries
 
 
+def solver_option(argv):
+    """The arguments without --klu, and whether it was given."""
+    return [argument for argument in argv if argument != "--klu"], "--klu" in argv
+
+
 def arguments(argv):
     """Deck path and step mode from: NAME [--post MODE]."""
     if len(argv) not in (1, 3) or (len(argv) == 3 and argv[1] != "--post"):
-        raise ValueError("usage: conditioned.py DECK [--post step|similarity|model] [--osdi PATH]")
+        raise ValueError("usage: conditioned.py DECK [--post step|similarity|model] [--osdi PATH] [--klu]")
     deck = BENCHES / f"{argv[0]}.sp"
     if not deck.is_file():
         raise ValueError(f"no deck {deck}")
@@ -369,6 +376,7 @@ def arguments(argv):
 def main(argv):
     try:
         argv, libraries = osdi_libraries(argv)
+        argv, klu = solver_option(argv)
         deck_path, mode = arguments(argv)
         folder = pathlib.Path(setting("SIGNOFF_DIR"))
         header = pathlib.Path(setting("SIGNOFF_HEADER")).resolve()
@@ -384,7 +392,7 @@ def main(argv):
         print(f"conditioned: {counts['raised']} of {resistors} resistors raised to {WIRE_FLOOR} ohm, "
               f"{counts[CMIM]} {CMIM} with {CMIM_SERIES} in series")
 
-        deck = build_deck(deck_path, header, netlist, read_cells(text))
+        deck = build_deck(deck_path, header, netlist, read_cells(text), klu)
         (folder / "run.sp").write_text(deck)
         found = simulate(folder, kit, libraries)
         if mode is not None:

@@ -5,6 +5,9 @@ photoreceptor column, eight pixels under unequal light scanned onto the column, 
 * defaults for a run by hand; the corner's values come after them
 .param vdd=3.3 cpd=1e-13 csample=100f col_bias=2.4 col_park=1 dwell=1u wait=1u
 
+* the largest time step is the dwell over step_division
+.param step_division=100
+
 * eight photocurrents from 10 pA to 10 nA, 1000^(1/7) apart
 .param level0=10p level1=26.83p level2=71.97p level3=193.1p
 .param level4=517.9p level5=1.3895n level6=3.728n level7=10n
@@ -97,6 +100,7 @@ Cspare spare_col 0 {csample}
 Vspare spare_vo 0 pwl(0 {stair_start} 1 {stair_start})
 
 .csparam scan_dwell={dwell}
+.csparam largest_step_division={step_division}
 .csparam sample_margin=0.01
 .csparam scan_begin={begin}
 .csparam scan_end={end}
@@ -125,7 +129,7 @@ if op_passed
   alter vcol_park dc = $&park_level
   echo "scan: col_park at $&park_level V"
   let half = scan_vdd / 2
-  let largest_step = scan_dwell / 1000
+  let largest_step = scan_dwell / largest_step_division
   set largest_step = $&largest_step
   set stop = $&scan_end
   set half = $&half
@@ -144,9 +148,10 @@ if op_passed
   end
   alter @vspare[pwl] = [ 0 $&stair_start $stairs ]
 
-  echo "pattern waveform begin end power_w" > scans.txt
+  echo "pattern waveform begin end vdd" > scans.txt
   echo "pattern pixel iph vo select_time sample_time sample" > samples.txt
   echo "vo col" > transfer.txt
+  echo "pattern edge line charge" > charges.txt
 
   * pixel k lights with order[k], and with order[7 - k] in the reversed scan
   foreach pattern forward reversed
@@ -184,10 +189,25 @@ if op_passed
       end
     end
 
-    * scanner supply: the select lines it raises and its register load
-    meas tran charge integ i(vscanner) from=$begin to=$end
-    let power = -charge * scan_vdd / (scan_end - scan_begin)
-    echo "$pattern scan_{$pattern}.txt $begin $end $&power" >> scans.txt
+    * scanner supply: the charge that each output line and the register load take over each
+    * clock edge of the scan, from a quarter dwell before the edge to a quarter dwell after it.
+    * A line's charge over a window is the same at any time step, while the supply's current
+    * clips the ringing of each edge and so depends on the step. benches/scan_figures.py
+    * counts the lines that rise and gives the power.
+    let edge = 0
+    while edge lt 9
+      let from = scan_begin + (edge - 0.25) * scan_dwell
+      let until = scan_begin + (edge + 0.25) * scan_dwell
+      set from = $&from
+      set until = $&until
+      set edge = $&edge
+      foreach line 0 1 2 3 4 5 6 7 _park _clock
+        meas tran line_charge integ i(v.xscanner.vload$line) from=$from to=$until
+        echo "$pattern $edge vload$line $&line_charge" >> charges.txt
+      end
+      let edge = edge + 1
+    end
+    echo "$pattern scan_{$pattern}.txt $begin $end $&scan_vdd" >> scans.txt
     wrdata scan_{$pattern}.txt v(col) v(vo0) v(vo1) v(vo2) v(vo3) v(vo4) v(vo5) v(vo6) v(vo7)
 
     if $forward eq 0

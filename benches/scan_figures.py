@@ -6,10 +6,17 @@ import sys
 
 PATTERNS = ["forward", "reversed"]
 PIXELS = 8
-SCAN_COLUMNS = ["pattern", "waveform", "begin", "end", "power_w"]
+SCAN_COLUMNS = ["pattern", "waveform", "begin", "end", "vdd"]
+CHARGE_COLUMNS = ["pattern", "edge", "line", "charge"]
 SAMPLE_COLUMNS = ["pattern", "pixel", "iph", "vo", "select_time", "sample_time", "sample"]
 TRANSFER_COLUMNS = ["vo", "col"]
 WAVEFORM_COLUMNS = ["time", "v(col)"] + [f"v(vo{pixel})" for pixel in range(PIXELS)]
+
+# the scanner's output lines, whose sources in benches/scanner.spice are Vload<line>
+LINES = [f"vload{pixel}" for pixel in range(PIXELS)] + ["vload_park", "vload_clock"]
+
+# the clock edges of a scan, one at its start and one after each dwell but the last
+EDGES = 9
 
 # col is settled once it stays within this band of its sample
 BAND = 1e-3
@@ -53,12 +60,43 @@ def read_scans(folder):
             scan[key] = number(text, f"{key} of the {name} scan")
         if scan["end"] <= scan["begin"]:
             raise ValueError(f"the {name} scan ends at {scan['end']} s, not after it begins")
-        if scan["power_w"] <= 0:
-            raise ValueError(f"the scanner power of the {name} scan is {scan['power_w']} W")
+        if scan["vdd"] <= 0:
+            raise ValueError(f"the scanner supply of the {name} scan is {scan['vdd']} V")
         scans[name] = scan
     if sorted(scans) != sorted(PATTERNS):
         raise ValueError(f"scans.txt lists {' '.join(scans)}, not {' '.join(PATTERNS)}")
     return scans
+
+
+def read_charges(folder):
+    """Charge of each scanner line over each clock edge of each pattern, in coulombs."""
+    charges = {name: {} for name in PATTERNS}
+    for fields in read_table(folder / "charges.txt", CHARGE_COLUMNS):
+        name, edge, line = fields[:3]
+        if name not in charges:
+            raise ValueError(f"charges.txt holds the unknown pattern {name}")
+        if edge not in [str(index) for index in range(EDGES)]:
+            raise ValueError(f"charges.txt holds the edge {edge} in the {name} scan")
+        if line not in LINES:
+            raise ValueError(f"charges.txt holds the unknown line {line}")
+        key = (int(edge), line)
+        if key in charges[name]:
+            raise ValueError(f"charges.txt holds {line} at edge {edge} of the {name} scan twice")
+        charges[name][key] = number(fields[3], f"the charge of {line} at edge {edge} of the {name} scan")
+    for name in PATTERNS:
+        missing = [f"{line} at edge {edge}" for edge in range(EDGES) for line in LINES
+                   if (edge, line) not in charges[name]]
+        if missing:
+            raise ValueError(f"charges.txt lacks {', '.join(missing[:3])} of the {name} scan")
+    return charges
+
+
+def supply_power(charges, vdd, begin, end):
+    """Power that the scanner's supply gives over the scan: the charge of every line that
+    rises over an edge, times vdd, over the length of the scan. A line that falls returns its
+    charge to ground, and its negative charge is not counted."""
+    drawn = sum(max(charge, 0.0) for charge in charges.values())
+    return drawn * vdd / (end - begin)
 
 
 def read_samples(folder):
@@ -172,6 +210,7 @@ def disturbance(waveform, begin, end, levels):
 
 def scan_figures(folder):
     scans = read_scans(folder)
+    charges = read_charges(folder)
     samples = read_samples(folder)
     transfer = read_transfer(folder)
 
@@ -195,7 +234,8 @@ def scan_figures(folder):
         worst_disturbance = max(worst_disturbance, disturbance(waveform, scan["begin"], scan["end"], levels))
 
     figures["settling_ns"] = worst_settling * 1e9
-    figures["power_uw"] = max(scan["power_w"] for scan in scans.values()) * 1e6
+    figures["power_uw"] = max(supply_power(charges[name], scan["vdd"], scan["begin"], scan["end"])
+                              for name, scan in scans.items()) * 1e6
     figures["vo_disturbance_mv"] = worst_disturbance * 1e3
     return figures
 

@@ -50,6 +50,24 @@ meas tran charge integ i(vscanner) from=245n to=1145n
 let power_uw = -charge * mean(v(scan_vdd)) / 900n * 1e6
 echo "power_uw = $&power_uw"
 
+* the same from the charge of each output line over each of the nine edges, from 25 ns before the
+* edge to 25 ns after it, counting the lines that rise; benches/scan.sp measures its power so
+let drawn = 0
+let edge = 0
+while edge < 9
+  let from = 225n + edge * 100n
+  let until = 275n + edge * 100n
+  foreach line 0 1 2 3 4 5 6 7 _park _clock
+    meas tran line_charge integ i(v.xscanner.vload$line) from=$&from to=$&until
+    if line_charge > 0
+      let drawn = drawn + line_charge
+    end
+  end
+  let edge = edge + 1
+end
+let line_power_uw = drawn * mean(v(scan_vdd)) / 900n * 1e6
+echo "line_power_uw = $&line_power_uw"
+
 set wr_singlescale
 set wr_vecnames
 wrdata scanner_cosim.txt v(clock) v(reset) v(start) v(sel_n0) v(sel_n1) v(sel_n2) v(sel_n3) v(sel_n4) v(sel_n5) v(sel_n6) v(sel_n7)

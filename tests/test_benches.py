@@ -80,10 +80,11 @@ def stand_in(levels, overrides=None, vfb=True, middle=True, tank=None):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(tmp_path, deck, group_text, sizes=True, well=WELL):
+def run_deck(tmp_path, deck, group_text, sizes=True, well=WELL, params=""):
     """Run a copy of the deck, with the stand-in group, and return the figures it printed.
 
-    well is the (width, length) text of the element well file, or None to leave it out.
+    well is the (width, length) text of the element well file, or None to leave it out, and
+    params more parameters, as NAME=VALUE words, that come after the deck's own as a row's do.
     """
     work = tmp_path / "benches"
     work.mkdir(exist_ok=True)
@@ -99,7 +100,7 @@ def run_deck(tmp_path, deck, group_text, sizes=True, well=WELL):
     (work / "group.spice").write_text(group_text)
     title, body = (work / deck).read_text().split("\n", 1)
     # the row's values after the deck's defaults, as the sign-off writes them
-    body = re.sub(r"(?m)^\.end\s*$", f".param iph={IPH}\n.end", body)
+    body = re.sub(r"(?m)^\.end\s*$", f".param iph={IPH} {params}\n.end", body)
     (work / "run.sp").write_text(title + "\n.include group.spice\n" + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
                             text=True, timeout=120)

@@ -174,6 +174,25 @@ def test_deck_is_the_rest_deck_on_the_conditioned_netlist(tmp_path):
     assert "Xwell7 xdut.xpixel7_xelement_middle 0 ddnwpsub w={element_well_w} l={element_well_l}" in deck
 
 
+@pytest.mark.parametrize("klu", [False, True])
+def test_klu_is_chosen_by_its_argument_alone(tmp_path, klu):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    netlist = tmp_path / "cells_conditioned.spice"
+    deck = bench.build_deck(ROOT / "benches/rest.sp", header, netlist, bench.read_cells(group_netlist()), klu)
+    assert sum(line.lower().startswith(".option") and "klu" in line.lower() for line in deck.splitlines()) == int(klu)
+    assert (".option klu" in deck.splitlines()) == klu
+
+
+@pytest.mark.parametrize("argv,rest,klu", [
+    (["local_step", "--post", "step"], ["local_step", "--post", "step"], False),
+    (["local_step", "--post", "step", "--klu"], ["local_step", "--post", "step"], True),
+    (["--klu", "rest"], ["rest"], True),
+])
+def test_solver_option(argv, rest, klu):
+    assert bench.solver_option(argv) == (rest, klu)
+
+
 # whole script
 
 def test_missing_netlist_fails(tmp_path):

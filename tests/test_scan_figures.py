@@ -80,18 +80,47 @@ def write_waveform(path, levels, finals, bumps=None, **options):
     write_table(path, ["time", "v(col)"] + [f"v(vo{pixel})" for pixel in range(8)], rows)
 
 
-def write_run(folder, patterns=None, samples=None, transfer=None, powers=(1.5e-6, 1.6e-6), bumps=None,
+# the scanner's lines: a select or the park line takes LINE_CHARGE as it rises and gives it back as
+# it falls, and the clock's register load takes CLOCK_CHARGE at every edge
+LINES = [f"vload{pixel}" for pixel in range(8)] + ["vload_park", "vload_clock"]
+EDGES = 9
+VDD = 3.3
+LINE_CHARGE = 50e-15 * VDD
+CLOCK_CHARGE = 100e-15 * VDD
+
+
+def scan_charges(scale=1.0):
+    """Charges of a scan: select k falls at edge k and rises at edge k + 1, the park line rises at
+    edge 0 and falls at edge 8, and the clock's load rises at every edge."""
+    charges = {}
+    for edge in range(EDGES):
+        for line in LINES:
+            charges[edge, line] = 0.0
+        charges[edge, "vload_clock"] = CLOCK_CHARGE * scale
+    for pixel in range(8):
+        charges[pixel, f"vload{pixel}"] = -LINE_CHARGE * scale
+        charges[pixel + 1, f"vload{pixel}"] = LINE_CHARGE * scale
+    charges[0, "vload_park"] = LINE_CHARGE * scale
+    charges[8, "vload_park"] = -LINE_CHARGE * scale
+    return charges
+
+
+def write_run(folder, patterns=None, samples=None, transfer=None, scales=(1.0, 1.0), bumps=None,
               **options):
-    """A run folder; patterns maps forward and reversed to their levels of vo, samples to the col samples."""
+    """A run folder; patterns maps forward and reversed to their levels of vo, samples to the col
+    samples, and scales each scan's charges to those of scan_charges."""
     patterns = patterns or {"forward": LEVELS, "reversed": reversed_levels(LEVELS)}
     samples = samples or {name: [follower(level) for level in levels] for name, levels in patterns.items()}
     bumps = bumps or {}
     transfer = transfer or [(0.8 + 0.05 * index, follower(0.8 + 0.05 * index)) for index in range(13)]
     end = BEGIN + DWELL * 10
 
-    write_table(folder / "scans.txt", ["pattern", "waveform", "begin", "end", "power_w"],
-                [[name, f"scan_{name}.txt", BEGIN, end, power]
-                 for name, power in zip(["forward", "reversed"], powers)])
+    write_table(folder / "scans.txt", ["pattern", "waveform", "begin", "end", "vdd"],
+                [[name, f"scan_{name}.txt", BEGIN, end, VDD] for name in ["forward", "reversed"]])
+    write_table(folder / "charges.txt", ["pattern", "edge", "line", "charge"],
+                [[name, edge, line, f"{charge:.9e}"]
+                 for name, scale in zip(["forward", "reversed"], scales)
+                 for (edge, line), charge in scan_charges(scale).items()])
     rows = []
     for name, levels in patterns.items():
         write_waveform(folder / f"scan_{name}.txt", levels, samples[name], bumps.get(name), **options)
@@ -231,15 +260,38 @@ def test_change_before_the_scan_is_not_counted(tmp_path):
 
 # power
 
-def test_power_is_the_larger_of_the_two_scans(tmp_path):
-    write_run(tmp_path, powers=(2.5e-6, 1.25e-6))
-    assert figures_of(tmp_path)["power_uw"] == pytest.approx(2.5)
+def test_power_counts_each_rising_line_once(tmp_path):
+    # by hand: nine clock edges of 100 fF and nine rises of 50 fF (eight selects and the park
+    # line) at 3.3 V over the ten dwells of the scan, 1.47 uW
+    write_run(tmp_path)
+    by_hand = (9 * 100e-15 + 9 * 50e-15) * 3.3 * 3.3 / (10 * DWELL)
+    assert by_hand == pytest.approx(1.470e-6, rel=1e-3)
+    assert figures_of(tmp_path)["power_uw"] == pytest.approx(by_hand * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("scales", [(2.0, 1.0), (1.0, 2.0)])
+def test_power_is_the_larger_of_the_two_scans(tmp_path, scales):
+    write_run(tmp_path, scales=scales)
+    assert figures_of(tmp_path)["power_uw"] == pytest.approx(2 * 1.470, rel=1e-3)
+
+
+def test_falling_lines_are_not_counted(tmp_path):
+    # the falls of every select cancel their rises in a plain sum, which would give the clock alone
+    write_run(tmp_path)
+    figures = figures_of(tmp_path)
+    assert figures["power_uw"] > 1.2 * (9 * 100e-15 * 3.3 * 3.3 / (10 * DWELL)) * 1e6
+
+
+def test_missing_line_of_one_edge_gives_no_figure(tmp_path):
+    write_run(tmp_path)
+    garble(tmp_path / "charges.txt", lambda text: re.sub(r"(?m)^reversed 8 vload7 .*\n", "", text))
+    no_figure(tmp_path)
 
 
 # inputs that give no figure
 
-@pytest.mark.parametrize("name", ["scans.txt", "samples.txt", "transfer.txt", "scan_forward.txt",
-                                  "scan_reversed.txt"])
+@pytest.mark.parametrize("name", ["scans.txt", "charges.txt", "samples.txt", "transfer.txt",
+                                  "scan_forward.txt", "scan_reversed.txt"])
 def test_missing_file_gives_no_figure(tmp_path, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()
@@ -268,9 +320,15 @@ def garble(path, change):
     ("samples.txt", lambda text: text + "sideways 1 1e-11 1.0 3e-6 3.9e-6 2.0\n"),
     ("samples.txt", lambda text: re.sub(r"(?m)^(forward 2 \S+ \S+ \S+ \S+) \S+$", r"\1 nan", text)),
     ("samples.txt", lambda text: text.replace("pattern pixel", "pattern pixels", 1)),
-    ("scans.txt", lambda text: text.replace("1.5e-06", "0", 1)),
+    ("scans.txt", lambda text: re.sub(r"(?m)^(forward \S+ \S+ \S+) 3.3$", r"\1 0", text)),
     ("scans.txt", lambda text: text + "forward scan_forward.txt 2e-06 1.2e-05 1e-06\n"),
     ("scans.txt", lambda text: re.sub(r"(?m)^reversed.*\n", "", text)),
+    ("charges.txt", lambda text: text + "forward 9 vload0 0\n"),
+    ("charges.txt", lambda text: text + "forward 3 vload8 0\n"),
+    ("charges.txt", lambda text: text + "forward 3 vload3 0\n"),
+    ("charges.txt", lambda text: re.sub(r"(?m)^(forward 4 vload4) \S+$", r"\1 failed", text)),
+    ("charges.txt", lambda text: re.sub(r"(?m)^(reversed 2 vload_clock) \S+$", r"\1 nan", text)),
+    ("charges.txt", lambda text: text.replace("pattern edge line charge", "pattern edge charge", 1)),
     ("transfer.txt", lambda text: text.replace("vo col\n", "vo col\n0.5\n", 1)),
     ("transfer.txt", lambda text: "vo col\n1.0 1.75\n"),
     ("transfer.txt", lambda text: "vo col\n0.8 1.58\n1.2 1.92\n1.1 1.835\n"),
@@ -278,7 +336,8 @@ def garble(path, change):
     ("scan_reversed.txt", lambda text: text[:len(text) // 2] + "\n"),
     ("scan_reversed.txt", lambda text: text.replace("e-06 ", "e-06 x", 1)),
 ], ids=["extra_field", "short_line", "word_for_number", "pixel_twice", "ninth_pixel", "unknown_pattern",
-        "nan_sample", "wrong_header", "zero_power", "pattern_twice", "pattern_missing", "short_transfer_line",
+        "nan_sample", "wrong_header", "zero_supply", "pattern_twice", "pattern_missing", "tenth_edge",
+        "unknown_line", "line_twice", "word_for_charge", "nan_charge", "charges_header", "short_transfer_line",
         "one_transfer_point", "transfer_not_rising", "waveform_header", "waveform_cut", "waveform_garbled"])
 def test_unparsed_input_gives_no_figure(tmp_path, name, change):
     write_run(tmp_path)

@@ -175,6 +175,16 @@ def test_supply_counts_the_rising_outputs_and_the_register(tmp_path, model_root)
     assert figures["power_uw"] == pytest.approx(charge * HIGH / 900e-9 * 1e6, rel=0.01), output[-3000:]
 
 
+@pytest.mark.parametrize("largest_step", ["0.1n", "0.5n", "2n"])
+def test_line_charges_give_the_supply_at_any_step(tmp_path, model_root, largest_step):
+    # the scan deck's measure: each line's charge over each edge, counted where it rises; 0.5 ns is
+    # a two-hundredth of the clock period, as the scan deck's largest step is of its dwell
+    figures, _, output = run_cosim(tmp_path / "run", model_root,
+                                   lambda deck: deck.replace("tran 0.1n 1400n", f"tran 0.1n 1400n 0 {largest_step}"))
+    charge = 9 * CLOCK_CAP * HIGH + 9 * LOAD * HIGH
+    assert figures["line_power_uw"] == pytest.approx(charge * HIGH / 900e-9 * 1e6, rel=0.01), output[-3000:]
+
+
 def test_supply_follows_the_load(tmp_path, model_root):
     figures, _, output = run_cosim(tmp_path / "run", model_root,
                                    lambda deck: deck.replace("load=50f", "load=500f"))

@@ -73,7 +73,7 @@ make
 make test
 ```
 
-`make` builds every layout, netlist and view from source and runs the photoreceptor sign-off. `make test` writes the operating points, runs the unit tests and then every sign-off configuration whole. `.ci/run` makes a Python venv in `build/venv` with numpy, scipy, pytest, klayout and matplotlib, runs `make test` with it and prints the open items. The Makefile uses that venv where it exists.
+`make` builds every layout, netlist and view from source and runs the photoreceptor sign-off. `make test` builds, runs the project's layout rule check, writes the operating points, runs the unit tests and then runs the three sign-off configurations whole and side by side, each on every core that it may use. Each part prints its wall time and CPU time, user and system, of itself and its children (`.ci/timed`). `.ci/run` makes a Python venv in `build/venv` with numpy, scipy, pytest, klayout and matplotlib, runs `make test` with it, prints the open items and ends with a table of the part times. The Makefile uses that venv where it exists.
 
 `make rules` writes the GDS of every cell to `build/gds` (`make gds`) and runs the project's layout rule check, `checks/layout_rules.py`, on them, and `make test` runs it before the unit tests. The check measures LU.b, the wide-line spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) and the guard ring of every transistor group, prints each rule's figure for each cell and writes the same report to `build/layout_rules/report.txt`. Its doc string defines the terms of the rules. It needs the Python package klayout, which `.ci/run` installs in the venv.
 
@@ -96,7 +96,7 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 | `rest` | .op, then a transient of 100 tau_p without a step | `drift_mv`, the largest change of any `vo` from its operating point |
 | `step` | .op, then a transient with all eight photocurrents stepped by `{contrast}` | `overshoot`, `first_peak`, `step_gain`, `rise_time_tau`, `minimum_output` |
 | `similarity` | four such transients at 10 pA to 10 nA | `risetime_spread` and the rise time at each current |
-| `adaptation` | the step transient, lengthened until the output has returned | `time_constant_s` |
+| `adaptation` | the step transient on the stand-in, lengthened tenfold until the output has returned | `time_constant_s` |
 | `local_step` | pixel 0 stepped alone under a surround of `{others}` times its photocurrent | the step figures of pixel 0 |
 | `rest_conditioned`, `local_step_conditioned` | the `rest` and `local_step` decks on the stand-in, a copy of the extraction conditioned for the solver (`benches/conditioned.py`) | the figures of those decks |
 | `extracted_gain` | reads the extracted capacitors of the group | `extracted_gain_error`, Acl of each pixel against the drawn 20/6 |
