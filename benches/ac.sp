@@ -2,6 +2,10 @@ photoreceptor group, response to a photocurrent modulated by one e-fold
 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
+* each of the four operating points of a run skips the direct Newton attempt, which fails here
+* and costs about a hundred iterations; the figures stay within 0.04 % (testbenches reference, Budget)
+.option noopiter
+
 * defaults for a run by hand; the corner's and the row's values come after them
 .param vdd=3.3 iph=1n cpd=1e-13
 

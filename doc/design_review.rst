@@ -175,7 +175,7 @@ Review of the changes after the first cells
    * - C3
      - The well's leakage forward-biases the first device's junction, so the second device alone carries the adaptation. At 85 C with ``vo`` 0.1 V above rest it conducts 4.5 pS at tt and 9.2 pS at ff, and the adaptation time at 10 pA falls short of the 300 rise times of R2.
      - serious
-     - Improved, not fixed. Each of the three routes was tried or computed. A longer element: the element is now two devices of L 30 um in two rows, which fits under the divider where the pixel's width holds no L 50 pair, The element study now gives Cf / g of 46, 19 and 99 rise times at tt, ff and ss, 85 C and 10 pA, against 21, 12 and 37 with L 10 um, and the ``adaptation`` bench on the extraction gives 41, 31 and 39 rise times (rise times from the ``similarity`` bench of the same run). Less junction area: the junction carries 0.044 of the 9.15 pS at ff, 85 C (``doc/element_variants.rst``), so no junction area would change the adaptation by less than 1 %. A larger divider: the adaptation time scales with Cf, so 300 rise times at ff, 85 C would need about ten times the divider's 2109 um2, against the pixel's 3000 um2. The fast side of the rise-time edge was not simulated, because a tenfold shorter rise time at 10 pA lies far outside the sizing's candidates (``doc/sizing.rst``).
+     - Improved, not fixed. Each of the three routes was tried or computed. A longer element: the element is now two devices of L 30 um in two rows, which fits under the divider where the pixel's width holds no L 50 pair, The element study now gives Cf / g of 46, 19 and 99 rise times at tt, ff and ss, 85 C and 10 pA, against 21, 12 and 37 with L 10 um, and the ``adaptation`` bench, now on the stand-in, gives 85, 48 and 154 rise times where it gave 41, 31 and 39 on the extraction as written (rise times from the ``similarity`` bench of the same run, the two-core ``.ci/run`` of a clean clone at commit 2ffcff3). Less junction area: the junction carries 0.044 of the 9.15 pS at ff, 85 C (``doc/element_variants.rst``), so no junction area would change the adaptation by less than 1 %. A larger divider: the adaptation time scales with Cf, so 300 rise times at ff, 85 C would need about ten times the divider's 2109 um2, against the pixel's 3000 um2. The fast side of the rise-time edge was not simulated, because a tenfold shorter rise time at 10 pA lies far outside the sizing's candidates (``doc/sizing.rst``).
      - ``tclsh benches/element_study.tcl``, ``tclsh benches/element_variants.tcl`` and their tests, and the ``adaptation`` bench (stretch row ``adaptation_time``).
    * - C4
      - At 10 pA the transient figures on the extraction are set by ngspice's rounding. ``vfb`` carries femtoamperes, while its wiring holds pieces of 0.02 to 0.04 ohm and each cap_cmim 55 mohm in series, and the rounding leaves about 100 fA on the node. The rest drift read 8.19 mV at tt, 27 C, and a local step at ff, 0 C read an overshoot from 0.09 to 0.19 as the largest time step changed.

@@ -203,9 +203,11 @@ The bench ``scan`` lights the eight pixels of ``photoreceptor_column`` unequally
    * - sample
      - ``col`` 10 ns before the clock edge that ends the dwell
    * - largest time step
-     - 1 ns
+     - 10 ns, a hundredth of the dwell (``step_division``)
 
 Each scan is a transient of its own, from its own operating point, so the reversed pattern settles as the first one does. The DC paths and element well diodes are those of the photoreceptor testbenches, in ``benches/column_paths.spice`` because the column holds its pixels one level down. Through the operating point and the first 1.5 us the select gates are held at ``vdd`` and the park select's gate at ground by switches, while the reset clears the scanner, and switches then hand the gates to the scanner, whose ``park_n`` is low by then. The column therefore starts parked. The scan starts at the clock edge 1 us later (3 us), where each pixel's ``vo`` is recorded, ``sel_n0`` falls and ``park_n`` rises about 3 ns after that edge, and every following edge selects the next pixel. The run ends one dwell after the last select opens (12 us). The operating-point check allows 1 uA of supply current for the parked load on top of the pixels' own limit.
+
+At a largest step of a thousandth of the dwell a scan at tt took 565 CPU seconds and at a hundredth 152, with other runs sharing the machine. On one extraction each, the scans at tt read the same counts, settling times of 270.93 and 270.83 ns, disturbances of 0.6833 and 0.6840 mV and scanner powers of 1.1122 and 1.1149 uW, and at ss_cold 389.40 and 388.89 ns, 0.7129 and 0.7167 mV and 1.1122 and 1.1147 uW (``signoff sim signoff/readout.toml scan --corner tt --at step_division=1000`` and ``=100``, with the deck of commit 2ffcff3 and a measure of the supply's current added). The hundredth is taken, with every figure within 1 % of the thousandth.
 
 The follower's transfer is read in the same run from a spare follower, select and load of the column's sizes, with its own supply and 100 fF. Its select gate is at ``vss``, and its follower gate steps from 0.2 to 3.1 V, the bounds of the operating-point check, by 0.1 V every 1/3 us. The spare is a schematic copy on the extraction too.
 
@@ -225,7 +227,7 @@ The follower's transfer is read in the same run from a spare follower, select an
    * - ``vo_disturbance_mv``
      - the largest change of any ``vo`` during the scan from its value as the scan began, over both scans, which must stay below 1 mV
 
-The scanner's power counts the charge that raises each select line and ``park_n``, here the gate of one select and its wiring, and 100 fF of register load each clock period (Scanner, section Power). A missing or garbled file, a missing sample, a ``vo`` outside the transfer and a column that is not within 1 mV of its sample by 0.9 of the dwell give no figure.
+The scanner's power counts the charge that raises each select line and ``park_n``, here the gate of one select and its wiring, and 100 fF of register load each clock period. It is taken from the charge of each line over each clock edge, which does not depend on the time step (Scanner, section Power). A missing or garbled file, a missing sample, a ``vo`` outside the transfer and a column that is not within 1 mV of its sample by 0.9 of the dwell give no figure.
 
 Note that the order count compares ranks position by position. One sample that moves from the lowest rank to the highest shifts the rank of every other pixel and counts 8, not 1. A reversed pattern read as the forward one counts 8 as well. ``tests/test_scan_figures.py`` holds the first case as an expected failure.
 
@@ -244,46 +246,46 @@ Figures
    * - tt
      - 0
      - 0
-     - 270.7
-     - 1.631
+     - 270.2
+     - 1.115
      - 0.683
    * - tt_cold
      - 0
      - 0
-     - 275.0
-     - 1.628
-     - 0.738
+     - 274.8
+     - 1.113
+     - 0.741
    * - tt_hot
      - 0
      - 0
-     - 262.0
-     - 1.680
+     - 261.6
+     - 1.110
      - 0.614
    * - ff_cold
      - 0
      - 0
-     - 206.8
-     - 1.647
-     - 0.715
+     - 206.3
+     - 1.114
+     - 0.716
    * - ff_hot
      - 0
      - 0
-     - 215.4
-     - 1.614
-     - 0.654
+     - 215.0
+     - 1.116
+     - 0.653
    * - ss_cold
      - 0
      - 0
-     - 389.4
-     - 1.650
-     - 0.717
+     - 389.1
+     - 1.115
+     - 0.719
    * - ss_hot
      - 0
      - 0
-     - 328.7
-     - 1.671
-     - 0.569
+     - 328.1
+     - 1.112
+     - 0.571
 
-The run was ``signoff run signoff/readout.toml`` at the commit that parked the column, which ended in ``SIGNOFF PASS``. An earlier ``signoff sim signoff/readout.toml scan --samples 0`` on another extraction of the same layout read the same counts, settling within 0.5 ns and disturbances within 0.01 mV, but scanner powers of 1.559 to 1.703 uW. At tt the samples rise with ``vo`` by 0.75 V per volt, from 2.046 V at 10 pA to 2.217 V at 10 nA, and the largest disturbance is that of a selected pixel. ``scan_order`` and ``scan_reversed`` are met at every corner.
+The run was ``signoff run signoff/readout.toml`` in the two-core ``.ci/run`` of a clean clone at commit 2ffcff3, which ended in ``SIGNOFF PASS``. Against the clean clone's run at commit 4bac801, on another extraction and with the largest step at a thousandth of the dwell, the counts are the same, the settling times agree within 0.4 % and the disturbances within 1 %, and the scanner power is read from the charge of the lines (Scanner, section Power), 1.110 to 1.116 uW where the supply's current read 1.547 to 1.680 uW. At tt the samples rise with ``vo`` by 0.75 V per volt, from 2.046 V at 10 pA to 2.217 V at 10 nA, and the largest disturbance is that of a selected pixel. ``scan_order`` and ``scan_reversed`` are met at every corner.
 
 The settling time can be checked by hand at tt. The follower carries the load current of 463 nA with gm + gmb = 5.66 uS, and the select conducts 39 uS, so the column sees 1 / 5.66 uS + 25.6 kohm = 202 kohm. With 235 fF on ``col`` the time constant is 47 ns. The largest step between two pixels at tt is 0.145 V, which settles to 1 mV in ln(145) = 5.0 time constants, 236 ns. The bench reads 204 ns for the falling step of 0.148 V and 271 ns for the rising step of 0.145 V, because the follower conducts more than the load current while ``col`` falls and less while it rises.

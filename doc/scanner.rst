@@ -113,7 +113,9 @@ Power
 
 It does not count short-circuit current, leakage, the load of the inputs on the clock, reset and start drivers, or the register's own output drivers. The 100 fF of ``clock_cap`` is an allowance of about six inverter inputs per stage, each an sg13_hv_nmos of W 0.3 um and an sg13_hv_pmos of W 0.6 um with 2.1 fF at tt, and it is not taken from a drawn scanner. The figure is an estimate until the scanner exists as a transistor netlist.
 
-``benches/scanner_cosim.sp`` runs one scan at a clock period of 100 ns into 50 fF on each select line and on ``park_n``. It prints the stage whose select line is low in the middle of each period (-1 for none and 8 for more than one) and whether ``park_n`` is low there, the time of each falling select edge, both edges of ``park_n`` and ``power_uw`` over nine clock edges. The window holds one rising edge of each select line and of ``park_n``. The expected supply charge is 9 x 100 fF x 3.3 V plus 9 x 50 fF x 3.3 V, 4.455 pC, and the deck reads 4.461 pC (16.36 uW). With the gate of an sg13_hv_nmos of W 20 um and L 0.45 um on each line in place of the capacitors, the select charge at the deck's step is 1.8 % above the charge with the step limited to 10 ps, where the trapezoidal and Gear methods agree.
+The current of the ``vdd`` source is a good measure only where the lines are plain capacitors. On the extracted column each select line drives its gate through the wiring's R and C, and after an edge the current in the line's source rings about zero from one time step to the next, at about 1 uA in a scan at tt. ``max(i, 0)`` in the supply keeps the positive half of that ringing, which in the scan bench counted 2.3e-13 C on ``sel_n0`` against the 6.5 fC that its rise takes, and read 1.63 to 1.71 uW at tt over two time steps on two extractions, where the charge of the lines gives 1.11 uW. The scan bench therefore takes the power from the charge of each line instead. It integrates the current of each line's source from a quarter dwell before each clock edge of the scan to a quarter dwell after it, where the line rises or falls once at most, counts the windows with a positive charge and multiplies their sum by ``vdd`` over the length of the scan. The ringing cancels in each window, so the figure does not depend on the step. ``benches/scanner_cosim.sp`` prints this measure as ``line_power_uw`` beside ``power_uw``.
+
+``benches/scanner_cosim.sp`` runs one scan at a clock period of 100 ns into 50 fF on each select line and on ``park_n``. It prints the stage whose select line is low in the middle of each period (-1 for none and 8 for more than one) and whether ``park_n`` is low there, the time of each falling select edge, both edges of ``park_n`` and ``power_uw`` over nine clock edges. The window holds one rising edge of each select line and of ``park_n``. The expected supply charge is 9 x 100 fF x 3.3 V plus 9 x 50 fF x 3.3 V, 4.455 pC, and the deck reads 4.461 pC (16.36 uW). ``line_power_uw`` agrees with the same hand calculation within 1 % at a largest step of 0.1, 0.5 and 2 ns. With the gate of an sg13_hv_nmos of W 20 um and L 0.45 um on each line in place of the capacitors, the select charge at the deck's step is 1.8 % above the charge with the step limited to 10 ps, where the trapezoidal and Gear methods agree.
 
 ``tests/test_scanner_cosim.py`` builds the library in a temporary folder with the same command, and runs the deck with ngspice in a folder that holds the kit's ``.spiceinit`` with ``set num_threads=1``, with ``PDK=ihp-sg13g2``. It checks that every select line swings between 0 and 3.3 V, falls once within 5 ns of its clock edge, in order from stage 0, stays low for one period, and that no two are low at once. ``park_n`` must be low in the operating point, rise once within 5 ns of the edge that starts the scan, fall once within 5 ns of the edge that shifts the token out of stage 7, and be low in settled time exactly when no select line is low. The tests also check the supply charge at 50 fF and 500 fF a line, all select lines high and ``park_n`` low after a reset raised during a scan, a scan with ``reset`` low from time 0, a second transient after a first one that ended with stage 3 selected, another after a first one that ended idle, and that the same checks fail on libraries built from a copy that skips stage 3 and from a copy whose ``park_n`` ignores stage 7.
 

@@ -95,15 +95,55 @@ Benches
      - the group and the Verilog-A model of one pixel side by side on the conditioned extraction at tt, steps by 1.5 and 1 / 1.5 at 10 pA, 1 nA and 10 nA
      - ``gain_error`` and ``risetime_error``, the largest relative difference of the model's step gain and rise time from the group's, for the rows ``model_gain_error`` and ``model_risetime_error`` (``doc/behavioural_model.rst``)
    * - ``adaptation``
-     - .op, then the step transient, run again ten times longer until the output has settled
-     - ``time_constant_s``, the time in which the output returns by 1 / e from its value 100 tau_p after the step, and ``settled_run_s``, the length of the run that settled
+     - .op, then the step transient on the stand-in, run again ten times longer until the output has settled
+     - ``time_constant_s``, the time in which the output returns by 1 / e from its value 100 tau_p after the step, and ``settled_run_s``, the length of the run that settled, or ``unsettled_run_s``, the longest run, where none did
    * - ``extracted_gain``
      - no simulation, the capacitances of the extraction with the MIM card of the corner
      - ``extracted_gain_error``, the largest relative difference of Acl from the drawn ratio over the eight pixels, and ``acl_0`` to ``acl_7`` and ``drawn_acl``
 
 The step figures are taken in a fixed order from the waveform that the deck writes, by ``benches/step_figures.py`` with the measurement of ``model.step``, which the sizing uses as well. The settled value is the output 100 tau_p after the step. The rise time runs from 10 to 90 % of the settled value less the initial one, the overshoot is the peak above the settled value over that swing, the first peak is the first local maximum over the swing, and ``step_gain`` is the swing over ln(contrast). A step down is measured on the inverted waveform. A file that is missing, empty or garbled gives no figure.
 
-The adaptation time does not follow the light, because the element's conductance is set by the temperature and the well's leakage. The bench therefore starts with a run ten times the settling time of the step, and lengthens it tenfold until the output over the second half of the run moves by less than 5 % of its return, five runs at most (up to 1e5 settling times). A run that never settles gives no figure. At 0 C and 27 C the figure is not the element's, because there the rounding on ``vfb`` (see Rest drift and solver rounding) moves the output faster than the element adapts. PSP adds 1e-15 S between drain and source of each device, so with the element's two devices in series a simulated time constant cannot exceed about Cf / 0.5 fS, near 600 s for the 0.29 pF of Cf.
+The adaptation time does not follow the light, because the element's conductance is set by the temperature and the well's leakage. The bench therefore starts with a run of ten settling times of the step (the step at 10 tau_p and 100 tau_p after it) and lengthens it tenfold until the output over the second half of the run moves by less than 5 % of its return, a return of more than 0.1 mV. For an exponential return that takes a run of 5.9 time constants. The search ends with the first run of at least 1000 s, which is 1e5 settling times at 10 pA and 1e8 at 10 nA. Each run of the search has its largest time step at a hundredth of its length, and the first length at which one settles is run again with a thousandth, which gives the figure only if its own output has settled as well. Otherwise the search goes on. Each run that has not settled says in the log how far the output moved against its return, and a point where none settled prints ``unsettled_run_s`` instead of a time constant.
+
+The bench runs on the stand-in, like ``rest_conditioned``. On the extraction as written the rounding on ``vfb`` (see Rest drift and solver rounding) returned the output faster than the element does at 0 C and 27 C, and its last time point jumped by up to 15 mV from its neighbours, which decided whether a run counted as settled. There the old bench read 4 us to 4 s, and one of its runs at ss_hot, 10 pA took more than 20 minutes. On the stand-in the time constant follows the corner and hardly the light:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 10 pA (s)
+     - 1 nA (s)
+     - 10 nA (s)
+   * - tt
+     - 38.4
+     - 36.2
+     - 35.8
+   * - tt_cold
+     - 163
+     - 151
+     - 149
+   * - tt_hot
+     - 0.589
+     - 0.563
+     - 0.522
+   * - ff_cold
+     - 101
+     - 82.7
+     - 82.8
+   * - ff_hot
+     - 0.274
+     - 0.245
+     - 0.226
+   * - ss_cold
+     - 186
+     - 195
+     - 200
+   * - ss_hot
+     - 1.25
+     - 1.21
+     - 0.00033
+
+The figures are from ``signoff sim signoff/photoreceptor.toml adaptation --samples 0`` at commit 2ffcff3, under ``setarch -R``. At ss_hot and 10 nA the output first returns by 1 / e within 0.33 ms and then creeps, so the figure is that first return. PSP adds 1e-15 S between drain and source of each device, so with the element's two devices in series a simulated time constant cannot exceed about Cf / 0.5 fS, near 600 s for the 0.29 pF of Cf, and the cold figures lie within a factor of four of that bound. KLU in place of Sparse moved the cold figures by up to 20 % on the same netlist (ss_cold, 10 pA, 186 against 232 s) and the hot ones by less than 0.1 %, so the bench keeps Sparse.
 
 The primitives have benches of their own in ``signoff/primitives.toml``: ``mirror`` (ratio error with both drains at one voltage), ``divider`` (the extracted division ratio by .ac against the drawn counts), ``element`` (the incremental conductance at 0.4 V over that at 0 V, in both directions, by .ac) and ``biascap`` (the capacitance of the extracted array).
 
@@ -378,6 +418,41 @@ The evaluation ends there, with the stand-in kept, for two reasons.
 
 1. The kit's MIM holds its 55 mohm series resistor in every extraction that leaves the kit's models alone, and that resistor alone keeps the rounding on ``vfb`` above the row. On signoff's extractions with every wire piece below 1 ohm raised to 1 ohm and the MIM as it is, the drift at 10 pA read 1.79 to 1.89 mV at tt_cold and 1.58 to 1.62 mV at ss_cold against 1.3 mV, and it missed the order test at four corners (spread 0.097 mV at tt_cold) and the local step's rise time at tt_cold (3.1 %). ``local_overshoot`` was met there, at most 0.082, and held the order test. The run was ``benches/order_test.py --netlist clone=build/order_test/clone.spice --netlist longer_path=build/order_test/longer_path.spice --only wires --every-point`` at the commit that added the order test.
 2. The flat extraction names the inner nets of the pixel after Magic's geometry (``w_860_5600#`` for the well of the element), not after the schematic, so the benches' DC paths and well diodes, which reach ``xpixelN.vfb`` and ``xpixelN.xelement.middle``, find no net. ngspice then makes new nodes of those names, which the decks do not detect (the listed miss in ``tests/test_benches.py``), so a run on this netlist simulates a pixel without its DC paths and well diodes. Its ``ac`` gain at tt and 1 nA, 0.2514 against 0.2570 on signoff's extraction, and a scan of the column with 5.8 mV of ``vo`` disturbance and two reversed samples out of place are figures of that broken bench and not of the layout. Naming the nets as the schematic does needs the correspondence of an LVS run, which signoff's own extraction already carries.
+
+Budget
+------
+
+``.ci/run`` prints the wall and CPU time of each part (venv, layouts, own checks, unit tests, each sign-off configuration and the tests after them) as it ends, and a table of them at the end. The unit tests and the three configurations run side by side. The CPU time is user and system time of the part and of every child that it waited for, from bash's ``time`` (``.ci/timed``). Each configuration runs with ``-j`` at the cores that the process may use, so under ``taskset -c 0,1`` every ``-j`` and ``nproc`` see two.
+
+The levers below were each measured on one netlist, and a setting was taken only where the sign-off's figures stayed within 0.1 %. Two extractions of the same layout differ in the order of their cards, so every comparison of a solver or a step was run twice on one extraction, under ``setarch -R`` and in one folder, which gives the same netlist (the same MD5 sum in each pair of runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - measurement
+     - taken
+   * - scan deck's largest step, a hundredth of the dwell in place of a thousandth
+     - every scan figure within 1 % at tt and ss_cold (Read-out, section Scan bench), and the power measured from the charge of each line, which does not depend on the step
+     - yes
+   * - KLU in place of Sparse, ``local_step_conditioned``
+     - all 126 points: overshoot within 6.6e-5 (0.084003 against 0.083958 at the worst point), step gain within 0.026 %, rise time within 0.19 %, at 684 against 1369 CPU seconds
+     - yes, the row's figure holding; two printed rise times at 10 pA with a surround of 1 moved by 0.18 and 0.19 %, which no row reads
+   * - KLU, the benches on the extraction as written
+     - at tt, ff_cold and ss_hot and 10 pA and 1 nA, rise time up to 47 %, step gain up to 8 %, drift up to 54 %, ``peak_gain`` 3 %
+     - no, these figures carry the solver's rounding on ``vfb`` (Rest drift and solver rounding)
+   * - KLU, ``rest_conditioned`` and ``adaptation``
+     - drift 0.0722 against 0.0687 mV, time constant up to 20 % at the cold corners
+     - no
+   * - ``noopiter``, which skips the direct Newton attempt of each operating point
+     - ``ac`` within 0.035 % at every point and sample (``gain_spread`` 0.00058850 against 0.00058804, 0.078 %) and ``supply`` within 0.003 %, with 21 % less CPU for the two; the transient benches at 10 pA up to 2.5 % on the extraction as written and 10 % on ``rest_conditioned``
+     - for ``ac`` alone, in its deck
+   * - ``local_step_conditioned`` at a largest step of tau_p / 2 in place of tau_p / 4
+     - rise time up to 3.9 % and overshoot up to 0.0012 over the 126 points, at 431 against 658 CPU seconds
+     - no
+   * - ``adaptation`` on the stand-in, with coarse runs for the search
+     - 1236 CPU seconds for its 21 points with other runs sharing the machine, where the bench on the extraction as written took 2539 s of summed run time in the clean clone's run at commit 4bac801
+     - yes, with the figures of the section Benches
 
 Operating points at 10 pA
 -------------------------
