@@ -14,7 +14,7 @@ TIMED = bash .ci/timed
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all unit-tests $(CONFIGS:%=signoff-%) layouts gds lef netlists extracted order-test stand-in-check benches osdi points test unit rules datasheet clean scanner cosim
+.PHONY: all $(CONFIGS:%=signoff-%) layouts gds lef netlists extracted order-test stand-in-check benches osdi points test unit rules datasheet clean scanner cosim
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches lef osdi cosim
@@ -117,18 +117,16 @@ rules: gds
 unit: points
 	$(PYTHON) -m pytest -q -m 'not after_signoff' tests
 
-# Each part prints its wall and CPU time (.ci/timed). The unit tests and the three sign-offs run
-# side by side, each sign-off on every core that the process may use, so that the long runs of one
-# overlap the others; -k lets each finish when another fails, and -Otarget prints each one's
-# output whole as it ends.
+# Each part prints its wall and CPU time (.ci/timed). The three sign-offs run side by side, each
+# on every core that the process may use, so that the long runs of one overlap the others; -k lets
+# each finish when another fails, and -Otarget prints each one's output whole as it ends. The unit
+# tests go first, because beside the sign-offs they took 235 CPU seconds in place of 133.
 test:
 	$(TIMED) layouts $(MAKE) --no-print-directory -j$(shell nproc) layouts netlists benches lef osdi cosim scanner
 	$(TIMED) "own checks" $(MAKE) --no-print-directory -j$(shell nproc) rules
-	$(MAKE) --no-print-directory -k -j$(words unit $(CONFIGS)) -Otarget unit-tests $(CONFIGS:%=signoff-%)
-	$(TIMED) "tests after the sign-offs" $(PYTHON) -m pytest -q -m after_signoff tests
-
-unit-tests:
 	$(TIMED) "unit tests" $(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) -Otarget $(CONFIGS:%=signoff-%)
+	$(TIMED) "tests after the sign-offs" $(PYTHON) -m pytest -q -m after_signoff tests
 
 $(CONFIGS:%=signoff-%): signoff-%:
 	$(TIMED) "signoff $*" signoff run signoff/$*.toml

@@ -189,11 +189,9 @@ if op_passed
       end
     end
 
-    * scanner supply: the charge that each output line and the register load take over each
-    * clock edge of the scan, from a quarter dwell before the edge to a quarter dwell after it.
-    * A line's charge over a window is the same at any time step, while the supply's current
-    * clips the ringing of each edge and so depends on the step. benches/scan_figures.py
-    * counts the lines that rise and gives the power.
+    * scanner supply, from the charge of each output line and the register load over each clock
+    * edge, a quarter dwell either side. The supply source's own current keeps the positive half
+    * of the lines' numerical ringing and so depends on the time step.
     let edge = 0
     while edge lt 9
       let from = scan_begin + (edge - 0.25) * scan_dwell

@@ -211,8 +211,8 @@ The changes after the read-out (crossed MOS and MIM corners, repeatable figures 
    * - N3
      - A clean clone's CI took 36 minutes and about 260 CPU minutes on eight cores, so on two cores it would not end within the hour.
      - serious
-     - A budget of measured parts, reached by cutting CPU and never by dropping a row, corner, point, sample or fault.
-     - The two-core CI run, not done yet.
+     - A budget of measured parts, reached by cutting CPU and never by dropping a row, corner, point, sample or fault. The scan deck's step, the scanner power from the charge of the lines, KLU on the conditioned local step, the adaptation search on the stand-in, ``noopiter`` in the ``ac`` deck and the configurations side by side brought the CPU from about 260 to about 115 minutes.
+     - The two-core and eight-core ``.ci/run`` of a clean clone (``doc/testbenches.rst``, section Budget). The two-core run still takes more than 55 minutes.
    * - N4
      - A limits file that holds only the crossed corners is refused, and adding tt judges the tt rows twice. The scan and the conditioned local step were not crossed.
      - minor

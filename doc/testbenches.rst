@@ -422,7 +422,7 @@ The evaluation ends there, with the stand-in kept, for two reasons.
 Budget
 ------
 
-``.ci/run`` prints the wall and CPU time of each part (venv, layouts, own checks, unit tests, each sign-off configuration and the tests after them) as it ends, and a table of them at the end. The unit tests and the three configurations run side by side. The CPU time is user and system time of the part and of every child that it waited for, from bash's ``time`` (``.ci/timed``). Each configuration runs with ``-j`` at the cores that the process may use, so under ``taskset -c 0,1`` every ``-j`` and ``nproc`` see two.
+``.ci/run`` prints the wall and CPU time of each part (venv, layouts, own checks, unit tests, each sign-off configuration and the tests after them) as it ends, and a table of them at the end. The three configurations run side by side. The CPU time is user and system time of the part and of every child that it waited for, from bash's ``time`` (``.ci/timed``). Each configuration runs with ``-j`` at the cores that the process may use, so under ``taskset -c 0,1`` every ``-j`` and ``nproc`` see two.
 
 The levers below were each measured on one netlist, and a setting was taken only where the sign-off's figures stayed within 0.1 %. Two extractions of the same layout differ in the order of their cards, so every comparison of a solver or a step was run twice on one extraction, under ``setarch -R`` and in one folder, which gives the same netlist (the same MD5 sum in each pair of runs).
 
