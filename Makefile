@@ -120,10 +120,11 @@ unit: points
 # Each part prints its wall and CPU time (.ci/timed). The three sign-offs run side by side, each
 # on every core that the process may use, so that the long runs of one overlap the others; -k lets
 # each finish when another fails, and -Otarget prints each one's output whole as it ends. The unit
-# tests go first, because beside the sign-offs they took 235 CPU seconds in place of 133.
+# tests go first, because beside the sign-offs they took 235 CPU seconds in place of 133. The layouts build
+# serially, because under -j8 the pixel's LEF once came out without its header.
 test:
-	$(TIMED) layouts $(MAKE) --no-print-directory -j$(shell nproc) layouts netlists benches lef osdi cosim scanner
-	$(TIMED) "own checks" $(MAKE) --no-print-directory -j$(shell nproc) rules
+	$(TIMED) layouts $(MAKE) --no-print-directory layouts netlists benches lef osdi cosim scanner
+	$(TIMED) "own checks" $(MAKE) --no-print-directory rules
 	$(TIMED) "unit tests" $(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) -Otarget $(CONFIGS:%=signoff-%)
 	$(TIMED) "tests after the sign-offs" $(PYTHON) -m pytest -q -m after_signoff tests

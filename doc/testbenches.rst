@@ -454,6 +454,86 @@ The levers below were each measured on one netlist, and a setting was taken only
      - 1236 CPU seconds for its 21 points with other runs sharing the machine, where the bench on the extraction as written took 2539 s of summed run time in the clean clone's run at commit 4bac801
      - yes, with the figures of the section Benches
 
+Clean clones with an empty HOME gave these part times, the two-core runs under ``taskset -c 0,1 bash .ci/run`` with nothing else on those cores. The two-core runs ended green, with the photoreceptor and primitives configurations open on their pending rows and the read-out at ``SIGNOFF PASS``. The eight-core run failed the photoreceptor's ``rebuilt`` check, because the pixel's LEF, built with ``make -j8``, came out without its header, so the layouts now build serially. Its part times stand, since every part ran to its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - 2 cores, 2ffcff3, wall (s)
+     - CPU (s)
+     - 2 cores, 711e174, wall (s)
+     - CPU (s)
+     - 8 cores, 0f3071c, wall (s)
+     - CPU (s)
+   * - venv
+     - 17
+     - 16
+     - 14
+     - 14
+     - 17
+     - 17
+   * - layouts
+     - 6
+     - 12
+     - 5
+     - 9
+     - 4
+     - 12
+   * - own checks
+     - 3
+     - 5
+     - 4
+     - 5
+     - 2
+     - 6
+   * - unit tests
+     - 101
+     - 133
+     - 452
+     - 235
+     - 93
+     - 199
+   * - signoff primitives
+     - 73
+     - 49
+     - 72
+     - 40
+     - 13
+     - 51
+   * - signoff readout
+     - 1360
+     - 1315
+     - 1547
+     - 1402
+     - 717
+     - 2063
+   * - signoff photoreceptor
+     - 3519
+     - 5442
+     - 4212
+     - 6298
+     - 1980
+     - 8626
+   * - tests after the sign-offs
+     - 5
+     - 4
+     - 4
+     - 4
+     -
+     -
+   * - whole run
+     - 3652
+     - 6978
+     - 4239
+     - 8008
+     - 2096
+     - 10974
+
+Commit 711e174 added ``noopiter`` to the ``ac`` deck, which took its runs from 997 to 640 s of summed run time, and ran the unit tests beside the sign-offs. The unit tests then took 235 CPU seconds in place of 133 and the whole run 4239 s in place of 3652, so 0f3071c runs them first again. The CPU time of the same work varies by more than 15 % from run to run on this machine (the photoreceptor took 5442 and 6298 CPU seconds), and it rises with the number of busy cores, so a budget on two cores needs a margin of that size.
+
+The budget is not met. The two-core runs took 61 and 71 minutes against the 55 that the budget allows, and the first of them ran past the 60 minutes of ``.ci/run``'s limit as well. The eight-core run took 35 minutes against 25, and there the same work took 8626 CPU seconds for the photoreceptor and 2063 for the read-out. Of the photoreceptor's CPU, the transient benches on the extraction as written (``step``, ``local_step``, ``similarity`` and the faults that rerun ``step`` and ``similarity``) take more than half, and their figures carry the solver's rounding on ``vfb``, so neither KLU, ``noopiter`` nor a longer step holds them within 0.1 %. Each transient deck also computes its operating point twice, once in the operating-point check and once at the start of the transient, about 1.2 CPU seconds a run and 7 CPU minutes over the photoreceptor's runs. Taking the check from the transient's first point would save that, but it needs every transient deck rewritten, and whether the figures then stay the same was not tried.
+
 Operating points at 10 pA
 -------------------------
 
