@@ -14,7 +14,7 @@ TIMED = bash .ci/timed
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all $(CONFIGS:%=signoff-%) layouts gds lef netlists extracted order-test stand-in-check benches osdi points test unit rules datasheet clean scanner cosim
+.PHONY: all $(CONFIGS:%=signoff-%) unit-timed layouts gds lef netlists extracted order-test stand-in-check benches osdi points test unit rules datasheet clean scanner cosim
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches lef osdi cosim
@@ -117,17 +117,21 @@ rules: gds
 unit: points
 	$(PYTHON) -m pytest -q -m 'not after_signoff' tests
 
-# Each part prints its wall and CPU time (.ci/timed). The three sign-offs run side by side, each
-# on every core that the process may use, so that the long runs of one overlap the others; -k lets
-# each finish when another fails, and -Otarget prints each one's output whole as it ends. The unit
-# tests go first, because beside the sign-offs they took 235 CPU seconds in place of 133. The layouts build
+# Each part prints its wall and CPU time (.ci/timed). An ngspice run took half as long again
+# when two shared a core, so no more simulations run than there are cores: the sign-offs run one
+# after another, each on every core that the process may use, and only the unit tests, one process,
+# run beside the primitives, whose sign-off keeps about one core busy. -k lets each sign-off run
+# when another fails, and -Otarget prints each part's output whole as it ends. The layouts build
 # serially, because under -j8 the pixel's LEF once came out without its header.
 test:
 	$(TIMED) layouts $(MAKE) --no-print-directory layouts netlists benches lef osdi cosim scanner
 	$(TIMED) "own checks" $(MAKE) --no-print-directory rules
-	$(TIMED) "unit tests" $(MAKE) --no-print-directory unit
-	$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) -Otarget $(CONFIGS:%=signoff-%)
+	$(MAKE) --no-print-directory -k -j2 -Otarget unit-timed signoff-primitives
+	$(MAKE) --no-print-directory -k signoff-readout signoff-photoreceptor
 	$(TIMED) "tests after the sign-offs" $(PYTHON) -m pytest -q -m after_signoff tests
+
+unit-timed:
+	$(TIMED) "unit tests" $(MAKE) --no-print-directory unit
 
 $(CONFIGS:%=signoff-%): signoff-%:
 	$(TIMED) "signoff $*" signoff run signoff/$*.toml
