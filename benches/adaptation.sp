@@ -8,7 +8,7 @@ photoreceptor group, return of the output after a step, over many adaptation tim
 * the runs are ten settling times long and each ten times longer than the one before, up to the
 * first of at least last_length seconds; a run that looks for the settled output has its largest
 * step at a coarse_points-th of its length, and the run that gives the figure at a thousandth
-.param last_length=1000 coarse_points=100
+.param last_length=1000 coarse_points=20
 
 * the step comes 10 tau_p in, with tau_p taken at 27 C
 .param step_time={10 * cpd * 0.025865 / iph}

@@ -6,7 +6,7 @@ photoreceptor column, eight pixels under unequal light scanned onto the column, 
 .param vdd=3.3 cpd=1e-13 csample=100f col_bias=2.4 col_park=1 dwell=1u wait=1u
 
 * the largest time step is the dwell over step_division
-.param step_division=100
+.param step_division=50
 
 * eight photocurrents from 10 pA to 10 nA, 1000^(1/7) apart
 .param level0=10p level1=26.83p level2=71.97p level3=193.1p

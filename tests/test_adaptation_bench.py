@@ -37,7 +37,7 @@ def test_figure_comes_from_a_fine_run_after_a_coarse_one(tmp_path):
     # and then fine, and the figure is the fine run's
     figures, output = run_deck(tmp_path, "adaptation.sp", stand_in(GOOD, {("vo", 0): returning(0.05)}))
     assert float(figures["settled_run_s"]) == pytest.approx(SETTLE * 1e4, rel=1e-3), output[-2000:]
-    assert output.count("with its largest step at its length over 100, has not settled") == 3
+    assert output.count("with its largest step at its length over 20, has not settled") == 3
     assert "the coarse run of 2.845" in output
     assert output.count("has settled, moving") == 1
 
