@@ -8,9 +8,7 @@ namespace eval meepa {
 
 # neighbouring units share a strip where their facing terminals are one net
 proc meepa::chain {l units} {
-    set end 0.34      ;# gate edge to the diffusion's end: 0.11 + 0.16 contact + 0.07
-    set shared 0.38   ;# gate to gate over a shared strip: 0.11 + 0.16 + 0.11
-    set gap 0.30      ;# diffusion break (Act.b is 0.21)
+    meepa::rules gate_to_diffusion_end gate_to_gate_over_contact gate_to_contact_centre diffusion_spacing strip_width
     set strips {}
     set gates {}
     set islands {}
@@ -18,43 +16,44 @@ proc meepa::chain {l units} {
     set right ""
     set count [llength $units]
     for {set i 0} {$i < $count} {incr i} {
-        set u [lindex $units $i]
+        set unit [lindex $units $i]
         set next [expr {$i + 1 < $count ? [lindex $units [expr {$i + 1}]] : {}}]
-        if {$right ne "" && $right eq [dict get $u s]} {
-            set pair [list [dict get $u s] [dict get $u d]]
-            set x [expr {$x + $shared}]
-        } elseif {$right ne "" && $right eq [dict get $u d]} {
-            set pair [list [dict get $u d] [dict get $u s]]
-            set x [expr {$x + $shared}]
+        if {$right ne "" && $right eq [dict get $unit s]} {
+            set pair [list [dict get $unit s] [dict get $unit d]]
+            set x [expr {$x + $gate_to_gate_over_contact}]
+        } elseif {$right ne "" && $right eq [dict get $unit d]} {
+            set pair [list [dict get $unit d] [dict get $unit s]]
+            set x [expr {$x + $gate_to_gate_over_contact}]
         } else {
             # a new island: close the last one, and face the next unit if it can share
             if {$right ne ""} {
-                set x [expr {$x + $end}]
+                set x [expr {$x + $gate_to_diffusion_end}]
                 lset islands end 1 $x
                 lset strips end [dict replace [lindex $strips end] end right]
-                set x [expr {$x + $gap}]
+                set x [expr {$x + $diffusion_spacing}]
             }
-            set pair [list [dict get $u s] [dict get $u d]]
-            if {$next ne "" && [dict get $u s] in [list [dict get $next s] [dict get $next d]]
-                && [dict get $u d] ni [list [dict get $next s] [dict get $next d]]} {
-                set pair [list [dict get $u d] [dict get $u s]]
+            set pair [list [dict get $unit s] [dict get $unit d]]
+            if {$next ne "" && [dict get $unit s] in [list [dict get $next s] [dict get $next d]]
+                && [dict get $unit d] ni [list [dict get $next s] [dict get $next d]]} {
+                set pair [list [dict get $unit d] [dict get $unit s]]
             }
             lappend islands [list $x {}]
-            lappend strips [dict create net [lindex $pair 0] xc [expr {$x + 0.15}] \
-                m1 [list $x [expr {$x + 0.30}]] end left]
-            set x [expr {$x + $end}]
+            lappend strips [dict create net [lindex $pair 0] xc [expr {$x + $strip_width / 2.0}] \
+                m1 [list $x [expr {$x + $strip_width}]] end left]
+            set x [expr {$x + $gate_to_diffusion_end}]
         }
-        set gx1 $x
-        set gx2 [expr {$x + $l}]
+        set gate_left $x
+        set gate_right [expr {$x + $l}]
         set left [expr {[llength $strips] - 1}]
-        lappend gates [dict create net [dict get $u g] x1 $gx1 x2 $gx2 dummy [dict get $u dummy] \
-            left $left right [expr {$left + 1}] d [dict get $u d] s [dict get $u s]]
-        set xc [expr {$gx2 + 0.19}]
-        lappend strips [dict create net [lindex $pair 1] xc $xc m1 [list [expr {$xc - 0.15}] [expr {$xc + 0.15}]] end shared]
+        lappend gates [dict create net [dict get $unit g] x1 $gate_left x2 $gate_right dummy [dict get $unit dummy] \
+            left $left right [expr {$left + 1}] d [dict get $unit d] s [dict get $unit s]]
+        set centre [expr {$gate_right + $gate_to_contact_centre}]
+        lappend strips [dict create net [lindex $pair 1] xc $centre \
+            m1 [list [expr {$centre - $strip_width / 2.0}] [expr {$centre + $strip_width / 2.0}]] end shared]
         set right [lindex $pair 1]
-        set x $gx2
+        set x $gate_right
     }
-    set x [expr {$x + $end}]
+    set x [expr {$x + $gate_to_diffusion_end}]
     lset islands end 1 $x
     lset strips end [dict replace [lindex $strips end] end right]
     return [dict create strips $strips gates $gates islands $islands length $x]
@@ -62,337 +61,447 @@ proc meepa::chain {l units} {
 
 # rows are listed bottom first, and order puts the bus nearest the gate bus first
 proc meepa::array {name spec} {
-    set type [dict get $spec type]
     set w [dict get $spec w]
-    set l [dict get $spec l]
-    set ringnet [dict get $spec ring net]
-    set exits [dict get $spec exits]
-    set order [dict get $spec order]
-    if {$type eq "p"} {
-        lassign {hvpdiff hvpfet hvpdc} difftype gatetype conttype
-    } else {
-        lassign {hvndiff hvnfet hvndc} difftype gatetype conttype
-    }
-    set shapes {}
-
-    # lay out each row's chain and its buses (y relative to the row's diffusion)
     set rows {}
     foreach units [dict get $spec rows] {
-        set chain [meepa::chain $l $units]
-        set strips [dict get $chain strips]
-        set gates [dict get $chain gates]
-        # the gate bus carries the one net of the row's working gates, unless a strip has it too
-        set gatenets {}
-        foreach g $gates {
-            if {![dict get $g dummy] && [dict get $g net] ni $gatenets} {lappend gatenets [dict get $g net]}
-        }
-        set stripnets {}
-        foreach s $strips {
-            if {[dict get $s net] ni $stripnets} {lappend stripnets [dict get $s net]}
-        }
-        set gatebus [expr {[llength $gatenets] == 1 ? [lindex $gatenets 0] : ""}]
-        set busnets {}
-        foreach net $order {
-            if {$net in $stripnets && $net ne $gatebus} {lappend busnets $net}
-        }
-        foreach net $stripnets {
-            if {$net ni $busnets && $net ne $gatebus} {lappend busnets $net}
-        }
-        set buses {}
-        set k 0
-        foreach net $busnets {
-            set top [expr {$w - 0.08 - 0.41 * $k}]
-            dict set buses $net [list [expr {$top - 0.2}] $top]
-            incr k
-        }
-        if {$gatebus ne ""} {
-            dict set buses $gatebus [list [expr {$w + 0.13}] [expr {$w + 0.33}]]
-        }
-        lappend rows [dict create chain $chain gatebus $gatebus buses $buses busnets $busnets]
+        set row [meepa::array_row $w [dict get $spec l] [dict get $spec order] $units]
+        set row [meepa::tie_gates $row]
+        dict set row extents [meepa::row_extents $row $w]
+        lappend rows $row
+    }
+    lassign [meepa::place_rows $rows $w] rows longest
+    if {[dict get $spec type] eq "p"} {
+        set layers {diffusion hvpdiff gate hvpfet contact hvpdc}
+    } else {
+        set layers {diffusion hvndiff gate hvnfet contact hvndc}
+    }
+    set plan [dict create name $name spec $spec w $w rows $rows longest $longest layers $layers]
+    dict set plan trunks [meepa::array_trunks $rows $longest [dict get $spec ring net] [dict get $spec exits]]
+    dict set plan ring [meepa::array_ring $plan]
+
+    set shapes [dict get $plan ring shapes]
+    set ports {}
+    set spans {}
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        lassign [meepa::draw_strips $plan $r] strip_shapes points
+        lassign [meepa::draw_gates $plan $r $points] gate_shapes points
+        lassign [meepa::draw_buses $plan $r $points $ports $spans] bus_shapes ports spans
+        lappend shapes {*}$strip_shapes {*}$gate_shapes {*}$bus_shapes
+    }
+    return [meepa::paint_array $plan $shapes $ports $spans]
+}
+
+# a row's chain and its buses, y relative to the row's diffusion
+proc meepa::array_row {w l order units} {
+    meepa::rules bus_below_diffusion_top metal2_width metal2_pitch gate_via_bottom gate_via_top
+    set chain [meepa::chain $l $units]
+    # the gate bus carries the one net of the row's working gates, unless a strip has it too
+    set gate_nets {}
+    foreach gate [dict get $chain gates] {
+        if {![dict get $gate dummy] && [dict get $gate net] ni $gate_nets} {lappend gate_nets [dict get $gate net]}
+    }
+    set strip_nets {}
+    foreach strip [dict get $chain strips] {
+        if {[dict get $strip net] ni $strip_nets} {lappend strip_nets [dict get $strip net]}
+    }
+    set gate_bus [expr {[llength $gate_nets] == 1 ? [lindex $gate_nets 0] : ""}]
+    set bus_nets {}
+    foreach net $order {
+        if {$net in $strip_nets && $net ne $gate_bus} {lappend bus_nets $net}
+    }
+    foreach net $strip_nets {
+        if {$net ni $bus_nets && $net ne $gate_bus} {lappend bus_nets $net}
     }
 
-    # tie each gate whose net is that of a strip beside it; strips so tied reach the pads
-    set nrows [llength $rows]
-    for {set r 0} {$r < $nrows} {incr r} {
-        set row [lindex $rows $r]
-        set strips [dict get $row chain strips]
-        set gates [dict get $row chain gates]
-        # the gates beside each strip
-        set beside {}
-        foreach g $gates {
-            dict lappend beside [dict get $g left] [dict get $g net]
-            dict lappend beside [dict get $g right] [dict get $g net]
-        }
-        set ties {}
-        set i 0
-        foreach g $gates {
-            # a strip of the gate's net, best one with no gate of another net beyond it
-            set choice ""
-            set best -1
-            foreach side {left right} {
-                set k [dict get $g $side]
-                set strip [lindex $strips $k]
-                if {[dict get $strip net] ne [dict get $g net]} continue
-                set score [expr {[dict get $strip end] ne "shared" ? 2 : 0}]
-                if {[llength [lsearch -all -exact -not [dict get $beside $k] [dict get $g net]]] == 0} {incr score}
-                if {$score > $best} {
-                    set best $score
-                    set choice $k
-                }
+    set buses {}
+    set k 0
+    foreach net $bus_nets {
+        set top [expr {$w - $bus_below_diffusion_top - $metal2_pitch * $k}]
+        dict set buses $net [list [expr {$top - $metal2_width}] $top]
+        incr k
+    }
+    if {$gate_bus ne ""} {
+        dict set buses $gate_bus [list [expr {$w + $gate_via_bottom}] [expr {$w + $gate_via_top}]]
+    }
+    return [dict create chain $chain gate_bus $gate_bus buses $buses bus_nets $bus_nets]
+}
+
+# tie each gate whose net is that of a strip beside it; strips so tied reach the pads
+proc meepa::tie_gates {row} {
+    set strips [dict get $row chain strips]
+    set gates [dict get $row chain gates]
+    # the gates beside each strip
+    set beside {}
+    foreach gate $gates {
+        dict lappend beside [dict get $gate left] [dict get $gate net]
+        dict lappend beside [dict get $gate right] [dict get $gate net]
+    }
+    set ties {}
+    set i 0
+    foreach gate $gates {
+        # a strip of the gate's net, best one with no gate of another net beyond it
+        set choice ""
+        set best -1
+        foreach side {left right} {
+            set k [dict get $gate $side]
+            set strip [lindex $strips $k]
+            if {[dict get $strip net] ne [dict get $gate net]} continue
+            set score [expr {[dict get $strip end] ne "shared" ? 2 : 0}]
+            if {[llength [lsearch -all -exact -not [dict get $beside $k] [dict get $gate net]]] == 0} {incr score}
+            if {$score > $best} {
+                set best $score
+                set choice $k
             }
-            dict set ties $i $choice
-            incr i
         }
-        dict set row ties $ties
-        lset rows $r $row
+        dict set ties $i $choice
+        incr i
     }
+    set reach {}
+    dict for {i k} $ties {
+        if {$k ne ""} {dict set reach $k 1}
+    }
+    return [dict merge $row [dict create ties $ties reach $reach]]
+}
 
-    # the y extents of a row, relative to its diffusion: poly, metal1, metal2
-    set extents {}
-    foreach row $rows {
-        set m1lo 0.07
-        set m2lo 1e9
-        dict for {net span} [dict get $row buses] {
-            set m1lo [expr {min($m1lo, [lindex $span 0] - 0.005)}]
-            set m2lo [expr {min($m2lo, [lindex $span 0])}]
-        }
-        # a Metal1 column needs 0.09 um2 (M1.d): at least 0.32 um tall
-        set m1lo [expr {min($m1lo, $w - 0.07 - 0.32)}]
-        if {$m2lo > 1e8} {set m2lo 0}
-        lappend extents [dict create poly {-0.18 0.38} m1 [list $m1lo [expr {$w + 0.335}]] \
-            m2 [list $m2lo [expr {$w + 0.33}]]]
+# the y extents of a row, relative to its diffusion: poly, metal1, metal2
+proc meepa::row_extents {row w} {
+    meepa::rules diffusion_past_contact via1_metal1_enclosure strip_min_height gate_poly_past_diffusion \
+        gate_poly_top gate_pad_top gate_via_top
+    set metal1_low $diffusion_past_contact
+    set metal2_low 1e9
+    dict for {net span} [dict get $row buses] {
+        set metal1_low [expr {min($metal1_low, [lindex $span 0] - $via1_metal1_enclosure)}]
+        set metal2_low [expr {min($metal2_low, [lindex $span 0])}]
     }
-    set polyhi [expr {$w + 0.38}]
-    # stack the rows
-    set ys {}
-    set y 0.0
-    for {set r 0} {$r < $nrows} {incr r} {
-        if {$r > 0} {
-            set below [lindex $extents [expr {$r - 1}]]
-            set here [lindex $extents $r]
-            set pitch [expr {max($polyhi + 0.18 - [lindex [dict get $here poly] 0],
-                                 [lindex [dict get $below m1] 1] + 0.18 - [lindex [dict get $here m1] 0],
-                                 [lindex [dict get $below m2] 1] + 0.21 - [lindex [dict get $here m2] 0])}]
-            set y [expr {$y + $pitch}]
-        }
-        lappend ys [meepa::snap $y]
-    }
+    set metal1_low [expr {min($metal1_low, $w - $diffusion_past_contact - $strip_min_height)}]
+    if {$metal2_low > 1e8} {set metal2_low 0}
+    return [dict create poly [list [expr {-$gate_poly_past_diffusion}] $gate_poly_top] \
+        m1 [list $metal1_low [expr {$w + $gate_pad_top}]] m2 [list $metal2_low [expr {$w + $gate_via_top}]]]
+}
 
-    # centre the rows on the longest
+# stack the rows as close as poly and metal allow, and centre them on the longest
+proc meepa::place_rows {rows w} {
+    meepa::rules gate_poly_top poly_spacing metal1_spacing metal2_spacing
+    set poly_top [expr {$w + $gate_poly_top}]
     set longest 0
     foreach row $rows {set longest [expr {max($longest, [dict get $row chain length])}]}
-    set offsets {}
+    set placed {}
+    set y 0.0
+    set below {}
     foreach row $rows {
-        lappend offsets [meepa::snap [expr {($longest - [dict get $row chain length]) / 2.0}]]
+        set here [dict get $row extents]
+        if {$below ne ""} {
+            set pitch [expr {max($poly_top + $poly_spacing - [lindex [dict get $here poly] 0],
+                                 [lindex [dict get $below m1] 1] + $metal1_spacing - [lindex [dict get $here m1] 0],
+                                 [lindex [dict get $below m2] 1] + $metal2_spacing - [lindex [dict get $here m2] 0])}]
+            set y [expr {$y + $pitch}]
+        }
+        dict set row y [meepa::snap $y]
+        dict set row x [meepa::snap [expr {($longest - [dict get $row chain length]) / 2.0}]]
+        lappend placed $row
+        set below $here
     }
+    return [list $placed $longest]
+}
 
-    # which nets need trunks: nets with buses in more than one row, but the ring's
-    set busrows {}
-    for {set r 0} {$r < $nrows} {incr r} {
+# Metal1 trunks on their exit side join the buses of a net in more than one row, but the ring's
+proc meepa::array_trunks {rows longest ring_net exits} {
+    meepa::rules trunk_width trunk_spacing trunk_pitch
+    set bus_rows {}
+    for {set r 0} {$r < [llength $rows]} {incr r} {
         foreach net [dict keys [dict get [lindex $rows $r] buses]] {
-            dict lappend busrows $net $r
+            dict lappend bus_rows $net $r
         }
     }
-    set trunks {left {} right {}}
-    dict for {net list} $busrows {
-        if {$net ne $ringnet && [llength $list] > 1} {
+    set sides {left {} right {}}
+    dict for {net list} $bus_rows {
+        if {$net ne $ring_net && [llength $list] > 1} {
             set side [expr {[dict exists $exits $net] ? [dict get $exits $net] : "right"}]
-            dict lappend trunks $side $net
+            dict lappend sides $side $net
         }
     }
-    set trunkx {}
+
+    set positions {}
     set i 0
+    foreach net [dict get $sides left] {
+        dict set positions $net [expr {-$trunk_spacing - $trunk_width / 2.0 - $trunk_pitch * $i}]
+        incr i
+    }
+    set i 0
+    foreach net [dict get $sides right] {
+        dict set positions $net [expr {$longest + $trunk_spacing + $trunk_width / 2.0 + $trunk_pitch * $i}]
+        incr i
+    }
+    return [dict create rows $bus_rows left [dict get $sides left] right [dict get $sides right] x $positions]
+}
+
+# the ring's inner box: 0.5 um from the devices for thick-oxide taps (pSD.i1/j1 and
+# implant spacing), 0.6 um for thin-oxide ones, so that ThickGateOx ends between
+proc meepa::array_ring {plan} {
+    meepa::rules device_to_ring trunk_width trunk_spacing gate_poly_past_diffusion gate_poly_top \
+        poly_to_ring metal1_to_ring metal2_to_ring
+    set spec [dict get $plan spec]
+    set w [dict get $plan w]
+    set longest [dict get $plan longest]
+    set rows [dict get $plan rows]
+    set trunks [dict get $plan trunks]
+    set ring [meepa::ring_parameters [dict merge {x1 0 y1 0 x2 1 y2 1} [dict get $spec ring]]]
+    set clear [dict get $device_to_ring [expr {[dict get $ring hv] ? 1 : 0}]]
+
+    set inner_left [expr {-$clear}]
+    set inner_right [expr {$longest + $clear}]
     foreach net [dict get $trunks left] {
-        dict set trunkx $net [expr {-0.22 - 0.15 - 0.52 * $i}]
-        incr i
+        set inner_left [expr {min($inner_left, [dict get $trunks x $net] - $trunk_width / 2.0 - $trunk_spacing)}]
     }
-    set i 0
     foreach net [dict get $trunks right] {
-        dict set trunkx $net [expr {$longest + 0.22 + 0.15 + 0.52 * $i}]
+        set inner_right [expr {max($inner_right, [dict get $trunks x $net] + $trunk_width / 2.0 + $trunk_spacing)}]
+    }
+    set first [dict get [lindex $rows 0] extents]
+    set last [dict get [lindex $rows end] extents]
+    set poly_top [expr {$w + $gate_poly_top}]
+    set inner_bottom [expr {min(-$clear, -$gate_poly_past_diffusion - $poly_to_ring,
+                                [lindex [dict get $first m1] 0] - $metal1_to_ring,
+                                [lindex [dict get $first m2] 0] - $metal2_to_ring)}]
+    set inner_top [expr {[dict get [lindex $rows end] y] + max($w + $clear, $poly_top + $poly_to_ring,
+                                                              [lindex [dict get $last m1] 1] + $metal1_to_ring,
+                                                              [lindex [dict get $last m2] 1] + $metal2_to_ring)}]
+
+    set ring [dict merge $ring [dict create x1 [meepa::snap $inner_left] y1 [meepa::snap $inner_bottom] \
+        x2 [meepa::snap $inner_right] y2 [meepa::snap $inner_top]]]
+    lassign [meepa::ring_shapes $ring] shapes geometry
+    set width [dict get $geometry width]
+    # the centre lines come from the unsnapped inner box
+    dict set geometry centre_left [expr {$inner_left - $width / 2.0}]
+    dict set geometry centre_right [expr {$inner_right + $width / 2.0}]
+    dict set geometry shapes $shapes
+    return $geometry
+}
+
+# diffusion islands and contact strips, with a via where a strip meets its bus
+proc meepa::draw_strips {plan r} {
+    meepa::rules contact_size diffusion_past_contact via1_size via1_metal1_enclosure strip_min_height gate_pad_top
+    set w [dict get $plan w]
+    set row [lindex [dict get $plan rows] $r]
+    set x0 [dict get $row x]
+    set y0 [dict get $row y]
+    set buses [dict get $row buses]
+    set gate_bus [dict get $row gate_bus]
+    set reach [dict get $row reach]
+    set contact_half [expr {$contact_size / 2.0}]
+    set via_half [expr {$via1_size / 2.0}]
+    set shapes {}
+    foreach island [dict get $row chain islands] {
+        lassign $island start end
+        lappend shapes [list [dict get $plan layers diffusion] [expr {$x0 + $start}] $y0 \
+            [expr {$x0 + $end}] [expr {$y0 + $w}]]
+    }
+
+    set points {}
+    set i 0
+    foreach strip [dict get $row chain strips] {
+        set net [dict get $strip net]
+        set centre [expr {$x0 + [dict get $strip xc]}]
+        lassign [dict get $strip m1] metal_left metal_right
+        lappend shapes [list [dict get $plan layers contact] \
+            [expr {$centre - $contact_half}] [expr {$y0 + $diffusion_past_contact}] \
+            [expr {$centre + $contact_half}] [expr {$y0 + $w - $diffusion_past_contact}]]
+        set low $diffusion_past_contact
+        set high [expr {$w - $diffusion_past_contact}]
+        if {[dict exists $buses $net] && $net ne $gate_bus} {
+            lassign [dict get $buses $net] bottom top
+            set low [expr {min($low, $bottom - $via1_metal1_enclosure)}]
+            set high [expr {max($high, $top + $via1_metal1_enclosure)}]
+            lappend shapes [list via1 [expr {$centre - $via_half}] [expr {$y0 + $bottom}] \
+                [expr {$centre + $via_half}] [expr {$y0 + $top}]]
+            dict lappend points $net $centre
+        }
+        set low [expr {min($low, $w - $diffusion_past_contact - $strip_min_height)}]
+        if {[dict exists $reach $i]} {set high [expr {$w + $gate_pad_top}]}
+        lappend shapes [list metal1 [expr {$x0 + $metal_left}] [expr {$y0 + $low}] \
+            [expr {$x0 + $metal_right}] [expr {$y0 + $high}]]
         incr i
     }
+    return [list $shapes $points]
+}
 
-    # the ring's inner box: 0.5 um from the devices for thick-oxide taps (pSD.i1/j1 and
-    # implant spacing), 0.6 um for thin-oxide ones, so that ThickGateOx ends between
-    set ringspec [meepa::ring_parameters [dict merge {x1 0 y1 0 x2 1 y2 1} [dict get $spec ring]]]
-    set clear [expr {[dict get $ringspec hv] ? 0.5 : 0.6}]
-    set ix1 [expr {-$clear}]
-    set ix2 [expr {$longest + $clear}]
-    foreach net [dict get $trunks left] {set ix1 [expr {min($ix1, [dict get $trunkx $net] - 0.15 - 0.22)}]}
-    foreach net [dict get $trunks right] {set ix2 [expr {max($ix2, [dict get $trunkx $net] + 0.15 + 0.22)}]}
-    set first [lindex $extents 0]
-    set last [lindex $extents end]
-    set ytop [lindex $ys end]
-    set iy1 [expr {min(-$clear, -0.18 - 0.25, [lindex [dict get $first m1] 0] - 0.2, [lindex [dict get $first m2] 0] - 0.1)}]
-    set iy2 [expr {$ytop + max($w + $clear, $polyhi + 0.25, [lindex [dict get $last m1] 1] + 0.2, [lindex [dict get $last m2] 1] + 0.1)}]
-    set ringspec [dict merge $ringspec [dict create x1 [meepa::snap $ix1] y1 [meepa::snap $iy1] \
-        x2 [meepa::snap $ix2] y2 [meepa::snap $iy2]]]
-    lassign [meepa::ring_shapes $ringspec] ringshapes ring
-    set shapes [concat $shapes $ringshapes]
-    lassign [dict get $ring bbox] bx1 by1 bx2 by2
-    set rw [dict get $ring width]
-    set ringleft [expr {$ix1 - $rw / 2.0}]
-    set ringright [expr {$ix2 + $rw / 2.0}]
+# gates: channel, end cap, straps of neighbouring gates of one net, contacts, pads
+proc meepa::draw_gates {plan r points} {
+    meepa::rules gate_poly_past_diffusion gate_poly_top poly_to_diffusion poly_past_contact contact_size \
+        poly_contact_to_diffusion poly_contact_top gate_pad_bottom gate_pad_top gate_via_bottom gate_via_top via1_size
+    set w [dict get $plan w]
+    set row [lindex [dict get $plan rows] $r]
+    set x0 [dict get $row x]
+    set y0 [dict get $row y]
+    set gates [dict get $row chain gates]
+    set gate_bus [dict get $row gate_bus]
+    set poly_top [expr {$w + $gate_poly_top}]
+    set via_half [expr {$via1_size / 2.0}]
+    set shapes {}
+    set count [llength $gates]
+    for {set i 0} {$i < $count} {incr i} {
+        set gate [lindex $gates $i]
+        set gate_left [expr {$x0 + [dict get $gate x1]}]
+        set gate_right [expr {$x0 + [dict get $gate x2]}]
+        lappend shapes [list [dict get $plan layers gate] $gate_left $y0 $gate_right [expr {$y0 + $w}]]
+        lappend shapes [list poly $gate_left [expr {$y0 - $gate_poly_past_diffusion}] $gate_right $y0]
+        lappend shapes [list poly $gate_left [expr {$y0 + $w}] $gate_right [expr {$y0 + $poly_top}]]
+        # the pad, drawn over the run of this gate and the next ones of its net
+        set next [lindex $gates [expr {$i + 1}]]
+        set joined [expr {$i + 1 < $count && ![dict get $gate dummy] && ![dict get $next dummy]
+                          && [dict get $next net] eq [dict get $gate net]}]
+        if {$joined} {
+            set next_left [expr {$x0 + [dict get $next x1]}]
+            lappend shapes [list poly $gate_right [expr {$y0 + $w + $poly_to_diffusion}] \
+                $next_left [expr {$y0 + $poly_top}]]
+        }
+        lassign [meepa::gate_pad $row $i] pad_left pad_right
 
-    # draw each row
-    set trunkspan {}
-    set ports {}
-    set middle [expr {$nrows / 2}]
-    for {set r 0} {$r < $nrows} {incr r} {
-        set row [lindex $rows $r]
-        set y0 [lindex $ys $r]
-        set x0 [lindex $offsets $r]
-        set strips [dict get $row chain strips]
-        set gates [dict get $row chain gates]
-        set ties [dict get $row ties]
-        set buses [dict get $row buses]
-        set gatebus [dict get $row gatebus]
-        # diffusion islands
-        foreach island [dict get $row chain islands] {
-            lassign $island a b
-            lappend shapes [list $difftype [expr {$x0 + $a}] $y0 [expr {$x0 + $b}] [expr {$y0 + $w}]]
+        # the poly contact lies on the gate and under the pad, inside both
+        set contact_left [expr {max($gate_left, $pad_left) + $poly_past_contact}]
+        set contact_right [expr {min($gate_right, $pad_right) - $poly_past_contact}]
+        if {$contact_right - $contact_left < $contact_size - 1e-9} {
+            set length [format %g [expr {[dict get $gate x2] - [dict get $gate x1]}]]
+            error "meepa: [dict get $plan name]: a gate $length um long leaves no room for its poly contact\
+                beside its neighbours"
         }
-        # strips reaching a pad
-        set reach {}
-        dict for {i s} $ties {
-            if {$s ne ""} {dict set reach $s 1}
+        lappend shapes [list pc $contact_left [expr {$y0 + $w + $poly_contact_to_diffusion}] \
+            $contact_right [expr {$y0 + $w + $poly_contact_top}]]
+        lappend shapes [list metal1 $pad_left [expr {$y0 + $w + $gate_pad_bottom}] \
+            $pad_right [expr {$y0 + $w + $gate_pad_top}]]
+        if {$joined} {
+            lappend shapes [list metal1 $gate_right [expr {$y0 + $w + $gate_pad_bottom}] \
+                $next_left [expr {$y0 + $w + $gate_pad_top}]]
         }
-        # bus connection points, per net: x of each via
-        set points {}
-        set i 0
-        foreach s $strips {
-            set net [dict get $s net]
-            set xc [expr {$x0 + [dict get $s xc]}]
-            lassign [dict get $s m1] m1a m1b
-            lappend shapes [list $conttype [expr {$xc - 0.08}] [expr {$y0 + 0.07}] [expr {$xc + 0.08}] [expr {$y0 + $w - 0.07}]]
-            set lo 0.07
-            set hi [expr {$w - 0.07}]
-            if {[dict exists $buses $net] && $net ne $gatebus} {
-                lassign [dict get $buses $net] b1 b2
-                set lo [expr {min($lo, $b1 - 0.005)}]
-                set hi [expr {max($hi, $b2 + 0.005)}]
-                lappend shapes [list via1 [expr {$xc - 0.1}] [expr {$y0 + $b1}] [expr {$xc + 0.1}] [expr {$y0 + $b2}]]
-                dict lappend points $net $xc
-            }
-            set lo [expr {min($lo, $w - 0.07 - 0.32)}]
-            if {[dict exists $reach $i]} {set hi [expr {$w + 0.335}]}
-            lappend shapes [list metal1 [expr {$x0 + $m1a}] [expr {$y0 + $lo}] [expr {$x0 + $m1b}] [expr {$y0 + $hi}]]
-            incr i
-        }
-        # gates: channel, end cap, straps of neighbouring gates of one net, contacts, pads
-        set ngates [llength $gates]
-        for {set i 0} {$i < $ngates} {incr i} {
-            set g [lindex $gates $i]
-            set gx1 [expr {$x0 + [dict get $g x1]}]
-            set gx2 [expr {$x0 + [dict get $g x2]}]
-            lappend shapes [list $gatetype $gx1 $y0 $gx2 [expr {$y0 + $w}]]
-            lappend shapes [list poly $gx1 [expr {$y0 - 0.18}] $gx2 $y0]
-            lappend shapes [list poly $gx1 [expr {$y0 + $w}] $gx2 [expr {$y0 + $polyhi}]]
-            # the pad, drawn over the run of this gate and the next ones of its net
-            set nx [expr {$i + 1}]
-            set joined [expr {$nx < $ngates && ![dict get $g dummy] && ![dict get [lindex $gates $nx] dummy]
-                              && [dict get [lindex $gates $nx] net] eq [dict get $g net]}]
-            if {$joined} {
-                set nx1 [expr {$x0 + [dict get [lindex $gates $nx] x1]}]
-                lappend shapes [list poly $gx2 [expr {$y0 + $w + 0.07}] $nx1 [expr {$y0 + $polyhi}]]
-            }
-            set pa $gx1
-            set pb $gx2
-            set tie [dict get $ties $i]
-            # over the strip it is tied to, and over strips of its net that reach up beside it
-            foreach side {left right} {
-                set k [dict get $g $side]
-                if {$k eq $tie || ([dict exists $reach $k] && [dict get [lindex $strips $k] net] eq [dict get $g net])} {
-                    lassign [dict get [lindex $strips $k] m1] m1a m1b
-                    set pa [expr {min($pa, $x0 + $m1a)}]
-                    set pb [expr {max($pb, $x0 + $m1b)}]
-                }
-            }
-            # and clear of a strip beside it that reaches up for another net
-            set free {left 1 right 1}
-            foreach side {left right} {
-                set k [dict get $g $side]
-                if {[dict exists $reach $k] && [dict get [lindex $strips $k] net] ne [dict get $g net]} {
-                    if {$side eq "left"} {set pa [expr {max($pa, $gx1 + 0.14)}]} else {set pb [expr {min($pb, $gx2 - 0.14)}]}
-                    dict set free $side 0
-                }
-            }
-            # a pad under 0.09 um2 (M1.d) grows over the strips below it that stay low, which
-            # leaves every pad of a gate 0.43 um long or more as it was
-            set short [expr {0.43 - ($pb - $pa)}]
-            set sides [expr {[dict get $free left] + [dict get $free right]}]
-            if {$short > 1e-9 && $sides > 0} {
-                set grow [expr {ceil($short / $sides * 200.0 - 1e-6) / 200.0}]
-                if {[dict get $free left]} {set pa [expr {$pa - $grow}]}
-                if {[dict get $free right]} {set pb [expr {$pb + $grow}]}
-            }
-            # the poly contact lies on the gate, under the pad, 0.07 um inside both
-            set ca [expr {max($gx1, $pa) + 0.07}]
-            set cb [expr {min($gx2, $pb) - 0.07}]
-            if {$cb - $ca < 0.16 - 1e-9 || $pb - $pa < 0.29 - 1e-9} {
-                error "meepa: $name: a gate [format %g [expr {[dict get $g x2] - [dict get $g x1]}]] um long leaves no room for its poly contact beside its neighbours"
-            }
-            lappend shapes [list pc $ca [expr {$y0 + $w + 0.15}] $cb [expr {$y0 + $w + 0.31}]]
-            lappend shapes [list metal1 $pa [expr {$y0 + $w + 0.125}] $pb [expr {$y0 + $w + 0.335}]]
-            if {$joined} {
-                lappend shapes [list metal1 $gx2 [expr {$y0 + $w + 0.125}] [expr {$x0 + [dict get [lindex $gates $nx] x1]}] [expr {$y0 + $w + 0.335}]]
-            }
-            if {![dict get $g dummy] && [dict get $g net] eq $gatebus} {
-                set xm [expr {(max($gx1, $pa) + min($gx2, $pb)) / 2.0}]
-                lappend shapes [list via1 [expr {$xm - 0.1}] [expr {$y0 + $w + 0.13}] [expr {$xm + 0.1}] [expr {$y0 + $w + 0.33}]]
-                dict lappend points $gatebus $xm
-            }
-        }
-        # buses
-        dict for {net span} $buses {
-            lassign $span b1 b2
-            if {![dict exists $points $net]} continue
-            set xs [dict get $points $net]
-            set xa [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, $x0)}]
-            set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x0 + [dict get $row chain length])}]
-            if {$net eq $ringnet} {
-                # on to the ring on both sides
-                set xa [expr {$ringleft - 0.15}]
-                set xb [expr {$ringright + 0.15}]
-                foreach xr [list $ringleft $ringright] {
-                    lappend shapes [list via1 [expr {$xr - 0.1}] [expr {$y0 + $b1}] [expr {$xr + 0.1}] [expr {$y0 + $b2}]]
-                }
-            }
-            if {[dict exists $trunkx $net]} {
-                set xt [dict get $trunkx $net]
-                set xa [expr {min($xa, $xt - 0.15)}]
-                set xb [expr {max($xb, $xt + 0.15)}]
-                lappend shapes [list via1 [expr {$xt - 0.1}] [expr {$y0 + $b1}] [expr {$xt + 0.1}] [expr {$y0 + $b2}]]
-                dict lappend trunkspan $net [expr {$y0 + $b1}] [expr {$y0 + $b2}]
-            }
-            # one bus of a port net, in the middle row or the nearest to it, goes on to the edge
-            if {[dict exists $exits $net] && $net ne $ringnet && ![dict exists $ports $net]} {
-                set rows_of [dict get $busrows $net]
-                set best [lindex [lsort -command [list meepa::nearest $middle] $rows_of] 0]
-                if {$best == $r} {
-                    if {[dict get $exits $net] eq "left"} {
-                        set xa $bx1
-                        dict set ports $net [list metal2 $bx1 [expr {$y0 + $b1}] [expr {$bx1 + 0.4}] [expr {$y0 + $b2}]]
-                    } else {
-                        set xb $bx2
-                        dict set ports $net [list metal2 [expr {$bx2 - 0.4}] [expr {$y0 + $b1}] $bx2 [expr {$y0 + $b2}]]
-                    }
-                }
-            }
-            lappend shapes [list metal2 $xa [expr {$y0 + $b1}] $xb [expr {$y0 + $b2}]]
+        if {![dict get $gate dummy] && [dict get $gate net] eq $gate_bus} {
+            set middle [expr {(max($gate_left, $pad_left) + min($gate_right, $pad_right)) / 2.0}]
+            lappend shapes [list via1 [expr {$middle - $via_half}] [expr {$y0 + $w + $gate_via_bottom}] \
+                [expr {$middle + $via_half}] [expr {$y0 + $w + $gate_via_top}]]
+            dict lappend points $gate_bus $middle
         }
     }
-    # trunks
-    dict for {net span} $trunkspan {
-        set xt [dict get $trunkx $net]
-        set lo [tcl::mathfunc::min {*}$span]
-        set hi [tcl::mathfunc::max {*}$span]
-        lappend shapes [list metal1 [expr {$xt - 0.15}] [expr {$lo - 0.05}] [expr {$xt + 0.15}] [expr {$hi + 0.05}]]
+    return [list $shapes $points]
+}
+
+# the x extent of a gate's pad: over the strip it is tied to and over strips of its net
+# that reach up beside it, and clear of a strip beside it that reaches up for another net
+proc meepa::gate_pad {row i} {
+    meepa::rules pad_inset_beside_strip pad_min_length
+    set x0 [dict get $row x]
+    set strips [dict get $row chain strips]
+    set gate [lindex [dict get $row chain gates] $i]
+    set reach [dict get $row reach]
+    set tie [dict get $row ties $i]
+    set gate_left [expr {$x0 + [dict get $gate x1]}]
+    set gate_right [expr {$x0 + [dict get $gate x2]}]
+    set pad_left $gate_left
+    set pad_right $gate_right
+    foreach side {left right} {
+        set k [dict get $gate $side]
+        if {$k eq $tie || ([dict exists $reach $k] && [dict get [lindex $strips $k] net] eq [dict get $gate net])} {
+            lassign [dict get [lindex $strips $k] m1] metal_left metal_right
+            set pad_left [expr {min($pad_left, $x0 + $metal_left)}]
+            set pad_right [expr {max($pad_right, $x0 + $metal_right)}]
+        }
+    }
+    set free {left 1 right 1}
+    foreach side {left right} {
+        set k [dict get $gate $side]
+        if {[dict exists $reach $k] && [dict get [lindex $strips $k] net] ne [dict get $gate net]} {
+            if {$side eq "left"} {
+                set pad_left [expr {max($pad_left, $gate_left + $pad_inset_beside_strip)}]
+            } else {
+                set pad_right [expr {min($pad_right, $gate_right - $pad_inset_beside_strip)}]
+            }
+            dict set free $side 0
+        }
+    }
+
+    # a pad under 0.09 um2 (M1.d) grows over the strips below it that stay low, which
+    # leaves every pad of a gate 0.43 um long or more as it was
+    set short [expr {$pad_min_length - ($pad_right - $pad_left)}]
+    set sides [expr {[dict get $free left] + [dict get $free right]}]
+    if {$short > 1e-9 && $sides > 0} {
+        set grow [meepa::snap_up [expr {$short / $sides}]]
+        if {[dict get $free left]} {set pad_left [expr {$pad_left - $grow}]}
+        if {[dict get $free right]} {set pad_right [expr {$pad_right + $grow}]}
+    }
+    return [list $pad_left $pad_right]
+}
+
+# a row's buses, on to the ring, the trunks and, for one row of a port net, the edge
+proc meepa::draw_buses {plan r points ports spans} {
+    meepa::rules via1_size bus_past_via port_length
+    set rows [dict get $plan rows]
+    set row [lindex $rows $r]
+    set x0 [dict get $row x]
+    set y0 [dict get $row y]
+    set ring_net [dict get $plan spec ring net]
+    set exits [dict get $plan spec exits]
+    set trunks [dict get $plan trunks]
+    set ring_left [dict get $plan ring centre_left]
+    set ring_right [dict get $plan ring centre_right]
+    lassign [dict get $plan ring bbox] box_left box_bottom box_right
+    set middle [expr {[llength $rows] / 2}]
+    set via_half [expr {$via1_size / 2.0}]
+    set shapes {}
+    dict for {net span} [dict get $row buses] {
+        if {![dict exists $points $net]} continue
+        set bottom [expr {$y0 + [lindex $span 0]}]
+        set top [expr {$y0 + [lindex $span 1]}]
+        set vias [dict get $points $net]
+        set start [expr {min([tcl::mathfunc::min {*}$vias] - $bus_past_via, $x0)}]
+        set end [expr {max([tcl::mathfunc::max {*}$vias] + $bus_past_via, $x0 + [dict get $row chain length])}]
+        if {$net eq $ring_net} {
+            set start [expr {$ring_left - $bus_past_via}]
+            set end [expr {$ring_right + $bus_past_via}]
+            foreach x [list $ring_left $ring_right] {
+                lappend shapes [list via1 [expr {$x - $via_half}] $bottom [expr {$x + $via_half}] $top]
+            }
+        }
+        if {[dict exists $trunks x $net]} {
+            set x [dict get $trunks x $net]
+            set start [expr {min($start, $x - $bus_past_via)}]
+            set end [expr {max($end, $x + $bus_past_via)}]
+            lappend shapes [list via1 [expr {$x - $via_half}] $bottom [expr {$x + $via_half}] $top]
+            dict lappend spans $net $bottom $top
+        }
+        # one bus of a port net, in the middle row or the nearest to it, goes on to the edge
+        if {[dict exists $exits $net] && $net ne $ring_net && ![dict exists $ports $net]} {
+            set nearest [lindex [lsort -command [list meepa::nearest $middle] [dict get $trunks rows $net]] 0]
+            if {$nearest == $r} {
+                if {[dict get $exits $net] eq "left"} {
+                    set start $box_left
+                    dict set ports $net [list metal2 $box_left $bottom [expr {$box_left + $port_length}] $top]
+                } else {
+                    set end $box_right
+                    dict set ports $net [list metal2 [expr {$box_right - $port_length}] $bottom $box_right $top]
+                }
+            }
+        }
+        lappend shapes [list metal2 $start $bottom $end $top]
+    }
+    return [list $shapes $ports $spans]
+}
+
+# trunks and the ring's port, then the cell painted with its lower-left corner at the origin
+proc meepa::paint_array {plan shapes ports spans} {
+    meepa::rules trunk_width via1_metal_endcap
+    set name [dict get $plan name]
+    set spec [dict get $plan spec]
+    set ring [dict get $plan ring]
+    dict for {net span} $spans {
+        set x [dict get $plan trunks x $net]
+        set low [tcl::mathfunc::min {*}$span]
+        set high [tcl::mathfunc::max {*}$span]
+        lappend shapes [list metal1 [expr {$x - $trunk_width / 2.0}] [expr {$low - $via1_metal_endcap}] \
+            [expr {$x + $trunk_width / 2.0}] [expr {$high + $via1_metal_endcap}]]
     }
     # the ring's net is a port on the ring's bottom side
-    if {$ringnet in [dict get $spec ports]} {
+    set ring_net [dict get $spec ring net]
+    if {$ring_net in [dict get $spec ports]} {
+        set width [dict get $ring width]
         lassign [dict get $ring sides bottom] x1 y1 x2 y2
-        dict set ports $ringnet [list metal1 [expr {$x1 + $rw}] $y1 [expr {$x2 - $rw}] $y2]
+        dict set ports $ring_net [list metal1 [expr {$x1 + $width}] $y1 [expr {$x2 - $width}] $y2]
     }
     foreach net [dict get $spec ports] {
         if {![dict exists $ports $net]} {
@@ -400,9 +509,9 @@ proc meepa::array {name spec} {
         }
     }
 
-    # paint, with the lower-left corner at the origin
-    set dx [expr {-$bx1}]
-    set dy [expr {-$by1}]
+    lassign [dict get $ring bbox] box_left box_bottom box_right box_top
+    set dx [expr {-$box_left}]
+    set dy [expr {-$box_bottom}]
     meepa::fresh_cell $name
     meepa::paint_shapes $shapes $dx $dy
     set moved {}
@@ -410,15 +519,17 @@ proc meepa::array {name spec} {
         lassign [dict get $ports $net] layer x1 y1 x2 y2
         set box [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
         meepa::label_port $net $layer {*}$box
-        dict set moved $net [list $layer {*}[lmap v $box {meepa::snap $v}]]
+        dict set moved $net [list $layer {*}[lmap value $box {meepa::snap $value}]]
     }
     set well {}
     if {[llength [dict get $ring well]] == 4} {
         lassign [dict get $ring well] x1 y1 x2 y2
-        set well [lmap v [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]] {meepa::snap $v}]
+        set box [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        set well [lmap value $box {meepa::snap $value}]
     }
-    return [dict create cell $name bbox [list 0 0 [meepa::snap [expr {$bx2 - $bx1}]] [meepa::snap [expr {$by2 - $by1}]]] \
-        ports $moved rows $nrows well $well]
+    set size [list [meepa::snap [expr {$box_right - $box_left}]] [meepa::snap [expr {$box_top - $box_bottom}]]]
+    return [dict create cell $name bbox [list 0 0 {*}$size] ports $moved \
+        rows [llength [dict get $plan rows]] well $well]
 }
 
 proc meepa::nearest {middle a b} {
@@ -447,9 +558,11 @@ proc meepa::dummies {net count} {
     return $units
 }
 
-# the width of a mirror row of n working units, roughly, in um
+# the width of a mirror row of n working units, roughly, in um: the chain, and about 3.2 um
+# for the ring and its clearances
 proc meepa::mirror_row_length {l n dummies} {
-    return [expr {($n + 2 * $dummies) * ($l + 0.38) + 0.3 + 0.68 + 2.5}]
+    meepa::rules gate_to_gate_over_contact strip_width
+    return [expr {($n + 2 * $dummies) * ($l + $gate_to_gate_over_contact) + $strip_width + 3.18}]
 }
 
 proc meepa::mirror {name given} {

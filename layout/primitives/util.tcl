@@ -5,6 +5,78 @@ proc meepa::snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
+# the grid point at or above a value, give or take a rounding error
+proc meepa::snap_up {value} {
+    return [expr {ceil($value * 200.0 - 1e-6) / 200.0}]
+}
+
+# layout rules of the transistor arrays, in um
+namespace eval meepa {
+    # contacts and diffusion
+    variable contact_size 0.16
+    variable gate_to_diffusion_contact 0.11
+    variable diffusion_past_contact 0.07
+    # wider than Act.b, 0.21, between the islands of a row
+    variable diffusion_spacing 0.30
+    variable strip_width 0.30
+    # a strip 0.30 um wide needs this height for 0.09 um2 of Metal1 (M1.d)
+    variable strip_min_height 0.32
+
+    # poly
+    variable gate_poly_past_diffusion 0.18
+    variable poly_to_diffusion 0.07
+    variable poly_spacing 0.18
+    variable poly_past_contact 0.07
+    # Cnt.e asks 0.14
+    variable poly_contact_to_diffusion 0.15
+
+    # metal and vias
+    variable via1_size 0.2
+    # magic's via1 has 5 nm of Metal1 around it
+    variable via1_metal1_enclosure 0.005
+    variable via1_metal_endcap 0.05
+    variable metal1_spacing 0.18
+    variable metal2_width 0.2
+    variable metal2_spacing 0.21
+    variable trunk_width 0.30
+    variable trunk_spacing 0.22
+    # a gate pad 0.21 um tall needs this length for 0.09 um2 of Metal1 (M1.d)
+    variable pad_min_length 0.43
+    variable bus_below_diffusion_top 0.08
+    variable port_length 0.4
+
+    # ring clearances, by thick oxide
+    variable device_to_ring {1 0.5 0 0.6}
+    variable poly_to_ring 0.25
+    variable metal1_to_ring 0.2
+    variable metal2_to_ring 0.1
+
+    # derived, each snapped, since a sum such as 0.2 + 0.21 misses 0.41 by a rounding error
+    variable gate_to_diffusion_end \
+        [meepa::snap [expr {$gate_to_diffusion_contact + $contact_size + $diffusion_past_contact}]]
+    variable gate_to_gate_over_contact [meepa::snap [expr {2 * $gate_to_diffusion_contact + $contact_size}]]
+    variable gate_to_contact_centre [meepa::snap [expr {$gate_to_diffusion_contact + $contact_size / 2.0}]]
+    variable poly_contact_top [meepa::snap [expr {$poly_contact_to_diffusion + $contact_size}]]
+    variable gate_poly_top [meepa::snap [expr {$poly_contact_top + $poly_past_contact}]]
+    variable gate_via_bottom [meepa::snap [expr {$poly_contact_to_diffusion + ($contact_size - $via1_size) / 2.0}]]
+    variable gate_via_top [meepa::snap [expr {$gate_via_bottom + $via1_size}]]
+    variable gate_pad_bottom [meepa::snap [expr {$gate_via_bottom - $via1_metal1_enclosure}]]
+    variable gate_pad_top [meepa::snap [expr {$gate_via_top + $via1_metal1_enclosure}]]
+    variable metal2_pitch [meepa::snap [expr {$metal2_width + $metal2_spacing}]]
+    variable trunk_pitch [meepa::snap [expr {$trunk_width + $trunk_spacing}]]
+    variable bus_past_via [meepa::snap [expr {$via1_size / 2.0 + $via1_metal_endcap}]]
+    # a gate's pad keeps the Metal1 spacing to a strip beside it that reaches up for another net
+    variable pad_inset_beside_strip \
+        [meepa::snap [expr {$metal1_spacing + $strip_width / 2.0 - $gate_to_contact_centre}]]
+}
+
+# link the named rule values into the calling procedure
+proc meepa::rules {args} {
+    foreach name $args {
+        uplevel 1 [list upvar #0 ::meepa::$name $name]
+    }
+}
+
 proc meepa::require_number {name value {minimum ""} {maximum ""}} {
     if {$value eq "" || ![string is double -strict $value]} {
         error "meepa: parameter $name must be a number, got '$value'"
