@@ -36,11 +36,11 @@ build/osdi/%.osdi: views/%.va
 # figures at 10 pA over two clean clones' extractions and a shuffled copy, and the conditioned
 # copy against the extraction as written; each takes about 30 CPU minutes, so neither is in make test
 order-test:
-	$(PYTHON) benches/order_test.py
+	$(PYTHON) -m measure.order_test
 
 stand-in-check: layouts netlists
 	signoff extract signoff/photoreceptor.toml photoreceptor_group
-	$(PYTHON) benches/stand_in_check.py build/extracted/photoreceptor_group.spice
+	$(PYTHON) -m measure.stand_in_check build/extracted/photoreceptor_group.spice
 
 # the scanner's testbench under Icarus, and its library for ngspice's d_cosim
 scanner: build/scanner/scanner_tb.vvp
@@ -108,8 +108,8 @@ build/netlist/photoreceptor_column.spice: $(wildcard netlist/cells/*.tcl)
 
 points: build/operating_points/operating_points.csv
 
-build/operating_points/operating_points.csv: benches/operating_points.tcl $(CELLS:%=build/netlist/%.spice) build/benches/sizes.spice build/benches/element_well.spice benches/dc_path.spice benches/well_diodes.spice benches/op_check.spice signoff/photoreceptor.limits.toml
-	tclsh benches/operating_points.tcl
+build/operating_points/operating_points.csv: studies/operating_points.tcl studies/ngspice_runs.tcl $(CELLS:%=build/netlist/%.spice) build/benches/sizes.spice build/benches/element_well.spice benches/dc_path.spice benches/well_diodes.spice benches/op_check.spice signoff/photoreceptor.limits.toml
+	tclsh studies/operating_points.tcl
 
 rules: gds
 	$(PYTHON) checks/layout_rules.py --report build/layout_rules/report.txt $(CELLS:%=build/gds/%.gds)

@@ -124,16 +124,16 @@ Parameters
      - 1 fA
      - smallest photocurrent that the states follow, against the logarithm of zero
 
-The figures are from the run of ``signoff run signoff/photoreceptor.toml`` whose results the project overview quotes. ``build/venv/bin/python benches/pixel_model_fit.py`` reads them from that run's folder and prints the parameters of the first table, with bias_drop and bias_slope. It fits the fast share and the two charges at each of 100 pA, 1 nA and 10 nA to the waveforms of pixel 0 of the ``step`` bench at tt, up by 1.5 and down by 1/1.5 together. The fit minimises the difference of the normalised waveforms at 101 points from the step to 100 tau_p, together with the two rise times at three times the weight. It reproduces those rise times within 2.8 % and the waveforms within 1.6 % of the step (rms). At 10 pA the values of 100 pA are kept, because the waveforms at 10 pA carry the solver's rounding on ``vfb`` (Testbenches, section Rest drift and solver rounding), and in weak inversion every time constant of the loop scales with 1 / Iph.
+The figures are from the run of ``signoff run signoff/photoreceptor.toml`` whose results the project overview quotes. ``build/venv/bin/python studies/pixel_model_fit.py`` reads them from that run's folder and prints the parameters of the first table, with bias_drop and bias_slope. It fits the fast share and the two charges at each of 100 pA, 1 nA and 10 nA to the waveforms of pixel 0 of the ``step`` bench at tt, up by 1.5 and down by 1/1.5 together. The fit minimises the difference of the normalised waveforms at 101 points from the step to 100 tau_p, together with the two rise times at three times the weight. It reproduces those rise times within 2.8 % and the waveforms within 1.6 % of the step (rms). At 10 pA the values of 100 pA are kept, because the waveforms at 10 pA carry the solver's rounding on ``vfb`` (Testbenches, section Rest drift and solver rounding), and in weak inversion every time constant of the loop scales with 1 / Iph.
 
 The fitted values agree with the small-signal model in size. The bias charge at 1 nA, 43.2 fC, compares with Cb UT / kappa4 = 31 fC for one pixel's share of the bias capacitor and of the mirror gates (0.795 pF) and the kappa of M4 (0.655). The fast gain at 1 nA, 0.115 V per e-fold, compares with Acl UT / kappa1 = 0.109 V per e-fold, the gain A0 of the statically biased case with the extracted Acl and the kappa of M1.
 
-The ``adaptation`` bench reads 0.73 to 1.22 s at tt, which Testbenches (section Benches) attributes to the solver's rounding on ``vfb`` rather than the element. The model takes the small-signal estimate. On the extraction conditioned for the solver, the same bench at tt and 1 nA (run through ``benches/conditioned.py``) found no return within its longest run of 28 s. 14 s after a step up by 1.5 the output stood 0.15 V above its level 100 tau_p after the step, away from the adapted level, which matches the drift that Testbenches (section DC paths) expects of a transient that starts from the level that the DC path sets at 27 C.
+The ``adaptation`` bench reads 0.73 to 1.22 s at tt, which Testbenches (section Benches) attributes to the solver's rounding on ``vfb`` rather than the element. The model takes the small-signal estimate. On the extraction conditioned for the solver, the same bench at tt and 1 nA (run through ``measure/conditioned.py``) found no return within its longest run of 28 s. 14 s after a step up by 1.5 the output stood 0.15 V above its level 100 tau_p after the step, away from the adapted level, which matches the drift that Testbenches (section DC paths) expects of a transient that starts from the level that the DC path sets at 27 C.
 
 Comparison with the extracted group
 -----------------------------------
 
-The bench ``model_step`` runs the deck ``benches/model_step.sp`` through ``benches/conditioned.py`` on the group extracted with R and C and conditioned for the solver, with the compiled model loaded by its ``.spiceinit``. The deck places one model beside the group, with its own supply and photodiode, and steps all eight photocurrents of the group and that of the model together, by 1.5 and by 1/1.5 at 10 pA, 1 nA and 10 nA. ``benches/model_comparison.py`` measures ``vo0`` and the model's output with the step measurement of the ``step`` bench and prints the largest relative difference from the group over the six steps as ``gain_error`` and ``risetime_error``. The rows ``model_gain_error`` and ``model_risetime_error`` hold them to at most 0.10 at tt only, because the model holds the parameters of tt alone.
+The bench ``model_step`` runs the deck ``benches/model_step.sp`` through ``measure/conditioned.py`` on the group extracted with R and C and conditioned for the solver, with the compiled model loaded by its ``.spiceinit``. The deck places one model beside the group, with its own supply and photodiode, and steps all eight photocurrents of the group and that of the model together, by 1.5 and by 1/1.5 at 10 pA, 1 nA and 10 nA. ``measure/model_comparison.py`` measures ``vo0`` and the model's output with the step measurement of the ``step`` bench and prints the largest relative difference from the group over the six steps as ``gain_error`` and ``risetime_error``. The rows ``model_gain_error`` and ``model_risetime_error`` hold them to at most 0.10 at tt only, because the model holds the parameters of tt alone.
 
 Figures of ``signoff sim signoff/photoreceptor.toml model_step --corner tt --samples 0``:
 
@@ -215,7 +215,7 @@ It leaves out:
 * the adaptation as the element gives it, whose time depends strongly on temperature and on the well's leakage (0.3 ms to 1.4 s at 85 C in the ``adaptation`` bench), and the element's expansion for large steps
 * the bias sharing of the group: the bias follows the pixel's own photocurrent, so a pixel stepped alone under a steady surround, which responds as a statically biased loop with a lower gain (``local_gain`` 0.128 V per e-fold at tt and 1 nA) and can ring, is not modelled
 * the dependence of the output on ``vb``, which the model takes from its own photocurrent
-* the photodiode capacitance, because ``pd`` is held by an ideal source: with 0.2 pF the ``step`` deck on the conditioned group at tt and 1 nA (run through ``benches/conditioned.py``) rose in 9.96 tau_p, while the model keeps its absolute rise time and reads 11.5 tau_p
+* the photodiode capacitance, because ``pd`` is held by an ideal source: with 0.2 pF the ``step`` deck on the conditioned group at tt and 1 nA (run through ``measure/conditioned.py``) rose in 9.96 tau_p, while the model keeps its absolute rise time and reads 11.5 tau_p
 * the movement of ``pd`` during a step, and the loading of ``vo``, which the model drives without output resistance
 * leakage, such as the element well's junction and the GIDL of the mirror output units, which at 10 pA and ff_hot adds up to 36 % to the current of an output unit (Operating points)
 * the large-signal asymmetry of the step gain at 10 nA, where M2 moves towards moderate inversion (gm / Id of 23.4 against 28.0 per volt at 1 nA, Operating points)

@@ -5,7 +5,6 @@ import csv
 import datetime
 import fnmatch
 import hashlib
-import importlib.util
 import json
 import math
 import os
@@ -17,6 +16,7 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -326,14 +326,6 @@ def goal_rows(specification, report):
 
 # plots
 
-def load_step_figures():
-    path = ROOT / "benches" / "step_figures.py"
-    loader = importlib.util.spec_from_file_location("step_figures", path)
-    module = importlib.util.module_from_spec(loader)
-    loader.loader.exec_module(module)
-    return module
-
-
 def gain_points(values, corners):
     points = {}
     for point in values.get("gain", []):
@@ -348,7 +340,8 @@ def gain_points(values, corners):
 
 
 def step_waveforms(run):
-    reader = load_step_figures()
+    from measure import reader, step_figures
+
     waveforms, missing = [], []
     for current in STEP_CURRENTS:
         folder = run / "spec" / "step" / f"{STEP_CORNER}_contrast_{STEP_CONTRAST}_iph_{current}"
@@ -356,11 +349,11 @@ def step_waveforms(run):
             missing.append(current)
             continue
         try:
-            record = reader.read_steps(folder)[0]
-            time, output = reader.read_waveform(folder / record["waveform"])
+            record = step_figures.read_steps(folder)[0]
+            waveform = reader.read_waveform(folder / record["waveform"], step_figures.WAVEFORM)
         except (OSError, ValueError) as error:
             raise DatasheetError(str(error))
-        waveforms.append((current, record, time, output))
+        waveforms.append((current, record, waveform["time"], waveform["v(vo0)"]))
     return waveforms, missing
 
 

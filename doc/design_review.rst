@@ -3,7 +3,7 @@ Design review
 
 The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 to F3. The review of the changes after the first cells, which the design review of the plan records as worked on the project's own netlists, added C1 to C3, and the benches at 10 pA found C4. The review of the sign-off, model and corner changes added N1 to N5. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
 
-Sign-off figures in rows R1 to S3 are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault. Figures in rows C1 to C3 are from the run of the same command at the commit that moved the benches to the R and C extraction, and from ``tclsh benches/element_study.tcl``, unless a row names a later run. Figures in C4 are from ngspice runs of the signoff decks on copies of one extraction, and those in N1 from the order test, as ``doc/testbenches.rst`` describes.
+Sign-off figures in rows R1 to S3 are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault. Figures in rows C1 to C3 are from the run of the same command at the commit that moved the benches to the R and C extraction, and from ``tclsh studies/element_study.tcl``, unless a row names a later run. Figures in C4 are from ngspice runs of the signoff decks on copies of one extraction, and those in N1 from the order test, as ``doc/testbenches.rst`` describes.
 
 First review
 ------------
@@ -31,7 +31,7 @@ First review
      - Rb and tau_p left out the device capacitance. The gates of the 200 pMOS units on ``vb`` add 1.3 to 1.8 pF beside Cb, so the model's slow pole was about twice too fast. The same capacitance keeps Rb above 1.4 with no drawn Cb.
      - serious
      - The model takes node capacitances and a kappa per device from ngspice operating points, with Rb = (Cb + Cgg on ``vb``) / (8 Cin).
-     - ``model.pixel`` and the sizing take Rb so, from the operating points of ``benches/operating_points.tcl`` (``doc/model.rst``, section Sizing). ``tests/test_sizing.py`` compares the model's plateau gain at tt and 1 nA with the ``ac`` bench (0.2583 against 0.2597 V per e-fold). The pole comparison at 10 pA, 1 nA and 10 nA is later work.
+     - ``model.pixel`` and the sizing take Rb so, from the operating points of ``studies/operating_points.tcl`` (``doc/model.rst``, section Sizing). ``tests/test_sizing.py`` compares the model's plateau gain at tt and 1 nA with the ``ac`` bench (0.2583 against 0.2597 V per e-fold). The pole comparison at 10 pA, 1 nA and 10 nA is later work.
    * - R4
      - The 10 to 90 % rise time jumps about sixfold where the first peak stops clearing 90 %. With the first-cut Cb the edge lay inside the corner spread, and the spread at ff and 0 C was 6.7 to 8.6 against a limit of 3.
      - serious
@@ -176,11 +176,11 @@ Review of the changes after the first cells
      - The well's leakage forward-biases the first device's junction, so the second device alone carries the adaptation. At 85 C with ``vo`` 0.1 V above rest it conducts 4.5 pS at tt and 9.2 pS at ff, and the adaptation time at 10 pA falls short of the 300 rise times of R2.
      - serious
      - Improved, not fixed. Each of the three routes was tried or computed. A longer element: the element is now two devices of L 30 um in two rows, which fits under the divider where the pixel's width holds no L 50 pair, The element study now gives Cf / g of 46, 19 and 99 rise times at tt, ff and ss, 85 C and 10 pA, against 21, 12 and 37 with L 10 um, and the ``adaptation`` bench, now on the stand-in, gives 85, 48 and 154 rise times where it gave 41, 31 and 39 on the extraction as written (rise times from the ``similarity`` bench of the same run, the two-core ``.ci/run`` of a clean clone at commit 2ffcff3). Less junction area: the junction carries 0.044 of the 9.15 pS at ff, 85 C (``doc/element_variants.rst``), so no junction area would change the adaptation by less than 1 %. A larger divider: the adaptation time scales with Cf, so 300 rise times at ff, 85 C would need about ten times the divider's 2109 um2, against the pixel's 3000 um2. The fast side of the rise-time edge was not simulated, because a tenfold shorter rise time at 10 pA lies far outside the sizing's candidates (``doc/sizing.rst``).
-     - ``tclsh benches/element_study.tcl``, ``tclsh benches/element_variants.tcl`` and their tests, and the ``adaptation`` bench (stretch row ``adaptation_time``).
+     - ``tclsh studies/element_study.tcl``, ``tclsh studies/element_variants.tcl`` and their tests, and the ``adaptation`` bench (stretch row ``adaptation_time``).
    * - C4
      - At 10 pA the transient figures on the extraction are set by ngspice's rounding. ``vfb`` carries femtoamperes, while its wiring holds pieces of 0.02 to 0.04 ohm and each cap_cmim 55 mohm in series, and the rounding leaves about 100 fA on the node. The rest drift read 8.19 mV at tt, 27 C, and a local step at ff, 0 C read an overshoot from 0.09 to 0.19 as the largest time step changed.
      - serious
-     - Not fixable in the design, because the small resistances are the extraction's and the kit's. ``benches/conditioned.py`` runs the ``rest`` and ``local_step`` decks on a copy of the extraction whose resistors below 1 ohm are raised to 1 ohm and whose MIM series resistors are raised to 1 kohm. The drift at tt, 27 C then reads 0.135 mV, and the ``ac`` gain at tt and 1 nA moves from 0.257492 to 0.257489. Those floors left part of the rounding (N1), and the copy now raises the wire pieces below 100 ohm to 100 ohm and the MIM series resistors to 10 kohm.
+     - Not fixable in the design, because the small resistances are the extraction's and the kit's. ``measure/conditioned.py`` runs the ``rest`` and ``local_step`` decks on a copy of the extraction whose resistors below 1 ohm are raised to 1 ohm and whose MIM series resistors are raised to 1 kohm. The drift at tt, 27 C then reads 0.135 mV, and the ``ac`` gain at tt and 1 nA moves from 0.257492 to 0.257489. Those floors left part of the rounding (N1), and the copy now raises the wire pieces below 100 ohm to 100 ohm and the MIM series resistors to 10 kohm.
      - Rows ``rest_drift_conditioned`` and ``local_overshoot_conditioned`` in ``signoff/photoreceptor.toml``, and ``tests/test_conditioned.py``. ``rest_drift`` stands in ``signoff/pending`` as a tool row.
 
 

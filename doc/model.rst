@@ -266,7 +266,7 @@ The model holds what equations 7 to 9 hold. The compensation capacitor from ``vo
 Sizing
 ------
 
-The sizes of ``design/sizes.tcl`` come from the model in two steps. ``tclsh benches/operating_points.tcl`` (also ``make points``) runs ngspice operating points of the schematic group at the drawn sizes, at the seven corners of the specification and at 10 pA, 1 nA and 10 nA, and writes gm, gmb, gds, the gate capacitances and the terminal voltages of every device of pixel 0 (``doc/operating_points.rst``). ``build/venv/bin/python -m model.sizing`` (``model.sizing``) turns each operating point into the model of one pixel and judges every candidate of mirror ratio, mirror unit width, divider counts and bias array against the specification's rows, each with a margin, and writes the winner to ``design/sizes.tcl`` with ``--write``.
+The sizes of ``design/sizes.tcl`` come from the model in two steps. ``tclsh studies/operating_points.tcl`` (also ``make points``) runs ngspice operating points of the schematic group at the drawn sizes, at the seven corners of the specification and at 10 pA, 1 nA and 10 nA, and writes gm, gmb, gds, the gate capacitances and the terminal voltages of every device of pixel 0 (``doc/operating_points.rst``). ``build/venv/bin/python -m model.sizing`` (``model.sizing``) turns each operating point into the model of one pixel and judges every candidate of mirror ratio, mirror unit width, divider counts and bias array against the specification's rows, each with a margin, and writes the winner to ``design/sizes.tcl`` with ``--write``.
 
 The model takes kappa1 = gm1 / (gm1 + gmb1 + gds1) and kappa2 likewise for M2, the output conductance gds2 + m gds3, the gate capacitance on ``vb`` of the eight M4 and the 8 m M3 units (intrinsic and overlap), and on ``pd`` the gate of M2, the gate-source overlap of M1 and the 15 fF compensation capacitor. The divider and bias capacitors are 1.5 fF/um2 and 0.04 fF/um of edge at the typical MIM section, with the area term 10 % lower at bcs and 10 % higher at wcs, as ngspice measured the divider (``doc/element_study.rst``). The compensation capacitor is counted on ``pd`` only, although it couples ``vo`` to ``pd``.
 

@@ -2,7 +2,7 @@ Operating points
 ================
 
 The operating points of the pixel's transistors are written by
-``tclsh benches/operating_points.tcl`` to ``build/operating_points/operating_points.csv``.
+``tclsh studies/operating_points.tcl`` to ``build/operating_points/operating_points.csv``.
 The script runs the schematic group with the same photocurrent in all eight pixels, at
 10 pA, 1 nA and 10 nA, at every corner of ``signoff/photoreceptor.limits.toml``. Its decks
 are built like the testbenches, with the corner's photodiode capacitance, the element's well

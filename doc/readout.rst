@@ -74,7 +74,7 @@ Transfer
 
 The follower must follow ``vo`` from 0.11 V, the lowest output of the step bench after a step down at ff_hot, to 1.6 V, the highest. Because the follower's body is on ``vdd`` while its source sits 1.5 to 2.7 V above ground, the body effect raises the follower's threshold as ``vo`` falls. Its source-gate voltage grows from 0.94 to 1.12 V at vo = 1.6 V to 1.29 to 1.49 V at vo = 0.11 V, so the column moves by 0.55 to 0.75 V for each volt of ``vo`` (0.71 on average). At tt and vo = 0.3 V the follower's gm is 6.9 uS and its gmb 1.9 uS. The slope stays positive over the whole range at every corner, so the column level is a monotonic function of ``vo``.
 
-The figures below are from ``python3 benches/follower_transfer.py``, which sweeps ``vo`` from 0 to 1.8 V on the schematic cells with the load at 1 uA and ``col_bias`` from its reference, at the corners of the read-out's specification.
+The figures below are from ``python3 studies/follower_transfer.py``, which sweeps ``vo`` from 0 to 1.8 V on the schematic cells with the load at 1 uA and ``col_bias`` from its reference, at the corners of the read-out's specification.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,7 @@ Every deck of the photoreceptor sign-off ties each ``sel_n`` to ``vdd`` and ``co
 Scan bench
 ----------
 
-The bench ``scan`` lights the eight pixels of ``photoreceptor_column`` unequally, scans them onto the column with the scanner's cosimulation model and checks that the samples keep the order of the pixels' own outputs. It then reverses the pattern and scans again. ``benches/scan.sp`` is the deck and ``benches/scan_figures.py`` takes the figures from the files that it writes.
+The bench ``scan`` lights the eight pixels of ``photoreceptor_column`` unequally, scans them onto the column with the scanner's cosimulation model and checks that the samples keep the order of the pixels' own outputs. It then reverses the pattern and scans again. ``benches/scan.sp`` is the deck and ``measure/scan_figures.py`` takes the figures from the files that it writes.
 
 .. list-table::
    :header-rows: 1

@@ -89,7 +89,7 @@ Benches
      - the step transient with pixel 0 stepped alone, while the other seven stay at ``{others}`` times its photocurrent
      - the step figures of pixel 0, for the project's row ``local_overshoot``
    * - ``rest_conditioned``, ``local_step_conditioned``
-     - the ``rest`` and ``local_step`` decks on the extraction conditioned for the solver, by ``benches/conditioned.py``
+     - the ``rest`` and ``local_step`` decks on the extraction conditioned for the solver, by ``measure/conditioned.py``
      - the figures of those decks, for the rows ``rest_drift_conditioned`` and ``local_overshoot_conditioned``
    * - ``model_step``
      - the group and the Verilog-A model of one pixel side by side on the conditioned extraction at tt, steps by 1.5 and 1 / 1.5 at 10 pA, 1 nA and 10 nA
@@ -101,7 +101,7 @@ Benches
      - no simulation, the capacitances of the extraction with the MIM card of the corner
      - ``extracted_gain_error``, the largest relative difference of Acl from the drawn ratio over the eight pixels, and ``acl_0`` to ``acl_7`` and ``drawn_acl``
 
-The step figures are taken in a fixed order from the waveform that the deck writes, by ``benches/step_figures.py`` with the measurement of ``model.step``, which the sizing uses as well. The settled value is the output 100 tau_p after the step. The rise time runs from 10 to 90 % of the settled value less the initial one, the overshoot is the peak above the settled value over that swing, the first peak is the first local maximum over the swing, and ``step_gain`` is the swing over ln(contrast). A step down is measured on the inverted waveform. A file that is missing, empty or garbled gives no figure.
+The step figures are taken in a fixed order from the waveform that the deck writes, by ``measure/step_figures.py`` with the measurement of ``model.step``, which the sizing uses as well. The settled value is the output 100 tau_p after the step. The rise time runs from 10 to 90 % of the settled value less the initial one, the overshoot is the peak above the settled value over that swing, the first peak is the first local maximum over the swing, and ``step_gain`` is the swing over ln(contrast). A step down is measured on the inverted waveform. A file that is missing, empty or garbled gives no figure.
 
 The adaptation time does not follow the light, because the element's conductance is set by the temperature and the well's leakage. The bench therefore starts with a run of ten settling times of the step (the step at 10 tau_p and 100 tau_p after it) and lengthens it tenfold until the output over the second half of the run moves by less than 5 % of its return, a return of more than 0.1 mV. For an exponential return that takes a run of 5.9 time constants. The search ends with the first run of at least 1000 s, which is 1e5 settling times at 10 pA and 1e8 at 10 nA. Each run of the search has its largest time step at a hundredth of its length, and the first length at which one settles is run again with a thousandth, which gives the figure only if its own output has settled as well. Otherwise the search goes on. Each run that has not settled says in the log how far the output moved against its return, and a point where none settled prints ``unsettled_run_s`` instead of a time constant.
 
@@ -150,7 +150,7 @@ The primitives have benches of their own in ``signoff/primitives.toml``: ``mirro
 Extracted divider ratio
 -----------------------
 
-The bench ``extracted_gain`` (``benches/extracted_gain.py``) compares the closed-loop gain Acl of each pixel's divider in the R and C extraction with the drawn ratio (divider_small + divider_large) / divider_small of ``design/sizes.tcl``, 20/6 today. It runs no simulation. Every cap_cmim unit takes the capacitance of the kit's ``cmim_core`` card with its area and edge terms and its temperature coefficients, read from the MIM section that the header's ``.lib`` line of ``cornerCAP.lib`` names (``cap_typ`` at tt, ``cap_bcs`` at ff and ``cap_wcs`` at ss). The plain capacitors of the extraction keep their values, as in ngspice, and the pieces of one net that the R extraction split (``NET__...``) are joined.
+The bench ``extracted_gain`` (``measure/extracted_gain.py``) compares the closed-loop gain Acl of each pixel's divider in the R and C extraction with the drawn ratio (divider_small + divider_large) / divider_small of ``design/sizes.tcl``, 20/6 today. It runs no simulation. Every cap_cmim unit takes the capacitance of the kit's ``cmim_core`` card with its area and edge terms and its temperature coefficients, read from the MIM section that the header's ``.lib`` line of ``cornerCAP.lib`` names (``cap_typ`` at tt, ``cap_bcs`` at ff and ``cap_wcs`` at ss). The plain capacitors of the extraction keep their values, as in ngspice, and the pieces of one net that the R extraction split (``NET__...``) are joined.
 
 For pixel N, Cf is the capacitance from ``xpixelN_vfb`` to ``voN``, which is the small units and the parasitic capacitance between the two nets. Ca is the large units from ``vfb`` to ``vss``, and Cp is the rest of the capacitance on ``vfb``. A unit with both plates on one net is a dummy of the ring and is not counted. The element's middle node is the only other inner net of a pixel, and it floats at the frequency of the plateau. It is therefore eliminated from the network, so that the part of its coupling that it passes on to ``vo`` counts in Cf and the rest counts in Cp. Every pin other than ``voN`` is taken as AC ground. Then
 
@@ -238,12 +238,12 @@ both                                                0.135
 
 Three attempts on the circuit and the solver left the row unmet. The element of L 30 um gave 7.3 mV against 7.3 mV at ff, 0 C. A reltol of 1e-5 gave 8.1 against 8.2 mV at tt, and 1e-6 lost the operating point at ff, 0 C. A largest step of tau_p and the KLU solver gave 1.7 and 2.2 mV against 4.9 mV at tt, 85 C, at the first-cut sizes. The schematic group drifts as well (3.0 mV at tt, 85 C), because its divider holds the same MIM resistors.
 
-``benches/conditioned.py`` therefore runs a deck again on a copy of the extraction, the stand-in, with every resistor below 100 ohm raised to 100 ohm and the series resistor of every cap_cmim raised to 10 kohm. It builds the deck as signoff does, with the probe names of the hierarchy mapped onto the extraction's flat net names, and refuses a probe that the netlist lacks. The bench ``rest_conditioned`` gives the row ``rest_drift_conditioned``, which stands in for ``rest_drift`` in ``signoff/pending``, and ``local_step_conditioned`` gives ``local_overshoot_conditioned``. The highest corner that the floors put in is 10 kohm with a 0.89 pF unit of the bias array, near 18 MHz, far above every pole of the pixel. The floors were 1 ohm and 1 kohm until the order test below showed that those left part of the rounding in place.
+``measure/conditioned.py`` therefore runs a deck again on a copy of the extraction, the stand-in, with every resistor below 100 ohm raised to 100 ohm and the series resistor of every cap_cmim raised to 10 kohm. It builds the deck as signoff does, with the probe names of the hierarchy mapped onto the extraction's flat net names, and refuses a probe that the netlist lacks. The bench ``rest_conditioned`` gives the row ``rest_drift_conditioned``, which stands in for ``rest_drift`` in ``signoff/pending``, and ``local_step_conditioned`` gives ``local_overshoot_conditioned``. The highest corner that the floors put in is 10 kohm with a 0.89 pF unit of the bias array, near 18 MHz, far above every pole of the pixel. The floors were 1 ohm and 1 kohm until the order test below showed that those left part of the rounding in place.
 
 Order test
 ----------
 
-Magic's resistance extraction names and orders the pieces of a net by memory address, so two extractions of one layout differ in their node names and in the order of their cards, and the solver's rounding follows that order. ``benches/order_test.py`` (``make order-test``) clones the committed project twice, once into ``build/order_test/clone`` and once into a folder whose path is 24 characters longer, builds the layouts in each and extracts the group with ``signoff extract``. It adds a third netlist, the first with the element cards of every subcircuit shuffled by a fixed seed, and checks that the shuffle changed nothing but the order by comparing the sorted cards. It then runs the 10 pA points of ``rest``, ``step`` and ``local_step`` on the stand-in of each netlist and on each netlist as written, with the corner files, options and parameters that signoff writes for its decks (``benches/corner_runs.py``, whose header a test compares with one that signoff wrote). On the netlist of a ``signoff sim signoff/photoreceptor.toml rest_conditioned --corner ff_cold --samples 0`` run, with the floors then at 1 ohm and 1 kohm, the script's runner read the same drift as signoff, 0.28566 mV.
+Magic's resistance extraction names and orders the pieces of a net by memory address, so two extractions of one layout differ in their node names and in the order of their cards, and the solver's rounding follows that order. ``measure/order_test.py`` (``make order-test``) clones the committed project twice, once into ``build/order_test/clone`` and once into a folder whose path is 24 characters longer, builds the layouts in each and extracts the group with ``signoff extract``. It adds a third netlist, the first with the element cards of every subcircuit shuffled by a fixed seed, and checks that the shuffle changed nothing but the order by comparing the sorted cards. It then runs the 10 pA points of ``rest``, ``step`` and ``local_step`` on the stand-in of each netlist and on each netlist as written, with the corner files, options and parameters that signoff writes for its decks (``measure/corner_runs.py``, whose header a test compares with one that signoff wrote). On the netlist of a ``signoff sim signoff/photoreceptor.toml rest_conditioned --corner ff_cold --samples 0`` run, with the floors then at 1 ohm and 1 kohm, the script's runner read the same drift as signoff, 0.28566 mV.
 
 .. list-table::
    :header-rows: 1
@@ -294,14 +294,14 @@ The largest spread of each figure over the three netlists, with the stand-in's f
      - 0.0006, the same point (10.011 to 10.018 tau_p)
      - 17.8, ``local_step`` ff_cold, 1.5, surround 10 (1.77 to 33.2 tau_p)
 
-The first column is from ``build/venv/bin/python benches/order_test.py`` on clones of the commit before the order test (12 of 54 stand-in figures missed), and the other two from ``make order-test`` at the commit that added it, on two new clones (no stand-in figure missed). The worst stand-in figures of that run are 0.0772 mV of drift at ss_cold and an overshoot of 0.0840 for ``local_step`` at ff_hot, 1.5, surround 10. On the netlists as written the figures of both runs together span 0.53 to 7.01 mV of drift at ss_cold and 3.46 to 9.73 mV at ff_cold, and an overshoot of 0.004 to 0.312 for the local step at ff_cold, 1 / 1.5, surround 10, past the limit of ``local_overshoot`` on two of the six netlists. One clone read 0.53 mV at ss_cold, which meets ``rest_drift`` by chance. The clones of one run agree with each other more closely than with the shuffled copy, because the memory order of one build changes little with the folder, while the shuffle reorders every card.
+The first column is from ``build/venv/bin/python -m measure.order_test`` on clones of the commit before the order test (12 of 54 stand-in figures missed), and the other two from ``make order-test`` at the commit that added it, on two new clones (no stand-in figure missed). The worst stand-in figures of that run are 0.0772 mV of drift at ss_cold and an overshoot of 0.0840 for ``local_step`` at ff_hot, 1.5, surround 10. On the netlists as written the figures of both runs together span 0.53 to 7.01 mV of drift at ss_cold and 3.46 to 9.73 mV at ff_cold, and an overshoot of 0.004 to 0.312 for the local step at ff_cold, 1 / 1.5, surround 10, past the limit of ``local_overshoot`` on two of the six netlists. One clone read 0.53 mV at ss_cold, which meets ``rest_drift`` by chance. The clones of one run agree with each other more closely than with the shuffled copy, because the memory order of one build changes little with the folder, while the shuffle reorders every card.
 
 The locked rows ``overshoot`` and ``similarity`` run on the extraction as written, and their 10 pA points carry the same rounding. In the order test the uniform step at ff_cold and 10 pA read a rise time of 20.8 to 30.4 tau_p on the six raw netlists against 21.11 tau_p on every stand-in, and ``similarity`` has read a worst spread of 1.51 to 1.73 in sign-off runs of one layout. Both rows meet their limits by a wide margin on every extraction seen, so they have no stand-in, but their 10 pA figures are not repeatable to the order test's tolerance.
 
 The stand-in against the extraction
 -----------------------------------
 
-``benches/stand_in_check.py`` (``make stand-in-check``) runs three comparisons on signoff's extraction of the group, and its report goes to ``build/stand_in_check/report.txt``.
+``measure/stand_in_check.py`` (``make stand-in-check``) runs three comparisons on signoff's extraction of the group, and its report goes to ``build/stand_in_check/report.txt``.
 
 At 1 nA and 10 nA, where the rounding is negligible, the stand-in and the extraction as written must give the same figures within 1 %, at tt, ff_cold and ss_hot, for the plateau gain of ``ac`` and the step gain and rise time of ``step`` (steps by 1.5 and 1 / 1.5). The overshoot there is 0 to 0.005, so it is held within 1 % of its limit, 0.002. At 10 pA, raising both floors tenfold (1 kohm and 100 kohm) must move no stand-in figure of ``rest`` and ``local_step`` by more than 2 % of its row's limit, at every corner and point of those rows, with the tolerances of the order test.
 
@@ -354,7 +354,7 @@ At 1 nA and 10 nA, where the rounding is negligible, the stand-in and the extrac
      - 2 %
      - ``local_step`` ss_hot, 1.5, surround 1
 
-The run was ``build/venv/bin/python benches/stand_in_check.py build/order_test/clone.spice``, with no figure outside its tolerance. With the earlier floors of 1 ohm and 1 kohm the same check found 22 figures past their tolerance: the drift at five corners (at ss_cold from 0.465 to 0.097 mV) and 17 local step figures at ff_cold, ss_cold and ss_hot, which is the rounding that the order test found.
+The run was ``build/venv/bin/python -m measure.stand_in_check build/order_test/clone.spice``, with no figure outside its tolerance. With the earlier floors of 1 ohm and 1 kohm the same check found 22 figures past their tolerance: the drift at five corners (at ss_cold from 0.465 to 0.097 mV) and 17 local step figures at ff_cold, ss_cold and ss_hot, which is the rounding that the order test found.
 
 The third comparison is the lone step of ``local_step`` by 1.5 at 1 nA, at tt and ss_hot, with the largest time step cut from tau_p / 4 to tau_p / 8 and tau_p / 16 (deck parameter ``step_division``). An earlier run had read the stand-in's rise time 1.6 and 2.3 % below the raw one there.
 
@@ -416,7 +416,7 @@ signoff accepts the group's netlist as ``extracted``: it matches the schematic a
 
 The evaluation ends there, with the stand-in kept, for two reasons.
 
-1. The kit's MIM holds its 55 mohm series resistor in every extraction that leaves the kit's models alone, and that resistor alone keeps the rounding on ``vfb`` above the row. On signoff's extractions with every wire piece below 1 ohm raised to 1 ohm and the MIM as it is, the drift at 10 pA read 1.79 to 1.89 mV at tt_cold and 1.58 to 1.62 mV at ss_cold against 1.3 mV, and it missed the order test at four corners (spread 0.097 mV at tt_cold) and the local step's rise time at tt_cold (3.1 %). ``local_overshoot`` was met there, at most 0.082, and held the order test. The run was ``benches/order_test.py --netlist clone=build/order_test/clone.spice --netlist longer_path=build/order_test/longer_path.spice --only wires --every-point`` at the commit that added the order test.
+1. The kit's MIM holds its 55 mohm series resistor in every extraction that leaves the kit's models alone, and that resistor alone keeps the rounding on ``vfb`` above the row. On signoff's extractions with every wire piece below 1 ohm raised to 1 ohm and the MIM as it is, the drift at 10 pA read 1.79 to 1.89 mV at tt_cold and 1.58 to 1.62 mV at ss_cold against 1.3 mV, and it missed the order test at four corners (spread 0.097 mV at tt_cold) and the local step's rise time at tt_cold (3.1 %). ``local_overshoot`` was met there, at most 0.082, and held the order test. The run was ``measure/order_test.py --netlist clone=build/order_test/clone.spice --netlist longer_path=build/order_test/longer_path.spice --only wires --every-point`` at the commit that added the order test.
 2. The flat extraction names the inner nets of the pixel after Magic's geometry (``w_860_5600#`` for the well of the element), not after the schematic, so the benches' DC paths and well diodes, which reach ``xpixelN.vfb`` and ``xpixelN.xelement.middle``, find no net. ngspice then makes new nodes of those names, which the decks do not detect (the listed miss in ``tests/test_benches.py``), so a run on this netlist simulates a pixel without its DC paths and well diodes. Its ``ac`` gain at tt and 1 nA, 0.2514 against 0.2570 on signoff's extraction, and a scan of the column with 5.8 mV of ``vo`` disturbance and two reversed samples out of place are figures of that broken bench and not of the layout. Naming the nets as the schematic does needs the correspondence of an LVS run, which signoff's own extraction already carries.
 
 Budget
@@ -537,6 +537,6 @@ The budget is not met. The two-core runs took 61 and 71 minutes against the 55 t
 Operating points at 10 pA
 -------------------------
 
-The kit's cap_cmim holds 55 mohm in series with its capacitor. In a deck by hand at 10 pA, the four units of the bias array on ``vb`` moved the current of M4 by 2 to 2.5 % against that of M1, through rounding in the solver, and raising those resistors to 1 kohm removed the error. ``benches/operating_points.tcl`` raises them before its operating points for that reason. The sign-off benches keep the kit's value, so their figures at 10 pA carry an error of that size in the bias current. It did not cause the rest drift, which stayed at 5.9 mV at tt, 85 C and 4.3 mV at tt, 27 C with the resistors raised.
+The kit's cap_cmim holds 55 mohm in series with its capacitor. In a deck by hand at 10 pA, the four units of the bias array on ``vb`` moved the current of M4 by 2 to 2.5 % against that of M1, through rounding in the solver, and raising those resistors to 1 kohm removed the error. ``studies/operating_points.tcl`` raises them before its operating points for that reason. The sign-off benches keep the kit's value, so their figures at 10 pA carry an error of that size in the bias current. It did not cause the rest drift, which stayed at 5.9 mV at tt, 85 C and 4.3 mV at tt, 27 C with the resistors raised.
 
 The figures at 10 pA also move by up to about 10 % between two extractions of the same layout, whose netlists hold the same elements in another order. At tt the rise time read 23.3 tau_p in one and 24.5 tau_p in the other, and at ff, 85 C the overshoot 0.107 against 0.110. The rows at 10 pA keep margins well beyond that.

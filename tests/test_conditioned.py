@@ -9,13 +9,12 @@ from decimal import Decimal
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "conditioned.py"
-KIT_MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+from measure import conditioned as bench
+from measure import reader
 
-specification = importlib.util.spec_from_file_location("conditioned", SCRIPT)
-bench = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(bench)
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODULE = "measure.conditioned"
+KIT_MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
 PINS = "pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb col sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 vdd vss"
 HEADER = "* tt iph=10p\n.temp 27\n.param vdd=3.3\n.param cpd=1e-13\n.param iph=10p\n"
@@ -41,7 +40,7 @@ def run_bench(folder, netlist):
         cells.write_text(netlist)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(cells), SIGNOFF_CORNER="tt", SIGNOFF_IPH="10p")
-    return subprocess.run([sys.executable, str(SCRIPT), "rest"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", MODULE, "rest"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
 
@@ -64,13 +63,13 @@ def no_figure(result, reason):
     (".04", Decimal("0.04")),
 ])
 def test_value_forms(text, value):
-    assert bench.parse_value(text) == value
+    assert reader.parse_value(text) == value
 
 
 @pytest.mark.parametrize("text", ["1.2.3", "abc", "1x", "1e", "", "{rwire}", "0..5"])
 def test_garbled_value_fails(text):
     with pytest.raises(ValueError):
-        bench.parse_value(text)
+        reader.parse_value(text)
 
 
 # resistors and capacitors
@@ -219,7 +218,7 @@ def test_netlist_without_a_probed_net_fails(tmp_path):
 
 def test_figures_are_the_printed_lines():
     text = "settled             =  1.2e+00\ndrift_mv = 0.24\nminimum_output = 0.31\n"
-    assert bench.figures(text, "deck") == [("drift_mv", "0.24"), ("minimum_output", "0.31")]
+    assert reader.figures(text, "deck") == [("drift_mv", "0.24"), ("minimum_output", "0.31")]
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -230,7 +229,7 @@ def test_figures_are_the_printed_lines():
 ])
 def test_bad_figures_fail(text, reason):
     with pytest.raises(ValueError, match=reason):
-        bench.figures(text, "deck")
+        reader.figures(text, "deck")
 
 
 def test_arguments():
@@ -275,17 +274,17 @@ def test_bad_osdi_arguments_fail(argv, reason):
 def test_missing_compiled_model_gives_no_figure(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
-    result = subprocess.run([sys.executable, str(SCRIPT), "model_step", "--post", "model", "--osdi",
+    result = subprocess.run([sys.executable, "-m", MODULE, "model_step", "--post", "model", "--osdi",
                              "build/osdi/nomodel.osdi"], cwd=ROOT, env=environment, capture_output=True,
                             text=True, timeout=60)
     no_figure(result, "no compiled model")
 
 
 def test_model_mode_runs_the_comparison_script():
-    script, *options = bench.POST["model"]
-    assert (bench.BENCHES / script).is_file() and options == []
-    assert bench.POST["step"] == ["step_figures.py", "step"]
-    assert bench.POST["similarity"] == ["step_figures.py", "similarity"]
+    module, *options = bench.POST["model"]
+    assert importlib.util.find_spec(module) is not None and options == []
+    assert bench.POST["step"] == ["measure.step_figures", "step"]
+    assert bench.POST["similarity"] == ["measure.step_figures", "similarity"]
 
 
 def test_simulation_loads_the_compiled_model(tmp_path):

@@ -6,7 +6,7 @@ import pytest
 from tests.tcl_script import Script
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "element_study.tcl"
+SCRIPT = ROOT / "studies" / "element_study.tcl"
 CASES = ROOT / "tests" / "cases"
 WELL = "{w 24.1 l 3.975}"
 

@@ -7,7 +7,7 @@ import pytest
 from tests.tcl_script import Script
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "element_variants.tcl"
+SCRIPT = ROOT / "studies" / "element_variants.tcl"
 CASES = ROOT / "tests" / "cases"
 # the study table as it read when these figures were taken, kept apart from the regenerated doc
 STUDY = ROOT / "tests" / "cases" / "element_variants_study.rst"

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import pathlib
 import re
@@ -8,16 +7,12 @@ import tomllib
 
 import pytest
 
+from measure import extracted_gain as bench
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-SCRIPT = BENCHES / "extracted_gain.py"
+MODULE = "measure.extracted_gain"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-
-sys.path.insert(0, str(BENCHES))
-specification = importlib.util.spec_from_file_location("extracted_gain", SCRIPT)
-bench = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(bench)
 
 PINS = "pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb col sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 vdd vss"
 SIZES = bench.drawn_sizes()
@@ -82,7 +77,7 @@ def run_bench(folder, netlist, head=None, temperature=27, kit=PDK_ROOT):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header_path),
                        SIGNOFF_NETLIST=str(cells), SIGNOFF_CORNER="tt", SIGNOFF_TEMP=str(temperature),
                        PDK_ROOT=str(kit))
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", MODULE], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 

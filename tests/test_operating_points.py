@@ -10,7 +10,7 @@ import pytest
 from tests.tcl_script import Script
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "operating_points.tcl"
+SCRIPT = ROOT / "studies" / "operating_points.tcl"
 CASES = ROOT / "tests" / "cases"
 LOG = CASES / "operating_points_tt_1n_log.txt"
 NETLIST = CASES / "operating_points_group_netlist.txt"
@@ -225,7 +225,7 @@ def test_a_missing_corner_is_refused(tmp_path):
 def test_csv_begins_with_the_command(tmp_path):
     tcl_value(f"points::write_csv {tmp_path}/table.csv [{case_rows(LOG.read_text(), tmp_path)}]")
     lines = (tmp_path / "table.csv").read_text().splitlines()
-    assert lines[0].startswith("# written by tclsh benches/operating_points.tcl")
+    assert lines[0].startswith("# written by tclsh studies/operating_points.tcl")
     rows = list(csv.DictReader(lines[1:]))
     assert len(rows) == 6
     assert rows[3]["device"] == "M3" and rows[3]["units"] == "24" and rows[3]["iph"] == "1e-09"
@@ -335,7 +335,7 @@ def test_m1_in_weak_inversion_has_gm_over_id_of_kappa_over_ut(single_devices):
 @pytest.fixture
 def table_rows():
     lines = TABLE.read_text().splitlines()
-    assert lines[0].startswith("# written by tclsh benches/operating_points.tcl")
+    assert lines[0].startswith("# written by tclsh studies/operating_points.tcl")
     return list(csv.DictReader(lines[1:]))
 
 

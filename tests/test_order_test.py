@@ -1,16 +1,11 @@
 import math
 import pathlib
-import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+from measure import conditioned, corner_runs, order_test, stand_in_check
 
-import conditioned  # noqa: E402
-import corner_runs  # noqa: E402
-import order_test  # noqa: E402
-import stand_in_check  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 FIXTURES = ROOT / "tests" / "fixtures"
 

@@ -8,7 +8,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "scan_figures.py"
+MODULE = "measure.scan_figures"
 FIGURES = ["order_errors", "reversed_errors", "settling_ns", "power_uw", "vo_disturbance_mv"]
 
 # eight levels of vo about 35 mV apart, in a scrambled order, and the transfer of a follower
@@ -134,7 +134,7 @@ def write_run(folder, patterns=None, samples=None, transfer=None, scales=(1.0, 1
 
 def run_post(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, "-m", MODULE], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", result.stdout)}
     return result.returncode, figures, result.stdout + result.stderr
@@ -359,6 +359,6 @@ def test_sample_before_its_select_gives_no_figure(tmp_path):
 
 def test_unset_folder_gives_no_figure():
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", MODULE], cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout

@@ -12,7 +12,7 @@ import pytest
 from test_benches import CASES, GOOD, RATIO, THERMAL_VOLTAGE, run_deck, stand_in
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "step_figures.py"
+MODULE = "measure.step_figures"
 COLUMNS = "name waveform iph tau_p step_time contrast"
 SIMILARITY = ["10p", "100p", "1n", "10n"]
 CURRENTS = {"10p": 1e-11, "100p": 1e-10, "1n": 1e-9, "10n": 1e-8}
@@ -67,7 +67,7 @@ def write_steps(folder, lines):
 
 def run_post(folder, kind):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT), kind], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, "-m", MODULE, kind], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", result.stdout)}
     return result.returncode, figures, result.stdout + result.stderr
@@ -303,7 +303,8 @@ def test_two_runs_in_the_step_bench_give_no_figure(tmp_path):
 
 def test_run_folder_unset_gives_no_figure(step_folder):
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, str(SCRIPT), "step"], cwd=step_folder, env=env,
+    env["PYTHONPATH"] = str(ROOT)
+    result = subprocess.run([sys.executable, "-m", MODULE, "step"], cwd=step_folder, env=env,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -11,17 +11,14 @@ import tomllib
 import numpy as np
 import pytest
 
+from measure import model_comparison as comparison
 from test_benches import THERMAL_VOLTAGE, run_deck
 from test_step_benches import LN9, scaled_stand_in
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "views" / "photoreceptor_pixel.va"
-SCRIPT = ROOT / "benches" / "model_comparison.py"
+MODULE = "measure.model_comparison"
 CONFIG = ROOT / "signoff" / "photoreceptor.toml"
-
-specification = importlib.util.spec_from_file_location("model_comparison", SCRIPT)
-comparison = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(comparison)
 
 PARAMETERS = {name: float(value) for name, value in
               re.findall(r"(?m)^\s*parameter real (\w+) = ([^\s;]+)", SOURCE.read_text())}
@@ -176,7 +173,7 @@ def test_output_returns_to_the_adapted_level(tmp_path, library):
 
 
 def test_fit_integrates_the_model_as_ngspice_does(tmp_path, library):
-    specification = importlib.util.spec_from_file_location("pixel_model_fit", ROOT / "benches" / "pixel_model_fit.py")
+    specification = importlib.util.spec_from_file_location("pixel_model_fit", ROOT / "studies" / "pixel_model_fit.py")
     fit = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(fit)
     _, (gain, rise_time) = run_model(tmp_path, library, 1e-9, contrast=1.5)
@@ -256,7 +253,7 @@ def write_comparison(folder, gains=None, constants=None):
 
 def run_comparison(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True,
+    result = subprocess.run([sys.executable, "-m", MODULE], cwd=ROOT, env=environment, capture_output=True,
                             text=True, timeout=60)
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
     return result.returncode, figures, result.stdout + result.stderr
@@ -339,7 +336,7 @@ def test_missing_run_gives_no_figure(tmp_path):
 
 def test_unset_run_folder_gives_no_figure(tmp_path):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True,
+    result = subprocess.run([sys.executable, "-m", MODULE], cwd=ROOT, env=environment, capture_output=True,
                             text=True, timeout=60)
     assert result.returncode != 0 and not FIGURE.search(result.stdout)
 

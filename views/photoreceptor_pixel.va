@@ -37,7 +37,7 @@ module photoreceptor_pixel(pd, vo, vb, col, sel_n, vdd, vss);
     parameter real gain_10n = 0.28456 from (0:inf);
 
     // share of the gain in the fast loop and the charges that set the fast and bias time
-    // constants (charge over photocurrent), fitted by benches/pixel_model_fit.py to the
+    // constants (charge over photocurrent), fitted by studies/pixel_model_fit.py to the
     // waveforms of the step bench at tt, up and down; 10 pA keeps the values of
     // 100 pA, whose waveforms carry no solver rounding on vfb
     parameter real fast_share_10p = 0.516869 from (0:1);

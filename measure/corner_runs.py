@@ -4,7 +4,7 @@ import pathlib
 import tomllib
 from decimal import Decimal
 
-import conditioned
+from measure import conditioned
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "photoreceptor.limits.toml"

@@ -2,9 +2,7 @@ import argparse
 import pathlib
 import sys
 
-import conditioned
-import corner_runs
-import order_test
+from measure import conditioned, corner_runs, order_test, reader
 
 ROOT = corner_runs.ROOT
 
@@ -20,7 +18,7 @@ AGREEMENT_POINTS = EQUAL_POINTS + [("supply", corner, {"iph": iph})
 
 # the conditioned copy against one with both floors ten times higher, at every 10 pA point
 # of the rows that the stand-in serves
-RAISED_TENFOLD = ("tenfold", conditioned.WIRE_FLOOR * 10, f"{conditioned.parse_value(conditioned.CMIM_SERIES) * 10:f}")
+RAISED_TENFOLD = ("tenfold", conditioned.WIRE_FLOOR * 10, f"{reader.parse_value(conditioned.CMIM_SERIES) * 10:f}")
 CORNERS = ["tt", "tt_cold", "tt_hot", "ff_cold", "ff_hot", "ss_cold", "ss_hot"]
 FLOOR_POINTS = [("rest", corner, {"iph": "10p"}) for corner in CORNERS]
 FLOOR_POINTS += [("local_step", corner, {"iph": "10p", "contrast": contrast, "others": others})

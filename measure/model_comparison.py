@@ -3,31 +3,13 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import step_figures  # noqa: E402
-from model import step  # noqa: E402
+from measure import reader, step_figures
+from model import step
 
 COLUMNS = ["time", "v(vo0)", "v(model_vo)"]
 
 # the runs that the model_step deck writes
 RUNS = ["10p_up", "10p_down", "1n_up", "1n_down", "10n_up", "10n_down"]
-
-
-def read_waveforms(path):
-    """Time, the group's v(vo0) and the model's v(model_vo) from a wrdata file of the deck."""
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise ValueError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    rows = lines[1:]
-    if len(rows) < 3:
-        raise ValueError(f"{path} holds {len(rows)} rows, fewer than 3")
-    if any(len(row) != len(COLUMNS) for row in rows):
-        raise ValueError(f"{path} holds a row that is not {len(COLUMNS)} numbers")
-    data = np.array(rows, dtype=float)
-    return data[:, 0], data[:, 1], data[:, 2]
 
 
 def figures_of(time, output, record):
@@ -57,9 +39,9 @@ def comparison_figures(folder):
     rise_times = []
     for name in RUNS:
         record = records[name]
-        time, group_output, model_output = read_waveforms(folder / record["waveform"])
-        group_gain, group_rise = figures_of(time, group_output, record)
-        model_gain, model_rise = figures_of(time, model_output, record)
+        waveform = reader.read_waveform(folder / record["waveform"], COLUMNS)
+        group_gain, group_rise = figures_of(waveform["time"], waveform["v(vo0)"], record)
+        model_gain, model_rise = figures_of(waveform["time"], waveform["v(model_vo)"], record)
         figures[f"step_gain_{name}"] = group_gain
         figures[f"model_step_gain_{name}"] = model_gain
         figures[f"rise_time_tau_{name}"] = group_rise
@@ -73,7 +55,7 @@ def comparison_figures(folder):
 
 def main(arguments):
     if arguments:
-        print("usage: model_comparison.py, in a run folder named by SIGNOFF_DIR", file=sys.stderr)
+        print("usage: python3 -m measure.model_comparison, in a run folder named by SIGNOFF_DIR", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -1,4 +1,3 @@
-import math
 import os
 import pathlib
 import re
@@ -6,16 +5,17 @@ import subprocess
 import sys
 from decimal import Decimal
 
+from measure import reader
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 KIT = "ihp-sg13g2"
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
-# the script and its arguments for each step mode
+# the module and its arguments for each step mode
 POST = {
-    "step": ["step_figures.py", "step"],
-    "similarity": ["step_figures.py", "similarity"],
-    "model": ["model_comparison.py"],
+    "step": ["measure.step_figures", "step"],
+    "similarity": ["measure.step_figures", "similarity"],
+    "model": ["measure.model_comparison"],
 }
 STEP_MODES = tuple(POST)
 
@@ -27,24 +27,7 @@ CMIM = "cap_cmim"
 CMIM_CONDITIONED = "cap_cmim_conditioned"
 CMIM_KEYS = {"l", "w", "m"}
 
-SCALES = {
-    "t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6"), "k": Decimal("1e3"),
-    "mil": Decimal("25.4e-6"), "m": Decimal("1e-3"), "u": Decimal("1e-6"), "n": Decimal("1e-9"),
-    "p": Decimal("1e-12"), "f": Decimal("1e-15"),
-}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?(ohms?)?", re.IGNORECASE)
 RESISTOR = re.compile(r"(r\S*)\s+(\S+)\s+(\S+)\s+(?:r=)?(\S+)", re.IGNORECASE)
-
-
-def parse_value(text):
-    """Value of a SPICE number such as 1m, 17.0005 or 1e-2, exactly; anything else is a ValueError."""
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(f"cannot read the value {text}")
-    value = Decimal(match.group(1))
-    if match.group(2):
-        value *= SCALES[match.group(2).lower()]
-    return value
 
 
 def logical_lines(text):
@@ -100,7 +83,7 @@ def conditioned_cmim(kit_text, series=CMIM_SERIES):
     if len(cores) != 1:
         raise ValueError(f"the kit's {CMIM} does not hold exactly one cmim_core card without ic")
 
-    parse_value(series)
+    reader.parse_value(series)
     return "\n".join([
         f"* the kit's {CMIM} with a series resistor of {series}",
         " ".join([".subckt", CMIM_CONDITIONED, *pins, *defaults]),
@@ -122,7 +105,7 @@ def condition_card(line, wire_floor=WIRE_FLOOR):
         match = RESISTOR.fullmatch(line.strip())
         if not match:
             raise ValueError(f"cannot read the resistor card: {line}")
-        value = parse_value(match.group(4))
+        value = reader.parse_value(match.group(4))
         if value < 0:
             raise ValueError(f"negative resistance: {line}")
         if value < wire_floor:
@@ -136,7 +119,7 @@ def condition_card(line, wire_floor=WIRE_FLOOR):
             key, _, value = field.partition("=")
             if key.lower() not in CMIM_KEYS or not value:
                 raise ValueError(f"cannot read the {CMIM} card: {line}")
-            parse_value(value)
+            reader.parse_value(value)
         return " ".join([*fields[:3], CMIM_CONDITIONED, *fields[4:]]), CMIM
 
     return line, fields[0].lower()
@@ -295,37 +278,18 @@ def simulate(folder, kit, libraries=()):
         problems.append("the operating-point check did not pass")
     if problems:
         raise ValueError(f"the simulation failed, see {folder / 'run.log'}:\n  " + "\n  ".join(problems))
-    return figures(text, "the deck")
-
-
-def figures(text, source):
-    """The figures that text prints as name = number, each once and finite."""
-    found = FIGURE.findall(text)
-    names = [name for name, _ in found]
-    if not found:
-        raise ValueError(f"{source} printed no figure")
-    if len(set(names)) != len(names):
-        raise ValueError(f"{source} printed a figure twice: {' '.join(names)}")
-    for name, value in found:
-        try:
-            number = float(value)
-        except ValueError:
-            raise ValueError(f"{source} printed {name} = {value}, not a number") from None
-        if not math.isfinite(number):
-            raise ValueError(f"{source} printed {name} = {value}")
-    return found
+    return reader.figures(text, "the deck")
 
 
 def post(folder, mode):
     """Step figures of the waveform that the deck wrote, by the signoff benches' own script."""
-    script, *options = POST[mode]
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(BENCHES / script), *options], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", *POST[mode]], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     (folder / "post.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ValueError(f"the step figures failed, see {folder / 'post.log'}")
-    return figures(result.stdout, "the step figures")
+    return reader.figures(result.stdout, "the step figures")
 
 
 def setting(name):
@@ -363,7 +327,8 @@ def solver_option(argv):
 def arguments(argv):
     """Deck path and step mode from: NAME [--post MODE]."""
     if len(argv) not in (1, 3) or (len(argv) == 3 and argv[1] != "--post"):
-        raise ValueError("usage: conditioned.py DECK [--post step|similarity|model] [--osdi PATH] [--klu]")
+        raise ValueError("usage: python3 -m measure.conditioned DECK [--post step|similarity|model] "
+                         "[--osdi PATH] [--klu]")
     deck = BENCHES / f"{argv[0]}.sp"
     if not deck.is_file():
         raise ValueError(f"no deck {deck}")

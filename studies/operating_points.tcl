@@ -1,14 +1,14 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/operating_points.tcl
+# usage: tclsh studies/operating_points.tcl
 namespace eval points {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 source [file join $points::root design sizes.tcl]
-source [file join $points::root benches ngspice_runs.tcl]
+source [file join $points::root studies ngspice_runs.tcl]
 namespace eval points {namespace import ::runs::*}
 
 namespace eval points {
-    variable command "tclsh benches/operating_points.tcl"
+    variable command "tclsh studies/operating_points.tcl"
     variable output [file join $root build operating_points]
     variable document [file join $root doc operating_points.rst]
     variable limits [file join $root signoff photoreceptor.limits.toml]

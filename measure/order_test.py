@@ -7,8 +7,7 @@ import sys
 import tomllib
 from decimal import Decimal
 
-import conditioned
-import corner_runs
+from measure import conditioned, corner_runs
 
 ROOT = corner_runs.ROOT
 GROUP = "photoreceptor_group"

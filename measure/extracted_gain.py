@@ -3,7 +3,8 @@ import pathlib
 import re
 import sys
 
-from conditioned import KIT, ROOT, is_card, logical_lines, parse_value, setting
+from measure import reader
+from measure.conditioned import KIT, ROOT, is_card, logical_lines, setting
 
 CELL = "photoreceptor_group"
 CMIM = "cap_cmim"
@@ -46,10 +47,9 @@ def evaluate(text, parameters):
     text = text.strip().strip("'\"{}").strip()
 
     def number(match):
-        return repr(float(parse_value(match.group(0))))
+        return repr(float(reader.parse_value(match.group(0))))
 
-    source = re.sub(r"(?<![\w.])(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(?:meg|mil|[tgkmunpf])?(?!\w)",
-                    number, text, flags=re.IGNORECASE)
+    source = reader.VALUE_IN_EXPRESSION.sub(number, text)
     try:
         tree = ast.parse(source, mode="eval")
     except SyntaxError:
@@ -255,7 +255,7 @@ def capacitors(cells, model, name=CELL, nets=None, prefix="", depth=0):
                 option_name, _, value = option.partition("=")
                 if option_name.lower() not in ("l", "w", "m") or not value:
                     raise ValueError(f"cannot read the {CMIM} card: {line}")
-                sizes[option_name.lower()] = float(parse_value(value))
+                sizes[option_name.lower()] = float(reader.parse_value(value))
             if len(positional) != 3 or "l" not in sizes or "w" not in sizes:
                 raise ValueError(f"cannot read the {CMIM} card: {line}")
             farad = unit_capacitance(model, sizes["l"] * MICRON, sizes["w"] * MICRON, sizes.get("m", 1.0))
@@ -264,7 +264,7 @@ def capacitors(cells, model, name=CELL, nets=None, prefix="", depth=0):
         elif key.startswith("c"):
             if len(fields) != 4 or options:
                 raise ValueError(f"cannot read the capacitor card: {line}")
-            farad = float(parse_value(fields[3]))
+            farad = float(reader.parse_value(fields[3]))
             if farad < 0:
                 raise ValueError(f"negative capacitance: {line}")
             yield net(fields[1]), net(fields[2]), farad, False

@@ -1,8 +1,9 @@
 import bisect
-import math
 import os
 import pathlib
 import sys
+
+from measure import reader
 
 PATTERNS = ["forward", "reversed"]
 PIXELS = 8
@@ -25,39 +26,15 @@ BAND = 1e-3
 SETTLED_BY = 0.9
 
 
-def read_table(path, columns):
-    """Rows of a text table whose first line names the columns, as lists of fields."""
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != columns:
-        raise ValueError(f"{path} does not start with the columns {' '.join(columns)}")
-    rows = lines[1:]
-    for fields in rows:
-        if len(fields) != len(columns):
-            raise ValueError(f"{path} holds a line of {len(fields)} fields: {' '.join(fields)}")
-    if not rows:
-        raise ValueError(f"{path} holds no row")
-    return rows
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{what} is {text}, not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{what} is {text}")
-    return value
-
-
 def read_scans(folder):
     scans = {}
-    for fields in read_table(folder / "scans.txt", SCAN_COLUMNS):
+    for fields in reader.read_table(folder / "scans.txt", SCAN_COLUMNS):
         name = fields[0]
         if name not in PATTERNS or name in scans:
             raise ValueError(f"scans.txt lists the pattern {name} twice or by an unknown name")
         scan = {"waveform": fields[1]}
         for key, text in zip(SCAN_COLUMNS[2:], fields[2:]):
-            scan[key] = number(text, f"{key} of the {name} scan")
+            scan[key] = reader.number(text, f"{key} of the {name} scan")
         if scan["end"] <= scan["begin"]:
             raise ValueError(f"the {name} scan ends at {scan['end']} s, not after it begins")
         if scan["vdd"] <= 0:
@@ -71,7 +48,7 @@ def read_scans(folder):
 def read_charges(folder):
     """Charge of each scanner line over each clock edge of each pattern, in coulombs."""
     charges = {name: {} for name in PATTERNS}
-    for fields in read_table(folder / "charges.txt", CHARGE_COLUMNS):
+    for fields in reader.read_table(folder / "charges.txt", CHARGE_COLUMNS):
         name, edge, line = fields[:3]
         if name not in charges:
             raise ValueError(f"charges.txt holds the unknown pattern {name}")
@@ -82,7 +59,7 @@ def read_charges(folder):
         key = (int(edge), line)
         if key in charges[name]:
             raise ValueError(f"charges.txt holds {line} at edge {edge} of the {name} scan twice")
-        charges[name][key] = number(fields[3], f"the charge of {line} at edge {edge} of the {name} scan")
+        charges[name][key] = reader.number(fields[3], f"the charge of {line} at edge {edge} of the {name} scan")
     for name in PATTERNS:
         missing = [f"{line} at edge {edge}" for edge in range(EDGES) for line in LINES
                    if (edge, line) not in charges[name]]
@@ -102,7 +79,7 @@ def supply_power(charges, vdd, begin, end):
 def read_samples(folder):
     """Samples of each pattern by pixel, each with its photocurrent, vo, times and sample."""
     samples = {name: {} for name in PATTERNS}
-    for fields in read_table(folder / "samples.txt", SAMPLE_COLUMNS):
+    for fields in reader.read_table(folder / "samples.txt", SAMPLE_COLUMNS):
         name = fields[0]
         if name not in samples:
             raise ValueError(f"samples.txt holds the unknown pattern {name}")
@@ -113,7 +90,7 @@ def read_samples(folder):
             raise ValueError(f"samples.txt holds pixel {pixel} of the {name} scan twice")
         record = {}
         for key, text in zip(SAMPLE_COLUMNS[2:], fields[2:]):
-            record[key] = number(text, f"{key} of pixel {pixel} in the {name} scan")
+            record[key] = reader.number(text, f"{key} of pixel {pixel} in the {name} scan")
         if record["sample_time"] <= record["select_time"]:
             raise ValueError(f"pixel {pixel} of the {name} scan is sampled before it is selected")
         samples[name][pixel] = record
@@ -125,24 +102,13 @@ def read_samples(folder):
 
 
 def read_transfer(folder):
-    points = [(number(vo, "vo of the transfer"), number(col, "col of the transfer"))
-              for vo, col in read_table(folder / "transfer.txt", TRANSFER_COLUMNS)]
+    points = [(reader.number(vo, "vo of the transfer"), reader.number(col, "col of the transfer"))
+              for vo, col in reader.read_table(folder / "transfer.txt", TRANSFER_COLUMNS)]
     if len(points) < 2:
         raise ValueError("the transfer holds fewer than 2 points")
     if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
         raise ValueError("the vo of the transfer does not rise from point to point")
     return points
-
-
-def read_waveform(path):
-    """Time and the columns of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
-    rows = read_table(path, WAVEFORM_COLUMNS)
-    data = [[number(text, f"a value in {path.name}") for text in fields] for fields in rows]
-    if len(data) < 3:
-        raise ValueError(f"{path} holds {len(data)} rows, fewer than 3")
-    if any(later[0] <= earlier[0] for earlier, later in zip(data, data[1:])):
-        raise ValueError(f"the time in {path} does not rise from row to row")
-    return {name: [row[index] for row in data] for index, name in enumerate(WAVEFORM_COLUMNS)}
 
 
 def through(points, vo):
@@ -224,7 +190,7 @@ def scan_figures(folder):
         figures["order_errors" if name == "forward" else "reversed_errors"] = errors
 
         scan = scans[name]
-        waveform = read_waveform(folder / scan["waveform"])
+        waveform = reader.read_waveform(folder / scan["waveform"], WAVEFORM_COLUMNS)
         for pixel, record in enumerate(records):
             if not scan["begin"] <= record["select_time"] < record["sample_time"] <= scan["end"]:
                 raise ValueError(f"pixel {pixel} of the {name} scan is selected or sampled outside the scan")
@@ -242,7 +208,7 @@ def scan_figures(folder):
 
 def main(arguments):
     if arguments:
-        print("usage: scan_figures.py, in a run folder named by SIGNOFF_DIR", file=sys.stderr)
+        print("usage: python3 -m measure.scan_figures, in a run folder named by SIGNOFF_DIR", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -10,8 +10,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import step_figures  # noqa: E402
+from measure import reader, step_figures  # noqa: E402
 from model import step  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -87,7 +86,8 @@ def fit_dynamics(spec, name, gain, adaptation_time):
     for contrast in CONTRASTS:
         folder = run_folder(spec, name, contrast)
         record = step_figures.read_steps(folder)[0]
-        time, output = step_figures.read_waveform(folder / record["waveform"])
+        waveform = reader.read_waveform(folder / record["waveform"], step_figures.WAVEFORM)
+        time, output = waveform["time"], waveform["v(vo0)"]
         tau_p = record["tau_p"]
         measured = step.measure(time, output, record["step_time"], tau_p, down=record["contrast"] < 1)
         points = record["step_time"] + np.linspace(0.0, 100.0, 101) * tau_p

@@ -1,6 +1,6 @@
 """Column level against vo for one selected pixel, at every corner of the read-out.
 
-Usage: python3 benches/follower_transfer.py [--current 1e-6] [--work FOLDER]
+Usage: python3 studies/follower_transfer.py [--current 1e-6] [--work FOLDER]
 
 Runs the schematic cells row_follower, row_select and column_load from build/netlist
 (make netlists first), with col_bias from a diode-connected copy of column_load that
@@ -88,7 +88,7 @@ def run(corner, current, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 benches/follower_transfer.py")
+    parser = argparse.ArgumentParser(prog="python3 studies/follower_transfer.py")
     parser.add_argument("--current", type=float, default=1e-6)
     parser.add_argument("--work")
     arguments = parser.parse_args(argv)
