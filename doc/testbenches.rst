@@ -103,7 +103,7 @@ Benches
 
 The step figures are taken in a fixed order from the waveform that the deck writes, by ``measure/step_figures.py`` with the measurement of ``model.step``, which the sizing uses as well. The settled value is the output 100 tau_p after the step. The rise time runs from 10 to 90 % of the settled value less the initial one, the overshoot is the peak above the settled value over that swing, the first peak is the first local maximum over the swing, and ``step_gain`` is the swing over ln(contrast). A step down is measured on the inverted waveform. A file that is missing, empty or garbled gives no figure.
 
-The adaptation time does not follow the light, because the element's conductance is set by the temperature and the well's leakage. The bench therefore starts with a run of ten settling times of the step (the step at 10 tau_p and 100 tau_p after it) and lengthens it tenfold until the output over the second half of the run moves by less than 5 % of its return, a return of more than 0.1 mV. For an exponential return that takes a run of 5.9 time constants. The search ends with the first run of at least 1000 s, which is 1e5 settling times at 10 pA and 1e8 at 10 nA. Each run of the search has its largest time step at a hundredth of its length, and the first length at which one settles is run again with a thousandth, which gives the figure only if its own output has settled as well. Otherwise the search goes on. Each run that has not settled says in the log how far the output moved against its return, and a point where none settled prints ``unsettled_run_s`` instead of a time constant.
+The adaptation time does not follow the light, because the element's conductance is set by the temperature and the well's leakage. The bench therefore starts with a run of ten settling times of the step (the step at 10 tau_p and 100 tau_p after it) and lengthens it tenfold until the output over the second half of the run moves by less than 5 % of its return, a return of more than 0.1 mV. For an exponential return that takes a run of 5.9 time constants. The search ends with the first run of at least 1000 s, which is 1e5 settling times at 10 pA and 1e8 at 10 nA. Each run of the search has its largest time step at a twentieth of its length, and the first length at which one settles is run again with a thousandth, which gives the figure only if its own output has settled as well. Otherwise the search goes on. Each run that has not settled says in the log how far the output moved against its return, and a point where none settled prints ``unsettled_run_s`` instead of a time constant.
 
 The bench runs on the stand-in, like ``rest_conditioned``. On the extraction as written the rounding on ``vfb`` (see Rest drift and solver rounding) returned the output faster than the element does at 0 C and 27 C, and its last time point jumped by up to 15 mV from its neighbours, which decided whether a run counted as settled. There the old bench read 4 us to 4 s, and one of its runs at ss_hot, 10 pA took more than 20 minutes. On the stand-in the time constant follows the corner and hardly the light:
 
@@ -141,9 +141,9 @@ The bench runs on the stand-in, like ``rest_conditioned``. On the extraction as 
    * - ss_hot
      - 1.25
      - 1.21
-     - 0.00033
+     - 1.13
 
-The figures are from ``signoff sim signoff/photoreceptor.toml adaptation --samples 0`` at commit 2ffcff3, under ``setarch -R``. At ss_hot and 10 nA the output first returns by 1 / e within 0.33 ms and then creeps, so the figure is that first return. PSP adds 1e-15 S between drain and source of each device, so with the element's two devices in series a simulated time constant cannot exceed about Cf / 0.5 fS, near 600 s for the 0.29 pF of Cf, and the cold figures lie within a factor of four of that bound. KLU in place of Sparse moved the cold figures by up to 20 % on the same netlist (ss_cold, 10 pA, 186 against 232 s) and the hot ones by less than 0.1 %, so the bench keeps Sparse.
+The figures are from ``signoff sim signoff/photoreceptor.toml adaptation --samples 0`` at commit 2ffcff3, under ``setarch -R``, with the search's runs at a hundredth of their length, and the one at ss_hot and 10 nA from the deck with the search at a twentieth, on the extraction of a clean clone at commit 77e44f7. There the output first returns 6.8 mV within 0.33 ms and then 99 mV over about a second. At a hundredth the search's run of 3.3 ms counted that first return as settled, moving 4.8 % of it over its second half, just under the 5 %, and the figure was 0.33 ms; at a twentieth the same run moves 5.4 % of it, and the search goes on to the main return, which settles at 33 s. The other 20 figures are the same to every printed digit at a twentieth and at a hundredth on that extraction. PSP adds 1e-15 S between drain and source of each device, so with the element's two devices in series a simulated time constant cannot exceed about Cf / 0.5 fS, near 600 s for the 0.29 pF of Cf, and the cold figures lie within a factor of four of that bound. KLU in place of Sparse moved the cold figures by up to 20 % on the same netlist (ss_cold, 10 pA, 186 against 232 s) and the hot ones by less than 0.1 %, so the bench keeps Sparse.
 
 The primitives have benches of their own in ``signoff/primitives.toml``: ``mirror`` (ratio error with both drains at one voltage), ``divider`` (the extracted division ratio by .ac against the drawn counts), ``element`` (the incremental conductance at 0.4 V over that at 0 V, in both directions, by .ac) and ``biascap`` (the capacitance of the extracted array).
 
@@ -422,7 +422,7 @@ The evaluation ends there, with the stand-in kept, for two reasons.
 Budget
 ------
 
-``.ci/run`` prints the wall and CPU time of each part (venv, layouts, own checks, unit tests, each sign-off configuration and the tests after them) as it ends, and a table of them at the end. The three configurations run side by side. The CPU time is user and system time of the part and of every child that it waited for, from bash's ``time`` (``.ci/timed``). Each configuration runs with ``-j`` at the cores that the process may use, so under ``taskset -c 0,1`` every ``-j`` and ``nproc`` see two.
+``.ci/run`` prints the wall and CPU time of each part (venv, layouts, own checks, unit tests, each sign-off configuration and the tests after them) as it ends, and a table of them at the end. The CPU time is user and system time of the part and of every child that it waited for, from bash's ``time`` (``.ci/timed``). Each configuration runs with ``-j`` at the cores that the process may use, so under ``taskset -c 0,1`` every ``-j`` and ``nproc`` see two. The unit tests run beside the primitives sign-off, which keeps about one core busy, and the read-out and photoreceptor sign-offs then run one after the other, so that no more simulations run than there are cores. One step run of the extraction (tt, 1 nA) on cores 0 and 1 took 8.1 CPU seconds alone, 8.1 to 10.4 s each with two at once and 12.1 to 17.1 s each with four at once, in three trials within ten minutes. The configurations side by side, each at ``-j`` of every core, had up to six simulations on two cores while the read-out ran.
 
 The levers below were each measured on one netlist, and a setting was taken only where the sign-off's figures stayed within 0.1 %. Two extractions of the same layout differ in the order of their cards, so every comparison of a solver or a step was run twice on one extraction, under ``setarch -R`` and in one folder, which gives the same netlist (the same MD5 sum in each pair of runs).
 
@@ -453,6 +453,27 @@ The levers below were each measured on one netlist, and a setting was taken only
    * - ``adaptation`` on the stand-in, with coarse runs for the search
      - 1236 CPU seconds for its 21 points with other runs sharing the machine, where the bench on the extraction as written took 2539 s of summed run time in the clean clone's run at commit 4bac801
      - yes, with the figures of the section Benches
+   * - the sign-offs one after another, each at ``-j`` of every core, in place of side by side
+     - the step run above at 8.1 to 10.4 CPU seconds with two runs on two cores against 12.1 to 17.1 s with four; in the two-core run at b59de5c the read-out took 1181 CPU seconds against 1315 and 1402 side by side
+     - yes
+   * - ``adaptation``'s search runs at a twentieth of their length in place of a hundredth
+     - 20 of the 21 figures the same to every printed digit on one extraction; ss_hot, 10 nA moved from 0.33 ms to 1.13 s, where a first return of 6.8 mV had counted as settled at a hundredth (section Benches); 6 to 17 % less CPU at three points
+     - yes
+   * - one coarse run of the longest length for the whole search, read at each length
+     - the same 20 figures and ss_hot, 10 nA at 1.13 s, but 28.4 against 24.4 CPU seconds at ff_hot, 10 pA and 68 against 65 at ss_cold, 10 nA, because ngspice's own step control puts as many points into the one long run as into the short ones together
+     - no
+   * - the scan deck's largest step at a fiftieth of the dwell in place of a hundredth
+     - every scan figure within 0.92 % at tt, ss_cold and ff_hot (Read-out, section Scan bench), 9 to 19 % less CPU
+     - yes
+   * - the step decks without the check's ``op``, the check reading the transient's first point
+     - the transient then starts without the ``op`` before it: at tt, 10 pA a step run gave the same waveform to every digit, but the rest run's transient found no operating point (dynamic gmin, true gmin and source stepping failed) and ngspice's transient fallback left ``vfb`` at 0.015 V and the supply at 256 nA against the check's 4.6 nA
+     - no, the ``op`` before a transient is the start that the transient needs
+   * - ``similarity`` without its four ``op`` runs, the check reading each transient's first point
+     - its transients start afresh after each ``reset`` either way, but a stand-in group without an operating point at one photocurrent passed all four checks, because ngspice's transient fallback gives the transient a start that is no operating point
+     - no, the check would pass a start that the ``op`` refuses
+   * - KLU at 1 nA and 10 nA, the benches on the extraction as written
+     - ``step`` at ss_hot, 10 nA within 0.006 %; at tt, 1 nA step gain 0.04 % and rise time 0.13 % apart, and ``local_step`` at tt, 1 nA, surround 10, step gain 0.10 % and rise time 0.46 % apart, at 55 to 58 % of the CPU
+     - no, past 0.1 % at 1 nA
 
 Clean clones with an empty HOME gave these part times, the two-core runs under ``taskset -c 0,1 bash .ci/run`` with nothing else on those cores. The two-core runs ended green, with the photoreceptor and primitives configurations open on their pending rows and the read-out at ``SIGNOFF PASS``. The eight-core run failed the photoreceptor's ``rebuilt`` check, because the pixel's LEF, built with ``make -j8``, came out without its header, so the layouts now build serially. Its part times stand, since every part ran to its end.
 
