@@ -36,7 +36,7 @@ Each path is a resistor whose AC resistance is 1e30 ohm, so an ``.ac`` analysis 
 
 The feedback path alone did not converge on the extraction at 0 C and 27 C, because there the element leaves the level of ``vo`` against the middle node set by femtoamperes. The link sets that level. At 85 C it stays about 300 times below the conductance of the forward-biased junction that carries the well's leakage (about 3 pA), so there the operating point is the rest state of the element. At 0 C and 27 C it is not: the element alone rests with its middle node 0.11 to 0.5 V below ``vo`` (``doc/element_study.rst``), while the link holds the middle node near ``vo``. The plateau gain hardly depends on that level, but a transient that starts from it drifts (below).
 
-These values come from operating points of the extracted group run by hand, outside the sign-off. With a weaker link, 1e-11 S at 27 C, one of the 40 mismatch samples at tt and 1 nA fell back to the transient operating point, and with 1e-12 S twelve of the 28 operating points (seven corners, four photocurrents) did. An inductor of 1e20 H in series with the feedback path, the earlier form, fell back at each of the four corners tried.
+These values come from operating points of the extracted group outside the sign-off. With a weaker link, 1e-11 S at 27 C, one of the 40 mismatch samples at tt and 1 nA fell back to the transient operating point, and with 1e-12 S twelve of the 28 operating points (seven corners, four photocurrents) did. An inductor of 1e20 H in series with the feedback path, the earlier form, fell back at each of the four corners tried.
 
 Operating-point check
 ---------------------
@@ -236,9 +236,9 @@ MIM series resistors raised to 1 kohm               3.34
 both                                                0.135
 =================================================== ==========
 
-Three attempts on the circuit and the solver left the row unmet. The element of L 30 um gave 7.3 mV against 7.3 mV at ff, 0 C. A reltol of 1e-5 gave 8.1 against 8.2 mV at tt, and 1e-6 lost the operating point at ff, 0 C. A largest step of tau_p and the KLU solver gave 1.7 and 2.2 mV against 4.9 mV at tt, 85 C, at the first-cut sizes. The schematic group drifts as well (3.0 mV at tt, 85 C), because its divider holds the same MIM resistors.
+Changes of the circuit and of the solver leave the row unmet. The element of L 30 um gave 7.3 mV against 7.3 mV at ff, 0 C. A reltol of 1e-5 gave 8.1 against 8.2 mV at tt, and 1e-6 lost the operating point at ff, 0 C. A largest step of tau_p and the KLU solver gave 1.7 and 2.2 mV against 4.9 mV at tt, 85 C, at the first-cut sizes. The schematic group drifts as well (3.0 mV at tt, 85 C), because its divider holds the same MIM resistors.
 
-``measure/conditioned.py`` therefore runs a deck again on a copy of the extraction, the stand-in, with every resistor below 100 ohm raised to 100 ohm and the series resistor of every cap_cmim raised to 10 kohm. It builds the deck as signoff does, with the probe names of the hierarchy mapped onto the extraction's flat net names, and refuses a probe that the netlist lacks. The bench ``rest_conditioned`` gives the row ``rest_drift_conditioned``, which stands in for ``rest_drift`` in ``signoff/pending``, and ``local_step_conditioned`` gives ``local_overshoot_conditioned``. The highest corner that the floors put in is 10 kohm with a 0.89 pF unit of the bias array, near 18 MHz, far above every pole of the pixel. The floors were 1 ohm and 1 kohm until the order test below showed that those left part of the rounding in place.
+``measure/conditioned.py`` therefore runs a deck again on a copy of the extraction, the stand-in, with every resistor below 100 ohm raised to 100 ohm and the series resistor of every cap_cmim raised to 10 kohm. It builds the deck as signoff does, with the probe names of the hierarchy mapped onto the extraction's flat net names, and refuses a probe that the netlist lacks. The bench ``rest_conditioned`` gives the row ``rest_drift_conditioned``, which stands in for ``rest_drift`` in ``signoff/pending``, and ``local_step_conditioned`` gives ``local_overshoot_conditioned``. The highest corner that the floors put in is 10 kohm with a 0.89 pF unit of the bias array, near 18 MHz, far above every pole of the pixel. Floors of 1 ohm and 1 kohm leave part of the rounding in place (section Order test).
 
 Order test
 ----------
@@ -404,7 +404,7 @@ A project-own R and C extraction could replace both the extraction that signoff 
      -
    * - wire pieces
      - every R card below 1 ohm raised to 1 ohm, an unreadable one stops the script
-     - the floor that the plan named for this evaluation
+     - the floor of 1 ohm of the stand-in's first form
    * - MOS cards
      - ``pre_layout=0`` added, every other kit card left as written
      - the extraction holds the layout's parasitics, and signoff does the same on its own extraction
@@ -558,6 +558,6 @@ The budget is not met. The two-core runs took 61 and 71 minutes against the 55 t
 Operating points at 10 pA
 -------------------------
 
-The kit's cap_cmim holds 55 mohm in series with its capacitor. In a deck by hand at 10 pA, the four units of the bias array on ``vb`` moved the current of M4 by 2 to 2.5 % against that of M1, through rounding in the solver, and raising those resistors to 1 kohm removed the error. ``studies/operating_points.tcl`` raises them before its operating points for that reason. The sign-off benches keep the kit's value, so their figures at 10 pA carry an error of that size in the bias current. It did not cause the rest drift, which stayed at 5.9 mV at tt, 85 C and 4.3 mV at tt, 27 C with the resistors raised.
+The kit's cap_cmim holds 55 mohm in series with its capacitor. In a deck outside the sign-off at 10 pA, the four units of the bias array on ``vb`` moved the current of M4 by 2 to 2.5 % against that of M1, through rounding in the solver, and raising those resistors to 1 kohm removed the error. ``studies/operating_points.tcl`` raises them before its operating points for that reason. The sign-off benches keep the kit's value, so their figures at 10 pA carry an error of that size in the bias current. It did not cause the rest drift, which stayed at 5.9 mV at tt, 85 C and 4.3 mV at tt, 27 C with the resistors raised.
 
 The figures at 10 pA also move by up to about 10 % between two extractions of the same layout, whose netlists hold the same elements in another order. At tt the rise time read 23.3 tau_p in one and 24.5 tau_p in the other, and at ff, 85 C the overshoot 0.107 against 0.110. The rows at 10 pA keep margins well beyond that.
