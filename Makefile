@@ -1,5 +1,5 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-# the venv that .ci/run makes, where there is one
+# the .ci/run venv first
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 
 PRIMITIVES = mirror_pixel row_m1 row_m2 element_pixel divider_pixel compensation_pixel biascap_group guard_ptap guard_ntap \
@@ -7,7 +7,7 @@ PRIMITIVES = mirror_pixel row_m1 row_m2 element_pixel divider_pixel compensation
 BLOCKS = photoreceptor_pixel photoreceptor_group photoreceptor_column
 CELLS = $(PRIMITIVES) $(BLOCKS)
 
-# the sign-off configurations, and the part timer of make test
+# sign-off configurations and timer
 CONFIGS = primitives photoreceptor readout
 TIMED = bash .ci/timed
 
@@ -33,8 +33,7 @@ build/osdi/%.osdi: views/%.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
 
-# figures at 10 pA over two clean clones' extractions and a shuffled copy, and the conditioned
-# copy against the extraction as written; each takes about 30 CPU minutes, so neither is in make test
+# order-test and stand-in-check take about 30 CPU minutes each, so neither is in make test
 order-test:
 	$(PYTHON) -m measure.order_test
 
@@ -42,7 +41,7 @@ stand-in-check: layouts netlists
 	signoff extract signoff/photoreceptor.toml photoreceptor_group
 	$(PYTHON) -m measure.stand_in_check build/extracted/photoreceptor_group.spice
 
-# the scanner's testbench under Icarus, and its library for ngspice's d_cosim
+# scanner testbench and cosim library
 scanner: build/scanner/scanner_tb.vvp
 	vvp -n $<
 
@@ -65,7 +64,7 @@ build/mag/%.mag: layout/cells/%.tcl $(LAYOUT_SOURCES)
 	@mkdir -p build
 	MEEPA_CELL=$* $(MAGIC) layout/build.tcl > build/$*.layout.log 2>&1 || (tail -20 build/$*.layout.log; exit 1)
 
-# each GDS holds its cell and every cell placed under it
+# GDS with every subcell
 build/gds/%.gds: build/mag/%.mag layout/gds.tcl
 	@mkdir -p build
 	MEEPA_CELL=$* $(MAGIC) layout/gds.tcl > build/$*.gds.log 2>&1 || (tail -20 build/$*.gds.log; exit 1)
@@ -75,7 +74,7 @@ build/lef/%.lef: build/mag/%.mag layout/lef.tcl
 	@mkdir -p build
 	MEEPA_CELL=$* $(MAGIC) layout/lef.tcl > build/$*.lef.log 2>&1 || (tail -20 build/$*.lef.log; exit 1)
 
-# the project's own R and C extraction, flat, in the schematic's port order
+# own R and C extraction
 build/extracted/own/%.spice: build/mag/%.mag build/netlist/%.spice layout/extract.tcl layout/extracted_netlist.tcl
 	@mkdir -p build
 	MEEPA_CELL=$* $(MAGIC) layout/extract.tcl > build/$*.extract.log 2>&1 || (tail -20 build/$*.extract.log; exit 1)
@@ -92,7 +91,7 @@ build/benches/element_well.spice: build/mag/element_pixel.mag
 	@test -f $@ || { echo "$@ is missing, remove $< and build it again"; exit 1; }
 	@touch $@
 
-# the pixel places the primitive cells, and the group places the pixel
+# hierarchy dependencies
 build/mag/photoreceptor_pixel.mag: $(PRIMITIVES:%=build/mag/%.mag)
 build/mag/photoreceptor_group.mag: build/mag/photoreceptor_pixel.mag build/mag/biascap_group.mag
 build/gds/photoreceptor_pixel.gds: $(PRIMITIVES:%=build/mag/%.mag)
@@ -117,12 +116,10 @@ rules: gds
 unit: points
 	$(PYTHON) -m pytest -q -m 'not after_signoff' tests
 
-# Each part prints its wall and CPU time (.ci/timed). An ngspice run took half as long again
-# when two shared a core, so no more simulations run than there are cores: the sign-offs run one
-# after another, each on every core that the process may use, and only the unit tests, one process,
-# run beside the primitives, whose sign-off keeps about one core busy. -k lets each sign-off run
-# when another fails, and -Otarget prints each part's output whole as it ends. The layouts build
-# serially, because under -j8 the pixel's LEF once came out without its header.
+# the sign-offs run one after another, each on every core it may use, and only the unit tests
+# run beside the primitives' sign-off, because an ngspice run takes half as long again when two
+# share a core. The layouts build serially, because a parallel build can leave the pixel's LEF
+# without its header.
 test:
 	$(TIMED) layouts $(MAKE) --no-print-directory layouts netlists benches lef osdi cosim scanner
 	$(TIMED) "own checks" $(MAKE) --no-print-directory rules

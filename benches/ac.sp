@@ -2,18 +2,19 @@ photoreceptor group, response to a photocurrent modulated by one e-fold
 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
-* each of the four operating points of a run skips the direct Newton attempt, which fails here
-* and costs about a hundred iterations; the figures stay within 0.04 % (testbenches reference, Budget)
+* noopiter goes straight to gmin stepping at each of the four operating points, because plain
+* Newton iteration fails here after about a hundred steps. The figures stay within 0.04 %
+* (Testbenches, section Budget).
 .option noopiter
 
-* defaults for a run by hand; the corner's and the row's values come after them
+* defaults for hand runs
 .param vdd=3.3 iph=1n cpd=1e-13
 
 Vsupply vdd 0 {vdd}
-* every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
+* group with every select off
 Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 photoreceptor_group
 
-* photodiodes
+* photodiode sources
 Iph0 pd0 0 DC {iph} AC {iph}
 Iph1 pd1 0 DC {iph} AC {iph}
 Iph2 pd2 0 DC {iph} AC {iph}
@@ -34,7 +35,7 @@ Cpd7 pd7 0 {cpd}
 .include dc_path.spice
 .include well_diodes.spice
 
-* circuit temperature, for UT
+* circuit temperature for UT
 Btemperature temperature 0 V=temper
 Rtemperature temperature 0 1g
 .csparam cpd_value={cpd}
@@ -42,8 +43,8 @@ Rtemperature temperature 0 1g
 .include op_check.spice
 
 .control
-* plateau at 0.01 Iph / (Cpd UT), peak over four decades below and one above
-* an AC magnitude of Iph on a source of Iph is one e-fold, so vo0 reads in V per e-fold
+* plateau at 0.01 Iph / (Cpd UT) and peak from four decades below to one above. An AC
+* magnitude of Iph is one e-fold, so vo0 reads in V per e-fold.
 if op_passed
   let thermal_voltage = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
   let rate = check_iph / (cpd_value * thermal_voltage)

@@ -2,22 +2,22 @@ photoreceptor group, return of the output after a step, over many adaptation tim
 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
-* defaults for a run by hand; the corner's and the row's values come after them
+* defaults for hand runs
 .param vdd=3.3 iph=10p cpd=1e-13 contrast=1.5
 
-* the runs are ten settling times long and each ten times longer than the one before, up to the
-* first of at least last_length seconds; a run that looks for the settled output has its largest
-* step at a coarse_points-th of its length, and the run that gives the figure at a thousandth
+* each run is ten settling times long and ten times longer than the one before, up to the first
+* of at least last_length seconds. A run that looks for the settled output has its largest step at
+* a coarse_points-th of its length, and the run that gives the figure at a thousandth.
 .param last_length=1000 coarse_points=20
 
 * the step comes 10 tau_p in, with tau_p taken at 27 C
 .param step_time={10 * cpd * 0.025865 / iph}
 
 Vsupply vdd 0 {vdd}
-* every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
+* group with every select off
 Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 photoreceptor_group
 
-* photodiodes, stepped together
+* photodiodes stepped together
 Iph0 pd0 0 pwl(0 {iph} {step_time} {iph} {step_time * 1.0001} {contrast * iph})
 Iph1 pd1 0 pwl(0 {iph} {step_time} {iph} {step_time * 1.0001} {contrast * iph})
 Iph2 pd2 0 pwl(0 {iph} {step_time} {iph} {step_time * 1.0001} {contrast * iph})
@@ -38,7 +38,7 @@ Cpd7 pd7 0 {cpd}
 .include dc_path.spice
 .include well_diodes.spice
 
-* circuit temperature, for UT
+* circuit temperature for UT
 Btemperature temperature 0 V=temper
 Rtemperature temperature 0 1g
 .csparam cpd_value={cpd}
@@ -49,14 +49,9 @@ Rtemperature temperature 0 1g
 .include op_check.spice
 
 .control
-* The run is repeated, each time ten times longer, until the output has settled, because the
-* element's conductance spans six decades over the corners and does not follow the light. On the
-* conditioned copy its time constant is about 0.2 s at ff_hot and 200 s at ss_cold at every
-* photocurrent. The runs that look for the settled output are coarse,
-* and the first length at which one has settled is run again with the fine step, whose output
-* must have settled as well and gives the figure; if it has not, the search goes on. A run that
-* has not settled by last_length prints no time constant, says why and gives its length. Loop
-* state is kept in shell variables, since each transient makes a new plot.
+* the element's time constant on the conditioned copy ranges from about 0.2 s at ff_hot to
+* 200 s at ss_cold, so the runs grow until the output has settled. The first settled coarse
+* length is run again with the fine step, which gives the figure once it has settled too.
 if op_passed
   let thermal_voltage = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
   let tau = cpd_value * thermal_voltage / check_iph
@@ -68,6 +63,7 @@ if op_passed
   set last_length = $&last_length
   let points = coarse_points
   set points = $&points
+  * loop state in shell variables, since each transient makes a new plot
   set done = 0
   set fine = 0
   repeat 30

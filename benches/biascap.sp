@@ -2,7 +2,7 @@ biascap_group, capacitance seen from the top plate
 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
-* top is driven as vb is in the group, and bottom is grounded as on vdd
+* plates as in the group
 Vtop top 0 dc 0 ac 1
 Xdut top 0 biascap_group
 

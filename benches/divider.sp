@@ -6,7 +6,7 @@ divider_pixel, division ratio of the extracted capacitors
 .csparam drawn_small={divider_small}
 .csparam drawn_large={divider_large}
 
-* small is driven as vo drives Cf in the pixel, and large is grounded as on vss
+* plates as in the pixel
 Vsmall small 0 dc 0 ac 1
 Xdut common small 0 divider_pixel
 
@@ -16,7 +16,7 @@ Rcommon common 0 1g ac=1e30
 .control
 ac lin 1 1meg 1meg
 
-* a let that cannot be evaluated leaves the vector as it was, so each check starts failed
+* each check starts failed, because a let that cannot be evaluated leaves the vector as it was
 let divided = 0
 let divided = real(v(common)) gt 0 and real(v(common)) lt 1
 let drawn = 0

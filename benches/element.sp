@@ -2,18 +2,17 @@ element_pixel, incremental conductance at 0.4 V over that at 0 V, in both direct
 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
-* No well diode here. The row is about the two-terminal element, and with the diode its
-* conductance near 0 V would follow the common level of a and b, which the row leaves open.
+* no well diode here, because with it the conductance near 0 V would follow the common level
+* of a and b, which the row leaves open
 Va a 0 dc 0 ac 1
 Vb b 0 dc 0 ac 0
 Xdut a b element_pixel
 
 .control
-* The extracted wiring (down to 0.12 ohm) carries femtoamperes, and the solver resolves
-* those currents only relative to the levels around them. So the reference is moved until
-* the middle node sits at 0 V, and the AC drive is split between a and b so that the middle
-* node stands still. The wiring at a and b still puts the expansion at 0 C up to 6 % above
-* that of the same netlist with its wiring under 100 ohm merged, and within 0.2 % at 27 C.
+* the reference is moved until the middle node sits at 0 V, and the AC drive is split so that
+* the middle node stands still, because the solver resolves the femtoampere currents of the
+* extracted wiring only relative to the levels around them. Even so, the wiring at a and b
+* reads the expansion at 0 C up to 6 % high.
 set passed = 0
 
 * the transient fallback of the operating point is off, since the state it ends in need not be one
@@ -35,7 +34,7 @@ foreach across 0 0.4 -0.4
   let settled = abs(v(xdut.middle)) lt 1e-3
   set middle_settled = "$&settled"
 
-  * share of the drive at the middle node, then the drive that holds it still
+  * middle share, then split drive
   alter va acmag = 1
   alter vb acmag = 0
   alter vb acphase = 0
@@ -70,7 +69,7 @@ foreach across 0 0.4 -0.4
   end
 end
 
-* a to b, then b to a
+* forward then reverse
 if $passed eq 3
   let expansion = $forward / $zero
   echo "expansion = $&expansion"

@@ -2,14 +2,14 @@ photoreceptor group, step response of pixel 0 stepped alone by the factor contra
 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
-* defaults for a run by hand; the corner's and the row's values come after them
+* defaults for hand runs
 .param vdd=3.3 iph=1n cpd=1e-13 contrast=1.5 others=5 step_division=4
 
 Vsupply vdd 0 {vdd}
-* every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
+* group with every select off
 Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 photoreceptor_group
 
-* photodiodes; pixel 0 steps once tau_p is known, the surround stays at others times its current
+* pixel 0 stepped, surround steady
 Iph0 pd0 0 pwl(0 {iph} 1 {iph})
 Iph1 pd1 0 {others * iph}
 Iph2 pd2 0 {others * iph}
@@ -30,7 +30,7 @@ Cpd7 pd7 0 {cpd}
 .include dc_path.spice
 .include well_diodes.spice
 
-* circuit temperature, for UT
+* circuit temperature for UT
 Btemperature temperature 0 V=temper
 Rtemperature temperature 0 1g
 .csparam cpd_value={cpd}
@@ -41,8 +41,7 @@ Rtemperature temperature 0 1g
 .param group_iph={iph * (1 + 7 * others)}
 
 .control
-* step at 10 tau_p, settled value 100 tau_p after it
-* benches/step_figures.py measures the waveform of vo0 that this block writes
+* waveforms for python3 -m measure.step_figures
 if op_passed
   let thermal_voltage = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
   let tau = cpd_value * thermal_voltage / check_iph

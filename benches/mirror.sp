@@ -2,7 +2,7 @@ mirror_pixel, output over input current at equal drain voltages
 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
-* defaults for a run by hand; the corner's and the row's values come after them
+* defaults for hand runs
 .param vdd=3.3 iin=1n
 
 .include ../build/benches/sizes.spice
@@ -13,7 +13,7 @@ Vsupply vdd 0 {vdd}
 Xdut in out vdd mirror_pixel
 Iin in 0 {iin}
 
-* output held at the input's level
+* output held at input level
 Eout held 0 in 0 1
 Vout out held 0
 
@@ -22,7 +22,7 @@ Vout out held 0
 optran 1 1 1 0 1u 0
 op
 
-* a let that cannot be evaluated leaves the vector as it was, so each check starts failed
+* each check starts failed, because a let that cannot be evaluated leaves the vector as it was
 let found = 0
 let found = length(i(vout)) eq 1 and length(v(in)) eq 1
 let drawn = 0

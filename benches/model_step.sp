@@ -2,14 +2,14 @@ photoreceptor group and the behavioural pixel model side by side, steps by 1.5 a
 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
-* defaults for a run by hand; the corner's values come after them
+* defaults for hand runs
 .param vdd=3.3 iph=1n cpd=1e-13
 
 Vsupply vdd 0 {vdd}
-* every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
+* group with every select off
 Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 photoreceptor_group
 
-* photodiodes, whose step the control block places once tau_p is known
+* photodiodes with placeholder steps
 Iph0 pd0 0 pwl(0 {iph} 1 {iph})
 Iph1 pd1 0 pwl(0 {iph} 1 {iph})
 Iph2 pd2 0 pwl(0 {iph} 1 {iph})
@@ -37,12 +37,12 @@ Cmodel model_pd 0 {cpd}
 .include dc_path.spice
 .include well_diodes.spice
 
-* circuit temperature, for UT
+* circuit temperature for UT
 Btemperature temperature 0 V=temper
 Rtemperature temperature 0 1g
 .csparam cpd_value={cpd}
 
-* one operating-point check for each photocurrent, as in the similarity deck
+* one check per photocurrent
 .control
 alterparam iph = 10p
 reset
@@ -62,8 +62,7 @@ reset
 .include op_check.spice
 
 .control
-* step at 10 tau_p, settled value 100 tau_p after it
-* benches/model_comparison.py measures both outputs in the waveforms that this block writes
+* waveforms for python3 -m measure.model_comparison
 set passed_10n = $&op_passed
 if $passed_10p and $passed_1n and $passed_10n
   let thermal_voltage = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19

@@ -1,5 +1,4 @@
-* scanner, the Verilator model of rtl/scanner.v under rtl/scanner_cosim.v in d_cosim, between 0 and 3.3 V nodes
-* the sign-off puts the project's root in place of $ROOT, and a run by hand needs the same edit
+* signoff puts the project's root in place of $ROOT, and a run by hand needs the same edit
 
 .model scanner_logic d_cosim simulation="$ROOT/build/scanner/scanner.so" delay=1n
 .model scanner_input adc_bridge in_low=1.65 in_high=1.65 rise_delay=1n fall_delay=1n
@@ -21,10 +20,9 @@ Aselect [select0 select1 select2 select3 select4 select5 select6 select7]
 Apark [park_logic] [level_park] scanner_output
 Aclock [clock_logic] [clock_level] scanner_output
 
-* output stages
-* each ramp is smoothed by an RC of 0.5 ns before the buffer, so that the solver's step control
-* follows the edge. An ideal ramp into a capacitor leaves its current ringing about zero under
-* trapezoidal integration, and the supply would count that ringing as charge.
+* each ramp is smoothed by an RC of 0.5 ns before its buffer, because an ideal ramp into a
+* capacitor leaves its current ringing about zero under trapezoidal integration, and the supply
+* would count that ringing as charge
 Rsmooth0 level0 smooth0 1k
 Csmooth0 smooth0 0 0.5p
 Ebuffer0 drive0 0 smooth0 0 1
@@ -70,14 +68,14 @@ Csmooth_park smooth_park 0 0.5p
 Ebuffer_park drive_park 0 smooth_park 0 1
 Vload_park drive_park park_n 0
 
-* register load, switched once a clock cycle
+* register clock load
 Rsmooth_clock clock_level smooth_clock 1k
 Csmooth_clock smooth_clock 0 0.5p
 Ebuffer_clock drive_clock 0 smooth_clock 0 1
 Vload_clock drive_clock clock_internal 0
 Cclock clock_internal 0 {clock_cap}
 
-* supply, the charge that raises every output line and the register load
+* supply of rising lines
 Bsupply vdd 0 i = max(i(Vload0), 0) + max(i(Vload1), 0) + max(i(Vload2), 0) + max(i(Vload3), 0)
 + + max(i(Vload4), 0) + max(i(Vload5), 0) + max(i(Vload6), 0) + max(i(Vload7), 0)
 + + max(i(Vload_park), 0) + max(i(Vload_clock), 0)

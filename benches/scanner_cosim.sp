@@ -9,12 +9,12 @@ scanner cosimulation, one scan of the eight select lines and the park line
 Vscanner scan_vdd 0 {vdd}
 Xscanner clock reset start sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 park_n scan_vdd scanner
 
-* rising clock edges at 50 ns and every 100 ns after it, reset until 150 ns, start over the edge at 250 ns
+* clock, reset and start
 Vclock clock 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Vreset reset 0 pwl(0 {vdd} 150n {vdd} 151n 0)
 Vstart start 0 pwl(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0)
 
-* output loads, a stand-in for the pixels' select switches, the column's park switch and their wiring
+* stand-in output loads
 Cload0 sel_n0 0 {load}
 Cload1 sel_n1 0 {load}
 Cload2 sel_n2 0 {load}
@@ -45,13 +45,13 @@ let park_fall_ns = park_fall * 1e9
 echo "park_rise_ns = $&park_rise_ns"
 echo "park_fall_ns = $&park_fall_ns"
 
-* supply over nine clock edges, which raise every select and the park line once
+* supply over nine edges
 meas tran charge integ i(vscanner) from=245n to=1145n
 let power_uw = -charge * mean(v(scan_vdd)) / 900n * 1e6
 echo "power_uw = $&power_uw"
 
-* the same from the charge of each output line over each of the nine edges, from 25 ns before the
-* edge to 25 ns after it, counting the lines that rise; benches/scan.sp measures its power so
+* the same from the charge of every rising line within 25 ns of each edge, as benches/scan.sp
+* measures its power
 let drawn = 0
 let edge = 0
 while edge < 9

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/sizes.tcl OUTFILE
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root design sizes.tcl]
 

@@ -2,14 +2,14 @@ photoreceptor group, supply current
 
 .option gmin=1e-15 abstol=1e-15 chgtol=1e-17
 
-* defaults for a run by hand; the corner's and the row's values come after them
+* defaults for hand runs
 .param vdd=3.3 iph=1n cpd=1e-13
 
 Vsupply vdd 0 {vdd}
-* every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
+* group with every select off
 Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 photoreceptor_group
 
-* photodiodes
+* photodiode sources
 Iph0 pd0 0 {iph}
 Iph1 pd1 0 {iph}
 Iph2 pd2 0 {iph}

@@ -1,44 +1,4 @@
 #!/usr/bin/env python3
-"""Layout rule check of the MEEPA cells on their GDS, with KLayout.
-
-Usage: layout_rules.py [--pdk DIR] [--report FILE] CELL.gds ...
-
-Each file must hold a cell named as the file, and that cell is measured flat, with every
-cell placed under it. Layer numbers are read from the PDK's KLayout layer properties,
-libs.tech/klayout/tech/sg13g2.lyp under --pdk (by default $PDK_ROOT/ihp-sg13g2).
-
-LU.b
-    N+ area is Activ outside pSD, nSD.block, NWell and PWell.block. A substrate tie is
-    Activ inside pSD and outside NWell and PWell.block. Both are derived as in the PDK's
-    own DRC deck. The figure is the largest distance from any point of N+ area to the
-    nearest tie, found by bisection on the ties grown by a disc, to within two database
-    units. It must be 20 um or less, and each piece of N+ area beyond that is printed.
-
-Wide-line spacing (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR)
-    A wide line is the part of a metal in which a square wider than the rule's width
-    fits (the metal opened by half that width). A space, notch included, counts under the
-    rule where its two edges run parallel for more than the rule's run and one of them
-    bounds a wide line over more than that run. The figure is the least such space.
-    Spaces are measured up to four times the rule's value, and slanted edges are not
-    measured.
-
-Guard rings
-    A gate channel is GatPoly over Activ. It is pMOS inside pSD and NWell, and nMOS
-    outside pSD, NWell and PWell.block. Channels of one kind whose boxes, grown by 1 um
-    on every side, touch or overlap form one transistor group. The ring of an nMOS group
-    is ptap (a substrate tie as above) and that of a pMOS group is ntap (Activ inside
-    NWell and outside pSD and nSD.block). Only tap under Metal1 and within 1 um in x and y
-    of a contact on it counts. The ring is closed when that tap forms a loop whose hole
-    holds every channel of the group. A ring that is not closed is located by closing
-    gaps of up to 2 um in the tap, in the Metal1 over it and in its contacts, in turn.
-
-The check fails on any violation, on a file that is missing, empty or not readable as
-GDS, on a cell that it did not measure, and on a layer that a rule needs but the cell
-lacks. LU.b needs pSD where a cell has N+ area, and the ring rule needs Cont and Metal1
-where it has gate channels, pSD beside nMOS and NWell beside channels in pSD. The report
-is printed and, with --report, written to a file.
-"""
-
 import argparse
 import math
 import os
@@ -171,6 +131,7 @@ def grown(region, radius):
 
 def latchup(cell, lines, failures):
     dbu = cell.dbu
+    # N+ area and substrate ties as the kit's own DRC deck derives them
     outside = cell.region("NWell.drawing") + cell.region("PWell.block")
     active = cell.region("Activ.drawing")
     psd = cell.region("pSD.drawing")
@@ -211,7 +172,7 @@ def latchup(cell, lines, failures):
 
 
 def line_key(edge):
-    # the line an axis-parallel edge lies on, and its span along that line
+    # edge line and span
     if edge.x1 == edge.x2:
         return ("x", edge.x1), min(edge.y1, edge.y2), max(edge.y1, edge.y2)
     if edge.y1 == edge.y2:
@@ -220,6 +181,7 @@ def line_key(edge):
 
 
 def wide_outline(metal, half):
+    # a wide line is the part of the metal in which a square of the rule's width fits
     opened = metal.sized(-half).sized(half)
     spans = {}
     for edge in (opened.edges() & metal.edges()).merged().each():
@@ -230,7 +192,7 @@ def wide_outline(metal, half):
 
 
 def wide_run(outline, edge):
-    # the longest stretch of the edge along a wide line; a slanted edge has none, because
+    # the longest stretch of the edge along a wide line. A slanted edge has none, because
     # the opening moves slanted edges off the grid and so off the metal's own edges
     key, low, high = line_key(edge)
     best = 0
@@ -289,7 +251,7 @@ def ring_around(loops, group):
 
 
 def gap_near(loop_source, group, close):
-    # close gaps in the loop and report where the closing added to it
+    # where closing fills a gap
     closed = loop_source.sized(close).sized(-close).merged()
     ring = ring_around(closed, group)
     if ring is None:

@@ -1,4 +1,3 @@
-# usage: MEEPA_CELL=NAME magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/extract.tcl
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 if {[catch {
@@ -26,13 +25,13 @@ if {[catch {
     drc off
     crashbackups stop
 
-    # flat copy with the top labels alone
+    # flat copy, top labels only
     load $cell
     flatten -dotoplabels $flat
     load $flat
     select top cell
 
-    # the .ext files go to the work folder, never beside the cells in build/mag
+    # extraction into the work folder
     extract path $work
     extract all
     if {![file exists [file join $work $flat.ext]]} {

@@ -44,8 +44,7 @@ proc extracted::logical_lines {text} {
 
 # wire resistors
 
-# a plain wire resistor is an R card of name, two nodes and a value; magic writes every
-# kit device of this kit as an X card, which is never read here
+# magic writes every device of this kit as an X card, so every R card is a plain wire resistor
 proc extracted::raise_wires {text} {
     variable wire_floor
     set lines {}
@@ -91,8 +90,8 @@ proc extracted::raise_wires {text} {
         smallest $smallest largest $largest]
 }
 
-# the extraction holds the layout's parasitics, so the kit's pre-layout estimate is turned off
-# on every MOS card, as signoff does on its own extraction
+# the kit's pre-layout estimate is turned off on every MOS card, because the extraction holds
+# the layout's parasitics (signoff does the same on its own extraction)
 proc extracted::post_layout {text} {
     set lines {}
     set devices 0
@@ -112,7 +111,7 @@ proc extracted::post_layout {text} {
     return [dict create text [join $lines "\n"] devices $devices]
 }
 
-# ports
+# schematic ports
 
 proc extracted::schematic_ports {path cell} {
     foreach line [logical_lines [read_text $path]] {
@@ -159,13 +158,12 @@ proc extracted::with_ports {text cell ports} {
     return [join $lines "\n"]
 }
 
-# capacitance
+# substrate capacitance
 
-# extresist gives the pieces of a net its coupling capacitance once more, to the substrate,
-# and in place of its own capacitance to the substrate; ext2spice then drops an unlabelled
-# net that extresist split, coupling capacitors and all. so each net keeps its node from
-# the first extraction under its first piece, and its own capacitance to the substrate is
-# spread over its pieces in the shares that extresist gave them
+# extresist gives the pieces of a net its coupling capacitance again, to the substrate and in
+# place of the net's own, and ext2spice then drops a split unlabelled net with its coupling
+# capacitors. Each net therefore keeps its node under its first piece, and its own substrate
+# capacitance is spread over the pieces in the shares that extresist gave them.
 proc extracted::spread_capacitance {ext_path resistance_path} {
     set node_lines [split [read_text $ext_path] "\n"]
     set nodes [dict create]

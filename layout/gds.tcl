@@ -1,4 +1,3 @@
-# usage: MEEPA_CELL=NAME magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/gds.tcl
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 if {[catch {

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 KIT = "ihp-sg13g2"
 
-# the module and its arguments for each step mode
+# post-processing per step mode
 POST = {
     "step": ["measure.step_figures", "step"],
     "similarity": ["measure.step_figures", "similarity"],
@@ -19,8 +19,8 @@ POST = {
 }
 STEP_MODES = tuple(POST)
 
-# wire pieces below this many ohms are raised to it; at 1 ohm and 1 kohm the 10 pA figures
-# still followed the order of the netlist's cards (testbenches reference, Order test)
+# wire pieces below 100 ohm are raised to it, because with a floor of 1 ohm or 1 kohm the
+# 10 pA figures follow the order of the netlist's cards (Testbenches, section Order test)
 WIRE_FLOOR = Decimal(100)
 CMIM_SERIES = "10k"
 CMIM = "cap_cmim"
@@ -47,7 +47,6 @@ def is_card(fields):
 # kit capacitor
 
 def conditioned_cmim(kit_text, series=CMIM_SERIES):
-    """The kit's cap_cmim under another name, with its series resistor at series."""
     header = None
     body = []
     for line in logical_lines(kit_text):
@@ -65,12 +64,14 @@ def conditioned_cmim(kit_text, series=CMIM_SERIES):
     if header is None:
         raise ValueError(f"the kit defines no {CMIM}")
 
+    # pins and defaults
     pins = [field for field in header[2:] if "=" not in field]
     defaults = [field for field in header[2:] if "=" in field]
     for fields in body:
         if fields[0].lower() == ".param":
             defaults += re.findall(r"\w+=\S+", " ".join(fields[1:]))
 
+    # series resistor
     resistors = [fields for fields in body if fields[0][0] in "rR"]
     if len(resistors) != 1 or len(resistors[0]) != 4:
         raise ValueError(f"the kit's {CMIM} does not hold exactly one plain series resistor")
@@ -83,6 +84,7 @@ def conditioned_cmim(kit_text, series=CMIM_SERIES):
     if len(cores) != 1:
         raise ValueError(f"the kit's {CMIM} does not hold exactly one cmim_core card without ic")
 
+    # renamed subcircuit
     reader.parse_value(series)
     return "\n".join([
         f"* the kit's {CMIM} with a series resistor of {series}",
@@ -93,7 +95,7 @@ def conditioned_cmim(kit_text, series=CMIM_SERIES):
     ]) + "\n"
 
 
-# netlist
+# netlist conditioning
 
 def condition_card(line, wire_floor=WIRE_FLOOR):
     """The card with a resistance below wire_floor raised or its cap_cmim renamed, and its kind."""
@@ -126,7 +128,6 @@ def condition_card(line, wire_floor=WIRE_FLOOR):
 
 
 def condition_netlist(text, cmim_subckt, wire_floor=WIRE_FLOOR):
-    """Conditioned netlist text, and the count of each kind of card."""
     lines = []
     counts = {"raised": 0, "kept": 0, CMIM: 0, ".subckt": 0}
     for line in logical_lines(text):
@@ -171,10 +172,9 @@ def read_cells(text):
     return cells
 
 
-# deck
+# deck assembly
 
 def read_deck(path, within=()):
-    """Lines of a deck with its .include files in place, each resolved beside its includer."""
     path = path.resolve()
     if path in within:
         raise ValueError(f"{path} includes itself")
@@ -191,7 +191,6 @@ def read_deck(path, within=()):
 
 
 def flat_name(cells, cell, segments, probe):
-    """Name of a net below cell as the netlist holds it, descending only through real instances."""
     first = segments[0].lower()
     if len(segments) > 1 and cells[cell]["instances"].get(first) in cells:
         inner = cells[cell]["instances"][first]
@@ -203,7 +202,6 @@ def flat_name(cells, cell, segments, probe):
 
 
 def flatten_probes(lines, cells):
-    """Deck lines with hierarchical probe names rewritten to the names of the netlist."""
     instances = {}
     depth = 0
     for line in lines:
@@ -234,7 +232,6 @@ def flatten_probes(lines, cells):
 
 
 def build_deck(deck_path, header_path, netlist_path, cells, klu=False):
-    """The deck on the conditioned netlist; klu selects ngspice's KLU solver in place of Sparse."""
     lines = read_deck(deck_path)
     title = lines[0]
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
@@ -255,7 +252,7 @@ def build_deck(deck_path, header_path, netlist_path, cells, klu=False):
     ]) + "\n"
 
 
-# simulation
+# ngspice run
 
 def simulate(folder, kit, libraries=()):
     spiceinit = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
@@ -269,6 +266,7 @@ def simulate(folder, kit, libraries=()):
                                 stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
 
+    # failures in the log
     problems = [line for line in text.splitlines()
                 if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
                 or "op_check failed" in line or "aborted" in line]
@@ -282,7 +280,6 @@ def simulate(folder, kit, libraries=()):
 
 
 def post(folder, mode):
-    """Step figures of the waveform that the deck wrote, by the signoff benches' own script."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, "-m", *POST[mode]], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
@@ -320,12 +317,10 @@ def osdi_libraries(argv):
 
 
 def solver_option(argv):
-    """The arguments without --klu, and whether it was given."""
     return [argument for argument in argv if argument != "--klu"], "--klu" in argv
 
 
 def arguments(argv):
-    """Deck path and step mode from: NAME [--post MODE]."""
     if len(argv) not in (1, 3) or (len(argv) == 3 and argv[1] != "--post"):
         raise ValueError("usage: python3 -m measure.conditioned DECK [--post step|similarity|model] "
                          "[--osdi PATH] [--klu]")
@@ -340,6 +335,7 @@ def arguments(argv):
 
 def main(argv):
     try:
+        # arguments and settings
         argv, libraries = osdi_libraries(argv)
         argv, klu = solver_option(argv)
         deck_path, mode = arguments(argv)
@@ -348,6 +344,7 @@ def main(argv):
         source = pathlib.Path(setting("SIGNOFF_NETLIST"))
         kit = pathlib.Path(setting("PDK_ROOT")) / KIT
 
+        # conditioned netlist
         models = kit / "libs.tech" / "ngspice" / "models" / "capacitors_mod.lib"
         cmim_subckt = conditioned_cmim(models.read_text())
         text, counts = condition_netlist(source.read_text(), cmim_subckt)
@@ -357,6 +354,7 @@ def main(argv):
         print(f"conditioned: {counts['raised']} of {resistors} resistors raised to {WIRE_FLOOR} ohm, "
               f"{counts[CMIM]} {CMIM} with {CMIM_SERIES} in series")
 
+        # deck and run
         deck = build_deck(deck_path, header, netlist, read_cells(text), klu)
         (folder / "run.sp").write_text(deck)
         found = simulate(folder, kit, libraries)

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "photoreceptor.limits.toml"
 CONFIG = ROOT / "signoff" / "photoreceptor.toml"
 
-# the figures that each deck prints, with the step figures of its waveform
+# figures of each deck
 DECK_FIGURES = {
     "rest": ["drift_mv"],
     "ac": ["gain", "peak_gain", "local_gain"],
@@ -40,7 +40,7 @@ def read_options(path=CONFIG):
 
 
 def header(corner, options, values, models):
-    """Model sections, options and parameters of one corner, in the form that signoff writes."""
+    """One corner's header, in the form that signoff writes."""
     process = corner["process"]
     lines = [
         f"* {corner['name']} " + " ".join(f"{name}={value}" for name, value in values.items()),
@@ -61,7 +61,7 @@ def header(corner, options, values, models):
 
 
 def prepare_netlist(text, wire_floor=None, cmim_series=None):
-    """The netlist as extracted, or with its wire pieces raised, or conditioned with its MIM series resistors raised too."""
+    """As extracted, with its wire pieces raised, or conditioned with the MIM series resistors raised too."""
     if wire_floor is None and cmim_series is None:
         cards = [line.split() for line in conditioned.logical_lines(text)]
         if not any(conditioned.is_card(fields) and conditioned.CMIM in (field.lower() for field in fields)
@@ -73,12 +73,13 @@ def prepare_netlist(text, wire_floor=None, cmim_series=None):
     if wire_floor is None:
         raise ValueError("a conditioned netlist needs a wire floor")
     if cmim_series is None:
-        # wire pieces alone, with the kit's MIM as it is
+        # wire pieces alone
         lines = []
         for line in conditioned.logical_lines(text):
             card, kind = conditioned.condition_card(line, Decimal(wire_floor))
             lines.append(line if kind == conditioned.CMIM else card)
         return prepare_netlist("\n".join(lines) + "\n")
+    # conditioned copy
     subckt = conditioned.conditioned_cmim(
         (kit_folder() / "libs.tech" / "ngspice" / "models" / "capacitors_mod.lib").read_text(), cmim_series)
     conditioned_text, _ = conditioned.condition_netlist(text, subckt, Decimal(wire_floor))
@@ -86,11 +87,11 @@ def prepare_netlist(text, wire_floor=None, cmim_series=None):
 
 
 def run_point(folder, netlist_text, deck, corner, values, options):
-    """Figures of one deck at one corner and point, on the netlist text given."""
     if deck not in DECK_FIGURES:
         raise ValueError(f"no figures are known for the deck {deck}")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # header, netlist and deck
     models = kit_folder() / "libs.tech" / "ngspice" / "models"
     (folder / "header.spice").write_text(header(corner, options, values, models))
     (folder / "cells.spice").write_text(netlist_text)
@@ -100,6 +101,7 @@ def run_point(folder, netlist_text, deck, corner, values, options):
     found = conditioned.simulate(folder, kit_folder())
     if deck in STEP_DECKS:
         found += conditioned.post(folder, "step")
+    # figures of the deck
     figures = {name: float(value) for name, value in found}
     missing = [name for name in DECK_FIGURES[deck] if name not in figures]
     if missing:
@@ -108,7 +110,7 @@ def run_point(folder, netlist_text, deck, corner, values, options):
 
 
 def run_all(jobs, count):
-    """Results of each job (a callable), in order, at most count at a time; an error is kept as it is."""
+    """Results in job order, count at a time; an OSError or ValueError stands in for its result."""
     results = [None] * len(jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, count)) as pool:
         futures = {pool.submit(job): index for index, job in enumerate(jobs)}

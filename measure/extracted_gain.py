@@ -16,7 +16,7 @@ ASSIGNMENT = re.compile(r"(\w+)\s*=(?!=)")
 
 CORE_KEYS = {"cj", "cjsw", "narrow", "short", "tc1", "tc2", "tnom"}
 
-# keys of the core card that leave the capacitance of a given l and w alone
+# core keys to ignore
 CORE_IGNORED = {"defw", "defl", "bv_max"}
 
 # the kit's cap_cmim hands its l and w to the core card in microns (l/sf with sf = 1e-6)
@@ -24,7 +24,6 @@ MICRON = 1e6
 
 
 def drawn_sizes(path=SIZES):
-    """Divider counts and pixels of the group from design/sizes.tcl."""
     values = dict(VARIABLE.findall(pathlib.Path(path).read_text()))
     sizes = {}
     for name in ("divider_small", "divider_large", "group_pixels"):
@@ -82,7 +81,6 @@ def evaluate(text, parameters):
 
 
 def assignments(text):
-    """Pairs of name and value text from NAME=VALUE NAME = VALUE ..."""
     matches = list(ASSIGNMENT.finditer(text))
     if not matches or text[:matches[0].start()].strip():
         raise ValueError(f"cannot read the assignments {text}")
@@ -99,7 +97,6 @@ def assignments(text):
 # kit capacitor
 
 def cap_section(header_text):
-    """Library file name and section of the header's capacitor corner."""
     found = []
     for line in header_text.splitlines():
         fields = line.split()
@@ -170,6 +167,7 @@ def mim_model(models, library, section, temperature):
     if card is None:
         raise ValueError(f"section {section} of {path} holds no {CORE} card")
 
+    # core card values
     values = {"narrow": 0.0, "short": 0.0, "tc1": 0.0, "tc2": 0.0, "tnom": 27.0}
     for name, value in assignments(card):
         if name in CORE_IGNORED:
@@ -195,10 +193,9 @@ def unit_capacitance(model, length, width, multiplier=1.0):
     return (area + edge) * model["factor"] * multiplier
 
 
-# netlist
+# netlist capacitors
 
 def read_subcircuits(text):
-    """Pins and cards of every subcircuit, by lower-case name."""
     cells = {}
     cell = None
     for line in logical_lines(text):
@@ -275,10 +272,9 @@ def base(net):
     return net.split("__")[0]
 
 
-# divider
+# divider ratio
 
 def solve(matrix, vector):
-    """Solution of a small dense linear system by Gaussian elimination with pivoting."""
     size = len(vector)
     rows = [list(row) + [value] for row, value in zip(matrix, vector)]
     for column in range(size):
@@ -304,6 +300,7 @@ def pixel_divider(elements, pixel):
     mim = {"cf": 0.0, "ca": 0.0}
     coupling = {}
 
+    # MIM and coupling capacitance
     for first, second, farad, is_mim in elements:
         first, second = base(first), base(second)
         if first == second:
@@ -342,11 +339,13 @@ def pixel_divider(elements, pixel):
     def total(net):
         return sum(coupling.get(net, {}).values())
 
+    # inner nets eliminated
     matrix = [[total(one) if one == two else -between(one, two) for two in inner] for one in inner]
     to_output = solve(matrix, [between(net, output) for net in inner]) if inner else []
     to_feedback = solve(matrix, [between(net, feedback) for net in inner]) if inner else []
     into = [between(feedback, net) for net in inner]
 
+    # divider seen from vfb
     cf = between(feedback, output) + sum(c * z for c, z in zip(into, to_output))
     whole = total(feedback) - sum(c * z for c, z in zip(into, to_feedback))
     ca = mim["ca"]
@@ -380,6 +379,7 @@ def main():
         temperature = float(setting("SIGNOFF_TEMP"))
         models = pathlib.Path(setting("PDK_ROOT")) / KIT / "libs.tech" / "ngspice" / "models"
 
+        # drawn ratio and extracted dividers
         sizes = drawn_sizes()
         drawn = drawn_ratio(sizes)
         library, section = cap_section(header.read_text())

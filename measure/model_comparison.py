@@ -8,7 +8,7 @@ from model import step
 
 COLUMNS = ["time", "v(vo0)", "v(model_vo)"]
 
-# the runs that the model_step deck writes
+# model_step deck runs
 RUNS = ["10p_up", "10p_down", "1n_up", "1n_down", "10n_up", "10n_down"]
 
 
@@ -24,7 +24,7 @@ def relative_error(model, transistor):
 
 
 def compare(pairs):
-    """Largest relative difference of the model from the group over (model, group) pairs."""
+    """Largest relative difference over (model, group) pairs."""
     if not pairs:
         raise ValueError("there is no step to compare")
     return max(relative_error(model, transistor) for model, transistor in pairs)

@@ -13,22 +13,22 @@ ROOT = corner_runs.ROOT
 GROUP = "photoreceptor_group"
 SEED = 1
 
-# a figure must agree over the netlists within this share of its row's limit
+# agreement share of the limit
 SHARE = 0.02
 
-# the second clone's folder name is this much longer than the first's
+# a longer folder name for the second clone, because the path length alone changes Magic's
+# extraction order
 LONGER_BY = 24
 
-# the 10 pA points: the worst corner of each row on the conditioned copy (rest_drift at
-# ss_cold, overshoot and local_overshoot at ff_hot), and ff_cold, the worst of the raw rows
+# 10 pA points at the worst corner of each row on the conditioned copy (rest_drift at
+# ss_cold, overshoot and local_overshoot at ff_hot) and at ff_cold, the worst of the raw rows
 POINTS = [("rest", corner, {"iph": "10p"}) for corner in ("ss_cold", "ff_cold")]
 POINTS += [("step", corner, {"iph": "10p", "contrast": contrast})
            for corner in ("ff_hot", "ff_cold") for contrast in ("1.5", "0.6667")]
 POINTS += [("local_step", corner, {"iph": "10p", "contrast": contrast, "others": others})
            for corner in ("ff_hot", "ff_cold") for contrast in ("1.5", "0.6667") for others in ("1", "5", "10")]
 
-# every 10 pA point of rest_drift and local_overshoot, for an extraction that is to stand without
-# the conditioned copy
+# every 10 pA point
 CORNERS = ["tt", "tt_cold", "tt_hot", "ff_cold", "ff_hot", "ss_cold", "ss_hot"]
 EVERY_POINT = [("rest", corner, {"iph": "10p"}) for corner in CORNERS]
 EVERY_POINT += [("local_step", corner, {"iph": "10p", "contrast": contrast, "others": others})
@@ -37,7 +37,7 @@ EVERY_POINT += [("local_step", corner, {"iph": "10p", "contrast": contrast, "oth
 CONDITIONED = ("conditioned", conditioned.WIRE_FLOOR, conditioned.CMIM_SERIES)
 RAW = ("raw", None, None)
 
-# the wire pieces alone raised to 1 ohm, as a project-own extraction that leaves the kit's models alone would be
+# wire pieces raised alone
 WIRES = ("wires", Decimal(1), None)
 
 
@@ -65,7 +65,6 @@ def tolerances(limits=corner_runs.LIMITS, config=corner_runs.CONFIG):
 
 
 def shuffle_cards(text, seed=SEED):
-    """The netlist with the element cards of each subcircuit in another order, and nothing else changed."""
     lines = conditioned.logical_lines(text)
     result = []
     cards = []
@@ -101,7 +100,7 @@ def sorted_cards(text):
 
 
 def extract_clone(folder):
-    """The group's extraction by signoff in a clean clone of the committed project at folder."""
+    """The group's extraction by signoff in a clean clone of the committed project."""
     folder = pathlib.Path(folder)
     if folder.exists():
         subprocess.run(["rm", "-rf", str(folder)], check=True)
@@ -139,7 +138,6 @@ def read_netlists(pairs):
 
 
 def spread(values, kind):
-    """Spread of the values of one figure over the netlists."""
     if len(values) < 2:
         raise ValueError("a spread needs at least two values")
     if not all(isinstance(value, float) and math.isfinite(value) for value in values):
@@ -240,6 +238,7 @@ def main(argv):
     out = pathlib.Path(arguments.out).resolve()
 
     try:
+        # netlists and a shuffled copy
         if arguments.netlist:
             netlists = read_netlists(arguments.netlist)
         else:
@@ -258,6 +257,7 @@ def main(argv):
         for name, text in netlists.items():
             (out / f"{name}.spice").write_text(text)
 
+        # runs per mode
         modes = [mode for mode in (CONDITIONED, RAW) if arguments.only in (None, mode[0])]
         modes += [WIRES] if arguments.only == "wires" else []
         points = EVERY_POINT if arguments.every_point else POINTS
@@ -267,6 +267,7 @@ def main(argv):
         print(f"order_test: no result, {error}", file=sys.stderr)
         return 2
 
+    # report lines
     lines, misses, errors = judge(results, list(netlists), [mode for mode, *_ in modes], points, allowed,
                                   judged=(CONDITIONED[0], WIRES[0]))
     lines.append(f"order test: {misses} judged figures outside their share of the limit, {errors} errors")

@@ -20,7 +20,7 @@ FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 
 def parse_value(text):
-    """Value of a SPICE number such as 1m, 17.0005 or 1e-2, exactly; anything else is a ValueError."""
+    """Exact value of a SPICE number such as 1m or 1e-2; anything else raises ValueError."""
     match = VALUE.fullmatch(text)
     if not match:
         raise ValueError(f"cannot read the value {text}")
@@ -31,7 +31,6 @@ def parse_value(text):
 
 
 def number(text, what):
-    """A finite plain number, as ngspice prints it into a table."""
     try:
         value = float(text)
     except ValueError:
@@ -42,7 +41,6 @@ def number(text, what):
 
 
 def read_table(path, columns):
-    """Rows of a text table whose first line names the columns, as lists of fields."""
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines or lines[0] != columns:
         raise ValueError(f"{path} does not start with the columns {' '.join(columns)}")
@@ -56,7 +54,7 @@ def read_table(path, columns):
 
 
 def read_waveform(path, columns):
-    """Each column of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames, time first."""
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, time first."""
     rows = read_table(path, columns)
     data = np.array([[number(text, f"a value in {path.name}") for text in fields] for fields in rows])
     if len(data) < 3:
@@ -67,7 +65,6 @@ def read_waveform(path, columns):
 
 
 def figures(text, source):
-    """The figures that text prints as name = number, each once and finite."""
     found = FIGURE.findall(text)
     names = [name for name, _ in found]
     if not found:

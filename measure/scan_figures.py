@@ -13,13 +13,13 @@ SAMPLE_COLUMNS = ["pattern", "pixel", "iph", "vo", "select_time", "sample_time",
 TRANSFER_COLUMNS = ["vo", "col"]
 WAVEFORM_COLUMNS = ["time", "v(col)"] + [f"v(vo{pixel})" for pixel in range(PIXELS)]
 
-# the scanner's output lines, whose sources in benches/scanner.spice are Vload<line>
+# scanner output lines
 LINES = [f"vload{pixel}" for pixel in range(PIXELS)] + ["vload_park", "vload_clock"]
 
 # the clock edges of a scan, one at its start and one after each dwell but the last
 EDGES = 9
 
-# col is settled once it stays within this band of its sample
+# settling band
 BAND = 1e-3
 
 # a column still outside the band this late in its dwell has no known final value
@@ -46,7 +46,7 @@ def read_scans(folder):
 
 
 def read_charges(folder):
-    """Charge of each scanner line over each clock edge of each pattern, in coulombs."""
+    """Charge of each line over each clock edge, in coulombs."""
     charges = {name: {} for name in PATTERNS}
     for fields in reader.read_table(folder / "charges.txt", CHARGE_COLUMNS):
         name, edge, line = fields[:3]
@@ -69,15 +69,15 @@ def read_charges(folder):
 
 
 def supply_power(charges, vdd, begin, end):
-    """Power that the scanner's supply gives over the scan: the charge of every line that
-    rises over an edge, times vdd, over the length of the scan. A line that falls returns its
-    charge to ground, and its negative charge is not counted."""
+    """Supply power from the charge of every line that rises over an edge.
+
+    A line that falls returns its charge to ground, so its negative charge is left out.
+    """
     drawn = sum(max(charge, 0.0) for charge in charges.values())
     return drawn * vdd / (end - begin)
 
 
 def read_samples(folder):
-    """Samples of each pattern by pixel, each with its photocurrent, vo, times and sample."""
     samples = {name: {} for name in PATTERNS}
     for fields in reader.read_table(folder / "samples.txt", SAMPLE_COLUMNS):
         name = fields[0]
@@ -152,7 +152,7 @@ def settling(time, col, start, stop, final):
         raise ValueError(f"col is not within {BAND * 1e3:g} mV of its sample by "
                          f"{SETTLED_BY:g} of the dwell that starts at {start} s")
 
-    # the crossing of the band between the last point outside it and the next
+    # band crossing
     inner = outside + 1
     before = abs(col[outside] - final) - BAND
     after = abs(col[inner] - final) - BAND
@@ -184,11 +184,13 @@ def scan_figures(folder):
     worst_settling = 0.0
     worst_disturbance = 0.0
     for name in PATTERNS:
+        # sample order
         records = [samples[name][pixel] for pixel in range(PIXELS)]
         levels = [record["vo"] for record in records]
         errors = order_errors(levels, [record["sample"] for record in records], transfer)
         figures["order_errors" if name == "forward" else "reversed_errors"] = errors
 
+        # settling and disturbance
         scan = scans[name]
         waveform = reader.read_waveform(folder / scan["waveform"], WAVEFORM_COLUMNS)
         for pixel, record in enumerate(records):
@@ -199,6 +201,7 @@ def scan_figures(folder):
             worst_settling = max(worst_settling, time)
         worst_disturbance = max(worst_disturbance, disturbance(waveform, scan["begin"], scan["end"], levels))
 
+    # worst over both scans
     figures["settling_ns"] = worst_settling * 1e9
     figures["power_uw"] = max(supply_power(charges[name], scan["vdd"], scan["begin"], scan["end"])
                               for name, scan in scans.items()) * 1e6

@@ -12,26 +12,24 @@ EQUAL_POINTS = [("ac", corner, {"iph": iph}) for corner in ("tt", "ff_cold", "ss
 EQUAL_POINTS += [("step", corner, {"iph": iph, "contrast": contrast})
                  for corner in ("tt", "ff_cold", "ss_hot") for iph in ("1n", "10n") for contrast in ("1.5", "0.6667")]
 
-# another extraction against signoff's, both as written, at the same points and the supply
+# agreement of two extractions
 AGREEMENT_POINTS = EQUAL_POINTS + [("supply", corner, {"iph": iph})
                                    for corner in ("tt", "ff_cold", "ss_hot") for iph in ("1n", "10n")]
 
-# the conditioned copy against one with both floors ten times higher, at every 10 pA point
-# of the rows that the stand-in serves
+# floors raised tenfold
 RAISED_TENFOLD = ("tenfold", conditioned.WIRE_FLOOR * 10, f"{reader.parse_value(conditioned.CMIM_SERIES) * 10:f}")
 CORNERS = ["tt", "tt_cold", "tt_hot", "ff_cold", "ff_hot", "ss_cold", "ss_hot"]
 FLOOR_POINTS = [("rest", corner, {"iph": "10p"}) for corner in CORNERS]
 FLOOR_POINTS += [("local_step", corner, {"iph": "10p", "contrast": contrast, "others": others})
                  for corner in CORNERS for contrast in ("1.5", "0.6667") for others in ("1", "5", "10")]
 
-# the lone step by 1.5 at 1 nA with the largest time step cut from tau_p / 4 to tau_p / 16
+# time step divisions
 DIVISIONS = ("4", "8", "16")
 TIME_STEP_POINTS = [("local_step", corner, {"iph": "1n", "contrast": "1.5", "others": "1", "step_division": division})
                     for corner in ("tt", "ss_hot") for division in DIVISIONS]
 
 
 def equal_tolerances(limits=corner_runs.LIMITS):
-    """Allowed difference of each figure: relative for gain and rise time, a share of the limit for overshoot."""
     share = order_test.tolerances(limits)["overshoot"][1] / order_test.SHARE * EQUAL_SHARE
     return {
         "gain": ("relative", EQUAL_SHARE),
@@ -58,6 +56,7 @@ def main(argv):
         return 2
 
     try:
+        # runs of each part
         path = pathlib.Path(arguments.netlist)
         if not path.is_file():
             raise ValueError(f"no netlist {path}")
@@ -85,6 +84,7 @@ def main(argv):
         print(f"stand_in_check: no result, {error}", file=sys.stderr)
         return 2
 
+    # report lines
     lines = []
     misses = errors = 0
     for part in parts:

@@ -9,12 +9,11 @@ from model import step
 COLUMNS = ["name", "waveform", "iph", "tau_p", "step_time", "contrast"]
 WAVEFORM = ["time", "v(vo0)"]
 
-# the photocurrents of the similarity row, as the similarity deck names its runs
+# similarity run names
 SIMILARITY = ["10p", "100p", "1n", "10n"]
 
 
 def read_steps(folder):
-    """Records of the steps.txt that a step deck writes beside its waveforms."""
     path = folder / "steps.txt"
     records = []
     for fields in reader.read_table(path, COLUMNS):
@@ -62,7 +61,7 @@ def similarity_figures(folder):
     for name in SIMILARITY:
         record = records[name]
         result = measure(folder, record)
-        # rise time times photocurrent is a charge, printed in fC
+        # charge in fC
         product = result.rise_time * record["iph"] * 1e15
         products.append(product)
         figures[f"rise_time_tau_{name}"] = result.rise_time / record["tau_p"]

@@ -4,7 +4,7 @@ import numpy as np
 
 from model.validate import not_negative, positive, within
 
-# node order pd, vo, vb, vfb, with the photocurrent leaving pd
+# nodes pd, vo, vb, vfb
 SOURCE = np.array([-1.0, 0.0, 0.0, 0.0])
 OUTPUT = 1
 

@@ -23,27 +23,27 @@ ROLES = ["feedback", "amplifier", "mirror_input", "mirror_output", "element_vo",
 NUMBERS = ["temperature", "iph", "w", "l", "units", "id", "gm", "gmb", "gds", "cgg", "cgsol", "cgdol", "cgbov",
            "vo", "pd", "vb", "vfb"]
 
-# the specification's rows, and the margin that the sizing keeps inside each
+# requirement limits and margins
 GAIN = (0.2, 0.4)
 OVERSHOOT = 0.2
 SPREAD = 3.0
 SUPPLY = 200e-9
 MARGIN = {"gain": 0.02, "overshoot": 0.05, "spread": 0.5, "supply": 50e-9}
 
-# Rb and Ro move this far either way in the check of the rise-time edge
+# Rb and Ro drift either way
 DRIFT = 0.2
 
 PHOTODIODE = 100e-15
 COMPENSATION = 15e-15
 PIXELS = 8
 
-# cap_cmim: area and edge capacitance at the typical MIM section, and the area factor of
-# each MIM section as ngspice measured it on 5.6 um units (element study)
+# cap_cmim area and edge capacitance at the typical section, and each section's area
+# factor as ngspice gives it on 5.6 um units
 MIM_AREA = 1.5e-3
 MIM_EDGE = 40e-12
 MIM_SECTION = {"tt": 1.0, "ff": 0.9, "ss": 1.1}
 
-# sizes that the sizing leaves as they are
+# fixed sizes
 FIXED = {
     "m1_w": 2.0, "m1_l": 2.0, "m2_w": 8.0, "m2_l": 2.0,
     "mirror_l": 4.0,
@@ -54,12 +54,9 @@ FIXED = {
     "column_load_w": 2.0, "column_load_l": 4.0,
 }
 
-# candidates: mirror ratio and unit width, divider counts and the bias array of 2 by 2
-# units. The set is bounded by layouts built once with make and measured by signoff (group
-# area a pixel, against 3000 um2): 33 mirror units of W 1.5 um took the group to 3110 um2,
-# a mirror unit of W 2 um raised the pixel to 55.2 um and the group to 3002 um2 with the
-# 24.3 um array, and a divider of two or three unit columns (4/10, 4/14, 6/12) is taller than
-# the pixel's transistors, which took 4/10 to 3100 um2
+# candidates, bounded by the group's area of 3000 um2 a pixel, which 33 mirror units of
+# W 1.5 um, mirror units of W 2 um with the 24.3 um bias array, and a divider of two or
+# three unit columns (taller than the pixel's transistors) each exceed
 RATIOS = [20, 24, 28]
 MIRROR_WIDTHS = [1.0, 1.5, 1.75]
 DIVIDERS = [(4, 12), (6, 14)]
@@ -127,16 +124,16 @@ def operating_point(points, corner, current):
 
 
 def pixel_model(devices, candidate):
-    """The model of one pixel from the operating points of its devices.
+    """A mirror ratio or unit width other than the operating points' is scaled to first order.
 
-    A candidate whose mirror ratio or unit width differs from the operating points' is
-    scaled to first order: every mirror unit carries the photocurrent whatever its width,
-    so its conductances stay and its gate capacitance follows the width, and M2's
-    conductances follow its current, as they do in weak inversion.
+    Every mirror unit carries the photocurrent whatever its width, so its conductances stay
+    and its gate capacitance follows the width. M2's conductances follow its current, as in
+    weak inversion.
     """
     feedback = devices["feedback"]
     amplifier = dict(devices["amplifier"])
     process = feedback["process"]
+    # mirror and M2 scaled
     width = candidate.mirror_w / devices["mirror_output"]["w"] * 1e-6
     source = scaled(devices["mirror_input"], width)
     output = scaled(devices["mirror_output"], width)
@@ -148,6 +145,7 @@ def pixel_model(devices, candidate):
     def gate(device):
         return device["cgg"] + device["cgsol"] + device["cgdol"]
 
+    # divider and bias capacitors
     Cf = candidate.small * mim(FIXED["divider_unit"], process)
     Ca = candidate.large * mim(FIXED["divider_unit"], process)
     Cb = BIAS_ROWS * BIAS_COLUMNS * mim(candidate.bias_unit, process)
@@ -226,7 +224,7 @@ def worst(values, key=None):
 
 
 def score(figures):
-    """The least margin of every row, each counted in its own margin; below 0 misses a row."""
+    """Least margin over the rows, each in units of its own margin; below 0 misses a row."""
     low = min(figures.gain.values())
     high = max(figures.gain.values())
     margins = {
@@ -269,7 +267,6 @@ def candidates():
 
 
 def drawn(points, sizes):
-    """The candidate that the sizes file draws, checked against the operating points."""
     output = operating_point(points, "tt", 1e-9)["mirror_output"]
     if int(output["units"]) != int(sizes["mirror_ratio"]) or not math.isclose(output["w"] * 1e6, sizes["mirror_w"]):
         raise ValueError(f"the operating points hold {int(output['units'])} mirror units of W {output['w'] * 1e6:g} um, "
@@ -415,6 +412,7 @@ def main(argv=None):
     text = report(best, results)
     print(text)
 
+    # page and sizes file
     if arguments.document:
         command = "build/venv/bin/python -m model.sizing " + " ".join(argv if argv is not None else sys.argv[1:])
         pathlib.Path(arguments.document).write_text(document(text, command))

@@ -18,7 +18,6 @@ class Step:
 
 
 def measure(time, output, step_time, tau_p, down=False):
-    """Step figures in a fixed order: settled value, then rise time, overshoot, first peak."""
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float)
     if time.ndim != 1 or time.shape != output.shape or len(time) < 3:
@@ -36,7 +35,7 @@ def measure(time, output, step_time, tau_p, down=False):
 
     minimum = float(np.min(output))
 
-    # a step down is measured on the inverted waveform
+    # inverted for a step down
     signal = -output if down else output
     initial = float(np.interp(step_time, time, signal))
     settled = float(np.interp(settle_time, time, signal))
@@ -54,7 +53,7 @@ def measure(time, output, step_time, tau_p, down=False):
     rise_time = high - low
     overshoot = max(0.0, float(np.max(fraction)) - 1.0)
 
-    # first local maximum after the 10 % crossing, or the settled value when there is none
+    # first peak
     rising = np.diff(fraction)
     first_peak = 1.0
     start = np.searchsorted(after, low)

@@ -6,7 +6,7 @@ from model.validate import at_least, positive, within
 
 REFERENCE = {"A": 100.0, "m": 47.0, "Acl": 9.0, "kappa": 0.8, "Ro": 1.0}
 
-# node order pd, vo, vb, with the photocurrent leaving pd
+# nodes pd, vo, vb
 SOURCE = np.array([-1.0, 0.0, 0.0])
 OUTPUT = 1
 

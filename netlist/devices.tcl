@@ -11,7 +11,7 @@ proc netlist::um {value} {
     return [format %gu $value]
 }
 
-# one sg13_hv device; parallel units are repeated instances, never m=
+# parallel units are repeated instances, because ngspice can drop m= on a subcircuit
 proc netlist::mos {kind name d g s b w l} {
     line "X$name $d $g $s $b sg13_hv_$kind w=[um $w] l=[um $l] ng=1"
 }

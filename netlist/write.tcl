@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh netlist/write.tcl OUTDIR CELL...
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root design sizes.tcl]
 source [file join $root netlist devices.tcl]

@@ -1,8 +1,3 @@
-"""Operating-point check and options of the photoreceptor testbenches.
-
-The decks run against a stand-in photoreceptor_group of sources that puts every node at
-the level of the case.
-"""
 import pathlib
 import re
 import shutil
@@ -15,17 +10,17 @@ BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 FIGURES = {"ac.sp": ["gain", "peak_gain", "local_gain"], "supply.sp": ["current_na"], "rest.sp": ["drift_mv"]}
 
-# the mirror ratio that design/sizes.tcl draws
+# drawn mirror ratio
 RATIO = int(re.search(r"(?m)^\s*variable mirror_ratio (\d+)\s*$", (ROOT / "design" / "sizes.tcl").read_text()).group(1))
 
-# a good operating point at 1 nA: the current limit is 2 (1 + ratio) 8 nA
+# good point at 1 nA
 GOOD = {"vo": 1.0, "pd": 0.4, "vb": 2.5, "current": 200e-9}
 LIMIT = 2 * (1 + RATIO) * 8 * 1e-9
 
-# the photocurrent of every stand-in run
+# stand-in photocurrent
 IPH = "1n"
 
-# the element well of the drawn layout
+# drawn element well
 WELL = ("24.1u", "3.975u")
 
 
@@ -51,7 +46,7 @@ def stand_in(levels, overrides=None, vfb=True, middle=True, tank=None):
         vo = overrides.get(("vo", pixel), levels["vo"])
         lines += [
             f".subckt stand_in_pixel{pixel} pd vo vb vdd vss",
-            # the supply current, an eighth in each pixel
+            # an eighth of the supply
             f"Iload vdd vss {levels['current'] / 8}",
         ]
         if not (tank and pixel == 0):
@@ -99,7 +94,7 @@ def run_deck(tmp_path, deck, group_text, sizes=True, well=WELL, params=""):
             f".param element_well_w={well[0]} element_well_l={well[1]}\n")
     (work / "group.spice").write_text(group_text)
     title, body = (work / deck).read_text().split("\n", 1)
-    # the row's values after the deck's defaults, as the sign-off writes them
+    # row values after defaults
     body = re.sub(r"(?m)^\.end\s*$", f".param iph={IPH} {params}\n.end", body)
     (work / "run.sp").write_text(title + "\n.include group.spice\n" + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
@@ -108,6 +103,8 @@ def run_deck(tmp_path, deck, group_text, sizes=True, well=WELL, params=""):
     figures = dict(re.findall(r"(?m)^(\w+) = (.*?)\s*$", output))
     return figures, output
 
+
+# sizes file
 
 def test_sizes_file_has_the_mirror_ratio(tmp_path):
     out = tmp_path / "sizes.spice"
@@ -119,6 +116,8 @@ def test_sizes_file_needs_its_argument():
     result = subprocess.run(["tclsh", str(BENCHES / "sizes.tcl")], capture_output=True, text=True)
     assert result.returncode != 0
 
+
+# operating-point check
 
 @pytest.mark.parametrize("deck", sorted(FIGURES))
 def test_good_operating_point_prints_every_figure(tmp_path, deck):
@@ -132,7 +131,7 @@ def test_supply_figure_is_the_current_per_pixel(tmp_path):
     assert float(figures["current_na"]) == pytest.approx(GOOD["current"] * 1e9 / 8, rel=1e-6)
 
 
-# (case id, levels, per-pixel overrides): each is just past one bound, or the probe's wrong state
+# cases just past a bound
 WRONG = [
     ("vo_low", GOOD, {("vo", 3): 0.19}),
     ("vo_high", GOOD, {("vo", 7): 3.11}),
@@ -145,7 +144,7 @@ WRONG = [
     ("review_probe_state", dict(GOOD, vo=0.58, pd=-0.15, current=11e-6), {}),
 ]
 
-# the same bounds from the inside
+# same bounds from inside
 RIGHT = [
     ("vo_low", GOOD, {("vo", 3): 0.21}),
     ("vo_high", GOOD, {("vo", 7): 3.09}),
@@ -173,18 +172,16 @@ def test_operating_point_inside_bounds_prints_figures(tmp_path, deck, case, leve
 
 @pytest.mark.parametrize("deck", sorted(FIGURES))
 def test_unsolvable_circuit_prints_no_figure(tmp_path, deck):
-    # two sources in parallel on vb at different levels: ngspice finds no operating point
+    # clashing vb sources
     text = stand_in(GOOD).replace("Vvb vb vss 2.5", "Vvb vb vss 2.5\nVclash vb vss 2.4")
     figures, output = run_deck(tmp_path, deck, text)
     assert figures == {}, output[-2000:]
 
 
 # listed miss: ngspice makes a new top-level node of a hierarchical name that leads nowhere,
-# so the DC path and the well diode hang on such a node when the group lacks the feedback
-# node or the element's middle node. The path then pulls its loose end to the other end and
-# carries nothing, and this stand-in, whose levels do not depend on either node, still
-# passes the check. In the real group vfb then loses its DC level, and only the wrong state
-# that follows can be caught by the bounds.
+# so a DC path or well diode on a node that the group lacks carries nothing and this stand-in
+# still passes. In the real group vfb then loses its DC level, and only the wrong state that
+# follows can be caught by the bounds.
 @pytest.mark.xfail(reason="listed miss: a DC path or a well diode on a node that the group lacks is not detected",
                    strict=True)
 @pytest.mark.parametrize("deck", sorted(FIGURES))
@@ -210,7 +207,7 @@ def test_failed_operating_point_prints_no_figure(tmp_path, deck):
     assert figures == {}, output[-2000:]
 
 
-# a well side at zero or past it
+# zero or negative well sides
 WELL_WRONG = [
     ("width_zero", ("0", WELL[1])),
     ("length_zero", (WELL[0], "0")),
@@ -229,7 +226,7 @@ def test_empty_element_well_prints_no_figure(tmp_path, deck, case, well):
 
 @pytest.mark.parametrize("deck", sorted(FIGURES))
 def test_smallest_element_well_prints_figures(tmp_path, deck):
-    # one database unit of 5 nm on each side
+    # one database unit
     figures, output = run_deck(tmp_path, deck, stand_in(GOOD), well=("5n", "5n"))
     assert sorted(figures) == sorted(FIGURES[deck]), output[-2000:]
 
@@ -262,7 +259,7 @@ def test_garbled_element_well_prints_no_figure(tmp_path, deck, width):
     assert figures == {}, output[-2000:]
 
 
-# every vector that the decks read; .save in the group file leaves one out of the plots
+# every vector that the decks read, since a .save in the group file leaves out the rest
 SAVED = ["vdd", "vb", "temperature", "i(vsupply)"] + [f"{net}{pixel}" for net in ("vo", "pd") for pixel in range(8)]
 
 
@@ -281,6 +278,8 @@ def test_every_vector_saved_prints_figures(tmp_path, deck):
     figures, output = run_deck(tmp_path, deck, stand_in(GOOD) + f".save {' '.join(SAVED)}\n")
     assert sorted(figures) == sorted(FIGURES[deck]), output[-2000:]
 
+
+# deck options
 
 OPTION_BOUNDS = {"gmin": 1e-15, "abstol": 1e-15, "chgtol": 1e-17}
 
@@ -316,7 +315,7 @@ def test_option_check_refuses_garbled_value():
         deck_options(".option gmin=1e-15x")
 
 
-# the plateau point of the ac deck at 1 nA, 100 fF and 27 C, from the same constants
+# ac deck plateau point
 THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
 PLATEAU = 0.01 * 1e-9 / (1e-13 * THERMAL_VOLTAGE)
 
@@ -328,7 +327,7 @@ def tank_gain(omega, tank):
 
 
 def test_gain_is_read_at_the_plateau_point(tmp_path):
-    # a narrow tank on the plateau point: a factor of 2 in frequency would read under 0.1 of it
+    # narrow tank on the plateau
     tank = (PLATEAU, 20.0, 1e8, range(8))
     figures, output = run_deck(tmp_path, "ac.sp", stand_in(GOOD, tank=tank))
     assert float(figures["gain"]) == pytest.approx(0.8, rel=1e-3), output[-2000:]
@@ -358,7 +357,7 @@ def test_local_gain_modulates_pixel_zero_alone(tmp_path, pixels, local):
 
 
 
-# rest deck at 1 nA and 27 C: 100 tau_p is 100 * 1e-13 * UT / 1e-9
+# rest deck stop time
 REST_STOP = 100 * 1e-13 * THERMAL_VOLTAGE / 1e-9
 
 
@@ -379,7 +378,7 @@ def test_drift_of_outputs_at_rest_is_zero(tmp_path):
 
 
 def test_drift_counts_an_excursion_that_returns(tmp_path):
-    # 2 mV away at half the run and back by its end
+    # 2 mV pulse mid-run
     middle = REST_STOP / 2
     pulse = f"pwl(0 1.0 {0.4 * REST_STOP} 1.0 {middle} 1.002 {0.6 * REST_STOP} 1.0 {REST_STOP} 1.0)"
     figures, output = run_deck(tmp_path, "rest.sp", stand_in(GOOD, {("vo", 5): pulse}))
@@ -387,7 +386,7 @@ def test_drift_counts_an_excursion_that_returns(tmp_path):
 
 
 def test_drift_window_is_100_tau_p(tmp_path):
-    # a ramp that starts at 100 tau_p lies past the window
+    # ramp past the window
     late = f"pwl(0 1.0 {REST_STOP * 1.001} 1.0 {REST_STOP * 2} 1.1)"
     figures, output = run_deck(tmp_path, "rest.sp", stand_in(GOOD, {("vo", 2): late}))
     assert float(figures["drift_mv"]) < 0.2, output[-2000:]

@@ -16,7 +16,7 @@ def change(base, **changes):
     return merged
 
 
-# each case must be refused with a meepa error
+# refused cases
 REFUSED = {
     "divider_unit_below_kit": ("divider", change(DIVIDER, unit="1.99", dummy="0")),
     "divider_unit_above_kit": ("divider", change(DIVIDER, unit="30.01")),
@@ -59,7 +59,7 @@ REFUSED = {
     "biascap_unknown_key": ("biascap", change(BIASCAP, nx="2")),
 }
 
-# each case must draw
+# drawn cases
 DRAWN = {
     "divider_pixel_sizes": ("divider", DIVIDER),
     "biascap_group_sizes": ("biascap", BIASCAP),

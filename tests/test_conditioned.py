@@ -21,7 +21,6 @@ HEADER = "* tt iph=10p\n.temp 27\n.param vdd=3.3\n.param cpd=1e-13\n.param iph=1
 
 
 def group_netlist(pixels=range(8), capacitor=True, wire="0.0336463"):
-    """Stand-in for the extracted group, holding the nets that the rest deck probes."""
     lines = ["* stand-in for photoreceptor_group", f".subckt photoreceptor_group {PINS}"]
     for pixel in pixels:
         lines.append(f"Rw{pixel} xpixel{pixel}_vfb xpixel{pixel}_vfb__a_{pixel} {wire}")
@@ -51,7 +50,7 @@ def no_figure(result, reason):
     assert reason in result.stderr, output
 
 
-# values
+# SPICE values
 
 @pytest.mark.parametrize("text, value", [
     ("1m", Decimal("0.001")),
@@ -249,7 +248,7 @@ def test_bad_arguments_fail(argv, reason):
         bench.arguments(argv)
 
 
-# compiled models and the model mode
+# compiled models and modes
 
 def test_osdi_arguments_are_taken_out():
     rest, libraries = bench.osdi_libraries(["model_step", "--osdi", "benches/model_step.sp", "--post", "model"])

@@ -63,7 +63,6 @@ def run_datasheet(run, tmp_path, pending=None, extra=()):
 
 
 def tables(text):
-    """Every list-table of a page, as rows of cells."""
     found, rows = [], None
     for line in text.splitlines():
         if line.startswith(".. list-table::"):
@@ -146,7 +145,7 @@ def test_table_and_values_that_disagree_are_refused(tmp_path):
     assert not output.exists()
 
 
-# rows
+# datasheet rows
 
 @pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
 def test_least_and_greatest_with_their_corners(tmp_path, order):
@@ -243,7 +242,6 @@ def test_figure_against_the_report_fixture(tmp_path):
     assert "verdict PASS" in output.read_text()
 
 
-# runs after the sign-off in make test, and fails where there is no run
 @pytest.mark.after_signoff
 def test_figures_against_the_last_run(tmp_path):
     assert (RUN / "report.json").is_file(), f"no sign-off run in {RUN}"

@@ -248,7 +248,7 @@ def test_tau_p_at_85_c_against_a_hand_calculation():
     assert float(tcl_value("puts [study::tau_p 85]")) == pytest.approx(308.63e-6, rel=1e-4)
 
 
-# inputs
+# input files
 
 def test_well_size_reads_the_layout_file(tmp_path):
     (tmp_path / "well.spice").write_text("* element n-well size\n.param element_well_w=24.1u element_well_l=3.975u\n")

@@ -9,10 +9,10 @@ from tests.tcl_script import Script
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "studies" / "element_variants.tcl"
 CASES = ROOT / "tests" / "cases"
-# the study table as it read when these figures were taken, kept apart from the regenerated doc
+# a fixed copy of the study table, apart from the regenerated doc
 STUDY = ROOT / "tests" / "cases" / "element_variants_study.rst"
 
-# today's element at tt and 85 C, as the study's tables give it
+# drawn element reference
 PAIR = "[dict create name pair_l10 devices {{0.3 10} {0.3 10}} last_node node1 last_device {0.3 10}]"
 PAIR_REFERENCE = "{vfb 0.3573 rise 2.39e-3 conductance 4.45e-12}"
 REFERENCE = "{vfb 0.6 rise 1e-3 conductance 1e-12}"
@@ -94,7 +94,7 @@ def test_a_missing_log_fails(tmp_path):
     assert "is missing" in result["status"]
 
 
-# figures of doc/element_study.rst
+# element study figures
 
 def test_reference_reads_the_study_tables():
     output = tcl_value(f"set reference [variants::reference {STUDY}]\n"
@@ -131,7 +131,7 @@ def test_reference_refuses_a_garbled_study_table(tmp_path, change):
     assert "CASE-ERROR" in tcl_error(f"variants::reference {tmp_path}/study.rst")
 
 
-# decks run by ngspice on stand-ins
+# ngspice decks on stand-ins
 
 def run_stand_in(tmp_path, netlist, last_node="node1", case="tt 27"):
     return tcl_dict(
@@ -278,7 +278,7 @@ def test_estimated_pair_matches_a_drawn_pair(tmp_path):
     assert real[1:] == pytest.approx([44.1, 3.975, 44.1, 3.975], abs=0.005)
 
 
-# findings
+# study findings
 
 def fake_results(feedback_rises, expansion):
     variant = "[dict create name {name} devices {devices} width {width} height 4.51 rows 2 drawn 1]"

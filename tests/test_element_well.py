@@ -7,7 +7,7 @@ from conftest import ROOT, run_magic
 TOLERANCE = 0.005 + 1e-9
 PARAM = re.compile(r"^\.param element_well_w=(\d+(?:\.\d+)?)u element_well_l=(\d+(?:\.\d+)?)u$")
 
-# (case, Tcl that draws the cell and writes the file, cell, file)
+# case, Tcl, cell, written file
 DRAWN = [
     ("element_pixel", f"set root [pwd]; source {ROOT}/layout/cells/element_pixel.tcl",
      "element_pixel", "build/benches/element_well.spice"),
@@ -17,7 +17,7 @@ DRAWN = [
      "well_b", "well_b.spice"),
 ]
 
-# (case, dict given to the writer, fragment of the meepa error); None marks a size that is written
+# writer cases
 WRITER = [
     ("ptap_ring", "[meepa::row ptap_row {kind nmos w 2 l 2}]", "has no n-well box"),
     ("empty", "{cell e well {}}", "has no n-well box"),
@@ -100,6 +100,8 @@ def writer():
     return results
 
 
+# drawn wells
+
 @pytest.mark.parametrize("case", [case for case, _, _, _ in DRAWN])
 def test_written_size_is_the_drawn_well(drawn, case):
     files, measured = drawn
@@ -110,6 +112,8 @@ def test_written_size_is_the_drawn_well(drawn, case):
     assert abs(w - (x2 - x1)) <= TOLERANCE, f"{case}: written w {w} um, Magic measures {x2 - x1} um"
     assert abs(l - (y2 - y1)) <= TOLERANCE, f"{case}: written l {l} um, Magic measures {y2 - y1} um"
 
+
+# writer refusals
 
 @pytest.mark.parametrize("case,given,expected", WRITER, ids=[case for case, _, _ in WRITER])
 def test_writer_refuses_an_empty_well(writer, case, given, expected):

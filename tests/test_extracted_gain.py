@@ -104,7 +104,7 @@ def feedback_parasitic(pixel, fraction):
     return capacitor(f"f{pixel}", f"xpixel{pixel}_vfb__a_{pixel}_t1", f"vo{pixel}__label{pixel}xt0", total - CF)
 
 
-# figures
+# gain figures
 
 def test_drawn_divider_has_no_error(tmp_path):
     found = figures(run_bench(tmp_path, group_netlist()))
@@ -269,7 +269,7 @@ def test_ninth_pixel_fails(tmp_path):
     no_figure(run_bench(tmp_path, group_netlist(pixels=range(9))), "xpixel8_vfb")
 
 
-# kit
+# kit models
 
 @pytest.mark.parametrize("head, reason", [
     (".temp 27\n", "0 capacitor sections"),
@@ -314,7 +314,7 @@ def test_unreadable_core_card_fails(tmp_path, card, reason):
     no_figure(run_bench(tmp_path, group_netlist(), kit=kit), reason)
 
 
-# expressions
+# kit expressions
 
 @pytest.mark.parametrize("text, value", [
     ("0.9*1.5E-15", 1.35e-15),

@@ -33,7 +33,7 @@ def numbers(text):
     return [float(value) for value in re.findall(r"-?\d+\.\d+", text)]
 
 
-# generator
+# case generator
 
 # the cases are GDS, which is never committed, so the tests write them first
 @pytest.fixture(scope="module", autouse=True)
@@ -53,7 +53,7 @@ def test_generator_is_repeatable(tmp_path):
         assert (tmp_path / "first" / name).read_bytes() == (tmp_path / "second" / name).read_bytes(), name
 
 
-# LU.b
+# latch-up LU.b
 
 @pytest.mark.parametrize("name, status, worst", [("lu_inside", 0, 19.9), ("lu_past", 1, 20.1)])
 def test_latchup_limit(name, status, worst):

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 A, M, ACL, KAPPA, RO = 100.0, 47.0, 9.0, 0.8, 1.0
 STATIC = second_order.Parameters(A=A, m=M, Acl=ACL, kappa=KAPPA, Ro=RO)
 
-# hand numbers of the reference set
+# reference set figures
 PLATEAU = 16.2 / 0.73
 THERMAL_27 = 0.0258649
 TAU_P = 120e-15 * THERMAL_27 / 1e-9
@@ -43,7 +43,7 @@ def reference_pixel(**changes):
     return values
 
 
-# third order: node equations and matrix
+# third-order equations and matrix
 
 def test_matrix_rows_are_equations_7_to_9():
     p = third_order.reference(2.5)
@@ -122,7 +122,7 @@ def test_mirror_gain_enters_the_plateau():
     assert third_order.plateau(p) == pytest.approx(9 * 1.78 / 0.73)
 
 
-# recorded disagreements with the case study
+# disagreements with the case study
 
 def test_equation_10_as_printed_has_a_right_half_plane_pole():
     printed = np.linalg.eigvals(printed_matrix(3.0))
@@ -194,7 +194,7 @@ def test_equations_14_and_15_as_printed_flip_signs():
     assert second_order.transfer(STATIC, 0.0) > 0
 
 
-# second order
+# second-order model
 
 def test_static_gain_tau_and_q_by_hand():
     assert second_order.dc_gain(STATIC) == pytest.approx(900 / 91.25)
@@ -222,7 +222,7 @@ def test_critical_ratios_give_q_of_one_half():
         assert first == pytest.approx(second, rel=1e-4)
 
 
-# fourth order
+# fourth-order model
 
 def test_fourth_order_rows_are_equations_19_to_22():
     p = fourth_order.Parameters(A=A, m=M, Ro=0.3, Rb=2.0, Ra=0.5, Rf=4.0, ga=0.01, kappa1=KAPPA,
@@ -253,7 +253,7 @@ def test_fourth_order_reduces_to_third_order_without_the_element():
 
 
 def test_fourth_order_approaches_third_order_as_the_conductance_falls():
-    # adaptation pole by hand: -ga (1 + A kappa^2) / (Ra + Rf + Ra A kappa^2) = -ga 65 / 3.65
+    # adaptation pole: -ga (1 + A kappa^2) / (Ra + Rf + Ra A kappa^2) = -ga 65 / 3.65
     third = third_order.reference(3.0)
     gaps = []
     for ga in (1e-3, 1e-5, 1e-7):

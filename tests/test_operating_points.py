@@ -48,14 +48,13 @@ def log_values(text, tmp_path, case=CASE_TT):
 
 
 def row_table(body):
-    """Rows from a Tcl command that returns a list of row dicts, as dicts of strings."""
     columns = tcl_value("puts [points::columns]").split()
     lines = tcl_value(f"foreach row [{body}] {{puts [join [lmap column {{{' '.join(columns)}}} "
                       f"{{dict get $row $column}}] |]}}").splitlines()
     return [dict(zip(columns, line.split("|"))) for line in lines]
 
 
-# corners
+# limits file corners
 
 def test_corners_of_the_limits_file():
     lines = tcl_value(f"foreach corner [points::corners {ROOT}/signoff/photoreceptor.limits.toml] "
@@ -128,7 +127,7 @@ def test_missing_inputs_stop_the_script(tmp_path):
     assert "photoreceptor_group.spice is missing" in output
 
 
-# the log of one run
+# log of one run
 
 def test_case_rows_of_the_saved_log(tmp_path):
     rows = row_table(case_rows(LOG.read_text(), tmp_path))
@@ -252,7 +251,7 @@ def single_device_deck():
     for kind in "np":
         lines += [f"let {kind}_current = {CURRENT[kind]}", f"print {kind}_current"]
 
-    # drain current with one terminal moved either way
+    # drain current per terminal step
     for kind, bias in (("n", NMOS), ("p", PMOS)):
         for terminal, step in STEPS.items():
             for name, sign in (("up", 1), ("down", -1)):

@@ -28,7 +28,6 @@ PINS = ("pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb col 
 
 
 def probed_netlist():
-    """Stand-in for the extracted group that holds every net the rest deck probes."""
     lines = [".subckt photoreceptor_group " + PINS]
     for pixel in range(8):
         lines.append(f"Rw{pixel} xpixel{pixel}_vfb xpixel{pixel}_vfb__a_{pixel} 0.0336463")
@@ -38,7 +37,7 @@ def probed_netlist():
     return "\n".join(lines) + "\n"
 
 
-# shuffle
+# card shuffle
 
 def test_shuffle_keeps_every_card():
     shuffled = order_test.shuffle_cards(NETLIST)
@@ -70,7 +69,7 @@ def test_unbalanced_subcircuit_fails(text):
         order_test.shuffle_cards(text)
 
 
-# spread
+# figure spread
 
 @pytest.mark.parametrize("values", [[0.10, 0.104], [0.104, 0.10]])
 def test_absolute_spread_in_both_orders(values):
@@ -94,7 +93,7 @@ def test_bad_spread_fails(values, kind):
         order_test.spread(values, kind)
 
 
-# tolerances
+# figure tolerances
 
 def test_tolerances_are_a_share_of_the_limits():
     allowed = order_test.tolerances()
@@ -118,7 +117,7 @@ def test_stand_in_tolerances():
     assert allowed["overshoot"] == ("absolute", pytest.approx(0.002))
 
 
-# judge
+# judging figures
 
 POINTS = [("rest", "ss_cold", {"iph": "10p"}), ("step", "ff_hot", {"iph": "10p", "contrast": "1.5"})]
 ALLOWED = {"drift_mv": ("absolute", 0.026), "overshoot": ("absolute", 0.004)}
@@ -176,7 +175,7 @@ def test_missing_figure_is_an_error(monkeypatch, tmp_path):
         corner_runs.run_point(tmp_path, probed_netlist(), "rest", corners["tt"], {"iph": "10p"}, "gmin=1e-15")
 
 
-# inputs
+# bad inputs
 
 def test_missing_netlist_fails(tmp_path, capsys):
     status = order_test.main(["--netlist", f"a={tmp_path / 'none.spice'}", "--out", str(tmp_path / "out")])
@@ -223,7 +222,7 @@ def test_tenfold_floors_reach_the_netlist():
     assert "r=100000" in text
 
 
-# header
+# corner header
 
 def test_header_matches_the_one_signoff_wrote():
     corners = corner_runs.read_corners()

@@ -20,6 +20,8 @@ def counts(lines):
     return PROCEDURES.dict(f"dict remove [extracted::raise_wires {{{text}}}] text")
 
 
+# wire resistors
+
 def test_a_wire_just_under_one_ohm_is_raised():
     assert raised(["R1 a b 0.999"]) == ["R1 a b 1"]
 
@@ -56,6 +58,8 @@ def test_a_resistor_with_more_fields_fails():
     output = PROCEDURES.error("extracted::raise_wires {R1 a b 0.5 tc1=0.01}")
     assert "cannot read the resistor card" in output
 
+
+# pre-layout flag
 
 def post_layout(lines):
     text = "\n".join(lines)

@@ -1,4 +1,3 @@
-"""Benches of the primitives on stand-in cells of ideal elements, whose answers are known by hand."""
 import math
 import os
 import pathlib
@@ -22,8 +21,7 @@ def run_deck(tmp_path, deck, cells, params=None, sizes=True):
     """Run a copy of the deck on the stand-in cells; return ({name: [values]}, output).
 
     sizes is True for the include that benches/sizes.tcl writes, False for none, or the
-    text of another include. params come after the deck's own, as the sign-off writes a
-    row's values.
+    text of another include.
     """
     work = tmp_path / "benches"
     work.mkdir(exist_ok=True)
@@ -46,7 +44,7 @@ def run_deck(tmp_path, deck, cells, params=None, sizes=True):
     return figures, output
 
 
-# mirror
+# mirror bench
 
 def mirror(gain, diode="1e8", top="vdd"):
     """A mirror_pixel whose output is gain times the input current, and flat in its drain voltage.
@@ -87,7 +85,7 @@ def test_mirror_output_is_held_at_the_input_level(tmp_path):
     assert figures["ratio"] == [pytest.approx(1, abs=1e-6)], output[-2000:]
 
 
-# (case, input resistor, node above it): each puts the input just past a bound or just inside
+# input level cases
 INPUT_LEVELS = [
     ("below_ground", "3.31e9", "vdd", False),
     ("above_ground", "3.29e9", "vdd", True),
@@ -134,16 +132,15 @@ def test_mirror_ratio_at_the_ends_of_its_range_prints_figures(tmp_path, ratio):
 
 
 def test_mirror_with_no_operating_point_prints_no_figure(tmp_path):
-    # the input has no DC path, so nothing can carry iin
+    # input without DC path
     cells = ".subckt mirror_pixel in out vdd\nCdiode vdd in 1p\nRout vdd out 1meg\n.ends\n"
     figures, output = run_deck(tmp_path, "mirror.sp", cells, {"iin": "1n"})
     assert figures == {}, output[-2000:]
 
 
-# divider
+# divider bench
 
 def divider(small, large, common_to_ground=0.0):
-    """A divider_pixel of ideal capacitors, in fF."""
     lines = [".subckt divider_pixel common small large",
              f"Csmall common small {small}f",
              f"Clarge common large {large}f"]
@@ -159,7 +156,7 @@ def test_drawn_divider_reads_its_drawn_ratio(tmp_path):
 
 
 def test_divider_counts_the_top_plates_load_to_ground(tmp_path):
-    # 30 fF on the top plates: 288 / (288 + 672 + 30)
+    # 30 fF top-plate parasitic
     figures, output = run_deck(tmp_path, "divider.sp", divider(288, 672, 30))
     assert figures["ratio"] == [pytest.approx(288 / 990, rel=1e-5)], output[-2000:]
     assert figures["ratio_error"] == [pytest.approx(1 - 288 / 990 / 0.3, rel=1e-4)], output[-2000:]
@@ -201,7 +198,7 @@ def test_divider_of_one_side_prints_no_figure(tmp_path, small, large):
     assert figures == {}, output[-2000:]
 
 
-# element
+# element bench
 
 def element_polynomial(linear, square, cube):
     """An element whose current from a to b is linear V + square V^2 + cube V^3, with V from a to b.

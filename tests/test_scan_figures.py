@@ -46,7 +46,6 @@ def sample_time(pixel):
 
 
 def col_trace(finals, tau=TAU, steps=None):
-    """Times and col of a scan that settles exponentially onto each final value in turn."""
     time = []
     col = []
     points = int(round((DWELL * (len(finals) + 2)) / STEP))
@@ -258,10 +257,10 @@ def test_change_before_the_scan_is_not_counted(tmp_path):
     assert figures_of(tmp_path)["vo_disturbance_mv"] == pytest.approx(0.2, rel=1e-3)
 
 
-# power
+# scanner power
 
 def test_power_counts_each_rising_line_once(tmp_path):
-    # by hand: nine clock edges of 100 fF and nine rises of 50 fF (eight selects and the park
+    # nine clock edges of 100 fF and nine rises of 50 fF (eight selects and the park
     # line) at 3.3 V over the ten dwells of the scan, 1.47 uW
     write_run(tmp_path)
     by_hand = (9 * 100e-15 + 9 * 50e-15) * 3.3 * 3.3 / (10 * DWELL)

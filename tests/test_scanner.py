@@ -10,7 +10,7 @@ TESTBENCH = ROOT / "rtl" / "scanner_tb.v"
 SHIFT = "token <= {token[6:0], 1'b0};"
 PARK = "assign park_n = |token;"
 
-# each fault is (text in rtl/scanner.v, its replacement)
+# faults as (text, replacement)
 FAULTS = {
     "skips_stage_3": (SHIFT, "token <= token[2] ? 8'b0001_0000 : {token[6:0], 1'b0};"),
     "start_keeps_token": ("token <= 8'b1;", "token <= {token[6:0], 1'b1};"),

@@ -15,7 +15,7 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
-# the deck's clock, loads and register allowance
+# deck clock and loads
 PERIOD = 100e-9
 FIRST_EDGE = 250e-9
 LOAD = 50e-15
@@ -45,12 +45,11 @@ def model_root(tmp_path_factory):
 
 
 def run_cosim(folder, model_root, change=None):
-    """Run a copy of the cosimulation deck and return its figures, waveforms and output."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert SPICEINIT.is_file(), f"{SPICEINIT} is missing"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-    # the sign-off makes the same substitution
+    # signoff's $ROOT substitution
     include = (BENCHES / "scanner.spice").read_text().replace("$ROOT", str(model_root))
     (folder / "scanner.spice").write_text(include)
     deck = (BENCHES / "scanner_cosim.sp").read_text()
@@ -68,7 +67,6 @@ def run_cosim(folder, model_root, change=None):
 
 
 def crossings(level):
-    """Indices of the falling and the rising crossings of half the supply."""
     falls = np.flatnonzero((level[:-1] >= HIGH / 2) & (level[1:] < HIGH / 2))
     rises = np.flatnonzero((level[:-1] < HIGH / 2) & (level[1:] >= HIGH / 2))
     return falls, rises
@@ -81,13 +79,13 @@ def scan_problems(data):
     time, selects, park = data[:, 0], data[:, 4:12], data[:, 12]
     problems = []
 
-    # levels
+    # select levels
     for stage in range(8):
         low, high = selects[:, stage].min(), selects[:, stage].max()
         if low > 0.05 or abs(high - HIGH) > 0.05:
             problems.append(f"sel_n{stage} swings from {low:.3f} V to {high:.3f} V")
 
-    # one falling and one rising crossing of every select, in order
+    # select crossings in order
     for stage in range(8):
         falls, rises = crossings(selects[:, stage])
         if len(falls) != 1 or len(rises) != 1:
@@ -100,7 +98,7 @@ def scan_problems(data):
         if abs(rise - fall - PERIOD) > 1e-9:
             problems.append(f"sel_n{stage} is low for {(rise - fall) * 1e9:.2f} ns")
 
-    # park line, low but for the scan
+    # park line levels
     low, high = park.min(), park.max()
     if low > 0.05 or abs(high - HIGH) > 0.05:
         problems.append(f"park_n swings from {low:.3f} V to {high:.3f} V")
@@ -115,7 +113,7 @@ def scan_problems(data):
         if not last < fall < last + 5e-9:
             problems.append(f"park_n falls at {fall * 1e9:.2f} ns, not within 5 ns after {last * 1e9:.0f} ns")
 
-    # away from the edges, at most one select is low and the rest are at the rail
+    # one select low between edges
     settled = np.ones(len(time), dtype=bool)
     for edge in FIRST_EDGE + PERIOD * np.arange(-2, 12):
         settled &= ~((time > edge) & (time < edge + 6e-9))
@@ -133,7 +131,7 @@ def scan_problems(data):
     return problems
 
 
-# the library
+# cosim library
 
 def test_library_builds_without_native_code(tmp_path):
     library, log = build_library(tmp_path)
@@ -146,7 +144,7 @@ def test_library_builds_without_native_code(tmp_path):
     assert re.findall(r"VL_DATA\(\d+,(\w+),(\d+),(\d+)\)", outputs) == [("select", "7", "0"), ("park_n", "0", "0")]
 
 
-# the deck
+# cosim deck
 
 def test_selects_fall_in_order_at_3v3(tmp_path, model_root):
     figures, data, output = run_cosim(tmp_path / "run", model_root)
@@ -162,7 +160,7 @@ def test_selects_fall_in_order_at_3v3(tmp_path, model_root):
     assert parked == [int(stage == -1) for stage in sequence], output[-3000:]
     falls = [figures[f"fall_ns_{stage}"] for stage in range(8)]
     assert np.allclose(np.diff(falls), PERIOD * 1e9, atol=0.01)
-    # adc bridge 1 ns, d_cosim 1 ns, the dac ramp and the smoothing
+    # bridge, cosim and ramp delays
     assert 252 < falls[0] < 254
     assert 252 < figures["park_rise_ns"] < 254
     assert 252 + 8 * PERIOD * 1e9 < figures["park_fall_ns"] < 254 + 8 * PERIOD * 1e9
@@ -193,7 +191,7 @@ def test_supply_follows_the_load(tmp_path, model_root):
 
 
 def test_reset_during_a_scan_raises_every_select_and_parks(tmp_path, model_root):
-    # reset from 520 ns to 580 ns, with stage 2 selected
+    # reset mid-scan at stage 2
     change = lambda deck: re.sub(r"(?m)^Vreset .*$", "Vreset reset 0 pwl(0 3.3 150n 3.3 151n 0 520n 0 521n 3.3 "
                                  "580n 3.3 581n 0)", deck)
     _, data, output = run_cosim(tmp_path / "run", model_root, change)

@@ -91,7 +91,7 @@ def figures(gain=(0.25, 0.35), overshoot=0.1, spread=2.0, supply=25e-9):
                    spread={"tt": spread}, supply=supply, first_peak={("tt", 1e-9): 0.8})
 
 
-# each row just inside and just past its limit with its margin
+# each row around its margin
 @pytest.mark.parametrize("case,inside,outside", [
     ("gain", {"gain": (0.2201, 0.3)}, {"gain": (0.2199, 0.3)}),
     ("gain", {"gain": (0.3, 0.3799)}, {"gain": (0.3, 0.3801)}),
@@ -215,8 +215,8 @@ def test_garbled_or_short_sizes_file_fails(text):
         sizing.read_sizes(text)
 
 
-# the model's plateau gain at tt and 1 nA against the ac bench on the extracted group, in
-# the sign-off run at the commit that resized the mirror (0.2597 V per e-fold)
+# the model's plateau gain at tt and 1 nA against the 0.2597 V per e-fold that the ac bench
+# reads on the extracted group of the drawn sizes
 def test_model_gain_agrees_with_the_ac_bench():
     _, _, model = drawn_model("tt", 1e-9)
     assert model.plateau_gain == pytest.approx(0.2597, rel=0.03)

@@ -17,10 +17,10 @@ COLUMNS = "name waveform iph tau_p step_time contrast"
 SIMILARITY = ["10p", "100p", "1n", "10n"]
 CURRENTS = {"10p": 1e-11, "100p": 1e-10, "1n": 1e-9, "10n": 1e-8}
 
-# tau_p of the stand-in runs at 1 nA, 100 fF and 27 C
+# stand-in tau_p
 TAU = 1e-13 * THERMAL_VOLTAGE / 1e-9
 
-# 10 to 90 % of a first-order step, in time constants
+# first-order rise time
 LN9 = math.log(9)
 
 
@@ -92,14 +92,14 @@ def test_second_order_step_reads_its_overshoot(tmp_path, overshoot):
 
 
 def test_response_with_a_slow_tail_reads_no_overshoot(tmp_path):
-    # most of the step in 2 tau_p, the rest with 30 tau_p, as the bias catches up
+    # slow tail of the bias
     figures = step_run(tmp_path, lambda x: 0.8 * first_order(x, 2) + 0.2 * first_order(x, 30))
     assert figures["overshoot"] < 0.01
     assert figures["first_peak"] == 1.0
 
 
 def test_adaptation_inside_the_window_reads_as_overshoot(tmp_path):
-    # the output loses 10 % of the step by 60 tau_p, well before the settled value
+    # early droop of 10 %
     figures = step_run(tmp_path, lambda x: first_order(x, 2) - 0.1 * first_order(x, 5) * (x / 50).clip(0, 1))
     assert figures["overshoot"] > 0.05
 
@@ -114,7 +114,7 @@ def test_step_down_reads_like_the_inverted_step_up(tmp_path, shape):
     down_folder.mkdir()
     swing = 0.1
     up = step_run(up_folder, shape, contrast=1.5, swing=swing)
-    # a step down by 1 / 1.5 that falls by the same swing has the same step gain
+    # step down, same swing
     down = step_run(down_folder, shape, contrast=1 / 1.5, swing=swing)
     for name in ("overshoot", "first_peak", "rise_time_tau", "step_gain"):
         assert down[name] == pytest.approx(up[name], rel=1e-4, abs=1e-6), name
@@ -180,7 +180,7 @@ def test_spread_near_the_limit(tmp_path, largest):
     assert figures["risetime_spread"] == pytest.approx(largest / 2.0, rel=2e-3)
 
 
-# inputs that must give no figure
+# inputs giving no figure
 
 def garble_waveform(folder, change):
     path = folder / "step_vo0.txt"
@@ -354,7 +354,7 @@ def test_similarity_with_one_waveform_empty_gives_no_figure(similarity_folder, n
     no_figure(similarity_folder, "similarity")
 
 
-# the decks on a stand-in group
+# decks on a stand-in group
 
 def copy_deck(tmp_path, deck):
     (tmp_path / "benches").mkdir(exist_ok=True)

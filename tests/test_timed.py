@@ -8,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TIMED = ROOT / ".ci" / "timed"
 
-# a Python loop that spends this much CPU time in its own process
+# CPU-burning loop
 BURN = "import time\nt = time.process_time()\nwhile time.process_time() - t < {seconds}: pass\n"
 
 
@@ -21,8 +21,10 @@ def timed(tmp_path, *command):
     return result, rows
 
 
+# wall and CPU time
+
 def test_cpu_of_a_busy_command(tmp_path):
-    # by hand: 0.6 s of CPU in one process, so wall and CPU both at least 0.6 s
+    # 0.6 s of CPU in one process, so wall and CPU both at least 0.6 s
     result, rows = timed(tmp_path, "burn", sys.executable, "-c", BURN.format(seconds=0.6))
     assert result.returncode == 0, result.stderr
     [(name, wall, cpu, user, system, status)] = rows
@@ -48,6 +50,8 @@ def test_children_of_the_command_are_counted(tmp_path):
     assert result.returncode == 0, result.stderr
     assert float(rows[0][2]) >= 0.8
 
+
+# exit status and errors
 
 @pytest.mark.parametrize("status", [1, 3])
 def test_exit_status_is_the_command_s(tmp_path, status):

@@ -1,14 +1,8 @@
-"""Parameter checks of the transistor primitives: meepa::guard_ring, mirror, row, element.
-
-One Magic session a procedure runs all of its cases, each under catch, and prints one
-line a case; the tests below read those lines.  A bad case must fail with a meepa error
-that names what was wrong; a good case must draw.
-"""
 import re
 
 import pytest
 
-# (case id, Tcl call, expected): expected is "ok", or a fragment of the meepa error
+# expected ok or error fragment
 RING = "{x1 0 y1 0 x2 10 y2 10 kind ptap net vss"
 CASES = {
     "guard_ring": [
@@ -121,7 +115,6 @@ def test_parameter_case(magic, procedure, case, expected):
 
 
 def test_pixel_mirror_is_compact(magic):
-    """The pixel's mirror stays within the plan's 45 x 18 um, origin at the lower left."""
     _, _, found = _results(magic, "mirror")
     status, text = found["good_pixel"]
     assert status == "OK", text

@@ -89,14 +89,14 @@ def run_model(folder, library, iph, contrast=None, cpd=1e-13, length=112.0, over
     return figures, comparison.figures_of(data[:, 0], data[:, 1], record)
 
 
-# compilation
+# model compilation
 
 def test_model_compiles_with_openvaf(tmp_path):
     library = compile_model(tmp_path)
     assert library.stat().st_size > 0
 
 
-# the model against its parameters
+# model against its parameters
 
 @pytest.mark.parametrize("name", ["10p", "1n", "10n"])
 def test_operating_point_is_the_pixel_level(tmp_path, library, name):
@@ -199,7 +199,7 @@ def test_rise_time_follows_the_photodiode_capacitance(tmp_path, library):
     assert rise_time == pytest.approx(GROUP_RISE_TIME_TAU_AT_0P2_PF, rel=0.1)
 
 
-# comparison of the two step figures
+# step figure comparison
 
 @pytest.mark.parametrize("pairs, largest", [
     ([(1.05, 1.0), (0.92, 1.0)], 0.08),
@@ -341,7 +341,7 @@ def test_unset_run_folder_gives_no_figure(tmp_path):
     assert result.returncode != 0 and not FIGURE.search(result.stdout)
 
 
-# the deck on a stand-in group
+# deck on a stand-in group
 
 def test_deck_steps_the_group_and_the_model_together(tmp_path, library):
     (tmp_path / "benches").mkdir()
@@ -350,7 +350,7 @@ def test_deck_steps_the_group_and_the_model_together(tmp_path, library):
     assert output.count("op_check passed") == 3, output[-3000:]
     for name in CURRENTS:
         assert float(figures[f"model_output_{name}"]) == pytest.approx(PARAMETERS[f"vo_{name}"], abs=1e-5)
-        # the stand-in's 1.0 V and its 0.1 V at every photocurrent
+        # stand-in level everywhere
         assert float(figures[f"output_{name}"]) == pytest.approx(1.1, abs=1e-6)
 
     code, post, post_output = run_comparison(tmp_path / "benches")

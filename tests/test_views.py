@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 0 -80 0 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 0 80 0 0 {name=l5 lab=vss}
 """
 
-# the testbench deselects every pixel and ties col to vss
+# testbench select and col nets
 TESTBENCH_NETS = {"col": "vss", **{f"sel_n{pixel}": "vdd" for pixel in range(8)}}
 
-# the pins that each damaged symbol swaps, and the one that it renames
+# swapped pins and renamed pin
 DAMAGE = {
     "photoreceptor_pixel": (("pd", "vb"), "vb"),
     "photoreceptor_group": (("pd3", "pd4"), "vdd"),
@@ -119,6 +119,8 @@ def damaged(text, swap, rename):
     return swapped, text.replace(old, f"{{name={rename}_renamed ")
 
 
+# symbols and instances
+
 @pytest.mark.parametrize("cell", sorted(DAMAGE))
 def test_symbol_pins_follow_subcircuit(cell, tmp_path):
     text = (VIEWS / f"{cell}.sym").read_text()
@@ -128,7 +130,7 @@ def test_symbol_pins_follow_subcircuit(cell, tmp_path):
     assert "type=subcircuit" in text
     assert f"format=\"@name {' '.join('@@' + port for port in ports)} @symname\"" in text
 
-    # every pin name drawn on the symbol lies nearest its own pin
+    # pin names nearest their pins
     for label, x, y in symbol_texts(text):
         if label in ports:
             nearest = min(pins, key=lambda pin: math.hypot(pin[1] - x, pin[2] - y))
@@ -163,6 +165,8 @@ def test_damaged_symbol_is_caught(cell, damage, tmp_path):
     text = netlist(schematic_for(cell, library), library, tmp_path)
     assert instance_nets(text, cell) != ports
 
+
+# testbench inputs
 
 def test_testbench_drives_every_input(tmp_path):
     text = netlist(VIEWS / "photoreceptor_group_tb.sch", VIEWS, tmp_path)

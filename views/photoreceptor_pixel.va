@@ -1,6 +1,3 @@
-// behavioural model of photoreceptor_pixel under the uniform light of its group, at tt,
-// 27 C and 3.3 V; the validity limits are in the reference manual, Behavioural model
-
 `include "disciplines.vams"
 
 // col and sel_n are ports alone, because the model holds no read-out
@@ -17,10 +14,9 @@ module photoreceptor_pixel(pd, vo, vb, col, sel_n, vdd, vss);
 
     parameter real reference = 1e-9 from (0:inf);
 
-    // the benches and rows named below are those of signoff run signoff/photoreceptor.toml
-    // in the run that the project overview quotes
+    // values from signoff/photoreceptor.toml
 
-    // operating point at tt: vo0 and pd0 of the step bench
+    // tt operating point, step bench
     parameter real vo_10p = 0.652279;
     parameter real vo_100p = 0.834797;
     parameter real vo_1n = 1.01466;
@@ -30,7 +26,7 @@ module photoreceptor_pixel(pd, vo, vb, col, sel_n, vdd, vss);
     parameter real pd_1n = 0.4716;
     parameter real pd_10n = 0.55856;
 
-    // plateau gain in V per e-fold: row gain at tt
+    // plateau gain in V per e-fold
     parameter real gain_10p = 0.264248 from (0:inf);
     parameter real gain_100p = 0.258812 from (0:inf);
     parameter real gain_1n = 0.25749 from (0:inf);
@@ -38,8 +34,8 @@ module photoreceptor_pixel(pd, vo, vb, col, sel_n, vdd, vss);
 
     // share of the gain in the fast loop and the charges that set the fast and bias time
     // constants (charge over photocurrent), fitted by studies/pixel_model_fit.py to the
-    // waveforms of the step bench at tt, up and down; 10 pA keeps the values of
-    // 100 pA, whose waveforms carry no solver rounding on vfb
+    // waveforms of the step bench at tt, up and down. 10 pA takes the values of 100 pA,
+    // because the waveforms at 10 pA carry the solver's rounding on vfb.
     parameter real fast_share_10p = 0.516869 from (0:1);
     parameter real fast_share_100p = 0.516869 from (0:1);
     parameter real fast_share_1n = 0.448212 from (0:1);
@@ -58,8 +54,7 @@ module photoreceptor_pixel(pd, vo, vb, col, sel_n, vdd, vss);
     // of 3.76 fS, the two element devices in series at the operating point of tt and 1 nA
     parameter real adaptation_time = 81 from (0:inf);
 
-    // diode M4 on vb: vdd - vb at 1 nA and its slope from 10 pA to 10 nA, at the
-    // operating point of the step bench at tt
+    // diode M4 on vb: vdd - vb at 1 nA and its slope from 10 pA to 10 nA, step bench at tt
     parameter real bias_drop = 0.51769 from (0:inf);
     parameter real bias_slope = 0.0408599 from (0:inf);
 
@@ -67,7 +62,7 @@ module photoreceptor_pixel(pd, vo, vb, col, sel_n, vdd, vss);
     // at 1 nA, less the photocurrent
     parameter real amplifier_ratio = 28.18 from [0:inf);
 
-    // smallest photocurrent that the states follow
+    // least followed photocurrent
     parameter real least_current = 1e-15 from (0:inf);
 
     real iph, fast_current, bias_current, gain, fast_gain, level;
@@ -107,14 +102,14 @@ module photoreceptor_pixel(pd, vo, vb, col, sel_n, vdd, vss);
     endfunction
 
     analog begin
-        // photocurrent drawn from pd, kept smoothly above least_current
+        // photocurrent above least_current
         iph = 0.5 * (I(photo) + sqrt(I(photo) * I(photo) + 4 * least_current * least_current));
 
         fast_current = reference * bounded_exp(V(fast));
         bias_current = reference * bounded_exp(V(bias));
 
-        // log-domain stages, each with a time constant of its charge over its own current;
-        // the charges follow the adapted level, so they hold still during a step as in the fit
+        // log-domain stages, each with a time constant of its charge over its own current.
+        // The charges follow the adapted level, so they hold still during a step as in the fit.
         I(fast) <+ ddt(V(fast));
         I(fast) <+ -(iph - fast_current)
             / lookup(V(adapted), fast_charge_10p, fast_charge_100p, fast_charge_1n, fast_charge_10n, 0);
@@ -124,7 +119,7 @@ module photoreceptor_pixel(pd, vo, vb, col, sel_n, vdd, vss);
         I(adapted) <+ ddt(V(adapted));
         I(adapted) <+ -(V(bias) - V(adapted)) / adaptation_time;
 
-        // output
+        // output voltage
         gain = lookup(V(adapted), gain_10p, gain_100p, gain_1n, gain_10n, 0);
         fast_gain = gain * lookup(V(adapted), fast_share_10p, fast_share_100p, fast_share_1n, fast_share_10n, 0);
         level = lookup(V(adapted), vo_10p, vo_100p, vo_1n, vo_10n, 1);
@@ -134,7 +129,7 @@ module photoreceptor_pixel(pd, vo, vb, col, sel_n, vdd, vss);
         // slowly for the photodiode's capacitance to draw a current that the states see
         V(photo) <+ V(vb, vss) - lookup(V(adapted), pd_10p, pd_100p, pd_1n, pd_10n, 1);
 
-        // diode M4 feeds vb, and the amplifier draws its share from the supply
+        // bias diode and supply
         I(diode) <+ reference * bounded_exp((V(diode) - bias_drop) / bias_slope);
         I(vdd, vss) <+ amplifier_ratio * bias_current;
     end

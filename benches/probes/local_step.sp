@@ -1,7 +1,6 @@
 probe of one pixel stepped under a steady surround, on the schematic at tt and 27 C
 
-* run by hand from this folder with the kit's .spiceinit beside it and PDK=ihp-sg13g2:
-* ngspice -b local_step.sp
+* run outside signoff, so the kit's .spiceinit must be in this folder and PDK=ihp-sg13g2 set
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -14,10 +13,10 @@ probe of one pixel stepped under a steady surround, on the schematic at tt and 2
 .param tau={cpd * 0.025852 / iph}
 
 Vsupply vdd 0 {vdd}
-* every select is off with its sel_n on vdd, and col is tied to ground, which loads no pixel
+* group with every select off
 Xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vo0 vo1 vo2 vo3 vo4 vo5 vo6 vo7 vb 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 photoreceptor_group
 
-* pixel 0 steps at 10 tau_p, the others stay at others times its photocurrent
+* pixel 0 steps, surround steady
 Iph0 pd0 0 pwl(0 {iph} {10 * tau} {iph} {10 * tau + 1e-3 * tau} {contrast * iph})
 Iph1 pd1 0 {others * iph}
 Iph2 pd2 0 {others * iph}
@@ -35,7 +34,7 @@ Cpd5 pd5 0 {cpd}
 Cpd6 pd6 0 {cpd}
 Cpd7 pd7 0 {cpd}
 
-* dc paths and well diodes of the testbenches
+* dc paths and well diodes
 .include ../dc_path.spice
 .include ../well_diodes.spice
 

@@ -1,7 +1,6 @@
 meepa::new_cell photoreceptor_column
 
-# the load at the left, its vdd line and col_bias port left of it, the park select and
-# follower above the load, then the group
+# load, park select and follower
 set supply_x 0.5
 set load_x 1.9
 meepa::place_cell photoreceptor_column column_load load $load_x 6.0
@@ -16,14 +15,14 @@ proc center {box} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# the group's rails, from its ports
+# group rails
 set rail {}
 foreach net {vss vb vdd col} {
     lassign [meepa::port_box group $net] - y1 - y2
     dict set rail $net [meepa::snap [expr {($y1 + $y2) / 2.0}]]
 }
 
-# load and park select drains to the col rail
+# drains to the col rail
 lassign [center [meepa::port_box load d]] drain_x drain_y
 lassign [center [meepa::port_box park_select d]] park_drain_x park_drain_y
 set drop_x [expr {$group_x - 1.0}]
@@ -35,7 +34,7 @@ meepa::wire metal3 $drop_x $park_drain_y $drop_x [dict get $rail col]
 meepa::via_stack 1 3 $drop_x [dict get $rail col]
 meepa::wire metal1 $drop_x [dict get $rail col] [expr {$group_x + 0.5}] [dict get $rail col] 0.6
 
-# park follower source to the park select source, on Metal3 left of the cells
+# park follower to park select
 lassign [center [meepa::port_box park_follower s]] source_x follower_source_y
 lassign [center [meepa::port_box park_select s]] - select_source_y
 set link_x [expr {$load_x - 0.6}]
@@ -45,7 +44,7 @@ foreach y [list $follower_source_y $select_source_y] {
 }
 meepa::wire metal3 $link_x $select_source_y $link_x $follower_source_y
 
-# park follower drain up to the vss rail, which runs on from the group's edge
+# park follower drain to vss
 lassign [center [meepa::port_box park_follower d]] - park_vss_y
 lassign [meepa::port_box park_follower d] - - park_right
 set vss_x [expr {$park_right + 0.6}]
@@ -55,7 +54,7 @@ meepa::wire metal3 $vss_x $park_vss_y $vss_x [dict get $rail vss]
 meepa::via 2 $vss_x [dict get $rail vss]
 meepa::wire metal2 $vss_x [dict get $rail vss] [expr {$group_x + 0.5}] [dict get $rail vss] 0.6
 
-# load source and ring up to the vdd rail
+# load and ring to vdd
 lassign [meepa::port_box load vdd] x1 y1 x2 y2
 set ring_y [expr {($y1 + $y2) / 2.0}]
 meepa::rect metal1 [expr {$supply_x - 0.15}] $y1 [expr {$x1 + 0.5}] $y2
@@ -63,7 +62,7 @@ meepa::via_stack 1 3 $supply_x $ring_y
 lassign [center [meepa::port_box load s]] source_x source_y
 meepa::wire metal2 $source_x $source_y $supply_x $source_y 0.2
 meepa::via 2 $supply_x $source_y
-# the park cells' rings on the same line
+# park rings
 foreach instname {park_select park_follower} {
     lassign [meepa::port_box $instname vdd] x1 y1 x2 y2
     meepa::rect metal1 [expr {$supply_x - 0.15}] $y1 [expr {$x1 + 0.5}] $y2
@@ -73,7 +72,7 @@ meepa::wire metal3 $supply_x $ring_y $supply_x [dict get $rail vdd]
 meepa::via 2 $supply_x [dict get $rail vdd]
 meepa::wire metal2 $supply_x [dict get $rail vdd] [expr {$group_x + 0.5}] [dict get $rail vdd] 0.6
 
-# ports: the group's own, and col_bias on a stub left of the load's gate
+# port labels
 set boxes {}
 for {set pixel 0} {$pixel < $sizes::group_pixels} {incr pixel} {
     foreach net {pd vo sel_n} {
@@ -96,7 +95,7 @@ foreach {instname name} {park_follower col_park park_select park_n} {
     meepa::label_port $name metal2 [expr {$load_x - 0.7}] [expr {$gate_y - 0.15}] [expr {$load_x + 0.3}] [expr {$gate_y + 0.15}]
 }
 
-# fixed outline: the pixels' height, from the left edge to the group's right end
+# fixed outline
 lassign [meepa::bbox group] - - group_right
 load photoreceptor_pixel
 lassign [property FIXED_BBOX] - - - pixel_height

@@ -1,6 +1,6 @@
 meepa::new_cell photoreceptor_group
 
-# eight pixels side by side at their pitch, the shared bias capacitor at the right end
+# pixels at their pitch
 set pixels $sizes::group_pixels
 meepa::place_cell photoreceptor_group photoreceptor_pixel pixel0 0 0
 lassign [meepa::bbox pixel0] - - pitch
@@ -8,7 +8,7 @@ for {set pixel 1} {$pixel < $pixels} {incr pixel} {
     meepa::place_cell photoreceptor_group photoreceptor_pixel pixel$pixel [expr {$pixel * $pitch}] 0
 }
 
-# the rails' heights, from the ports of the first pixel
+# rail heights
 set rail {}
 foreach net {vss vb vdd col} {
     lassign [meepa::port_box pixel0 $net] - y1 - y2
@@ -18,14 +18,13 @@ set bias_x [expr {$pixels * $pitch + 0.8}]
 meepa::place_cell photoreceptor_group biascap_group bias $bias_x 0
 lassign [meepa::bbox bias] bias_left bias_bottom bias_right bias_top
 
-# vb and vdd on to the bias capacitor
+# vb and vdd rails
 set rails_end [expr {$bias_right - 0.15}]
 foreach net {vb vdd} {
     meepa::wire metal2 [expr {$pixels * $pitch - 0.5}] [dict get $rail $net] $rails_end [dict get $rail $net] 0.6
 }
 
-# the capacitor's Metal4 ports at its bottom edge, taken up on Metal3 to their rails
-# (the capacitor draws nothing below Metal4); vb is on the top plate
+# the capacitor draws nothing below Metal4, so its Metal4 ports are taken up on Metal3 to the rails
 proc bias_port {port net x} {
     global rail
     lassign [meepa::port_box bias $port] x1 y1 x2 y2
@@ -40,8 +39,7 @@ bias_port top vb [expr {($x1 + $x2) / 2.0}]
 lassign [meepa::port_box bias bottom] x1 - x2
 bias_port bottom vdd [expr {($x1 + $x2) / 2.0}]
 
-# ports: each pixel's pd and vo on its bottom bus lines and its sel_n, the shared nets on
-# the rails
+# port labels
 set boxes {}
 for {set pixel 0} {$pixel < $pixels} {incr pixel} {
     foreach net {pd vo sel_n} {
@@ -51,7 +49,7 @@ for {set pixel 0} {$pixel < $pixels} {incr pixel} {
 dict for {name box} $boxes {
     meepa::label_port $name metal2 {*}$box
 }
-# col is on Metal1, under the pixels' vss plate
+# col on Metal1
 foreach {net y} $rail {
     set layer [expr {$net eq "col" ? "metal1" : "metal2"}]
     meepa::label_port $net $layer 0.15 [expr {$y - 0.3}] 1.15 [expr {$y + 0.3}]

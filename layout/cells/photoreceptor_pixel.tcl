@@ -1,13 +1,11 @@
 meepa::new_cell photoreceptor_pixel
 
-# floorplan: transistors stacked under the divider, tracks in two channels, and
-# the outline from the capacitors' sizes
+# floorplan positions
 set cells_x 4.3
 set bus {vfb 0.5 vss 1.6 vo 2.2 pd 3.0}
 set column_rail 4.25
 set column_shield 3.55
 
-# the rails are on Metal2, but col runs on Metal1 under its vss plate
 proc rail_layer {net} {
     if {$net eq "col"} {return metal1}
     return metal2
@@ -18,7 +16,7 @@ proc center {box} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
-# horizontal Metal2 from a port stub at a cell edge to its track
+# port stub to its track
 proc to_track {instname port x} {
     lassign [center [meepa::port_box $instname $port]] px py
     meepa::wire metal2 $px $py $x $py 0.2
@@ -26,7 +24,7 @@ proc to_track {instname port x} {
     return $py
 }
 
-# the bottom side of a ring on Metal1, taken out to a track
+# ring to its track
 proc ring_to_track {instname port x} {
     lassign [meepa::port_box $instname $port] x1 y1 x2 y2
     meepa::rect metal1 [expr {$x - 0.15}] $y1 [expr {$x1 + 0.5}] $y2
@@ -35,6 +33,7 @@ proc ring_to_track {instname port x} {
     return $y
 }
 
+# primitive cells
 meepa::place_cell photoreceptor_pixel divider_pixel divider 0 0
 lassign [meepa::bbox divider] - - divider_right divider_top
 meepa::place_cell photoreceptor_pixel compensation_pixel compensation [expr {$divider_right + 0.8}] 0
@@ -46,6 +45,7 @@ meepa::place_cell photoreceptor_pixel row_m2 amplifier $cells_x 14.0
 meepa::place_cell photoreceptor_pixel row_select select $cells_x 9.3
 meepa::place_cell photoreceptor_pixel row_follower follower $cells_x 4.6
 
+# tracks, outline and rails
 set cells_right 0
 set cells_top 0
 foreach instname {mirror element feedback amplifier} {
@@ -60,7 +60,7 @@ set height [meepa::snap [expr {max($divider_top, $cells_top + 5.09)}]]
 set rail [dict create vss [expr {$height - 3.72}] vb [expr {$height - 2.52}] vdd [expr {$height - 1.32}] \
     col $column_rail]
 
-# every net: the y of each point where it meets its track
+# track reach per net
 set reach [dict create]
 dict lappend reach vb_left [to_track mirror in [dict get $track vb_left]]
 dict lappend reach vo [to_track mirror out [dict get $track vo]]
@@ -78,11 +78,11 @@ dict lappend reach vss [ring_to_track amplifier vss [dict get $track vss]]
 dict lappend reach vdd [ring_to_track select vdd [dict get $track vdd]]
 dict lappend reach vdd [ring_to_track follower vdd [dict get $track vdd]]
 
-# Metal4 ports of the capacitors, brought down to Metal3
-# a divider port at its outer edge is taken down away from the left tracks
+# capacitor ports down to Metal3
 proc capacitor_port {instname port {from_right ""}} {
     lassign [meepa::port_box $instname $port] x1 y1 x2 y2
     lassign [center [list $x1 $y1 $x2 $y2]] x y
+    # a divider port is taken down at its outer edge, away from the left tracks
     if {$from_right ne ""} {set x [expr {$x2 - $from_right}]}
     set x [meepa::snap $x]
     set y [meepa::snap $y]
@@ -96,7 +96,7 @@ lassign [capacitor_port divider large 0.5] large_x large_y
 lassign [capacitor_port compensation top] top_x top_y
 lassign [capacitor_port compensation bottom] bottom_x bottom_y
 
-# bottom bus lines on Metal2, joined to Metal3 at each end
+# bottom bus lines
 proc bus_line {y x1 x2} {
     meepa::wire metal2 $x1 $y $x2 $y
     meepa::via 2 $x1 $y
@@ -121,7 +121,7 @@ bus_line [dict get $bus pd] [dict get $track pd] $top_x
 meepa::wire metal3 $top_x $top_y $top_x [dict get $bus pd]
 dict lappend reach pd [dict get $bus pd]
 
-# read-out: a port taken sideways on Metal2 and down or up on Metal3 to a line at y
+# read-out drops
 proc drop {instname port x y} {
     lassign [center [meepa::port_box $instname $port]] px py
     meepa::wire metal2 $px $py $x $py 0.2
@@ -145,21 +145,16 @@ drop follower g [expr {$cells_x - 0.75}] [dict get $bus vo]
 lassign [meepa::port_box follower d] - - follower_right
 drop follower d [expr {$follower_right + 0.6}] [dict get $bus vss]
 set column_drop [expr {$follower_right + 1.4}]
-# the select's drain comes down to the col rail on Metal1, under the vss plate and cover
+# select drain to col
 lassign [center [meepa::port_box select d]] drain_x drain_y
 meepa::wire metal2 $drain_x $drain_y $column_drop $drain_y 0.2
 meepa::via 1 $column_drop $drain_y
 meepa::wire metal1 $column_drop $drain_y $column_drop $column_rail
 
-# col shields: the col rail is on Metal1 under a vss plate on Metal2, from edge to edge like
-# the rails, so that the Metal3 tracks of pd, vfb and vo cross a grounded plate and not the
-# rail; a vss line on Metal1 beside the rail, tied up to the plate, between the rail's
-# fringe and the pd bus; and a vss cover on Metal3 over the plate, under what lies over it
-# on vo (the divider's Metal4 fingers and the compensation capacitor's bottom plate).
-# Unshielded, the rail coupled 4.2 fF into each pd and 0.5 fF into each vo. With the rail on
-# Metal2 and only a vss line beside it, the tracks crossing it still coupled 0.078 fF into
-# each pd and 0.048 fF into each vfb, and the first select edge of a scan, which takes col
-# about 1.2 V down from vdd, moved every vo by up to 3.9 mV through the pixel's gain.
+# col shield: col runs on Metal1 under a vss plate on Metal2, with a vss line beside it and a
+# vss cover on Metal3 over the plate, so that the pd, vfb and vo tracks cross ground and not col.
+# A scan's first select edge takes col about 1.2 V down from vdd, and unshielded the rail
+# couples 4.2 fF into each pd.
 set plate_top [expr {$column_rail + 0.6}]
 meepa::rect metal2 0 [expr {$column_shield - 0.1}] $width $plate_top
 meepa::rect metal1 0 [expr {$column_shield - 0.1}] $width [expr {$column_shield + 0.1}]
@@ -180,17 +175,17 @@ foreach {left right} [list [expr {$cells_x - 0.2}] [expr {[dict get $track vo] -
     }
 }
 
-# a vss cover on Metal3 over the follower's and the select's straps, right of the source's
-# drop, under the divider's Metal4 fingers (col to vo 0.051 fF with it, 0.060 fF without)
+# vss cover over the follower and select straps, under the divider's Metal4 fingers
+# (col to vo 0.051 fF with it, 0.060 fF without)
 lassign [meepa::port_box select d] - - - select_top
 set cover_left $source_shield_right
 meepa::rect metal3 $cover_left $cover_bottom [expr {$column_drop - 0.5}] [meepa::snap $select_top]
 
-# sel_n, on a stub left of the select's gate
+# sel_n stub
 lassign [center [meepa::port_box select g]] gate_x gate_y
 meepa::wire metal2 $gate_x $gate_y [expr {$cells_x - 0.8}] $gate_y 0.2
 
-# rails from edge to edge, so that pixels placed side by side join them
+# rails edge to edge
 foreach {net y} $rail {
     meepa::rect [rail_layer $net] 0 [expr {$y - 0.3}] $width [expr {$y + 0.3}]
 }
@@ -202,13 +197,13 @@ foreach {name net} {vss vss vdd vdd vb_left vb vb_right vb} {
     meepa::via 2 [dict get $track $name] [dict get $rail $net]
 }
 
-# tracks on Metal3, from their lowest to their highest point
+# tracks on Metal3
 dict for {name points} $reach {
     set x [dict get $track $name]
     meepa::wire metal3 $x [tcl::mathfunc::min {*}$points] $x [tcl::mathfunc::max {*}$points]
 }
 
-# ports
+# port labels
 foreach {net y} $rail {
     meepa::label_port $net [rail_layer $net] 0.15 [expr {$y - 0.3}] 1.15 [expr {$y + 0.3}]
 }
@@ -216,6 +211,6 @@ meepa::label_port pd metal2 20.0 [expr {[dict get $bus pd] - 0.15}] 21.0 [expr {
 meepa::label_port vo metal2 20.0 [expr {[dict get $bus vo] - 0.15}] 21.0 [expr {[dict get $bus vo] + 0.15}]
 meepa::label_port sel_n metal2 [expr {$cells_x - 0.8}] [expr {$gate_y - 0.15}] [expr {$cells_x + 0.2}] [expr {$gate_y + 0.15}]
 
-# fixed outline, so that the group can place pixels at their pitch
+# fixed outline
 load photoreceptor_pixel
 property FIXED_BBOX "0 0 $width $height"

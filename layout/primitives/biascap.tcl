@@ -1,4 +1,3 @@
-# rows x columns of cap_cmim units on one top and one bottom net, drawn into the edit cell
 proc meepa::biascap {parameters} {
     set parameters [meepa::parameters biascap $parameters {} {unit rows columns}]
     set unit [meepa::require_mim_unit unit [dict get $parameters unit]]
@@ -24,7 +23,7 @@ proc meepa::biascap {parameters} {
     set cell [meepa::mim_cell $unit]
     load $parent
 
-    # units
+    # MIM units
     set centres {}
     set units {}
     for {set j 0} {$j < $rows} {incr j} {
@@ -37,7 +36,7 @@ proc meepa::biascap {parameters} {
         }
     }
 
-    # top plates on a TopMetal1 mesh, bottom plates joined by Metal5 tabs
+    # plate straps and tabs
     meepa::mim_straps $geometry $centres $units
     set half [expr {$plate / 2.0}]
     dict for {key value} $units {
@@ -51,12 +50,12 @@ proc meepa::biascap {parameters} {
         }
     }
 
-    # top plate exit below the first unit
+    # top plate exit
     set pad_top [meepa::mim_exit $top_left $floor]
     set square [expr {[lindex [dict get $centres 0,0] 1] - $top / 2.0}]
     meepa::rect metal6 $top_left $floor [expr {$top_left + 1.64}] $square
 
-    # bottom plate exit below the last unit of the first row, with Via4 kept clear of the MIM
+    # bottom plate exit
     set island_top $floor
     set island_bottom [expr {$floor - 0.86}]
     meepa::rect metal5 $tab_left $island_bottom $width $island_top
@@ -65,7 +64,7 @@ proc meepa::biascap {parameters} {
     }
     set pad_bottom [list $tab_left 0 $width [expr {$floor - 0.24}]]
 
-    # ports
+    # port labels
     meepa::label_port top metal4 {*}$pad_top
     meepa::label_port bottom metal4 {*}$pad_bottom
 

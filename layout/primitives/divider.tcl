@@ -2,7 +2,6 @@ namespace eval meepa {
     variable mim_cells {}
 }
 
-# unit side within the range of the kit's cap_cmim generator
 proc meepa::require_mim_unit {name value} {
     set kit [sg13g2::cap_cmim_defaults]
     set minimum [expr {max([dict get $kit wmin], [dict get $kit lmin])}]
@@ -15,7 +14,7 @@ proc meepa::require_mim_unit {name value} {
     return $value
 }
 
-# pitch and plate sizes of one cap_cmim unit in a dense array
+# dense array geometry
 proc meepa::mim_geometry {unit} {
     set plate [expr {$unit + 1.2}]
     set gap [expr {$plate > 10.0 ? 0.6 : 0.24}]
@@ -26,7 +25,7 @@ proc meepa::mim_geometry {unit} {
         pitch [expr {$plate + $gap}]]
 }
 
-# one generated cap_cmim cell per size and contact coverage, placed many times
+# one generated cell per size
 proc meepa::mim_cell {unit {coverage 100}} {
     variable mim_cells
     set key $unit/$coverage
@@ -37,7 +36,7 @@ proc meepa::mim_cell {unit {coverage 100}} {
     return [dict get $mim_cells $key]
 }
 
-# place a unit cell with its centre at (x, y) in the edit cell
+# unit centre at (x, y)
 proc meepa::mim_place {cell instname x y} {
     select clear
     box values 0 0 0 0
@@ -58,7 +57,7 @@ proc meepa::topvia_cut {x y} {
     meepa::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-# TopMetal1 straps between neighbouring units of one net; cells is a dict of "i,j" keys
+# TopMetal1 straps between units
 proc meepa::mim_straps {geometry centres cells {skip {}}} {
     set half [expr {[dict get $geometry top] / 2.0}]
     set width [expr {[dict get $geometry strap] / 2.0}]
@@ -78,8 +77,7 @@ proc meepa::mim_straps {geometry centres cells {skip {}}} {
     }
 }
 
-# top plate brought down below a plate edge: TopMetal1 strip, TopVia1 and Via4 on a
-# Metal5 island, and a Metal4 pad; returns the pad
+# top plate down to Metal4
 proc meepa::mim_exit {left edge} {
     set right [expr {$left + 1.64}]
     set middle [expr {$left + 0.82}]
@@ -98,12 +96,12 @@ proc meepa::mim_exit {left edge} {
     return $pad
 }
 
-# how far the exit reaches below the lowest plate edge
+# exit depth below the plates
 proc meepa::mim_exit_depth {} {
     return 1.18
 }
 
-# columns of the active array: the largest divisor of the count not above its root
+# columns of the active array
 proc meepa::divider_columns {count} {
     for {set columns [expr {int(sqrt($count))}]} {$columns > 1} {incr columns -1} {
         if {$count % $columns == 0} {
@@ -113,7 +111,7 @@ proc meepa::divider_columns {count} {
     return 1
 }
 
-# point-symmetric assignment of small and large units, row by row from the lower left
+# point-symmetric unit assignment
 proc meepa::centroid_pattern {columns rows small large} {
     set count [expr {$columns * $rows}]
     if {$small + $large != $count} {
@@ -137,7 +135,7 @@ proc meepa::centroid_pattern {columns rows small large} {
         }
     }
 
-    # mirror pairs with their squared distance from the array centre
+    # mirror pairs and radii
     set xc [expr {($columns - 1) / 2.0}]
     set yc [expr {($rows - 1) / 2.0}]
     set pairs {}
@@ -154,7 +152,7 @@ proc meepa::centroid_pattern {columns rows small large} {
         return $kinds
     }
 
-    # spread the minority: each pair as far as possible from those already taken
+    # spread the minority pairs
     set taken {}
     set points $chosen
     for {set step 0} {$step < $needed} {incr step} {
@@ -183,8 +181,8 @@ proc meepa::centroid_pattern {columns rows small large} {
         lappend points $best [expr {$count - 1 - $best}]
     }
 
-    # then swap pairs while that brings the minority's mean squared radius closer
-    # to the array's, so that a quadratic gradient cancels too
+    # swap pairs while the minority's mean squared radius moves toward the array's,
+    # so that a quadratic gradient cancels too
     set target [expr {$total / [llength $pairs]}]
     set radii {}
     foreach pair $pairs {
@@ -220,7 +218,7 @@ proc meepa::centroid_pattern {columns rows small large} {
     return $kinds
 }
 
-# common-centroid MIM divider drawn into the edit cell; returns its geometry
+# common-centroid MIM divider
 proc meepa::divider {parameters} {
     set parameters [meepa::parameters divider $parameters {dummy 1} {unit small large}]
     set unit [meepa::require_mim_unit unit [dict get $parameters unit]]
@@ -253,7 +251,7 @@ proc meepa::divider {parameters} {
     }
     load $parent
 
-    # grid of units, the dummy ring outermost
+    # unit grid with dummy ring
     set across [expr {$columns + 2 * $dummy}]
     set up [expr {$rows + 2 * $dummy}]
     set floor [meepa::mim_exit_depth]
@@ -277,7 +275,7 @@ proc meepa::divider {parameters} {
     set width [expr {($across - 1) * $pitch + $plate}]
     set height [expr {$floor + ($up - 1) * $pitch + $plate}]
 
-    # units
+    # MIM units
     dict for {key kind} $grid {
         lassign [split $key ,] i j
         lassign [dict get $centres $key] x y
@@ -288,7 +286,7 @@ proc meepa::divider {parameters} {
         meepa::mim_place $cell ${kind}_${i}_$j $x $y
     }
 
-    # top plates of the active units on one mesh
+    # active top plate mesh
     set active [dict filter $grid value {[sl]*}]
     meepa::mim_straps $geometry $centres $active
 
@@ -303,7 +301,7 @@ proc meepa::divider {parameters} {
     set active_bottom [expr {$y + ($dummy ? $pitch : 0.0) - $top / 2.0}]
     meepa::rect metal6 $left $floor [expr {$left + 1.64}] $active_bottom
 
-    # dummy top plates on an open ring, tied to their bottom plates along the lower row
+    # dummy plates tied together
     if {$dummy} {
         set ring [dict filter $grid value dummy]
         meepa::mim_straps $geometry $centres $ring [list [list $exit_column,0 [expr {$exit_column + 1}],0]]
@@ -317,7 +315,7 @@ proc meepa::divider {parameters} {
         }
     }
 
-    # bottom plates down to Metal4 fingers, small from a lower spine, large from an upper one
+    # bottom plate fingers and spines
     set low [dict create]
     set high [dict create]
     dict for {key kind} $grid {
@@ -348,7 +346,7 @@ proc meepa::divider {parameters} {
         meepa::rect metal4 [expr {$x - 0.15}] [expr {$spine_small - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.4}]
         set reach [expr {max($reach, $x + 0.15)}]
     }
-    # the last large finger runs down to its pad
+    # last large finger to pad
     dict set low $last [expr {$floor + 0.4}]
     set start $width
     dict for {i y} $low {
@@ -359,7 +357,7 @@ proc meepa::divider {parameters} {
     meepa::rect metal4 0 [expr {$spine_small - 0.15}] $reach [expr {$spine_small + 0.15}]
     meepa::rect metal4 $start [expr {$spine_large - 0.15}] $width [expr {$spine_large + 0.15}]
 
-    # ports
+    # port labels
     set side [expr {min(2.0, ($plate - 0.24) / 2.0)}]
     set pad_small [list 0 $floor $side [expr {$floor + 2.0}]]
     set pad_large [list [expr {$width - $side}] $floor $width [expr {$floor + 2.0}]]

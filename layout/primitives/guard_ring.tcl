@@ -1,9 +1,9 @@
 namespace eval meepa {
     # n-well enclosure of an n+ tap (NW.e1 inside ThickGateOx, NW.e outside)
     variable ring_well_enclosure {1 0.62 0 0.24}
-    # the kit's minimum tap width: a 0.16 um contact and 0.07 um of Activ either side
+    # a 0.16 um contact and 0.07 um of Activ either side
     variable ring_min_width 0.30
-    # the smallest inner opening (Act.e asks at least 0.15 um2 of enclosed area)
+    # Act.e asks at least 0.15 um2 of enclosed area
     variable ring_min_inner 0.5
 }
 
@@ -35,7 +35,7 @@ proc meepa::ring_parameters {given} {
     return $p
 }
 
-# shapes as {layer x1 y1 x2 y2}, and the ring's geometry
+# ring shapes and geometry
 proc meepa::ring_shapes {given} {
     set p [meepa::ring_parameters $given]
     dict with p {}
@@ -59,7 +59,7 @@ proc meepa::ring_shapes {given} {
     dict for {side box} $sides {
         lappend shapes [list $diff {*}$box] [list metal1 {*}$box]
     }
-    # one contact strip a side along the ring's centre line, kept 0.2 um off the corners
+    # contact strips
     set half [expr {$w / 2.0}]
     set cx1 [expr {$x1 - $half}]
     set cx2 [expr {$x2 + $half}]
@@ -82,7 +82,7 @@ proc meepa::ring_shapes {given} {
     return [list $shapes $geometry]
 }
 
-# paint a list of {layer x1 y1 x2 y2} into the edit cell, moved by (dx, dy), wells first
+# shapes in layer order
 proc meepa::paint_shapes {shapes {dx 0} {dy 0}} {
     set order {nwell hvpdiff hvndiff pdiff ndiff hvnsd hvpsd nsd psd hvpfet hvnfet pfet nfet poly
                hvpdc hvndc pdc ndc hvnsc hvpsc nsc psc pc metal1 metal2 via1}

@@ -6,7 +6,7 @@ namespace eval meepa {
     variable mos_lmax 50.0
 }
 
-# neighbouring units share a strip where their facing terminals are one net
+# units chained by shared strips
 proc meepa::chain {l units} {
     meepa::rules gate_to_diffusion_end gate_to_gate_over_contact gate_to_contact_centre diffusion_spacing strip_width
     set strips {}
@@ -25,7 +25,7 @@ proc meepa::chain {l units} {
             set pair [list [dict get $unit d] [dict get $unit s]]
             set x [expr {$x + $gate_to_gate_over_contact}]
         } else {
-            # a new island: close the last one, and face the next unit if it can share
+            # new island
             if {$right ne ""} {
                 set x [expr {$x + $gate_to_diffusion_end}]
                 lset islands end 1 $x
@@ -91,11 +91,11 @@ proc meepa::array {name spec} {
     return [meepa::paint_array $plan $shapes $ports $spans]
 }
 
-# a row's chain and its buses, y relative to the row's diffusion
+# row chain and buses
 proc meepa::array_row {w l order units} {
     meepa::rules bus_below_diffusion_top metal2_width metal2_pitch gate_via_bottom gate_via_top
     set chain [meepa::chain $l $units]
-    # the gate bus carries the one net of the row's working gates, unless a strip has it too
+    # gate bus and strip buses
     set gate_nets {}
     foreach gate [dict get $chain gates] {
         if {![dict get $gate dummy] && [dict get $gate net] ni $gate_nets} {lappend gate_nets [dict get $gate net]}
@@ -126,7 +126,7 @@ proc meepa::array_row {w l order units} {
     return [dict create chain $chain gate_bus $gate_bus buses $buses bus_nets $bus_nets]
 }
 
-# tie each gate whose net is that of a strip beside it; strips so tied reach the pads
+# gate ties to strips
 proc meepa::tie_gates {row} {
     set strips [dict get $row chain strips]
     set gates [dict get $row chain gates]
@@ -139,7 +139,7 @@ proc meepa::tie_gates {row} {
     set ties {}
     set i 0
     foreach gate $gates {
-        # a strip of the gate's net, best one with no gate of another net beyond it
+        # best strip for the tie
         set choice ""
         set best -1
         foreach side {left right} {
@@ -163,7 +163,7 @@ proc meepa::tie_gates {row} {
     return [dict merge $row [dict create ties $ties reach $reach]]
 }
 
-# the y extents of a row, relative to its diffusion: poly, metal1, metal2
+# row extents by layer
 proc meepa::row_extents {row w} {
     meepa::rules diffusion_past_contact via1_metal1_enclosure strip_min_height gate_poly_past_diffusion \
         gate_poly_top gate_pad_top gate_via_top
@@ -179,7 +179,7 @@ proc meepa::row_extents {row w} {
         m1 [list $metal1_low [expr {$w + $gate_pad_top}]] m2 [list $metal2_low [expr {$w + $gate_via_top}]]]
 }
 
-# stack the rows as close as poly and metal allow, and centre them on the longest
+# stack and centre rows
 proc meepa::place_rows {rows w} {
     meepa::rules gate_poly_top poly_spacing metal1_spacing metal2_spacing
     set poly_top [expr {$w + $gate_poly_top}]
@@ -204,7 +204,7 @@ proc meepa::place_rows {rows w} {
     return [list $placed $longest]
 }
 
-# Metal1 trunks on their exit side join the buses of a net in more than one row, but the ring's
+# trunks of multi-row nets
 proc meepa::array_trunks {rows longest ring_net exits} {
     meepa::rules trunk_width trunk_spacing trunk_pitch
     set bus_rows {}
@@ -235,8 +235,8 @@ proc meepa::array_trunks {rows longest ring_net exits} {
     return [dict create rows $bus_rows left [dict get $sides left] right [dict get $sides right] x $positions]
 }
 
-# the ring's inner box: 0.5 um from the devices for thick-oxide taps (pSD.i1/j1 and
-# implant spacing), 0.6 um for thin-oxide ones, so that ThickGateOx ends between
+# inner ring box: 0.5 um from the devices for thick-oxide taps (pSD.i1/j1 and implant
+# spacing) and 0.6 um for thin-oxide ones, so that ThickGateOx ends between
 proc meepa::array_ring {plan} {
     meepa::rules device_to_ring trunk_width trunk_spacing gate_poly_past_diffusion gate_poly_top \
         poly_to_ring metal1_to_ring metal2_to_ring
@@ -277,7 +277,7 @@ proc meepa::array_ring {plan} {
     return $geometry
 }
 
-# diffusion islands and contact strips, with a via where a strip meets its bus
+# islands and contact strips
 proc meepa::draw_strips {plan r} {
     meepa::rules contact_size diffusion_past_contact via1_size via1_metal1_enclosure strip_min_height gate_pad_top
     set w [dict get $plan w]
@@ -324,7 +324,7 @@ proc meepa::draw_strips {plan r} {
     return [list $shapes $points]
 }
 
-# gates: channel, end cap, straps of neighbouring gates of one net, contacts, pads
+# gates, contacts and pads
 proc meepa::draw_gates {plan r points} {
     meepa::rules gate_poly_past_diffusion gate_poly_top poly_to_diffusion poly_past_contact contact_size \
         poly_contact_to_diffusion poly_contact_top gate_pad_bottom gate_pad_top gate_via_bottom gate_via_top via1_size
@@ -345,7 +345,7 @@ proc meepa::draw_gates {plan r points} {
         lappend shapes [list [dict get $plan layers gate] $gate_left $y0 $gate_right [expr {$y0 + $w}]]
         lappend shapes [list poly $gate_left [expr {$y0 - $gate_poly_past_diffusion}] $gate_right $y0]
         lappend shapes [list poly $gate_left [expr {$y0 + $w}] $gate_right [expr {$y0 + $poly_top}]]
-        # the pad, drawn over the run of this gate and the next ones of its net
+        # join gates of one net
         set next [lindex $gates [expr {$i + 1}]]
         set joined [expr {$i + 1 < $count && ![dict get $gate dummy] && ![dict get $next dummy]
                           && [dict get $next net] eq [dict get $gate net]}]
@@ -356,7 +356,7 @@ proc meepa::draw_gates {plan r points} {
         }
         lassign [meepa::gate_pad $row $i] pad_left pad_right
 
-        # the poly contact lies on the gate and under the pad, inside both
+        # poly contact
         set contact_left [expr {max($gate_left, $pad_left) + $poly_past_contact}]
         set contact_right [expr {min($gate_right, $pad_right) - $poly_past_contact}]
         if {$contact_right - $contact_left < $contact_size - 1e-9} {
@@ -382,8 +382,7 @@ proc meepa::draw_gates {plan r points} {
     return [list $shapes $points]
 }
 
-# the x extent of a gate's pad: over the strip it is tied to and over strips of its net
-# that reach up beside it, and clear of a strip beside it that reaches up for another net
+# gate pad extent
 proc meepa::gate_pad {row i} {
     meepa::rules pad_inset_beside_strip pad_min_length
     set x0 [dict get $row x]
@@ -416,7 +415,7 @@ proc meepa::gate_pad {row i} {
         }
     }
 
-    # a pad under 0.09 um2 (M1.d) grows over the strips below it that stay low, which
+    # a pad under 0.09 um2 (M1.d) grows over the strips beside it that stay low, which
     # leaves every pad of a gate 0.43 um long or more as it was
     set short [expr {$pad_min_length - ($pad_right - $pad_left)}]
     set sides [expr {[dict get $free left] + [dict get $free right]}]
@@ -428,7 +427,7 @@ proc meepa::gate_pad {row i} {
     return [list $pad_left $pad_right]
 }
 
-# a row's buses, on to the ring, the trunks and, for one row of a port net, the edge
+# row buses
 proc meepa::draw_buses {plan r points ports spans} {
     meepa::rules via1_size bus_past_via port_length
     set rows [dict get $plan rows]
@@ -465,7 +464,7 @@ proc meepa::draw_buses {plan r points ports spans} {
             lappend shapes [list via1 [expr {$x - $via_half}] $bottom [expr {$x + $via_half}] $top]
             dict lappend spans $net $bottom $top
         }
-        # one bus of a port net, in the middle row or the nearest to it, goes on to the edge
+        # port exit nearest the middle
         if {[dict exists $exits $net] && $net ne $ring_net && ![dict exists $ports $net]} {
             set nearest [lindex [lsort -command [list meepa::nearest $middle] [dict get $trunks rows $net]] 0]
             if {$nearest == $r} {
@@ -483,7 +482,7 @@ proc meepa::draw_buses {plan r points ports spans} {
     return [list $shapes $ports $spans]
 }
 
-# trunks and the ring's port, then the cell painted with its lower-left corner at the origin
+# trunks, ports and paint
 proc meepa::paint_array {plan shapes ports spans} {
     meepa::rules trunk_width via1_metal_endcap
     set name [dict get $plan name]
@@ -496,7 +495,7 @@ proc meepa::paint_array {plan shapes ports spans} {
         lappend shapes [list metal1 [expr {$x - $trunk_width / 2.0}] [expr {$low - $via1_metal_endcap}] \
             [expr {$x + $trunk_width / 2.0}] [expr {$high + $via1_metal_endcap}]]
     }
-    # the ring's net is a port on the ring's bottom side
+    # ring port on bottom side
     set ring_net [dict get $spec ring net]
     if {$ring_net in [dict get $spec ports]} {
         set width [dict get $ring width]
@@ -558,8 +557,7 @@ proc meepa::dummies {net count} {
     return $units
 }
 
-# the width of a mirror row of n working units, roughly, in um: the chain, and about 3.2 um
-# for the ring and its clearances
+# rough row width in um, with 3.18 um for the ring and its clearances
 proc meepa::mirror_row_length {l n dummies} {
     meepa::rules gate_to_gate_over_contact strip_width
     return [expr {($n + 2 * $dummies) * ($l + $gate_to_gate_over_contact) + $strip_width + 3.18}]
@@ -574,7 +572,7 @@ proc meepa::mirror {name given} {
     set l [dict get $p l]
     set rows [dict get $p rows]
     if {$rows eq "auto"} {
-        # the fewest rows, odd so that the input sits in the middle one, that keep it 40 um wide
+        # the fewest rows under 40 um wide, odd so that the input sits in the middle one
         set rows 1
         while {$rows < $total && [meepa::mirror_row_length $l [expr {($total + $rows - 1) / $rows}] $dummies] > 40.0} {
             incr rows [expr {$rows + 2 <= $total ? 2 : 1}]
@@ -584,7 +582,7 @@ proc meepa::mirror {name given} {
     set supply [expr {[dict get $p kind] eq "pmos" ? "vdd" : "vss"}]
     set ring [expr {[dict get $p kind] eq "pmos" ? "ntap" : "ptap"}]
 
-    # share the outputs out; the middle row takes one fewer and the input, in its middle
+    # outputs shared over rows
     set middle [expr {$rows / 2}]
     set counts {}
     for {set r 0} {$r < $rows} {incr r} {lappend counts 0}
@@ -592,7 +590,6 @@ proc meepa::mirror {name given} {
         set r [expr {$i % $rows}]
         lset counts $r [expr {[lindex $counts $r] + 1}]
     }
-    # the middle row's count includes the input
     set layout {}
     for {set r 0} {$r < $rows} {incr r} {
         set n [lindex $counts $r]

@@ -1,16 +1,15 @@
 namespace eval meepa {}
 
-# coordinates are microns throughout, snapped to the 5 nm grid
+# 5 nm grid
 proc meepa::snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
-# the grid point at or above a value, give or take a rounding error
 proc meepa::snap_up {value} {
     return [expr {ceil($value * 200.0 - 1e-6) / 200.0}]
 }
 
-# layout rules of the transistor arrays, in um
+# transistor array rules
 namespace eval meepa {
     # contacts and diffusion
     variable contact_size 0.16
@@ -22,7 +21,7 @@ namespace eval meepa {
     # a strip 0.30 um wide needs this height for 0.09 um2 of Metal1 (M1.d)
     variable strip_min_height 0.32
 
-    # poly
+    # poly and gates
     variable gate_poly_past_diffusion 0.18
     variable poly_to_diffusion 0.07
     variable poly_spacing 0.18
@@ -45,13 +44,13 @@ namespace eval meepa {
     variable bus_below_diffusion_top 0.08
     variable port_length 0.4
 
-    # ring clearances, by thick oxide
+    # ring clearances by thick oxide
     variable device_to_ring {1 0.5 0 0.6}
     variable poly_to_ring 0.25
     variable metal1_to_ring 0.2
     variable metal2_to_ring 0.1
 
-    # derived, each snapped, since a sum such as 0.2 + 0.21 misses 0.41 by a rounding error
+    # derived values, each snapped because a sum such as 0.2 + 0.21 misses 0.41 by a rounding error
     variable gate_to_diffusion_end \
         [meepa::snap [expr {$gate_to_diffusion_contact + $contact_size + $diffusion_past_contact}]]
     variable gate_to_gate_over_contact [meepa::snap [expr {2 * $gate_to_diffusion_contact + $contact_size}]]
@@ -65,12 +64,11 @@ namespace eval meepa {
     variable metal2_pitch [meepa::snap [expr {$metal2_width + $metal2_spacing}]]
     variable trunk_pitch [meepa::snap [expr {$trunk_width + $trunk_spacing}]]
     variable bus_past_via [meepa::snap [expr {$via1_size / 2.0 + $via1_metal_endcap}]]
-    # a gate's pad keeps the Metal1 spacing to a strip beside it that reaches up for another net
     variable pad_inset_beside_strip \
         [meepa::snap [expr {$metal1_spacing + $strip_width / 2.0 - $gate_to_contact_centre}]]
 }
 
-# link the named rule values into the calling procedure
+# rule values into the caller
 proc meepa::rules {args} {
     foreach name $args {
         uplevel 1 [list upvar #0 ::meepa::$name $name]
@@ -97,7 +95,6 @@ proc meepa::require_integer {name value {minimum ""} {maximum ""}} {
     return [meepa::require_number $name $value $minimum $maximum]
 }
 
-# take a parameter dictionary, fill defaults, refuse unknown and missing keys
 proc meepa::parameters {procname given defaults required} {
     if {[catch {dict size $given}]} {
         error "meepa: $procname parameters are not a key-value list: '$given'"
@@ -125,7 +122,6 @@ proc meepa::clear {layer x1 y1 x2 y2} {
     erase $layer
 }
 
-# start an empty cell and make it the edit cell
 proc meepa::new_cell {name} {
     if {[cellname list exists $name] ne "0"} {
         error "meepa: cell $name is drawn twice in one session"
@@ -136,7 +132,7 @@ proc meepa::new_cell {name} {
     return $name
 }
 
-# place a kit device generator cell with its origin at (x, y)
+# device origin at (x, y)
 proc meepa::place_device {parent device instname x y parameters {orientation 0}} {
     set defaults [sg13g2::${device}_defaults]
     set generated [magic::gencell_makecell sg13g2::$device {*}[dict merge $defaults $parameters]]
@@ -157,7 +153,6 @@ proc meepa::bbox {instname} {
     return $values
 }
 
-# label a piece of metal in the edit cell as a port
 proc meepa::label_port {name layer x1 y1 x2 y2 {class ""} {use ""}} {
     meepa::rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -166,7 +161,6 @@ proc meepa::label_port {name layer x1 y1 x2 y2 {class ""} {use ""}} {
     if {$use ne ""} {port use $use}
 }
 
-# a straight wire of the given width between two points on one axis
 proc meepa::wire {layer x1 y1 x2 y2 {width 0.3}} {
     set half [expr {$width / 2.0}]
     if {$x1 != $x2 && $y1 != $y2} {
@@ -176,7 +170,7 @@ proc meepa::wire {layer x1 y1 x2 y2 {width 0.3}} {
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# one cut between metal N and metal N+1, with landing pads on both
+# one cut with landing pads
 proc meepa::via {level x y} {
     set cuts {1 via1 2 via2 3 via3 4 via4}
     if {![dict exists $cuts $level]} {
@@ -187,7 +181,6 @@ proc meepa::via {level x y} {
     meepa::rect [dict get $cuts $level] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# a stack of cuts from metal LOW up to metal HIGH at one point
 proc meepa::via_stack {low high x y} {
     for {set level $low} {$level < $high} {incr level} {
         meepa::via $level $x $y
@@ -198,7 +191,7 @@ proc meepa::via_stack {low high x y} {
     }
 }
 
-# place a project cell with its lower-left corner at (x, y)
+# lower-left corner at (x, y)
 proc meepa::place_cell {parent cell instname x y {orientation 0}} {
     load $parent
     select clear
@@ -213,7 +206,7 @@ proc meepa::place_cell {parent cell instname x y {orientation 0}} {
     return $instname
 }
 
-# the box of a port label of a placed instance, in parent coordinates
+# port box in parent coordinates
 proc meepa::port_box {instname label} {
     select clear
     box values 0 0 0 0
@@ -227,7 +220,6 @@ proc meepa::port_box {instname label} {
     return $found
 }
 
-# the top cell's box, which a generator must draw from the origin
 proc meepa::top_bbox {procname} {
     select top cell
     set bbox [box values]

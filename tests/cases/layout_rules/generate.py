@@ -1,12 +1,3 @@
-"""Write the GDS cases of tests/test_layout_rules.py.
-
-Usage: python tests/cases/layout_rules/generate.py [DIR]
-
-Each case is one cell named as its file, drawn in microns from boxes and polygons on the
-layer numbers of the PDK's KLayout layer properties. The files are written without
-timestamps, so that a second run writes the same bytes.
-"""
-
 import os
 import pathlib
 import sys
@@ -23,7 +14,7 @@ CUT_PITCH = 0.36
 
 
 def cuts(x1, y1, x2, y2, skip=None):
-    # a row of cuts along the longer side of a strip, none over the skipped span
+    # cuts along the longer side
     shapes = []
     horizontal = x2 - x1 >= y2 - y1
     start, end = (x1, x2) if horizontal else (y1, y2)
@@ -41,7 +32,7 @@ def cuts(x1, y1, x2, y2, skip=None):
 
 
 def tap(x1, y1, x2, y2, kind="ptap", skip=None):
-    # one straight piece of tap under Metal1, split where skip leaves it out
+    # straight tap under Metal1
     shapes = [("Metal1.drawing", (x1, y1, x2, y2))]
     horizontal = x2 - x1 >= y2 - y1
     pieces = [(x1, y1, x2, y2)]
@@ -58,8 +49,8 @@ def tap(x1, y1, x2, y2, kind="ptap", skip=None):
 
 
 def ring(x1, y1, x2, y2, kind="ptap", width=0.4, gap=None, bare_side=None):
-    # a ring around the inner box; gap leaves tap and cuts out of the right side over a
-    # span of y, and bare_side keeps the tap of that side but drops its cuts
+    # gap leaves tap and cuts out of the right side over a span of y, and bare_side keeps
+    # the tap of that side but drops its cuts
     shapes = []
     sides = {
         "bottom": (x1 - width, y1 - width, x2 + width, y1),
@@ -95,7 +86,7 @@ def nplus(x1, y1, x2, y2):
 
 
 def spaced(layer, width, run, space, neighbour=0.2, x=0.0):
-    # a line of the given width and a narrower neighbour beside it over the same run
+    # wide line and narrow neighbour
     return [(layer, (x, 0, x + width, run)),
             (layer, (x + width + space, 0, x + width + space + neighbour, run))]
 
@@ -114,7 +105,7 @@ def cases():
     m1_near = spaced("Metal1.drawing", 0.4, 2.0, 0.25)
     m1_far = spaced("Metal1.drawing", 0.4, 2.0, 0.30)
     return {
-        # LU.b
+        # latch-up LU.b
         "lu_inside": tie(0, 0, 1, 1) + nplus(2, 0, 20.9, 1),
         "lu_past": tie(0, 0, 1, 1) + nplus(2, 0, 21.1, 1),
         "lu_diagonal": tie(0, 0, 1, 1) + nplus(4, 5, 13, 16),
@@ -148,7 +139,7 @@ def cases():
         "ring_bare": nmos(0, 0) + ring(-1, -1, 3, 2, bare_side="right"),
         "ring_none": nmos(0, 0) + tie(-5, 0, -4, 1) + [("Metal1.drawing", (-5, 0, -4, 1))] + cuts(-5, 0, -4, 1),
 
-        # files that the check must refuse
+        # refused files
         "no_metal1": [shape for shape in closed_rings() if shape[0] != "Metal1.drawing"],
         "blank": [],
     }
@@ -177,7 +168,7 @@ def main(argv):
     for name, shapes in cases().items():
         write_cell(directory / f"{name}.gds", name, shapes, layer_map)
 
-    # a cell whose name is not that of its file, an empty file, and a cut-off one
+    # misnamed, empty and cut-off files
     write_cell(directory / "wrong_name.gds", "other", nmos(0, 0), layer_map)
     (directory / "empty.gds").write_bytes(b"")
     whole = (directory / "ring_closed.gds").read_bytes()
