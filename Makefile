@@ -21,7 +21,7 @@ all: layouts netlists benches lef osdi cosim
 	signoff run signoff/photoreceptor.toml
 	$(MAKE) --no-print-directory datasheet
 
-layouts: $(CELLS:%=build/mag/%.mag)
+layouts: $(CELLS:%=build/mag/%.mag) build/layout/sizes.tcl
 gds: $(CELLS:%=build/gds/%.gds)
 lef: $(BLOCKS:%=build/lef/%.lef)
 netlists: $(CELLS:%=build/netlist/%.spice)
@@ -85,9 +85,14 @@ build/netlist/%.spice: netlist/cells/%.tcl $(NETLIST_SOURCES)
 build/benches/sizes.spice: benches/sizes.tcl design/sizes.tcl
 	tclsh benches/sizes.tcl $@
 
-# the layout run of element_pixel writes this file before it saves the cell, so the file
-# is touched to stay newer than the cell
-build/benches/element_well.spice: build/mag/element_pixel.mag
+# the sizes that the studies and documents read, measured on the drawn cells. The same run
+# writes the element's well for the testbenches, so that file is only touched to stay newer.
+build/layout/sizes.tcl: build/mag/element_pixel.mag build/mag/photoreceptor_pixel.mag \
+		build/mag/photoreceptor_group.mag layout/sizes.tcl $(wildcard layout/primitives/*.tcl)
+	@mkdir -p build/layout
+	$(MAGIC) layout/sizes.tcl > build/sizes.layout.log 2>&1 || (tail -20 build/sizes.layout.log; exit 1)
+
+build/benches/element_well.spice: build/layout/sizes.tcl
 	@test -f $@ || { echo "$@ is missing, remove $< and build it again"; exit 1; }
 	@touch $@
 

@@ -4,6 +4,10 @@
 .csparam check_iph={iph}
 .csparam check_ratio={mirror_ratio}
 
+* bounds of every pixel's vo, which the read-out's staircase spans as well
+.param vo_lowest=0.2 vo_highest=3.1
+.csparam check_vo_lowest={vo_lowest} check_vo_highest={vo_highest}
+
 * photocurrent of the whole group, which a deck that lights its pixels unequally sets again
 * after this file
 .param group_iph={8 * iph}
@@ -32,7 +36,7 @@ end
 * pixel levels
 foreach pixel 0 1 2 3 4 5 6 7
   let op_bound = 0
-  let op_bound = v(vo$pixel) ge 0.2 and v(vo$pixel) le 3.1
+  let op_bound = v(vo$pixel) ge check_vo_lowest and v(vo$pixel) le check_vo_highest
   let op_count = op_count + op_bound
   let op_known = 0
   let op_known = length(v(vo$pixel)) eq 1
@@ -41,7 +45,7 @@ foreach pixel 0 1 2 3 4 5 6 7
   end
   if op_known and op_bound eq 0
     let op_level = v(vo$pixel)
-    echo "op_check failed: vo$pixel at $&op_level V, outside 0.2 to 3.1 V"
+    echo "op_check failed: vo$pixel at $&op_level V, outside $&check_vo_lowest to $&check_vo_highest V"
   end
 
   let op_bound = 0

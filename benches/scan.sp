@@ -96,7 +96,9 @@ Xload col col_bias vdd vdd sg13_hv_pmos w={column_load_w * 1u} l={column_load_l 
 Vspare_supply spare_vdd 0 {vdd}
 Xspare spare_vo spare_col col_bias spare_vdd 0 column_spare
 Cspare spare_col 0 {csample}
-.param stair_start=0.2 stair_step=0.1 stairs=30 stair_time={dwell / 3}
+* the staircase spans the bounds of vo in op_check.spice
+.param stair_start={vo_lowest} stair_step=0.1 stair_time={dwell / 3}
+.param stairs={floor((vo_highest - vo_lowest) / stair_step + 0.5) + 1}
 Vspare spare_vo 0 pwl(0 {stair_start} 1 {stair_start})
 
 .csparam scan_dwell={dwell}
@@ -182,10 +184,10 @@ if op_passed
       set sample_time = $&sample_time
       meas tran sample find v(col) at=$sample_time
       let current = @iph{$pixel}[dc]
-      if vo_before ge 0.2 and vo_before le 3.1
+      if vo_before ge check_vo_lowest and vo_before le check_vo_highest
         echo "$pattern $pixel $&current $&vo_before $&selected $sample_time $&sample" >> samples.txt
       else
-        echo "scan: vo$pixel at $&vo_before V before the $pattern scan, outside 0.2 to 3.1 V"
+        echo "scan: vo$pixel at $&vo_before V before the $pattern scan, outside $&check_vo_lowest to $&check_vo_highest V"
       end
     end
 

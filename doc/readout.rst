@@ -167,7 +167,7 @@ The shields are a ``vss`` plate on Metal2 over the ``col`` rail, which runs on M
 Layout
 ------
 
-The follower and the select sit below the amplifier in the free band under the divider, the follower at y = 4.6 um and the select at 9.3 um, both at x = 4.3 um like the other transistor cells. Their rings join the ``vdd`` track on Metal1. The ``col`` rail is a Metal1 line 0.6 um wide at y = 4.25 um from edge to edge, under the ``vss`` plate from 3.45 to 4.85 um, so that the pixels of the group join both by abutment like the other rails. ``sel_n`` is a Metal2 pin left of the select's gate. The pixel keeps its outline of 47.8 by 53.97 um (2579.8 um2), and the group keeps 2934.3 um2 for each pixel. ``photoreceptor_column`` places the load 1.9 um from its left edge, the park select and the park follower above it, and the group 2 um to the right of the load. The load's and the park select's drains go down to the ``col`` rail, the park follower's drain up to the ``vss`` rail, and the three rings and the load's source onto the ``vdd`` rail. ``col_bias``, ``col_park`` and ``park_n`` are Metal2 pins left of the gates.
+The follower and the select sit below the amplifier in the free band under the divider, the follower at y = 4.6 um and the select at 9.3 um, both at x = 4.3 um like the other transistor cells. Their rings join the ``vdd`` track on Metal1. The ``col`` rail is a Metal1 line 0.6 um wide at y = 4.25 um from edge to edge, under the ``vss`` plate from 3.45 to 4.85 um, so that the pixels of the group join both by abutment like the other rails. ``sel_n`` is a Metal2 pin left of the select's gate. The pixel keeps its outline (*MEEPA*, section *Cells*), and the group's area for each pixel stays within its goal (*Photoreceptor datasheet*, table Goals). ``photoreceptor_column`` places the load 1.9 um from its left edge, the park select and the park follower above it, and the group 2 um to the right of the load. The load's and the park select's drains go down to the ``col`` rail, the park follower's drain up to the ``vss`` rail, and the three rings and the load's source onto the ``vdd`` rail. ``col_bias``, ``col_park`` and ``park_n`` are Metal2 pins left of the gates.
 
 Testbenches
 -----------
@@ -209,7 +209,7 @@ Each scan is a transient of its own, from its own operating point, so the revers
 
 At a largest step of a thousandth of the dwell a scan at tt took 565 CPU seconds and at a hundredth 152, with other runs sharing the machine. On one extraction each, the scans at tt read the same counts, settling times of 270.93 and 270.83 ns, disturbances of 0.6833 and 0.6840 mV and scanner powers of 1.1122 and 1.1149 uW, and at ss_cold 389.40 and 388.89 ns, 0.7129 and 0.7167 mV and 1.1122 and 1.1147 uW (``signoff sim signoff/readout.toml scan --corner tt --at step_division=1000`` and ``=100``, with the deck of commit 2ffcff3 and a measure of the supply's current added). The hundredth was taken then, with every figure within 1 % of the thousandth. A fiftieth is taken now. On the extraction of a clean clone at commit 77e44f7, replaying each scan's deck with ``step_division`` at 100 and at 50, the scans read the same counts, and settling times of 270.61 and 268.60 ns at tt, 389.07 and 388.89 ns at ss_cold and 215.09 and 213.10 ns at ff_hot, at most 0.92 % apart, disturbances of 0.6838 and 0.6828, 0.7184 and 0.7177, and 0.6520 and 0.6522 mV, and scanner powers of 1.1140 and 1.1135, 1.1142 and 1.1133, and 1.1156 and 1.1124 uW. The tt scan took 172 and 157 CPU seconds, and the ff_hot scan 160 and 130, with five scans sharing the machine. Against the thousandth at tt, the settling time at a fiftieth lies 0.86 % lower.
 
-The follower's transfer is read in the same run from a spare follower, select and load of the column's sizes, with its own supply and 100 fF. Its select gate is at ``vss``, and its follower gate steps from 0.2 to 3.1 V, the bounds of the operating-point check, by 0.1 V every 1/3 us. The spare is a schematic copy on the extraction too.
+The follower's transfer is read in the same run from a spare follower, select and load of the column's sizes, with its own supply and 100 fF. Its select gate is at ``vss``, and its follower gate steps over the bounds of ``vo`` in the operating-point check (*Testbenches*, section *Operating-point check*) by 0.1 V every 1/3 us. The spare is a schematic copy on the extraction too.
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ Element well junction
 
 The adaptive element's two sg13_hv_pmos share one n-well, which sits on the element's internal middle node. The PSP model's bulk terminal is that well, but the model holds no junction from the well to the substrate, and Magic's extraction draws no device for it either. Without it the middle node carries no leakage, and at 85 C the simulated element behaves as if its well were ideal.
 
-The kit has no diode model named for a plain n-well. Its diode library does hold ``ddnwpsub``, the junction of an n-well to the p-substrate that forms the outer side of its isolation box, with area and perimeter terms and the kit's temperature law. That is the same junction as the one under the element's well, so each deck places one ``ddnwpsub`` from every middle node to ``vss`` (``benches/well_diodes.spice``). Its width and length are those of the drawn well, which the layout run of ``element_pixel`` writes to ``build/benches/element_well.spice`` from the generator's own geometry (24.1 um by 3.975 um today). ``tests/test_element_well.py`` checks that file against the box of the n-well that Magic reads back from the drawn cell. The model was fitted to isolation boxes, whose well also holds a buried n-layer, so the leakage it gives for a plain well is an estimate.
+The kit has no diode model named for a plain n-well. Its diode library does hold ``ddnwpsub``, the junction of an n-well to the p-substrate that forms the outer side of its isolation box, with area and perimeter terms and the kit's temperature law. That is the same junction as the one under the element's well, so each deck places one ``ddnwpsub`` from every middle node to ``vss`` (``benches/well_diodes.spice``). Its width and length are those of the drawn well, which ``layout/sizes.tcl`` measures on the drawn ``element_pixel`` and writes to ``build/benches/element_well.spice`` for the decks and to ``build/layout/sizes.tcl`` with the pixel's sizes. ``tests/test_element_well.py`` and ``tests/test_layout_sizes.py`` check both files against the n-well of the drawn cell. The model was fitted to isolation boxes, whose well also holds a buried n-layer, so the leakage it gives for a plain well is an estimate.
 
 At 85 C the well's leakage flows from ``vo`` through the forward-biased drain junction of the element's first device, so ``vo`` rests about 0.28 V above the middle node, and ``vfb`` rests at the middle node. The second device alone carries the adaptation. ``doc/element_study.rst`` gives the rest state and the conductance at every corner.
 
@@ -41,7 +41,7 @@ These values come from operating points of the extracted group outside the sign-
 Operating-point check
 ---------------------
 
-Every deck includes ``benches/op_check.spice``, which runs ``.op`` first and prints no figure unless every bound below held. It counts the bounds that passed and compares the count with the number of bounds, because in ngspice a comparison on a vector that a failed analysis did not leave raises an error, and the ``if`` around it then falls through.
+Every deck includes ``benches/op_check.spice``, which runs ``.op`` first and prints no figure unless every bound below held. The bounds of ``vo`` are its parameters ``vo_lowest`` and ``vo_highest``, which the check, its messages and the scan's staircase read. It counts the bounds that passed and compares the count with the number of bounds, because in ngspice a comparison on a vector that a failed analysis did not leave raises an error, and the ``if`` around it then falls through.
 
 .. list-table::
    :header-rows: 1

@@ -9,9 +9,10 @@ namespace eval study {namespace import ::runs::*}
 
 namespace eval study {
     variable output [file join $root build element_study]
-    variable document [file join $root doc element_study.rst]
+    variable command "tclsh studies/element_study.tcl"
+    variable document [file join $root doc generated element_study.rst]
     variable netlists [file join $root build netlist]
-    variable well_file [file join $root build benches element_well.spice]
+    variable layout_file [file join $root build layout sizes.tcl]
 
     # mos section and the mim section that moves with it
     variable corners {tt {mos_tt cap_typ} ff {mos_ff cap_bcs} ss {mos_ss cap_wcs}}
@@ -67,19 +68,34 @@ proc study::cases {} {
 
 # inputs
 
-proc study::well_size {path} {
+# the sizes that layout/sizes.tcl measured on the drawn cells
+proc study::layout_sizes {path} {
     if {![file exists $path]} {
-        error "element well file $path is missing, build it with make benches"
+        error "layout sizes file $path is missing, build it with make layouts"
     }
-    set text [read_text $path]
-    set size {}
-    foreach side {w l} {
-        if {![regexp "element_well_$side=(\\S+)u(\\s|\$)" $text -> value] || ![number $value] || $value <= 0} {
-            error "element well file $path gives no positive element_well_$side in um"
+    set names {pixel_width pixel_height group_pitch element_well_width element_well_length}
+    set sizes {}
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
         }
-        dict set size $side $value
+        if {![regexp {^set (\w+) (\S+)$} $line -> name value] || $name ni $names} {
+            error "layout sizes file $path has a line that sets no known size: '$line'"
+        }
+        if {![number $value] || $value <= 0} {
+            error "layout sizes file $path gives $name as '$value', not a positive size in um"
+        }
+        if {[dict exists $sizes $name]} {
+            error "layout sizes file $path gives $name twice"
+        }
+        dict set sizes $name $value
     }
-    return $size
+    foreach name $names {
+        if {![dict exists $sizes $name]} {
+            error "layout sizes file $path gives no $name"
+        }
+    }
+    return $sizes
 }
 
 # the diode and the dc path sit on nodes named inside the cells, and ngspice makes a new
@@ -571,86 +587,22 @@ proc study::write_csv {path cases results} {
     close $handle
 }
 
-proc study::findings {hot bare failed resolution} {
+proc study::summary {hot failed resolution} {
     variable criterion
-    variable goal
-
-    set total {}
-    foreach row $hot {
-        if {[dict get $row status] eq "ok"} {
-            lappend total [format %.0f [dict get $row total_rises]]
-        }
-    }
-    set text "At 85 C with the well diode, Cf / g is [series [readings $hot]]."
-    if {[llength $total] > 0} {
-        append text " The figure that the plan used, (Cf + Ca) / g, is [series $total] rise times in the\
-            same order."
-    }
-
+    set rows {}
     set worst [dict get [shortest $hot] row]
     if {$worst ne ""} {
         set rises [dict get $worst feedback_rises]
-        set shortest "The shortest, [format %.0f $rises] rise times at [dict get $worst corner],"
-        if {$rises >= $goal} {
-            append text " $shortest meets the goal of $goal rise times."
-        } elseif {$rises >= $criterion} {
-            append text " $shortest meets the criterion of $criterion rise times but not the goal of $goal."
-        } else {
-            append text " $shortest misses the criterion of $criterion rise times by a factor of\
-                [format %.1f [expr {$criterion / $rises}]]."
-        }
-    }
-
-    if {[llength $bare] > 0} {
-        append text " Without the diode, it is [series [readings $bare]]."
-    }
-    foreach row $failed {
-        append text " The case [dict get $row name] [string map {"failed: " "failed ("} [dict get $row status]]),\
-            so it gives no figure."
+        lappend rows [list "shortest Cf / g at 85 C with the diode (rise times)" \
+            "[format %.0f $rises] ([dict get $worst corner])"]
+        lappend rows [list "criterion over that figure" [format %.1f [expr {double($criterion) / $rises}]]]
     }
     if {$resolution ne ""} {
-        append text " The current into ``b`` at rest, which is zero in an exact solution, reads up to\
-            [format %.1e $resolution] A, and that is the resolution of the element's currents. At 0 C\
-            the finite difference moves that current by only 1e-17 to 1e-16 A, so g there is a rough figure."
+        lappend rows [list "largest current into b at rest (A)" [format %.1e $resolution]]
     }
-    return $text
-}
-
-proc study::readings {rows} {
-    set items {}
-    foreach row $rows {
-        set corner [dict get $row corner]
-        if {[dict get $row status] ne "ok"} {
-            lappend items "no figure at $corner"
-            continue
-        }
-        set rises [format %.0f [dict get $row feedback_rises]]
-        if {[llength $items] == 0} {
-            append rises " rise times"
-        }
-        lappend items "$rises at $corner"
-    }
-    return $items
-}
-
-proc study::series {items} {
-    if {[llength $items] < 2} {
-        return [join $items]
-    }
-    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
-}
-
-# headings and tables keep their lines
-proc study::reflow {text} {
-    set blocks {}
-    foreach block [split [string map [list \n\n \u0001] $text] \u0001] {
-        if {[regexp -line {^[=-]+( |$)} $block]} {
-            lappend blocks $block
-        } else {
-            lappend blocks [wrap [string map [list \n " "] $block]]
-        }
-    }
-    return [join $blocks \n\n]
+    lappend rows [list "failed cases" [expr {[llength $failed] ? [join [lmap row $failed {
+        dict get $row name}] ", "] : "none"}]]
+    return $rows
 }
 
 proc study::largest_magnitude {values} {
@@ -676,12 +628,12 @@ proc study::write_document {file cases results well} {
     variable path
     variable strong_path
     variable weak_path
+    variable command
 
     set rest_rows {}
     set time_rows {}
     set capacitor_rows {}
     set hot {}
-    set bare {}
     set failed {}
     set rest_currents {}
     foreach case $cases {
@@ -715,9 +667,6 @@ proc study::write_document {file cases results well} {
         if {$temperature == 85 && [dict get $case diode]} {
             lappend hot [dict merge $result [dict create name $name corner [dict get $case corner]]]
         }
-        if {$temperature == 85 && ![dict get $case diode]} {
-            lappend bare [dict merge $result [dict create name $name corner [dict get $case corner]]]
-        }
         if {$temperature == 27 && [dict get $case diode]} {
             lappend capacitor_rows [list [dict get $case corner] \
                 [column $result capacitance_small 1e15 %.1f] [column $result capacitance_large 1e15 %.1f]]
@@ -730,93 +679,44 @@ proc study::write_document {file cases results well} {
     set time_table [table {corner {T (C)} diode {g (pS)} {I/V (pS)} {rise (ms)} {rise (tau_p)} \
         {Cf/g (s)} {Cf/g (rises)} {(Cf+Ca)/g (rises)} criterion} $time_rows]
     set capacitor_table [table {corner {Cf at 27 C (fF)} {Ca at 27 C (fF)}} $capacitor_rows]
-    set findings [findings $hot $bare $failed $resolution]
+    set summary_table [table {figure value} [summary $hot $failed $resolution]]
 
-    set width [format %g $::sizes::element_w]
-    set length [format %g $::sizes::element_l]
-    set well_text "[dict get $well w] um by [dict get $well l] um"
-    set swing_text [format %g $swing]
-    set span_text [format %g [expr {2000 * $delta}]]
-    set unit [format %g $::sizes::divider_unit]
-    set small $::sizes::divider_small
-    set large $::sizes::divider_large
-    set photocurrent_text [format %g [expr {$photocurrent * 1e12}]]
-    set photodiode_text [format %g [expr {$photodiode * 1e15}]]
-    set path_text [format %g [expr {1e9 / $path}]]
-    set strong_text [format %g [expr {1e9 / $strong_path}]]
-    set weak_text [format %g [expr {1e9 / $weak_path}]]
+    set settings [table {setting value} [list \
+        [list "element, two sg13_hv_pmos, W / L (um)" \
+            "[format %g $::sizes::element_w] / [format %g $::sizes::element_l]"] \
+        [list "drawn n-well of the element (um)" "[dict get $well w] x [dict get $well l]"] \
+        [list "photocurrent in every pixel (pA)" [format %g [expr {$photocurrent * 1e12}]]] \
+        [list "capacitance beside each photocurrent source (fF)" [format %g [expr {$photodiode * 1e15}]]] \
+        [list "supply (V)" $supply] \
+        [list "path from middle to vfb at rest (nS)" [format %g [expr {1e9 / $path}]]] \
+        [list "paths that bound the resolution (nS)" \
+            "[format %g [expr {1e9 / $strong_path}]] and [format %g [expr {1e9 / $weak_path}]]"] \
+        [list "element bias above rest (V)" [format %g $swing]] \
+        [list "span of the finite difference (mV)" [format %g [expr {2000 * $delta}]]] \
+        [list "step of the photocurrents" $contrast] \
+        [list "divider, Cf and Ca units of cap_cmim" "$::sizes::divider_small and $::sizes::divider_large\
+            of [format %g $::sizes::divider_unit] um"] \
+        [list "criterion, Cf / g at 85 C (rise times)" $criterion] \
+        [list "goal, Cf / g at 85 C (rise times)" $goal]]]
 
-    set text [subst -nocommands {Adaptive element study
-======================
-
-This file is generated by ``tclsh studies/element_study.tcl``, which also writes every figure
-to ``build/element_study/element_study.csv``.
-
-The adaptive element is two diode-connected sg13_hv_pmos of W $width um and L $length um
-back to back, with both sources and the n-well on the internal node ``middle``. The drawn
-n-well ($well_text) leaks into the substrate through the kit's ``ddnwpsub`` diode, which
-the study places on every middle node in the cases marked with the diode. At 85 C that
-leakage flows from ``vo`` through the first device's forward-biased junction, so the second
-device alone carries the adaptation current.
-
-Rest state
-----------
-
-The rest state is the operating point of the schematic group at $photocurrent_text pA in every
-pixel, with $photodiode_text fF beside each photocurrent source and vdd at $supply V. Each element's
-middle node is joined to its ``vfb`` by a switch that conducts $path_text nS while the operating point
-is found and opens 1 ns into the transient. At rest that path carries no current, because ``vfb`` has no other
-DC path. The deck also runs the testbenches' operating-point check (``benches/op_check.spice``).
-A run whose operating point needed the transient fallback counts as failed and gives no figure.
-
-The table gives ``vo``, ``middle`` and ``vfb`` of pixel 0, the middle node and ``b`` of the
-element alone with ``a`` held at that ``vo`` and ``b`` loaded only by the element, and the larger
-change of ``vo`` when the path conducts $strong_text nS or $weak_text nS instead. Where the element carries
-only femtoamperes, that change is large, and ``vo`` is then set by the operating point's
-current resolution and not by the element.
-
-$rest_table
-
-Conductance and adaptation time
--------------------------------
-
-The element alone has ``a`` held $swing_text V above the rest ``vo`` and ``b`` at its own
-rest level. The incremental conductance g is the change of the current into ``b`` over
-$span_text mV of ``a``, centred on that point, and the large-signal figure is that current
-over $swing_text V.
-
-The rise time is the 10 to 90 % time of pixel 0 when all eight photocurrents step by $contrast at
-10 tau_p, with Vsettle taken 100 tau_p after the step (tau_p = Cpd UT / Iph). The loop holds
-``vfb`` where the light sets it, so a charge that the element moves onto ``vfb`` changes
-``vo`` through Cf alone, and the adaptation time is Cf / g. The figure (Cf + Ca) / g, with
-which the plan was made, is given beside it. Cf and Ca are the small and large parts of the
-divider ($small and $large cap_cmim units of $unit um), measured by ngspice at the corner's
-MIM section. The criterion is at least $criterion rise times of Cf / g at 85 C and $photocurrent_text pA,
-and $goal where that can be reached.
-
-$time_table
-
-$capacitor_table
-
-Findings
---------
-
-$findings
-}]
-    set handle [open $file w]
-    puts $handle [reflow [string trim $text]]
-    close $handle
+    write_tables $file $command [list \
+        "Settings of the study" $settings \
+        "Rest state of pixel 0 and of the element alone" $rest_table \
+        "Conductance and adaptation time" $time_table \
+        "Divider capacitances" $capacitor_table \
+        "Summary" $summary_table]
 }
 
 proc study::main {} {
     variable output
     variable document
     variable netlists
-    variable well_file
+    variable layout_file
 
     set start [clock milliseconds]
     setup_environment
-    set well [well_size $well_file]
+    set sizes [layout_sizes $layout_file]
+    set well [dict create w [dict get $sizes element_well_width] l [dict get $sizes element_well_length]]
     set group_file [file join $netlists photoreceptor_group.spice]
     set element_file [file join $netlists element_pixel.spice]
     check_hierarchy $group_file

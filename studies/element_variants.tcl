@@ -5,8 +5,10 @@ source [file join [file dirname [file normalize [info script]]] element_study.tc
 namespace eval variants {
     variable root $study::root
     variable output [file join $root build element_variants]
-    variable document [file join $root doc element_variants.rst]
-    variable reference_document [file join $root doc element_study.rst]
+    variable command "tclsh studies/element_variants.tcl"
+    variable document [file join $root doc generated element_variants.rst]
+    variable reference_document [file join $root doc generated element_study.rst]
+    variable layout_file [file join $root build layout sizes.tcl]
 
     variable cases {{tt 85} {ff 85} {ss 85} {tt 27}}
     variable swing $study::swing
@@ -25,9 +27,9 @@ namespace eval variants {
     variable criterion $study::criterion
     variable goal $study::goal
     variable expansion_limit 10
-    # the drawn pixel of README.md
-    variable pixel_width 47.8
-    variable pixel_area 2579.8
+    # the drawn pixel, from the layout's sizes file
+    variable pixel_width
+    variable pixel_area
     variable area_limit 3000
     # kit rule NW.b1, pwell between n-wells on different nets
     variable well_spacing 1.8
@@ -316,10 +318,10 @@ proc variants::case_result {variant directory reference} {
     return $result
 }
 
-# reference figures of doc/element_study.rst
+# reference figures of the element study
 
 proc variants::simple_tables {text} {
-    set lines [split $text \n]
+    set lines [lmap line [split $text \n] {regsub {^   } $line {}}]
     set count [llength $lines]
     set tables {}
     set index 0
@@ -640,18 +642,7 @@ proc variants::equal_pair {variants length} {
     return ""
 }
 
-proc variants::percent {value} {
-    return [format %.0f [expr {100 * $value}]]
-}
-
-proc variants::span_text {low high unit} {
-    if {$low eq $high} {
-        return "$low$unit"
-    }
-    return "$low$unit to $high$unit"
-}
-
-# largest relative difference of g between two variants over cases, empty where one failed
+# g of one variant over another's at each case, empty where either failed
 proc variants::ratios {results first second cases} {
     set ratios {}
     foreach case $cases {
@@ -685,228 +676,82 @@ proc variants::write_csv {path variants results} {
     close $handle
 }
 
-proc variants::cell_sentence {variants} {
-    variable pixel_width
-    set phrases {}
-    set wide 0
-    foreach variant $variants {
-        set size "[format %g [dict get $variant width]] um by [format %g [dict get $variant height]] um in\
-            [expr {[dict get $variant rows] == 1 ? "one row" : "two rows"}]"
-        set owner [expr {[llength $phrases] == 0 ? "the cell of" : "that of"}]
-        if {[dict get $variant drawn]} {
-            lappend phrases "$owner [label $variant] is $size"
-        } else {
-            lappend phrases "$owner [label $variant] would be about $size"
-        }
-        incr wide [expr {[dict get $variant width] > $pixel_width}]
-    }
-    set count [llength $variants]
-    set joined [join $phrases ", and "]
-    set text "[string toupper [string index $joined 0]][string range $joined 1 end]."
-    set subject [expr {$count == 1 ? "It is" : $count == 2 ? "Both are" : "All are"}]
-    if {$wide == $count} {
-        append text " $subject wider than the pixel's $pixel_width um."
-    } elseif {$wide == 0} {
-        append text " [expr {$count == 1 ? "It fits" : $count == 2 ? "Both fit" : "All fit"}] within the\
-            pixel's width of $pixel_width um."
-    } else {
-        append text " The pixel is $pixel_width um wide."
+# one decimal, without the sign of a figure that rounds to zero
+proc variants::signed {value} {
+    set text [format %.1f $value]
+    if {$text eq "-0.0"} {
+        return 0.0
     }
     return $text
 }
 
-# variants within 2 % of the best are named beside it
-proc variants::leaders {summaries} {
-    set best 0
-    foreach summary $summaries {
-        set best [expr {max($best, [dict get $summary rises])}]
+# g of a variant against the equal pair of its last device's length over cases, as the
+# lowest and highest change in percent, empty for that pair itself or where a case failed
+proc variants::against_pair {variants results variant cases} {
+    set lengths [lengths $variant]
+    set pair [equal_pair $variants [lindex $lengths end]]
+    if {$pair eq "" || [dict get $pair name] eq [dict get $variant name]} {
+        return ""
     }
-    set leaders {}
-    foreach summary [lsort -real -decreasing -command {apply {{one other} {
-            expr {[dict get $one rises] < [dict get $other rises] ? -1 : 1}}}} $summaries] {
-        if {[dict get $summary rises] >= 0.98 * $best} {
-            lappend leaders $summary
-        }
+    set ratios [ratios $results $variant $pair $cases]
+    if {$ratios eq ""} {
+        return ""
     }
-    return $leaders
+    set changes [lmap ratio $ratios {expr {100 * ($ratio - 1)}}]
+    return [list [tcl::mathfunc::min {*}$changes] [tcl::mathfunc::max {*}$changes] [label $pair]]
 }
 
-proc variants::verdict_text {variants results} {
+# each variant's worst figures at 85 C and whether it fits the pixel
+proc variants::summary_rows {variants results} {
     variable cases
     variable criterion
-    variable goal
     variable expansion_limit
     variable pixel_width
-
     set hot [lrange $cases 0 2]
-    set passing {}
-    set eligible {}
-    set fitting {}
+    set rows {}
     foreach variant $variants {
         set rises [worst $results $variant feedback_rises $hot]
         set expansion [worst $results $variant {expansion_up expansion_down} $cases]
-        if {$rises eq "" || $expansion eq "" || $expansion < $expansion_limit} {
-            continue
-        }
-        set summary [dict create variant $variant rises $rises]
-        lappend eligible $summary
-        if {$rises >= $criterion} {
-            lappend passing $summary
-        }
-        if {[dict get $variant width] <= $pixel_width} {
-            lappend fitting $summary
-        }
-    }
-
-    if {[llength $passing] > 0} {
-        set items {}
-        foreach summary $passing {
-            set variant [dict get $summary variant]
-            set rises [dict get $summary rises]
-            lappend items "[label $variant] with [format %.0f $rises] rise times at its worst corner\
-                ([expr {$rises >= $goal ? "meeting the goal of $goal" : "short of the goal of $goal"}])"
-        }
-        return "At 85 C and 10 pA, these variants reach $criterion rise times at tt, ff and ss with an\
-            expansion of $expansion_limit or more in both directions: [study::series $items].\
-            [cell_sentence [lmap summary $passing {dict get $summary variant}]]"
-    }
-    if {[llength $eligible] == 0} {
-        return "No variant gives a complete set of figures with an expansion of $expansion_limit or more."
-    }
-
-    set leaders [leaders $eligible]
-    set first [lindex $leaders 0]
-    set rises [dict get $first rises]
-    set case [worst_case $results [dict get $first variant] $hot]
-    set names [study::series [lmap summary $leaders {label [dict get $summary variant]}]]
-    set sizes [cell_sentence [lmap summary $leaders {dict get $summary variant}]]
-    set text "No variant reaches $criterion rise times at tt, ff and ss at 85 C while keeping an expansion\
-        of $expansion_limit or more."
-    if {[llength $leaders] == 1} {
-        append text " The best is $names, whose shortest adaptation time is [format %.0f $rises] rise\
-            times at [lindex $case 0], a factor of [format %.1f [expr {$criterion / $rises}]] short. $sizes"
-    } else {
-        append text " The best are $names, whose shortest adaptation time is [format %.0f $rises] rise\
-            times at [lindex $case 0], a factor of [format %.1f [expr {$criterion / $rises}]] short. $sizes"
-    }
-    if {[llength $fitting] > 0 && [dict get [lindex $fitting 0] variant] ni
-            [lmap summary $leaders {dict get $summary variant}]} {
-        set fitting_leaders [leaders $fitting]
-        set names [study::series [lmap summary $fitting_leaders {label [dict get $summary variant]}]]
-        set sizes [cell_sentence [lmap summary $fitting_leaders {dict get $summary variant}]]
-        append text " Within the pixel's width the best [expr {[llength $fitting_leaders] == 1 ? "is" : "are"}]\
-            $names, with [format %.0f [dict get [lindex $fitting_leaders 0] rises]] rise times. $sizes"
-    }
-    return $text
-}
-
-proc variants::reference_text {variants results} {
-    variable cases
-    set case [lindex $cases end]
-    set values {}
-    foreach variant $variants {
-        set result [result $results $variant $case]
-        if {[dict get $result status] eq "ok"} {
-            lappend values [dict get $result feedback_rises]
-        }
-    }
-    if {[llength $values] == 0} {
-        return ""
-    }
-    return "At [lindex $case 0] and [lindex $case 1] C the variants give\
-        [format %.0f [tcl::mathfunc::min {*}$values]] to [format %.0f [tcl::mathfunc::max {*}$values]]\
-        rise times."
-}
-
-proc variants::mechanism_text {variants results} {
-    variable cases
-    variable criterion
-    variable resolution
-    variable delta
-    set hot [lrange $cases 0 2]
-    set sentences {}
-
-    set shares {}
-    set junctions {}
-    foreach variant $variants {
-        foreach case $hot {
-            set result [result $results $variant $case]
-            if {[dict get $result status] eq "ok" && [dict exists $result channel]} {
-                lappend shares [expr {[dict get $result channel] / [dict get $result conductance]}]
-                lappend junctions [dict get $result junction]
-            }
-        }
-    }
-    if {[llength $shares] > 0} {
-        set lowest [tcl::mathfunc::min {*}$shares]
-        set largest [format %.2g [expr {[tcl::mathfunc::max {*}$junctions] * 1e12}]]
-        if {$lowest >= 0.5} {
-            lappend sentences "At 85 C the last device's channel carries at least [percent $lowest] % of g\
-                in every variant, and its junction part is at most $largest pS, so the channel dominates\
-                and a longer channel is what lowers g."
-        } else {
-            lappend sentences "At 85 C the channel carries as little as [percent $lowest] % of g, and the\
-                junction part reaches $largest pS, so in some variants the junction dominates."
-        }
-    }
-
-    set items {}
-    foreach variant $variants {
-        set lengths [lengths $variant]
-        if {[llength $lengths] != 2 || [lindex $lengths 0] == [lindex $lengths 1]} {
-            continue
-        }
-        set pair [equal_pair $variants [lindex $lengths 1]]
-        set ratios [expr {$pair eq "" ? "" : [ratios $results $variant $pair $hot]}]
-        if {$ratios eq ""} {
-            continue
-        }
-        set difference [tcl::mathfunc::max {*}[lmap ratio $ratios {expr {abs($ratio - 1)}}]]
-        lappend items "[format %.1f [expr {100 * $difference}]] % of [label $pair] for [label $variant]"
-    }
-    if {[llength $items] > 0} {
-        lappend sentences "With the second device lengthened alone, g at each corner at 85 C lies within\
-            [study::series $items], because the first device only passes the well's leakage."
-    }
-
-    set chains {}
-    foreach variant $variants {
-        set lengths [lengths $variant]
-        if {[llength $lengths] < 3 || [llength [lsort -unique $lengths]] != 1} {
-            continue
-        }
-        set pair [equal_pair $variants [lindex $lengths 0]]
-        set ratios [expr {$pair eq "" ? "" : [ratios $results $variant $pair $hot]}]
         set share [worst $results $variant share_rest $hot]
-        set expansion [worst $results $variant {expansion_up expansion_down} $cases]
-        if {$ratios eq "" || $share eq "" || $expansion eq ""} {
-            continue
+        set change [against_pair $variants $results $variant $hot]
+        if {$rises eq ""} {
+            set rises_cell failed
+            set corner_cell -
+            set factor_cell -
+        } else {
+            set rises_cell [format %.0f $rises]
+            set corner_cell [lindex [worst_case $results $variant $hot] 0]
+            set factor_cell [format %.1f [expr {double($criterion) / $rises}]]
         }
-        set cuts [lmap ratio $ratios {expr {1 - $ratio}}]
-        lappend chains [dict create variant $variant pair $pair \
-            low [percent [tcl::mathfunc::min {*}$cuts]] high [percent [tcl::mathfunc::max {*}$cuts]] \
-            share $share expansion $expansion]
+        set expansion_cell failed
+        if {$expansion ne ""} {
+            set expansion_cell [format %.1f $expansion]
+        }
+        set share_cell -
+        if {$share ne ""} {
+            set share_cell [format %.2f $share]
+        }
+        set change_cell -
+        if {$change ne ""} {
+            lassign $change low high pair
+            set change_cell "[signed $low] to [signed $high] ($pair)"
+        }
+        set meets [expr {$rises ne "" && $rises >= $criterion && $expansion ne "" && $expansion >= $expansion_limit}]
+        lappend rows [list [label $variant] $rises_cell $corner_cell $factor_cell $expansion_cell $share_cell \
+            $change_cell [expr {[dict get $variant width] <= $pixel_width ? "yes" : "no"}] \
+            [expr {$meets ? "yes" : "no"}]]
     }
-    if {[llength $chains] > 0} {
-        set items [lmap chain $chains {
-            format "%s lower with %s" [span_text [dict get $chain low] [dict get $chain high] " %"] \
-                [label [dict get $chain variant]]}]
-        set shares [lmap chain $chains {dict get $chain share}]
-        set expansions [lmap chain $chains {format %.1f [dict get $chain expansion]}]
-        lappend sentences "Devices in series help little. Against the pair of the same length, g at 85 C\
-            is [study::series $items]. The well leakage biases every device but the last, which still\
-            takes at least [format %.2f [tcl::mathfunc::min {*}$shares]] of a small change at rest, while\
-            the expansion falls to [study::series $expansions] in the weaker direction."
-    }
-    return [join $sentences " "]
+    return $rows
 }
 
-# the length that the last device of the best pair would need, with g falling as a power of
-# L fitted between the shortest and longest equal pairs at that pair's worst corner
-proc variants::length_text {variants results} {
+# the length that the last device of the longest equal pair would need, with g falling as
+# a power of L fitted between the shortest and longest equal pairs at that pair's worst
+# corner; empty where the pair meets the criterion or the fit has no falling g
+proc variants::length_rows {variants results} {
     variable cases
     variable criterion
-    variable expansion_limit
+    variable pixel_area
+    variable area_limit
     set hot [lrange $cases 0 2]
     set pairs {}
     foreach variant $variants {
@@ -917,33 +762,35 @@ proc variants::length_text {variants results} {
         }
     }
     if {[llength $pairs] < 2} {
-        return ""
+        return {}
     }
     set pairs [lsort -real -index 0 $pairs]
     lassign [lindex $pairs 0] short_length short
     lassign [lindex $pairs end] long_length long
     set rises [worst $results $long feedback_rises $hot]
     if {$rises >= $criterion} {
-        return ""
+        return {}
     }
     set case [worst_case $results $long $hot]
     set exponent [expr {log([dict get [result $results $short $case] conductance] /
         [dict get [result $results $long $case] conductance]) / log($long_length / $short_length)}]
     if {$exponent <= 0} {
-        return ""
+        return {}
     }
-    set needed [expr {$long_length * pow($criterion / $rises, 1 / $exponent)}]
+    set needed [expr {$long_length * pow(double($criterion) / $rises, 1 / $exponent)}]
     set units [expr {$::sizes::divider_small + $::sizes::divider_large}]
-    set extra [expr {($criterion / $rises - 1) * $units}]
-    set text "From L [format %g $short_length] to L [format %g $long_length] the pair's g at\
-        [lindex $case 0] and 85 C falls as L to the power -[format %.2f $exponent], so $criterion rise\
-        times there would take a last device of about [format %.0f $needed] um, against the primitive's\
-        longest L of 50 um and the pixel's width of $::variants::pixel_width um, or a rise time\
-        [format %.1f [expr {$criterion / $rises}]] times shorter, or a Cf as much larger. With Acl kept\
-        at $units/$::sizes::divider_small, that Cf takes about [format %.0f $extra] more units of\
-        [format %g $::sizes::divider_unit] um, or [format %.0f [expr {$extra * $::sizes::divider_unit ** 2}]]\
-        um2 of MIM, while the pixel has [format %.0f [expr {$::variants::area_limit - $::variants::pixel_area}]]\
-        um2 to spare."
+    set extra [expr {(double($criterion) / $rises - 1) * $units}]
+    set rows [list \
+        [list "pairs of the fit, corner at 85 C" \
+            "L [format %g $short_length] and L [format %g $long_length], [lindex $case 0]"] \
+        [list "g against L, exponent" [format %.2f [expr {-$exponent}]]] \
+        [list "last device for the criterion (um)" [format %.0f $needed]] \
+        [list "rise time shorter, or Cf larger, for the criterion (times)" \
+            [format %.1f [expr {double($criterion) / $rises}]]] \
+        [list "Cf units added at the same Acl" [format %.0f $extra]] \
+        [list "MIM area added (um2)" [format %.0f [expr {$extra * $::sizes::divider_unit ** 2}]]] \
+        [list "pixel area to spare (um2)" [format %.0f [expr {$area_limit - $pixel_area}]]]]
+
     set junctions {}
     foreach variant $variants {
         set result [result $results $variant $case]
@@ -951,42 +798,18 @@ proc variants::length_text {variants results} {
             lappend junctions [dict get $result junction]
         }
     }
-    set result [result $results $long $case]
-    set allowed [expr {[dict get $result conductance] * $rises / $criterion}]
+    set allowed [expr {[dict get [result $results $long $case] conductance] * $rises / $criterion}]
+    lappend rows [list "g that the criterion allows (pS)" [format %.2g [expr {$allowed * 1e12}]]]
     if {[llength $junctions] > 0} {
         set largest [tcl::mathfunc::max {*}$junctions]
-        append text " The junction part, at most [format %.2g [expr {$largest * 1e12}]] pS there at any\
-            length, sets a floor under g, but that floor lies\
-            [expr {$largest < $allowed ? "[format %.0f [expr {$allowed / $largest}]] times below" : "above"}]\
-            the [format %.2g [expr {$allowed * 1e12}]] pS that $criterion rise times allow."
+        lappend rows [list "largest junction part at that corner (pS)" [format %.2g [expr {$largest * 1e12}]]]
+        lappend rows [list "allowed g over the junction part" [format %.1f [expr {$allowed / $largest}]]]
     }
-    return $text
+    return $rows
 }
 
-proc variants::failure_text {variants results} {
-    variable cases
-    variable expansion_limit
-    variable expansion_bias
-    set sentences {}
-    foreach variant $variants {
-        set expansion [worst $results $variant {expansion_up expansion_down} $cases]
-        if {$expansion ne "" && $expansion < $expansion_limit} {
-            lappend sentences "[label $variant] misses the expansion row, with [format %.1f $expansion]\
-                at $expansion_bias V in its weaker direction."
-        }
-        foreach case $cases {
-            set result [result $results $variant $case]
-            if {[dict get $result status] ne "ok"} {
-                lappend sentences "[label $variant] at [lindex $case 0] and [lindex $case 1] C\
-                    [string map {"failed: " "failed ("} [dict get $result status]]), so it gives no figure."
-            }
-        }
-    }
-    return [join $sentences " "]
-}
-
-# today's element against the conductances of doc/element_study.rst
-proc variants::agreement_text {variants results reference} {
+# today's element against the conductances of the element study
+proc variants::agreement_rows {variants results reference} {
     variable cases
     foreach variant $variants {
         set devices [dict get $variant devices]
@@ -1001,27 +824,21 @@ proc variants::agreement_text {variants results reference} {
         if {!$today} {
             continue
         }
-        set hot {}
-        set cold {}
+        set rows {}
         foreach case $cases {
             set result [result $results $variant $case]
             if {[dict get $result status] ne "ok"} {
-                return ""
+                continue
             }
-            set difference [expr {100 * abs([dict get $result conductance] /
-                [dict get $reference $case conductance] - 1)}]
-            if {[lindex $case 1] == 85} {
-                lappend hot $difference
-            } else {
-                lappend cold $difference
-            }
+            lappend rows [concat [list [label $variant]] $case [list \
+                [format %.3g [expr {[dict get $result conductance] * 1e12}]] \
+                [format %.3g [expr {[dict get $reference $case conductance] * 1e12}]] \
+                [signed [expr {100 * ([dict get $result conductance] /
+                    [dict get $reference $case conductance] - 1)}]]]]
         }
-        return "For today's element, [label $variant], g lies within\
-            [format %.1f [tcl::mathfunc::max {*}$hot]] % of the figures of ``doc/element_study.rst``\
-            at 85 C and within [format %.0f [tcl::mathfunc::max {*}$cold]] % at 27 C, although that study\
-            took ``vo`` from the operating point of the whole group."
+        return $rows
     }
-    return ""
+    return {}
 }
 
 proc variants::dominance {variants results} {
@@ -1044,6 +861,7 @@ proc variants::dominance {variants results} {
 }
 
 proc variants::write_document {file variants results reference} {
+    variable command
     variable cases
     variable swing
     variable delta
@@ -1053,7 +871,27 @@ proc variants::write_document {file variants results reference} {
     variable goal
     variable expansion_limit
     variable pixel_width
+    variable pixel_area
+    variable area_limit
     variable well_spacing
+
+    set floor [expr {$resolution / $delta * 1e12}]
+    set settings [study::table {setting value} [list \
+        [list "cases" [join [lmap case $cases {format "%s at %s C" {*}$case}] ", "]] \
+        [list "device width (um)" [join [lsort -unique -real [lmap variant $variants {
+            lindex [dict get $variant devices] 0 0}]] ", "]] \
+        [list "bias of a above rest (V)" [format %g $swing]] \
+        [list "span of the finite difference (mV)" [format %g [expr {2000 * $delta}]]] \
+        [list "current tolerance of the decks (A)" [format %g $resolution]] \
+        [list "smallest junction part resolved (pS)" [format %g $floor]] \
+        [list "bias of the expansion (V)" [format %g $expansion_bias]] \
+        [list "criterion, Cf / g at 85 C (rise times)" $criterion] \
+        [list "goal, Cf / g at 85 C (rise times)" $goal] \
+        [list "least expansion" $expansion_limit] \
+        [list "Cf, cap_cmim units" "$::sizes::divider_small of [format %g $::sizes::divider_unit] um"] \
+        [list "pixel width (um)" [format %g $pixel_width]] \
+        [list "pixel area and its limit (um2)" "[format %.1f $pixel_area] and [format %g $area_limit]"] \
+        [list "spacing of separate wells, NW.b1 (um)" [format %g $well_spacing]]]]
 
     set layout_rows {}
     foreach variant $variants {
@@ -1065,7 +903,14 @@ proc variants::write_document {file variants results reference} {
     }
     set layout_table [study::table {variant rows {cell (um)} {wells (um)} source} $layout_rows]
 
-    set floor [expr {$resolution / $delta * 1e12}]
+    set reference_rows {}
+    foreach case $cases {
+        lappend reference_rows [concat $case [list [format %.4f [dict get $reference $case vfb]] \
+            [format %.2f [expr {[dict get $reference $case rise] * 1e3}]] \
+            [format %.3g [expr {[dict get $reference $case conductance] * 1e12}]]]]
+    }
+    set reference_table [study::table {corner {T (C)} {vfb (V)} {rise (ms)} {g (pS)}} $reference_rows]
+
     set result_rows {}
     foreach variant $variants {
         foreach case $cases {
@@ -1086,118 +931,27 @@ proc variants::write_document {file variants results reference} {
     set result_table [study::table {variant corner {T (C)} {vo (V)} share {g (pS)} {channel (pS)} \
         {junction (pS)} {Cf/g (s)} {Cf/g (rises)} up down criterion} $result_rows]
 
-    set reference_rows {}
-    foreach case $cases {
-        lappend reference_rows [concat $case [list [format %.4f [dict get $reference $case vfb]] \
-            [format %.2f [expr {[dict get $reference $case rise] * 1e3}]] \
-            [format %.3g [expr {[dict get $reference $case conductance] * 1e12}]]]]
+    set tables [list \
+        "Settings of the study" $settings \
+        "Cells and wells" $layout_table \
+        "Rest level, rise time and conductance of the element study" $reference_table \
+        "Results" $result_table \
+        "Channel part of g at 85 C over tt, ff and ss" \
+            [study::table {variant {lowest channel share} {highest channel share}} [dominance $variants $results]] \
+        "Variants at 85 C against the criterion" \
+            [study::table {variant {shortest Cf/g (rises)} corner {criterion over it} {weaker expansion} \
+                {lowest share at rest} {g against the pair (%)} {fits the pixel} meets} \
+                [summary_rows $variants $results]]]
+    set agreement [agreement_rows $variants $results $reference]
+    if {[llength $agreement] > 0} {
+        lappend tables "Today's element against the element study" \
+            [study::table {variant corner {T (C)} {g (pS)} {study g (pS)} {difference (%)}} $agreement]
     }
-    set reference_table [study::table {corner {T (C)} {vfb (V)} {rise (ms)} {g (pS)}} $reference_rows]
-    set dominance_table [study::table {variant {lowest channel share} {highest channel share}} \
-        [dominance $variants $results]]
-
-    set swing_text [format %g $swing]
-    set span_text [format %g [expr {2000 * $delta}]]
-    set bias_text [format %g $expansion_bias]
-    set floor_text [format %g $floor]
-    set small $::sizes::divider_small
-    set unit [format %g $::sizes::divider_unit]
-    set agreement [agreement_text $variants $results $reference]
-    set verdict [verdict_text $variants $results]
-    set mechanism [mechanism_text $variants $results]
-    set length [length_text $variants $results]
-    set failures [failure_text $variants $results]
-    set cold [reference_text $variants $results]
-
-    set text [subst -nocommands {Adaptive element variants
-=========================
-
-This file is generated by ``tclsh studies/element_variants.tcl``, which also writes every
-figure to ``build/element_variants/element_variants.csv``.
-
-At 85 C the leakage of the element's n-well forward-biases the first device's drain junction,
-so the last device alone carries the adaptation (``doc/element_study.rst``). The variants below
-lengthen that device or add devices in series, all sg13_hv_pmos of W 0.3 um, and are judged at
-85 C and 10 pA against the criterion of $criterion rise times of Cf / g, and $goal where that can
-be reached, while the element's expansion stays at $expansion_limit or more.
-
-Variants
---------
-
-Every variant is a chain from ``a`` (``vo``) to ``b`` (``vfb``). Its first device faces ``a``
-with its source and well on ``node1``, and every later device faces ``b`` with its source and
-well on the node before it. So ``node1`` holds the first two devices as ``meepa::element``
-draws them, and each further internal node holds one device in a well of its own. Every
-internal node carries a well and the kit's ``ddnwpsub`` diode sized to that well. The pairs
-whose second device is longer are simulated as netlists, since ``meepa::element`` takes one
-length for both devices and cannot draw them yet.
-
-The script draws each pair of equal devices with ``meepa::element`` in batch Magic and reads
-the n-well box back. A cell takes one row where it fits the pixel's width of $pixel_width um, and
-two rows where it does not. The other sizes are estimates from those drawings, since the ring
-adds a fixed margin around the devices. A pair of unequal lengths in one row is as wide as the
-mean of the two drawn pairs, and in two rows as wide as the longer one. A well that holds one
-device is as wide as the two-row pair of its length and as high as the one-row pair. Separate
-wells sit side by side, $well_spacing um apart (kit rule NW.b1).
-
-$layout_table
-
-Method
-------
-
-Each variant is simulated alone at the corner's MOS section. The level of ``vfb`` that the pixel
-sets, the rise time at 10 pA and the conductance of today's element come from the tables of
-``doc/element_study.rst`` with the diode, at the sizes of that run. The pixel was resized since
-(``doc/sizing.rst``), so today's rise time may differ, and the figures in rise times scale with it.
-
-$reference_table
-
-The rest level of ``vo`` is found by bisection, with ``b`` loaded by the element alone, as the
-level at which ``b`` rests at ``vfb``. With ``b`` then held at ``vfb``, the incremental
-conductance g is the change of the current into ``b`` over $span_text mV of ``a``, centred
-$swing_text V above rest. The share is the fraction of a small change of ``a`` at rest that falls
-across the last device, which in a pair is the second device. A share near 1 means that the
-last device alone carries the adaptation.
-
-The current into ``b`` flows through the last device alone. Its channel part is the current of a
-copy of that device driven at the same terminal voltages, with as, ad, ps and pd set to zero
-and, in a copy of the kit's model card, the current terms of the gate edge and the gate-induced
-drain leakage switched off. The junction part is the rest, and it includes that leakage. The
-script checks that the kit's device at those voltages gives the element's g within 2 % or
-$floor_text pS, the difference that the decks' current tolerance of $resolution A can make over
-$span_text mV. The
-adaptation time is Cf / g, with Cf the $small cap_cmim units of $unit um measured at the corner's
-MIM section. At 27 C the currents are femtoamperes, so g there is a rough figure.
-
-The expansion is the incremental conductance of the element alone, without the diodes, with
-$bias_text V across it, over that at 0 V. It comes from an AC analysis at a frequency far below
-the element's own time constant. "Up" has ``a`` above ``b`` and "down" has it below.
-
-Results
--------
-
-$result_table
-
-$agreement
-
-The channel part of g over g at 85 C, over tt, ff and ss:
-
-$dominance_table
-
-Findings
---------
-
-$verdict
-
-$mechanism
-
-$length
-
-$failures $cold
-}]
-    set handle [open $file w]
-    puts $handle [study::reflow [string trim [regsub -all {\n\n\n+} $text \n\n]]]
-    close $handle
+    set length [length_rows $variants $results]
+    if {[llength $length] > 0} {
+        lappend tables "Longer last device at the worst corner" [study::table {figure value} $length]
+    }
+    runs::write_tables $file $command $tables
 }
 
 proc variants::main {} {
@@ -1206,9 +960,15 @@ proc variants::main {} {
     variable reference_document
     variable catalogue
     variable cases
+    variable layout_file
+    variable pixel_width
+    variable pixel_area
 
     set start [clock milliseconds]
     study::setup_environment
+    set sizes [study::layout_sizes $layout_file]
+    set pixel_width [dict get $sizes pixel_width]
+    set pixel_area [expr {$pixel_width * [dict get $sizes pixel_height]}]
     set runs::parallel 4
     set reference [reference $reference_document]
     file delete -force $output

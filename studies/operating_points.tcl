@@ -10,7 +10,7 @@ namespace eval points {namespace import ::runs::*}
 namespace eval points {
     variable command "tclsh studies/operating_points.tcl"
     variable output [file join $root build operating_points]
-    variable document [file join $root doc operating_points.rst]
+    variable document [file join $root doc generated operating_points.rst]
     variable limits [file join $root signoff photoreceptor.limits.toml]
     variable group_file [file join $root build netlist photoreceptor_group.spice]
     variable bench_files [lmap name {dc_path.spice well_diodes.spice op_check.spice} {
@@ -543,31 +543,6 @@ proc points::table {headings rows} {
     return [join $lines \n]
 }
 
-# lines break neither inside a literal nor between a number and its unit
-proc points::wrap_document {text} {
-    set parts [split [string map {`` \u0002} $text] \u0002]
-    for {set index 1} {$index < [llength $parts]} {incr index 2} {
-        lset parts $index [string map {" " \u00a0} [lindex $parts $index]]
-    }
-    set text [join $parts ``]
-    regsub -all {([0-9]) (pA|nA|C|%|kohm|mohm)\M} $text "\\1\u00a0\\2" text
-
-    return [string map {\u00a0 " "} [runs::wrap $text]]
-}
-
-# paragraphs are wrapped, and headings and tables keep their lines
-proc points::reflow {text} {
-    set blocks {}
-    foreach block [split [string map [list \n\n \u0001] $text] \u0001] {
-        if {[regexp -line {^[=-]+( |$)} $block]} {
-            lappend blocks $block
-        } else {
-            lappend blocks [wrap_document [string map [list \n " "] $block]]
-        }
-    }
-    return [join $blocks \n\n]
-}
-
 proc points::gate_capacitance {row} {
     return [expr {[dict get $row cgg] + [dict get $row cgsol] + [dict get $row cgdol] + [dict get $row cgbov]}]
 }
@@ -599,14 +574,24 @@ proc points::only {rows args} {
 proc points::write_document {path rows corners} {
     variable command
     variable pixels
+    variable photocurrents
     variable series_resistance
     set reference [lindex [select $corners process tt temperature 27] 0]
     if {$reference eq ""} {
         error "no corner at tt and 27 C"
     }
+    set corner_name [dict get $reference corner]
+    set temperature [dict get $reference temperature]
+
+    set currents [join [lmap label [dict keys $photocurrents] {regsub {([fpnu])$} $label { \1A}}] ", "]
+    set settings [table {setting value} [list \
+        [list "photocurrent in every pixel" $currents] \
+        [list "corners" [join [lmap corner $corners {dict get $corner corner}] ", "]] \
+        [list "pixels in the group" $pixels] \
+        [list "series resistor of each cap_cmim in the decks (kohm)" [format %g [expr {$series_resistance / 1e3}]]]]]
 
     set device_rows {}
-    foreach row [select $rows corner [dict get $reference corner] iph 1e-9] {
+    foreach row [select $rows corner $corner_name iph 1e-9] {
         set size [format "%g / %g" [expr {[dict get $row w] * 1e6}] [expr {[dict get $row l] * 1e6}]]
         set id [dict get $row id]
         set gm_id [expr {$id > 0 ? [format %.1f [expr {[dict get $row gm] / $id}]] : "-"}]
@@ -617,6 +602,7 @@ proc points::write_document {path rows corners} {
     }
 
     set corner_rows {}
+    set excess_rows {}
     foreach corner $corners {
         set name [dict get $corner corner]
         set first [only $rows corner $name iph 1e-9 device M1]
@@ -630,70 +616,23 @@ proc points::write_document {path rows corners} {
             [format %.3f [dict get $second kappa]] [format %.2f [expr {[gate_capacitance $input] * 1e15}]] \
             [format %.2f [expr {[gate_capacitance $output] * 1e15}]] [format %.1f [expr {$pixel * 1e15}]] \
             [format %.3f [expr {$pixels * $pixel * 1e12}]]]
+
+        set dim [only $rows corner $name iph 10e-12 role mirror_output]
+        lappend excess_rows [list $name [dict get $corner temperature] \
+            [format %.0f [expr {100 * ([dict get $dim id_total] / [dict get $dim id] - 1)}]]]
     }
 
     set device_table [table {device role {W / L (um)} units {id (nA)} {vgs (V)} {vds (V)} {gm/id (1/V)}
         kappa {gds (nS)} {Cgate (fF)}} $device_rows]
-    set corner_table [table {corner {T (C)} {kappa M1} {kappa M2} {M4 Cgate (fF)} {M3 Cgate (fF)}
-        {pixel on vb (fF)} {group on vb (pF)}} $corner_rows]
+    set corner_table [table [list corner {T (C)} {kappa M1} {kappa M2} {M4 Cgate (fF)} {M3 Cgate (fF)} \
+        "pixel on vb, $units_on_vb units (fF)" "group of $pixels on vb (pF)"] $corner_rows]
+    set excess_table [table {corner {T (C)} {id_total over id (%)}} $excess_rows]
 
-    set corner_name [dict get $reference corner]
-    set temperature [dict get $reference temperature]
-    set series [format %g [expr {$series_resistance / 1e3}]]
-    set excess 0.0
-    set excess_corner ""
-    foreach row [select $rows iph 10e-12 role mirror_output] {
-        set ratio [expr {100 * ([dict get $row id_total] / [dict get $row id] - 1)}]
-        if {$ratio > $excess} {
-            set excess $ratio
-            set excess_corner [dict get $row corner]
-        }
-    }
-    set excess [format %.0f $excess]
-    set text [subst -nocommands {Operating points
-================
-
-The operating points of the pixel's transistors are written by
-``$command`` to ``build/operating_points/operating_points.csv``. The script runs the schematic group with
-the same photocurrent in all eight pixels, at 10 pA, 1 nA and 10 nA, at every corner of
-``signoff/photoreceptor.limits.toml``. Its decks are built like the testbenches, with the
-corner's photodiode capacitance, the element's well diodes, the DC paths and the
-operating-point check. A run whose check fails, whose operating point needs the transient
-fallback or whose log lacks a figure stops the script, and no CSV file is written.
-
-Each row gives one unit of pixel 0, and ``units`` gives how many such units stand in
-parallel in the pixel. M4 is the mirror's input unit on ``vb``, and M3 is one of its output
-units on ``vo``. The figures are in SI units as the PSP model gives them after the operating
-point. PSP reverses the sign of the currents and voltages of a pMOS, so that both kinds read
-positive in normal operation. The column ``id`` is the channel current, and ``id_total`` is
-the whole drain current with junction leakage, GIDL and impact ionization. At 10 pA an
-output unit carries up to $excess % more than its channel current ($excess_corner), mostly
-through GIDL.
-
-The capacitances keep PSP's signs, with ``cgg = dQg/dVg`` and ``cgx = -dQg/dVx`` for the
-other terminals, and they hold the intrinsic charge only. The overlap and fringe capacitances are
-in ``cgsol`` and ``cgdol``, and the gate-to-bulk overlap is in ``cgbov``. The whole gate
-capacitance, Cgate in the tables, is ``cgg + cgsol + cgdol + cgbov``. The column ``kappa``
-is ``gm / (gm + gmb)``.
-
-The kit's cap_cmim holds 55 mohm in series with its capacitor. The four units of the bias
-capacitor put that resistance on ``vb``, and at 10 pA the solver's rounding then left a
-current error of about 3 % in the mirror. The decks raise every such resistor to $series kohm,
-which carries no DC current either, and the mirror input then carries the drain current of M1
-to within 0.1 %. The testbenches keep the kit's value.
-
-Pixel 0 at $corner_name, $temperature C and 1 nA:
-
-$device_table
-
-At 1 nA and every corner, the kappa of M1 and M2, and the gate capacitance on ``vb`` of one
-unit, of the $units_on_vb units of one pixel and of all units of the group of $pixels:
-
-$corner_table
-}]
-    set handle [open $path w]
-    puts $handle [reflow [string trim $text]]
-    close $handle
+    write_tables $path $command [list \
+        "Settings of the runs" $settings \
+        "Pixel 0 at $corner_name, $temperature C and 1 nA" $device_table \
+        "Kappa of M1 and M2 and gate capacitance on vb at 1 nA" $corner_table \
+        "Drain current of a mirror output unit above its channel current at 10 pA" $excess_table]
 }
 
 proc points::check_inputs {} {

@@ -390,3 +390,11 @@ def test_drift_window_is_100_tau_p(tmp_path):
     late = f"pwl(0 1.0 {REST_STOP * 1.001} 1.0 {REST_STOP * 2} 1.1)"
     figures, output = run_deck(tmp_path, "rest.sp", stand_in(GOOD, {("vo", 2): late}))
     assert float(figures["drift_mv"]) < 0.2, output[-2000:]
+
+
+def test_documented_bounds_of_vo_are_those_of_the_check():
+    found = re.search(r"(?m)^\.param vo_lowest=(\S+) vo_highest=(\S+)$", (BENCHES / "op_check.spice").read_text())
+    assert found, "op_check.spice gives no bounds of vo"
+    table = re.search(r"(?m)^   \* - every ``vo``\n     - (\S+) to (\S+) V$", (ROOT / "doc" / "testbenches.rst").read_text())
+    assert table, "the testbenches' table of bounds has no row of vo"
+    assert tuple(map(float, table.groups())) == tuple(map(float, found.groups()))

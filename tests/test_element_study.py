@@ -220,12 +220,14 @@ def test_shortest_picks_the_lowest_and_lists_the_failed(order):
     assert tcl_value(f"puts [dict get [study::shortest {{{rows}}}] failed]") == "ss_85_diode"
 
 
-def test_findings_name_a_failed_case():
-    text = tcl_value(f"puts [study::findings {{{ROWS['tt']} {ROWS['ss']}}} {{}} "
-                     f"{{{{name ss_85_diode status {{failed: no value for rest_vo}}}}}} {{}}]")
-    text = " ".join(text.split())
-    assert "ss_85_diode failed (no value for rest_vo)" in text
-    assert "misses the criterion of 300" in text
+def test_summary_names_a_failed_case():
+    rows = tcl_value(f"foreach row [study::summary {{{ROWS['tt']} {ROWS['ss']}}} "
+                     f"{{{{name ss_85_diode status {{failed: no value for rest_vo}}}}}} {{}}] "
+                     "{puts [join $row |]}").splitlines()
+    summary = dict(row.split("|") for row in rows)
+    assert summary["shortest Cf / g at 85 C with the diode (rise times)"] == "27 (tt)"
+    assert float(summary["criterion over that figure"]) == pytest.approx(300 / 27, abs=0.05)
+    assert summary["failed cases"] == "ss_85_diode"
 
 
 @pytest.mark.parametrize("strong, weak", [(0.51, 0.48), (0.48, 0.51)])
@@ -249,24 +251,6 @@ def test_tau_p_at_85_c_against_a_hand_calculation():
 
 
 # input files
-
-def test_well_size_reads_the_layout_file(tmp_path):
-    (tmp_path / "well.spice").write_text("* element n-well size\n.param element_well_w=24.1u element_well_l=3.975u\n")
-    assert tcl_value(f"puts [study::well_size {tmp_path}/well.spice]") == "w 24.1 l 3.975"
-
-
-def test_well_size_refuses_a_missing_file(tmp_path):
-    assert "build it with make benches" in tcl_error(f"study::well_size {tmp_path}/well.spice")
-
-
-@pytest.mark.parametrize("line", [".param element_well_w=24.1q element_well_l=3.975u",
-                                  ".param element_well_w=24.1u",
-                                  ".param element_well_w=0u element_well_l=3.975u",
-                                  ".param element_well_w=x.1u element_well_l=3.975u"])
-def test_well_size_refuses_a_garbled_file(tmp_path, line):
-    (tmp_path / "well.spice").write_text(line + "\n")
-    assert "no positive element_well" in tcl_error(f"study::well_size {tmp_path}/well.spice")
-
 
 def test_hierarchy_of_the_stand_in_group_passes():
     tcl_value(f"study::check_hierarchy {CASES}/element_study_group.spice")

@@ -21,7 +21,8 @@ REFERENCE = "{vfb 0.6 rise 1e-3 conductance 1e-12}"
 CF_TYPICAL = 6 * (1.5 * 5.6 ** 2 + 0.04 * 4 * 5.6) * 1e-15
 
 
-SCRIPT_PROCEDURES = Script(SCRIPT)
+# the drawn pixel, which the study reads from build/layout/sizes.tcl
+SCRIPT_PROCEDURES = Script(SCRIPT, "set variants::pixel_width 47.8\nset variants::pixel_area 2579.8")
 tcl = SCRIPT_PROCEDURES.run
 tcl_value = SCRIPT_PROCEDURES.value
 tcl_error = SCRIPT_PROCEDURES.error
@@ -108,7 +109,7 @@ def test_reference_reads_the_study_tables():
 
 
 def hot_rise_row(text):
-    row = re.search(r"^tt +85 +yes +4\.45 .*$", text, re.M)
+    row = re.search(r"^ *tt +85 +yes +4\.45 .*$", text, re.M)
     assert row
     return row[0]
 
@@ -288,19 +289,23 @@ def fake_results(feedback_rises, expansion):
     for name, rises, stretch in (("short", 20, 20), ("long", feedback_rises, expansion)):
         for case in ("{tt 85}", "{ff 85}", "{ss 85}", "{tt 27}"):
             results.append(f"dict set results {name} {case} [dict create status ok feedback_rises {rises} "
-                           f"expansion_up {stretch} expansion_down {stretch} conductance 1e-12]")
+                           f"expansion_up {stretch} expansion_down {stretch} share_rest 0.99 conductance 1e-12]")
     return variants, "\n".join(results)
 
 
-@pytest.mark.parametrize("rises, expansion, expected", [
-    (350, 20, "these variants reach 300 rise times"),
-    (250, 20, "The best is 2 x L 50, whose shortest adaptation time is 250 rise times"),
-    (350, 9, "The best is 2 x L 10, whose shortest adaptation time is 20 rise times"),
-])
-def test_verdict_names_the_variant_that_meets_the_criterion(rises, expansion, expected):
+def summary(variants, results):
+    lines = tcl_value(f"set results {{}}\n{results}\n"
+                      f"foreach row [variants::summary_rows {variants} $results] {{puts [join $row |]}}").splitlines()
+    return {line.split("|")[0]: line.split("|")[1:] for line in lines}
+
+
+@pytest.mark.parametrize("rises, expansion, meets", [(350, 20, "yes"), (250, 20, "no"), (350, 9, "no")])
+def test_summary_marks_the_variant_that_meets_the_criterion(rises, expansion, meets):
     variants, results = fake_results(rises, expansion)
-    text = tcl_value(f"set results {{}}\n{results}\nputs [variants::verdict_text {variants} $results]")
-    assert expected in " ".join(text.split())
+    rows = summary(variants, results)
+    assert rows["2 x L 50"][:4] == [str(rises), "tt", f"{300 / rises:.1f}", f"{expansion:.1f}"]
+    assert rows["2 x L 50"][-2:] == ["no", meets]
+    assert rows["2 x L 10"][-2:] == ["yes", "no"]
 
 
 def test_needed_length_against_a_hand_calculation():
@@ -314,9 +319,12 @@ def test_needed_length_against_a_hand_calculation():
                            f"conductance {conductance}]")
     variants = ("[list [dict create name short devices {{0.3 10} {0.3 10}}] "
                 "[dict create name long devices {{0.3 50} {0.3 50}}]]")
-    text = " ".join(tcl_value("set results {}\n" + "\n".join(results) +
-                              f"\nputs [variants::length_text {variants} $results]").split())
+    lines = tcl_value("set results {}\n" + "\n".join(results) +
+                      f"\nforeach row [variants::length_rows {variants} $results] {{puts [join $row |]}}").splitlines()
+    rows = dict(line.split("|") for line in lines)
     exponent = math.log(4) / math.log(5)
-    assert f"power -{exponent:.2f}" in text
-    assert f"about {50 * 3 ** (1 / exponent):.0f} um" in text
-    assert f"about 40 more units of 5.6 um, or {40 * 5.6 ** 2:.0f} um2" in text
+    assert rows["g against L, exponent"] == f"{-exponent:.2f}"
+    assert rows["last device for the criterion (um)"] == f"{50 * 3 ** (1 / exponent):.0f}"
+    assert rows["Cf units added at the same Acl"] == "40"
+    assert rows["MIM area added (um2)"] == f"{40 * 5.6 ** 2:.0f}"
+    assert rows["pixel area to spare (um2)"] == "420"

@@ -9,8 +9,8 @@ PARAM = re.compile(r"^\.param element_well_w=(\d+(?:\.\d+)?)u element_well_l=(\d
 
 # case, Tcl, cell, written file
 DRAWN = [
-    ("element_pixel", f"set root [pwd]; source {ROOT}/layout/cells/element_pixel.tcl",
-     "element_pixel", "build/benches/element_well.spice"),
+    ("element_pixel", f"source {ROOT}/layout/cells/element_pixel.tcl",
+     "element_pixel", f"{ROOT}/build/benches/element_well.spice"),
     ("w1.5_l6", "meepa::write_element_well well_a.spice [meepa::element well_a {w 1.5 l 6}]",
      "well_a", "well_a.spice"),
     ("w0.4_l6_rows2", "meepa::write_element_well well_b.spice [meepa::element well_b {w 0.4 l 6 rows 2}]",

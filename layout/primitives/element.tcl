@@ -39,7 +39,7 @@ proc meepa::write_element_well {path drawn} {
     file mkdir [file dirname $path]
     set partial $path.partial
     set channel [open $partial w]
-    puts $channel "* n-well of $cell, written by meepa::write_element_well in the layout run of $cell"
+    puts $channel "* n-well of $cell, written by meepa::write_element_well from the drawn cell"
     puts $channel ".param element_well_w=[dict get $sizes w]u element_well_l=[dict get $sizes l]u"
     close $channel
     file rename -force $partial $path

@@ -12,7 +12,7 @@ The pixel senses the photocurrent of an external photodiode on its input `pd` th
 | `photoreceptor_group` | 434.95 x 53.97 | `pd0` to `pd7`, `vo0` to `vo7`, `vb`, `col`, `sel_n0` to `sel_n7`, `vdd`, `vss` |
 | `photoreceptor_column` | 456.53 x 53.97 | the group's ports, with `col_bias` (load gate) and `col_park` (park level) after `col`, and `park_n` (park select, low active) after `sel_n7` |
 
-Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. Its mirror has 28 output units of W 1.75 um and L 4 um, and its adaptive element is two sg13_hv_pmos of W 0.3 um and L 30 um, one above the other. The group places eight pixels at a 47.8 um pitch and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, which the sizing generates from ngspice operating points (`doc/model.rst`, section Sizing), and the pixel's outline, tracks and pitch follow from the cells placed in it.
+Both are drawn from the project's primitives alone. The pixel places the divider (6 small and 14 large cap_cmim units of 5.6 um, Acl = 20/6) over its transistors, and a 15 fF compensation capacitor from `vo` to `pd` beside it. Its mirror has 28 output units of W 1.75 um and L 4 um, and its adaptive element is two sg13_hv_pmos of W 0.3 um and L 30 um, one above the other. The group places eight pixels side by side at the pixel's width and the 3.6 pF bias capacitor (top plate on `vb`, bottom plate on `vdd`) at its right end. Every size is in `design/sizes.tcl`, which the sizing generates from ngspice operating points (`doc/model.rst`, section Sizing), and the pixel's outline, tracks and pitch follow from the cells placed in it.
 
 | figure | limit | measured |
 |---|---|---|
@@ -64,7 +64,9 @@ Each primitive is a Tcl procedure in `layout/primitives/` that takes its paramet
 
 Every transistor primitive takes `w` from 0.3 um to 50 um with at least 0.3 um a finger, and `l` from 0.4 um (pMOS) or 0.45 um (nMOS) to 50 um. A pMOS array sits in an ntap ring on `vdd` and an nMOS array in a ptap ring on `vss`. With `rows` at `auto` the mirror takes the fewest rows, odd where it can, that keep a row within 40 um. The divider's array has as many columns as the largest divisor of `small` + `large` that is not above its square root, and when that sum is even both counts must be even.
 
-`meepa::mirror`, `meepa::row` and `meepa::element` return a dict of the cell's `bbox`, its `ports` (layer and box of each), its number of `rows` and the box of its n-well, `well`, which is empty in a ptap ring. `meepa::divider` and `meepa::biascap` return `bbox` and `ports` as well, and `meepa::guard_ring` returns the ring's geometry. `meepa::write_element_well PATH DRAWN` writes the x and y extent of the element's n-well as `.param element_well_w=...u element_well_l=...u`, and the layout run of `element_pixel` puts that line in `build/benches/element_well.spice` for the testbenches' `ddnwpsub` diodes. It refuses a dict without a well, and a well whose width or length is not positive.
+`meepa::mirror`, `meepa::row` and `meepa::element` return a dict of the cell's `bbox`, its `ports` (layer and box of each), its number of `rows` and the box of its n-well, `well`, which is empty in a ptap ring. `meepa::divider` and `meepa::biascap` return `bbox` and `ports` as well, and `meepa::guard_ring` returns the ring's geometry. `meepa::write_element_well PATH DRAWN` writes the x and y extent of the element's n-well as `.param element_well_w=...u element_well_l=...u`. It refuses a dict without a well, and a well whose width or length is not positive.
+
+`make layouts` ends with `layout/sizes.tcl`, which measures the drawn cells and writes the sizes that the studies and documents read to `build/layout/sizes.tcl`, one `set` line each: `pixel_width` and `pixel_height` (the pixel's outline), `group_pitch`, and `element_well_width` and `element_well_length` (the element's n-well). From the same well it writes `build/benches/element_well.spice` with `meepa::write_element_well` for the testbenches' `ddnwpsub` diodes.
 
 ## Building and testing
 
@@ -79,7 +81,7 @@ make test
 
 `make lef` writes the LEF of the pixel and the group to `build/lef` with `layout/lef.tcl` (Magic's `lef write -pinonly`, so each pin is its labelled Metal2 box and all other metal is an obstruction), and the sign-off holds the copies in `views/` equal to it. After a layout change they are refreshed with `cp build/lef/*.lef views/`. `views/` also holds the xschem symbols of both cells and a testbench of the group, `photoreceptor_group_tb.sch`. The symbols include `build/netlist/CELL.spice`, so `make netlists` must run first, and xschem is started with the kit's xschemrc, `PDK=ihp-sg13g2` and `views` on `XSCHEM_USER_LIBRARY_PATH`. `make osdi` compiles the Verilog-A model of the pixel, `views/photoreceptor_pixel.va`, with OpenVAF to `build/osdi` (`doc/behavioural_model.rst`).
 
-`make datasheet` runs `doc/datasheet.py` on the last `signoff run signoff/photoreceptor.toml` in `build/signoff/photoreceptor`, and `make` ends with it. It writes `doc/datasheet.rst` and its two plots, naming the run's commit and date, with every row of the specification, its least and greatest figure and the corner of each, and the open items. `.ci/run` installs matplotlib in the venv for it.
+`make datasheet` runs `doc/datasheet.py` on the last `signoff run signoff/photoreceptor.toml` in `build/signoff/photoreceptor`, and `make` ends with it. It writes the tables of the datasheet to `doc/generated/datasheet.rst` with its two plots beside them, naming the run's commit and date, with every row of the specification, its least and greatest figure and the corner of each, and the open items. `doc/datasheet.rst` holds the text and includes the tables. `.ci/run` installs matplotlib in the venv for it.
 
 `make scanner` runs the self-checking testbench of the 8-stage scanner, `rtl/scanner.v`, under Icarus Verilog, and `make cosim` builds its library for ngspice's `d_cosim` with Verilator (`ngspice vlnggen`) in `build/scanner`. `benches/scanner.spice` places that library with bridges that drive the eight active-low selects and `park_n` at 0 and 3.3 V (`doc/scanner.rst`). `make test` runs both.
 
@@ -105,7 +107,7 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 
 `make order-test` (`measure/order_test.py`) clones the committed project into two folders of different path length, extracts the group in each with `signoff extract`, adds a copy of the first with its cards shuffled, and runs the 10 pA points of `rest`, `step` and `local_step` on the stand-in and on the extraction as written. Each stand-in figure must agree over the three netlists within 2 % of its row's limit. `make stand-in-check` (`measure/stand_in_check.py`) compares the stand-in with the extraction as written at 1 nA and 10 nA, and with a copy whose floors are ten times higher at 10 pA. Each takes about 30 CPU minutes, so neither is part of `make test`. `make extracted` writes the project's own R and C extraction of the pixel, the group and the column with `layout/extract.tcl`, which was evaluated as a netlist for every bench and not taken (`doc/testbenches.rst`, section Own extraction).
 
-`make points` (`tclsh studies/operating_points.tcl`) writes the operating points of every device of pixel 0 at the seven corners and three photocurrents, and `build/venv/bin/python -m model.sizing --write design/sizes.tcl --document doc/sizing.rst` sizes the pixel from them (`doc/model.rst`). `tclsh studies/element_study.tcl` runs the study of the adaptive element at 10 pA over tt, ff and ss at 0, 27 and 85 C, with and without the well diode, and writes `doc/element_study.rst`.
+`make points` (`tclsh studies/operating_points.tcl`) writes the operating points of every device of pixel 0 at the seven corners and three photocurrents, and `build/venv/bin/python -m model.sizing --workers 2 --write design/sizes.tcl --document doc/generated/sizing.rst` sizes the pixel from them (`doc/model.rst`). `tclsh studies/element_study.tcl` runs the study of the adaptive element at 10 pA over tt, ff and ss at 0, 27 and 85 C, with and without the well diode, and `tclsh studies/element_variants.tcl` compares longer and chained elements with it. Each of these generators writes its figures as tables to `doc/generated/`, which the page of the same name in `doc/` includes, and each table file names the command that wrote it.
 
 ## Layout of the repository
 
@@ -120,7 +122,7 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 | `studies/` | the operating points, the element study and its variants, the model fit and the follower transfer |
 | `signoff/` | sign-off configurations, copies of the locked limits and the pending list |
 | `tests/` | pytest suites |
-| `doc/` | model, sizing, operating points, testbenches, element study, behavioural model, design review table and the generated datasheet |
+| `doc/` | model, sizing, operating points, testbenches, element study and its variants, behavioural model, design review table and datasheet, with the generated tables in `doc/generated/` |
 | `views/` | xschem symbols and testbench, the generated LEF and the Verilog-A model |
 | `checks/` | the project's layout rule check |
 | `rtl/` | the scanner, its Icarus testbench and the wrapper of its d_cosim library |
