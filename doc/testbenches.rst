@@ -475,85 +475,85 @@ The levers below were each measured on one netlist, and a setting was taken only
      - ``step`` at ss_hot, 10 nA within 0.006 %; at tt, 1 nA step gain 0.04 % and rise time 0.13 % apart, and ``local_step`` at tt, 1 nA, surround 10, step gain 0.10 % and rise time 0.46 % apart, at 55 to 58 % of the CPU
      - no, past 0.1 % at 1 nA
 
-Clean clones with an empty HOME gave these part times, the two-core runs under ``taskset -c 0,1 bash .ci/run`` with nothing else on those cores. The two-core runs ended green, with the photoreceptor and primitives configurations open on their pending rows and the read-out at ``SIGNOFF PASS``. The eight-core run failed the photoreceptor's ``rebuilt`` check, because the pixel's LEF, built with ``make -j8``, came out without its header, so the layouts now build serially. Its part times stand, since every part ran to its end.
+Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bash .ci/run``. Each run ended green, with the photoreceptor and primitives configurations open on their pending rows and the read-out at ``SIGNOFF PASS``. At 2ffcff3 the configurations ran side by side. At b59de5c they ran one after the other, and at a047cf9 the adaptation search ran at a twentieth and the scan at a fiftieth as well. The unit tests and the primitives ran side by side in the last two, so their wall times overlap. During the run at a047cf9 other work used cores 2 to 7 for about half of the time. The whole run's CPU time is the sum of the parts.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - 2 cores, 2ffcff3, wall (s)
+     - 2ffcff3, wall (s)
      - CPU (s)
-     - 2 cores, 711e174, wall (s)
+     - b59de5c, wall (s)
      - CPU (s)
-     - 8 cores, 0f3071c, wall (s)
+     - a047cf9, wall (s)
      - CPU (s)
    * - venv
      - 17
      - 16
-     - 14
-     - 14
-     - 17
-     - 17
+     - 18
+     - 18
+     - 20
+     - 18
    * - layouts
      - 6
      - 12
-     - 5
-     - 9
-     - 4
-     - 12
+     - 11
+     - 14
+     - 11
+     - 14
    * - own checks
      - 3
      - 5
-     - 4
-     - 5
-     - 2
+     - 7
+     - 7
+     - 7
      - 6
    * - unit tests
      - 101
      - 133
-     - 452
-     - 235
-     - 93
-     - 199
+     - 120
+     - 140
+     - 125
+     - 142
    * - signoff primitives
      - 73
      - 49
-     - 72
-     - 40
-     - 13
-     - 51
+     - 42
+     - 45
+     - 48
+     - 48
    * - signoff readout
      - 1360
      - 1315
-     - 1547
-     - 1402
-     - 717
-     - 2063
+     - 650
+     - 1181
+     - 448
+     - 781
    * - signoff photoreceptor
      - 3519
      - 5442
-     - 4212
-     - 6298
-     - 1980
-     - 8626
+     - 3662
+     - 6829
+     - 2891
+     - 5491
    * - tests after the sign-offs
      - 5
      - 4
      - 4
      - 4
-     -
-     -
+     - 5
+     - 5
    * - whole run
      - 3652
      - 6978
-     - 4239
-     - 8008
-     - 2096
-     - 10974
+     - 4472
+     - 8238
+     - 3507
+     - 6505
 
-Commit 711e174 added ``noopiter`` to the ``ac`` deck, which took its runs from 997 to 640 s of summed run time, and ran the unit tests beside the sign-offs. The unit tests then took 235 CPU seconds in place of 133 and the whole run 4239 s in place of 3652, so 0f3071c runs them first again. The CPU time of the same work varies by more than 15 % from run to run on this machine (the photoreceptor took 5442 and 6298 CPU seconds), and it rises with the number of busy cores, so a budget on two cores needs a margin of that size.
+The same step run of the extraction (tt, 1 nA, alone on one core) took 11.1 CPU seconds before the run at b59de5c, 15.7 s during it, and 11.9 s just before the run at a047cf9. The machine's speed thus varies by about 40 % within hours, as much as the levers above together, and the part times of two runs compare only roughly. The eight-core run at 77e44f7, with the configurations side by side, ended green in 1340 s.
 
-The budget is not met. The two-core runs took 61 and 71 minutes against the 55 that the budget allows, and the first of them ran past the 60 minutes of ``.ci/run``'s limit as well. The eight-core run took 35 minutes against 25, and there the same work took 8626 CPU seconds for the photoreceptor and 2063 for the read-out. Of the photoreceptor's CPU, the transient benches on the extraction as written (``step``, ``local_step``, ``similarity`` and the faults that rerun ``step`` and ``similarity``) take more than half, and their figures carry the solver's rounding on ``vfb``, so neither KLU, ``noopiter`` nor a longer step holds them within 0.1 %. Each transient deck also computes its operating point twice, once in the operating-point check and once at the start of the transient, about 1.2 CPU seconds a run and 7 CPU minutes over the photoreceptor's runs. Taking the check from the transient's first point would save that, but it needs every transient deck rewritten, and whether the figures then stay the same was not tried.
+The budget is not met. The last two-core run took 58.5 minutes against the 55 that the budget allows, within the 60 minutes of ``.ci/run``'s limit, and the one before took 74.5 minutes on a slower machine. Running one sign-off at a time took the read-out from 1315 to 1181 CPU seconds on two cores. The scan step then took it to 781 s, and the adaptation search took the adaptation's summed run time from 1288 to 793 s, while the unchanged ``step`` bench went from 755 to 684 s, so about a tenth of each fall is the machine's. The photoreceptor's CPU is now spent in runs that the allowed levers do not reach: ``local_step`` (126 runs of about 13 s), the fault ``bias_capacitor_small``, which runs all 56 points of ``step`` and, with four faults on two cores, gets one core while the other idles for its last five minutes, ``step`` (56 runs), ``similarity`` and its fault, and ``local_step_conditioned``. Their figures on the extraction as written carry the solver's rounding on ``vfb``, so KLU, a longer step or a different start of the operating point moves them by more than 0.1 % (table above). Each run's own cost is that of ngspice on the extraction: 432 PSP transistors and 6396 resistors, 5340 of them on the supply nets, at about 2 iterations of 5 to 7 ms for each of about 500 time points.
 
 Operating points at 10 pA
 -------------------------
