@@ -207,7 +207,7 @@ The bench ``scan`` lights the eight pixels of ``photoreceptor_column`` unequally
 
 Each scan is a transient of its own, from its own operating point, so the reversed pattern settles as the first one does. The DC paths and element well diodes are those of the photoreceptor testbenches, in ``benches/column_paths.spice`` because the column holds its pixels one level down. Through the operating point and the first 1.5 us the select gates are held at ``vdd`` and the park select's gate at ground by switches, while the reset clears the scanner, and switches then hand the gates to the scanner, whose ``park_n`` is low by then. The column therefore starts parked. The scan starts at the clock edge 1 us later (3 us), where each pixel's ``vo`` is recorded, ``sel_n0`` falls and ``park_n`` rises about 3 ns after that edge, and every following edge selects the next pixel. The run ends one dwell after the last select opens (12 us). The operating-point check allows 1 uA of supply current for the parked load on top of the pixels' own limit.
 
-At a largest step of a thousandth of the dwell a scan at tt took 565 CPU seconds and at a hundredth 152, with other runs sharing the machine. On one extraction each, the scans at tt read the same counts, settling times of 270.93 and 270.83 ns, disturbances of 0.6833 and 0.6840 mV and scanner powers of 1.1122 and 1.1149 uW, and at ss_cold 389.40 and 388.89 ns, 0.7129 and 0.7167 mV and 1.1122 and 1.1147 uW (``signoff sim signoff/readout.toml scan --corner tt --at step_division=1000`` and ``=100``, with the deck of commit 2ffcff3 and a measure of the supply's current added). The hundredth was taken then, with every figure within 1 % of the thousandth. A fiftieth is taken now. On the extraction of a clean clone at commit 77e44f7, replaying each scan's deck with ``step_division`` at 100 and at 50, the scans read the same counts, and settling times of 270.61 and 268.60 ns at tt, 389.07 and 388.89 ns at ss_cold and 215.09 and 213.10 ns at ff_hot, at most 0.92 % apart, disturbances of 0.6838 and 0.6828, 0.7184 and 0.7177, and 0.6520 and 0.6522 mV, and scanner powers of 1.1140 and 1.1135, 1.1142 and 1.1133, and 1.1156 and 1.1124 uW. The tt scan took 172 and 157 CPU seconds, and the ff_hot scan 160 and 130, with five scans sharing the machine. Against the thousandth at tt, the settling time at a fiftieth lies 0.86 % lower.
+At a largest step of a thousandth of the dwell a scan at tt took 565 CPU seconds and at a hundredth 152, with other runs sharing the machine. On one extraction each, the scans at tt read the same counts, settling times of 270.93 and 270.83 ns, disturbances of 0.6833 and 0.6840 mV and scanner powers of 1.1122 and 1.1149 uW, and at ss_cold 389.40 and 388.89 ns, 0.7129 and 0.7167 mV and 1.1122 and 1.1147 uW (``signoff sim signoff/readout.toml scan --corner tt --at step_division=1000`` and ``=100``, with the deck of commit 2ffcff3 and a measure of the supply's current added). Every figure at a hundredth lies within 1 % of the thousandth. On the extraction of a clean clone at commit 77e44f7, replaying each scan's deck with ``step_division`` at 100 and at 50, the scans read the same counts, and settling times of 270.61 and 268.60 ns at tt, 389.07 and 388.89 ns at ss_cold and 215.09 and 213.10 ns at ff_hot, at most 0.92 % apart, disturbances of 0.6838 and 0.6828, 0.7184 and 0.7177, and 0.6520 and 0.6522 mV, and scanner powers of 1.1140 and 1.1135, 1.1142 and 1.1133, and 1.1156 and 1.1124 uW. The tt scan took 172 and 157 CPU seconds, and the ff_hot scan 160 and 130, with five scans sharing the machine. Against the thousandth at tt, the settling time at a fiftieth lies 0.86 % lower, so the deck runs at a fiftieth.
 
 The follower's transfer is read in the same run from a spare follower, select and load of the column's sizes, with its own supply and 100 fF. Its select gate is at ``vss``, and its follower gate steps over the bounds of ``vo`` in the operating-point check (*Testbenches*, section *Operating-point check*) by 0.1 V every 1/3 us. The spare is a schematic copy on the extraction too.
 

@@ -36,7 +36,7 @@ Each path is a resistor whose AC resistance is 1e30 ohm, so an ``.ac`` analysis 
 
 The feedback path alone did not converge on the extraction at 0 C and 27 C, because there the element leaves the level of ``vo`` against the middle node set by femtoamperes. The link sets that level. At 85 C it stays about 300 times below the conductance of the forward-biased junction that carries the well's leakage (about 3 pA), so there the operating point is the rest state of the element. At 0 C and 27 C it is not: the element alone rests with its middle node 0.11 to 0.5 V below ``vo`` (``doc/element_study.rst``), while the link holds the middle node near ``vo``. The plateau gain hardly depends on that level, but a transient that starts from it drifts (below).
 
-These values come from operating points of the extracted group outside the sign-off. With a weaker link, 1e-11 S at 27 C, one of the 40 mismatch samples at tt and 1 nA fell back to the transient operating point, and with 1e-12 S twelve of the 28 operating points (seven corners, four photocurrents) did. An inductor of 1e20 H in series with the feedback path, the earlier form, fell back at each of the four corners tried.
+These values come from operating points of the extracted group outside the sign-off. With a weaker link, 1e-11 S at 27 C, one of the 40 mismatch samples at tt and 1 nA fell back to the transient operating point, and with 1e-12 S twelve of the 28 operating points (seven corners, four photocurrents) did. An inductor of 1e20 H in series with the feedback path in place of the switch fell back at each of the four corners tried.
 
 Operating-point check
 ---------------------
@@ -354,9 +354,9 @@ At 1 nA and 10 nA, where the rounding is negligible, the stand-in and the extrac
      - 2 %
      - ``local_step`` ss_hot, 1.5, surround 1
 
-The run was ``build/venv/bin/python -m measure.stand_in_check build/order_test/clone.spice``, with no figure outside its tolerance. With the earlier floors of 1 ohm and 1 kohm the same check found 22 figures past their tolerance: the drift at five corners (at ss_cold from 0.465 to 0.097 mV) and 17 local step figures at ff_cold, ss_cold and ss_hot, which is the rounding that the order test found.
+The run was ``build/venv/bin/python -m measure.stand_in_check build/order_test/clone.spice``, with no figure outside its tolerance. With floors of 1 ohm and 1 kohm the same check finds 22 figures past their tolerance: the drift at five corners (at ss_cold from 0.465 to 0.097 mV) and 17 local step figures at ff_cold, ss_cold and ss_hot, which is the rounding that the order test found.
 
-The third comparison is the lone step of ``local_step`` by 1.5 at 1 nA, at tt and ss_hot, with the largest time step cut from tau_p / 4 to tau_p / 8 and tau_p / 16 (deck parameter ``step_division``). An earlier run had read the stand-in's rise time 1.6 and 2.3 % below the raw one there.
+The third comparison is the lone step of ``local_step`` by 1.5 at 1 nA, at tt and ss_hot, with the largest time step cut from tau_p / 4 to tau_p / 8 and tau_p / 16 (deck parameter ``step_division``). At tau_p / 4 the stand-in's rise time can read 1.6 and 2.3 % below the raw one there.
 
 .. list-table::
    :header-rows: 1
