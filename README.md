@@ -21,16 +21,16 @@ Both are drawn from the project's primitives alone. The pixel places the divider
 | plateau gain, 10 pA to 10 nA, seven corners | 0.2 to 0.4 V per e-fold | 0.2301 (ff_cold, 1 nA) to 0.3429 (ss_hot, 10 nA) |
 | supply current per pixel at 1 nA | at most 200 nA | 29.15 to 29.26 nA |
 | gain spread, 40 mismatch samples at tt and 1 nA | sigma/mean at most 0.0333 | 0.00059 |
-| step overshoot, 10 pA to 10 nA, steps by 1.5 and 1/1.5 | at most 0.2 | 0.031 (ff_hot, 10 pA, up) |
-| rise-time spread over 10 pA to 10 nA | at most 3 | 1.29 (tt) to 1.51 (ff_hot) |
-| overshoot of one pixel stepped under a steady surround, 10 pA to 1 nA | at most 0.2 | 0.285 (ff_cold, 10 pA, down, surround 10 times), not met, solver rounding |
+| step overshoot, 10 pA to 10 nA, steps by 1.5 and 1/1.5 | at most 0.2 | 0.017 (ff_hot, 10 pA, up) |
+| rise-time spread over 10 pA to 10 nA | at most 3 | 1.29 (tt) to 1.41 (ff_hot) |
+| overshoot of one pixel stepped under a steady surround, 10 pA to 1 nA | at most 0.2 | 0.317 (ff_cold, 10 pA, down, surround 10 times), not met, solver rounding |
 | the same on the stand-in | at most 0.2 | 0.084 (ff_hot, 10 pA, up, surround 10 times) |
-| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 2.86 to 8.80 mV, not met, solver rounding |
-| the same on the stand-in | at most 1.3 mV | 0.058 to 0.158 mV |
+| drift at rest over 100 tau_p, 10 pA | at most 1.3 mV | 4.20 to 10.04 mV, not met, solver rounding |
+| the same on the stand-in | at most 1.3 mV | 0.058 to 0.156 mV |
 | extracted Acl against the drawn 20/6 | relative error at most 0.05 | 0.0047 to 0.0057 |
 | behavioural model against the group, step gain and rise time at tt | relative error at most 0.10 each | 0.040 and 0.035 |
 
-The figures are from the group extracted with R and C, in the run of `signoff run signoff/photoreceptor.toml` at commit 07d9590, from which `doc/datasheet.rst` is generated. At 10 pA the transient figures on the extraction as signoff writes it carry ngspice's rounding on the feedback node and follow the order of the netlist's cards. Over four clean clones' extractions and two shuffled copies, the drift at 10 pA read 0.53 to 7.0 mV at ss_cold and 3.5 to 9.7 mV at ff_cold, and the local step at ff_cold, 10 pA, down under a surround of 10 times read an overshoot of 0.004 to 0.312. The benches `rest_conditioned` and `local_step_conditioned` run the same decks on the stand-in, a copy of the extraction whose wire pieces below 100 ohm are raised to 100 ohm and whose MIM series resistors are raised to 10 kohm. On those six netlists the stand-in's figures agreed within 0.0021 mV of drift and 0.00006 of overshoot, and its rows stand in for the two raw rows, which `signoff/pending` holds as tool rows (`doc/testbenches.rst`, sections Order test and The stand-in against the extraction). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The faults that cut the bias capacitor below one Cpd per pixel and halve the mirror are caught by no row and stand in `signoff/pending`. At 85 C and 10 pA the element adapts in 48 to 154 rise times on the stand-in, short of the 300 that the design review asks for (`doc/design_review.rst`, case C3).
+The figures are from the group extracted with R and C, in the run of `signoff run signoff/photoreceptor.toml` in the two-core `.ci/run` of a clean clone at commit 20447b7, from which `doc/datasheet.rst` is generated. At 10 pA the transient figures on the extraction as signoff writes it carry ngspice's rounding on the feedback node and follow the order of the netlist's cards. Over four clean clones' extractions and two shuffled copies, the drift at 10 pA read 0.53 to 7.0 mV at ss_cold and 3.5 to 9.7 mV at ff_cold, and the local step at ff_cold, 10 pA, down under a surround of 10 times read an overshoot of 0.004 to 0.312. The extraction of the run at 20447b7 read 7.33 and 10.04 mV and 0.317. The benches `rest_conditioned` and `local_step_conditioned` run the same decks on the stand-in, a copy of the extraction whose wire pieces below 100 ohm are raised to 100 ohm and whose MIM series resistors are raised to 10 kohm. On those six netlists the stand-in's figures agreed within 0.0021 mV of drift and 0.00006 of overshoot, and its rows stand in for the two raw rows, which `signoff/pending` holds as tool rows (`doc/testbenches.rst`, sections Order test and The stand-in against the extraction). The fault `tests/faults/divider_small_doubled.patch` doubles Cf, and the gain row catches it. The faults that cut the bias capacitor below one Cpd per pixel and halve the mirror are caught by no row and stand in `signoff/pending`. At 85 C and 10 pA the element adapts in 48 to 154 rise times on the stand-in, short of the 300 that the design review asks for (`doc/design_review.rst`, case C3).
 
 The R and C extraction moves the figures very little. At tt and 1 nA, with the same benches:
 
@@ -39,13 +39,13 @@ The R and C extraction moves the figures very little. At tt and 1 nA, with the s
 | plateau gain | 0.25967 V per e-fold | 0.25971 V per e-fold | `signoff sim CONFIG ac --corner tt --at iph=1n --samples 0`, with `parasitics` set to `"c"` in a copy of `signoff/photoreceptor.toml` and as committed |
 | supply current per pixel | 29.185 nA | 29.180 nA | the same for the `supply` bench |
 
-The column read-out is signed off on its own in `signoff/readout.toml`, on `photoreceptor_column` extracted with R and C, where the scan bench scans eight pixels lit from 10 pA to 10 nA onto the column with the scanner's Verilator model in ngspice, then reverses the pattern (reference manual, Read-out). The figures are from its run in the two-core `.ci/run` of a clean clone at commit 2ffcff3.
+The column read-out is signed off on its own in `signoff/readout.toml`, on `photoreceptor_column` extracted with R and C, where the scan bench scans eight pixels lit from 10 pA to 10 nA onto the column with the scanner's Verilator model in ngspice, then reverses the pattern (reference manual, Read-out). The figures are from its run in the same two-core `.ci/run` of a clean clone at commit 20447b7.
 
 | figure | limit | measured | run |
 |---|---|---|---|
 | samples out of place, forward and reversed, seven corners | 0 | 0 and 0 | `signoff run signoff/readout.toml`, which ends in `SIGNOFF PASS` |
-| column settling to 1 mV after a select edge | stretch, no limit | 206 (ff_cold) to 389 ns (ss_cold) | same |
-| scanner power while scanning, from the charge of each line | stretch, no limit | 1.110 to 1.116 uW | same |
+| column settling to 1 mV after a select edge | stretch, no limit | 205 (ff_cold) to 389 ns (ss_cold) | same |
+| scanner power while scanning, from the charge of each line | stretch, no limit | 1.110 to 1.117 uW | same |
 | largest change of any `vo` during a scan | below 1 mV | 0.57 (ss_hot) to 0.74 mV (tt_cold) | same |
 
 ## Primitives
