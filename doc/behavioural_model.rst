@@ -133,7 +133,7 @@ The ``adaptation`` bench reads 0.73 to 1.22 s at tt, which Testbenches (section 
 Comparison with the extracted group
 -----------------------------------
 
-The bench ``model_step`` runs the deck ``benches/model_step.sp`` through ``measure/conditioned.py`` on the group extracted with R and C and conditioned for the solver, with the compiled model loaded by its ``.spiceinit``. The deck places one model beside the group, with its own supply and photodiode, and steps all eight photocurrents of the group and that of the model together, by 1.5 and by 1/1.5 at 10 pA, 1 nA and 10 nA. ``measure/model_comparison.py`` measures ``vo0`` and the model's output with the step measurement of the ``step`` bench and prints the largest relative difference from the group over the six steps as ``gain_error`` and ``risetime_error``. The rows ``model_gain_error`` and ``model_risetime_error`` hold them to at most 0.10 at tt only, because the model holds the parameters of tt alone.
+The bench ``model_step`` runs the deck ``benches/model_step.sp`` through ``measure/conditioned.py`` on the group extracted with R and C and conditioned for the solver, with the compiled model loaded by its ``.spiceinit``. The deck places one model beside the group, with its own supply and photodiode, and steps all eight photocurrents of the group and that of the model together, by 1.5 and by 1/1.5 at 10 pA, 1 nA and 10 nA. ``measure/model_comparison.py`` measures ``vo0`` and the model's output with the step measurement of the ``step`` bench and prints the largest relative difference from the group over the six steps as ``gain_error`` and ``risetime_error``. The rows ``behavioural_gain_error`` and ``behavioural_risetime_error`` hold them to at most 0.10 at tt only, because the model holds the parameters of tt alone.
 
 Figures of ``signoff sim signoff/photoreceptor.toml model_step --corner tt --samples 0``:
 
@@ -190,11 +190,11 @@ Figures of ``signoff sim signoff/photoreceptor.toml model_step --corner tt --sam
      - limit
      - figure
      - worst step
-   * - ``model_gain_error``
+   * - ``behavioural_gain_error``
      - at most 0.10
      - 0.0402
      - 10 nA, up
-   * - ``model_risetime_error``
+   * - ``behavioural_risetime_error``
      - at most 0.10
      - 0.0274
      - 10 nA, down

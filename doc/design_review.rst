@@ -222,4 +222,4 @@ The changes after the read-out (crossed MOS and MIM corners, repeatable figures 
      - The circuit does not ring on a uniform step, while the model without the compensation capacitor rings with Q near 1.6 at tt and 1 nA, so a pole-by-pole comparison is undefined. ``first_peak`` reads 1 both with no peak and with a peak that clears 90 %. With the mirror's gates alone Rb stays near 2.4, so no bias array fails the overshoot row.
      - serious
      - Cc enters the model first, the fit is compared by a pair's natural frequency and Q and by real poles and the zero, the edge is located by sweeping the bias array, and the step measurement reports a step without a peak apart.
-     - The model's acceptance on the circuit, not built yet (``meepa:accept:*`` and the two uncaught faults in ``signoff/pending``).
+     - The model with Cc, the overlaps of M2 and M3 and the extraction's capacitances meets ``pole_error``, ``step_gain_error`` and ``model_risetime_error`` at every corner at 10 pA, 1 nA and 10 nA, the last with the element as nodes of its own (Small-signal model, section Acceptance on the circuit). ``peaked`` reads a step without a peak apart. The edge sweep and the two uncaught faults stay open in ``signoff/pending``.

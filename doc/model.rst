@@ -53,21 +53,40 @@ The case study uses one kappa for every device. The model keeps one for each of 
      - bias capacitance of one pixel over Cin
      - (Cb + Cgg on ``vb``) / (8 Cin)
      - swept from 0.1 to 10
+   * - Rc
+     - coupling from ``vo`` to ``pd`` over Cin
+     - (Cc + Cgd2) / Cin
+     - 0
 
-The reference set is the one of equation 13 of the case study. M3 and M4 enter through their transconductance alone, because their sources and wells sit on ``vdd``. The ratio mirror = kappa3 / kappa4 is the mirror's small-signal gain over its current ratio, and it is 1 for a weak-inversion mirror whose two sides have the same kappa.
+The reference set is the one of equation 13 of the case study, which has no coupling. M3 and M4 enter through their transconductance alone, because their sources and wells sit on ``vdd``. The ratio mirror = kappa3 / kappa4 is the mirror's small-signal gain over its current ratio, and it is 1 for a weak-inversion mirror whose two sides have the same kappa.
 
 Node equations and matrix
 -------------------------
 
-Equations 7 to 9 of the case study are Kirchhoff's current law at ``pd``, ``vo`` and ``vb``, with vfb = vo / Acl. In the model's notation, with s in units of 1 / tau_p:
+Equations 7 to 9 of the case study are Kirchhoff's current law at ``pd``, ``vo`` and ``vb``, with vfb = vo / Acl. The model adds the compensation capacitor Cc and the gate-drain overlap Cgd2 of M2, which both lie between ``pd`` and ``vo``. Cin and Ro already hold them as capacitance to ground, so the coupling Rc adds only the term -s Rc times the other node's voltage. In the model's notation, with s in units of 1 / tau_p:
 
 .. math::
 
-   s\,v_p &= -v_p - i_{ph} + \frac{\kappa_1}{A_{cl}} v_o \\
-   s\,R_o v_o &= -\frac{m}{A} v_o - m\kappa_2 v_p - m\kappa_3 v_b \\
+   s\,v_p - s\,R_c v_o &= -v_p - i_{ph} + \frac{\kappa_1}{A_{cl}} v_o \\
+   s\,R_o v_o - s\,R_c v_p &= -\frac{m}{A} v_o - m\kappa_2 v_p - m\kappa_3 v_b \\
    s\,R_b v_b &= -\kappa_4 v_b - \frac{\kappa_1}{A_{cl}} v_o + v_p
 
-The current through M1 is (kappa1 vfb - vp) in these units. It charges ``pd`` and is drawn from ``vb``, so vp enters the third equation with a plus sign: a rise of ``pd`` cuts the current of M1, and ``vb`` rises. Dividing each row by its capacitance ratio gives the matrix of the homogeneous system,
+The current through M1 is (kappa1 vfb - vp) in these units. It charges ``pd`` and is drawn from ``vb``, so vp enters the third equation with a plus sign: a rise of ``pd`` cuts the current of M1, and ``vb`` rises. With the node voltages v = (vp, vo, vb) the equations read s C v = G v + b iph, with the source b = (-1, 0, 0), the capacitance matrix C and the conductance matrix G:
+
+.. math::
+
+   C = \left(\begin{array}{ccc}
+   1 & -R_c & 0 \\
+   -R_c & R_o & 0 \\
+   0 & 0 & R_b
+   \end{array}\right), \qquad
+   G = \left(\begin{array}{ccc}
+   -1 & \kappa_1 / A_{cl} & 0 \\
+   -m\kappa_2 & -m / A & -m\kappa_3 \\
+   1 & -\kappa_1 / A_{cl} & -\kappa_4
+   \end{array}\right)
+
+C is positive definite as long as Rc^2 < Ro, and the parameters are checked for it. The matrix of the homogeneous system is M = C^-1 G (``third_order.matrix``), the poles are its eigenvalues, and the characteristic polynomial is det(sI - M) = det(sC - G) / det C. Without coupling, M is G with each row divided by its capacitance ratio:
 
 .. math::
 
@@ -77,7 +96,15 @@ The current through M1 is (kappa1 vfb - vp) in these units. It charges ``pd`` an
    1 / R_b & -\kappa_1 / (A_{cl} R_b) & -\kappa_4 / R_b
    \end{array}\right)
 
-with the photocurrent entering the first row as -iph. The poles are the eigenvalues of M, and the characteristic polynomial is det(sI - M). Solving the three equations for vo gives
+Cramer's rule for vo gives H = N / D with D = det(sC - G):
+
+.. math::
+
+   N(s) &= (m\kappa_2 - R_c s)(R_b s + \kappa_4) + m\kappa_3 \\
+   D(s) &= (1 + s)\left(R_o s + \frac{m}{A}\right)(R_b s + \kappa_4) - (1 + s)\frac{m\kappa_1\kappa_3}{A_{cl}}
+           + \left(R_c s + \frac{\kappa_1}{A_{cl}}\right) N(s)
+
+``third_order.polynomials`` computes both from C and G and returns them multiplied by Acl / (m kappa4). With Rc = 0 that is
 
 .. math::
 
@@ -87,13 +114,32 @@ with the photocurrent entering the first row as -iph. The poles are the eigenval
                 + \frac{A_{cl}}{A}(1 + s)\left(1 + \frac{R_b}{\kappa_4} s\right)\left(1 + \frac{A R_o}{m} s\right)},
    \qquad \mu = \kappa_3 / \kappa_4
 
-which is equation 11 of the case study when the four kappas are equal. Equation 12 is the same function with s tau_p in place of s, and ``third_order.transfer`` takes tau_p for it. The denominator divided by its leading coefficient is the characteristic polynomial of M, and the tests check both that and the response solved from M at several points. The single zero lies at
+which is equation 11 of the case study when the four kappas are equal. Equation 12 is the same function with s tau_p in place of s, and ``third_order.transfer`` takes tau_p for it. ``third_order.matrix_transfer`` solves (sC - G) v = b at each s instead, and the tests check that both agree and that the denominator divided by its leading coefficient is the characteristic polynomial of M.
+
+Above every pole the conductances no longer matter, and the photocurrent divides over the capacitances. ``pd`` then moves by -1 / (s (1 - Rc^2 / Ro)) and Cc carries Rc / Ro of that onto ``vo``, so
+
+.. math::
+
+   s\,H(s) \to -\frac{R_c}{R_o - R_c^2}, \qquad |s| \to \infty
+
+and the output first moves the wrong way. At s = 0 the capacitances drop out, so the plateau does not depend on Rc. The product of the poles is det G / det C, where det G = -m kappa4 (1 / A + kappa1 kappa2 / Acl) holds whatever Rc and det C = Rb (Ro - Rc^2).
+
+Without coupling the numerator has a single zero at
 
 .. math::
 
    s_z = -\frac{\kappa_2\kappa_4 + \kappa_3}{\kappa_2 R_b} \qquad (-(1 + \kappa)/R_b \text{ with one kappa})
 
-For the reference set at Rb = 3 the poles are -0.3974 and -0.6696 ± 1.4524j and the zero is -0.6.
+With coupling it has two real zeros. Their product is -m (kappa2 kappa4 + kappa3) / (Rc Rb), so one lies in each half-plane. The one in the left half-plane continues s_z,
+
+.. math::
+
+   s_z = -\frac{2c}{b + \sqrt{b^2 + 4 c R_c R_b / m}}, \qquad
+   b = \kappa_2 R_b - \frac{R_c \kappa_4}{m}, \quad c = \kappa_2\kappa_4 + \kappa_3
+
+and the other lies near m kappa2 / Rc, where the current through Cc cancels that of M2. ``third_order.zero`` returns s_z and ``third_order.zeros`` every zero, ordered by magnitude.
+
+For the reference set at Rb = 3 the poles are -0.3974 and -0.6696 ± 1.4524j and the zero is -0.6. With Rc = 0.125 (15 fF on a Cin of 120 fF) the poles are -0.2254, -0.8393 and -5.459, all real, and the zeros are -0.5993 and 301.1.
 
 Plateau gain
 ------------
@@ -186,8 +232,10 @@ Device quantities
      - Iph in A and the temperature in degrees Celsius (-60 to 200)
    * - ``pixels``
      - pixels on one bias node, 8
+   * - ``Cc_coupling``
+     - capacitance from ``vo`` to ``pd``, 0 by default, and also counted in ``Cin_devices`` and ``Co``
 
-It returns the normalised parameters, UT, Cin, tau_p, the three poles and the zero in rad/s, and the plateau gain in V per e-fold.
+It returns the normalised parameters, UT, Cin, tau_p, the three poles, the zero s_z and every zero in rad/s, and the plateau gain in V per e-fold. A ``Cc_coupling`` larger than ``Cin_devices`` or ``Co`` is refused, because those must hold it.
 
 Root locus
 ----------
@@ -261,15 +309,220 @@ The model follows the derivation from the node equations wherever the printed eq
 Not modelled
 ------------
 
-The model holds what equations 7 to 9 hold. The compensation capacitor from ``vo`` to ``pd``, the gate-drain capacitances, the drain conductance of M1 on ``vb`` and any leakage are left out. The compensation capacitor adds a coupling term like Ra of the fourth-order case and moves the fast pair, so the comparison of poles with ngspice must either add it to the model or account for it.
+The model holds what equations 7 to 9 hold, the coupling Rc of ``vo`` to ``pd`` through Cc and Cgd2, and the coupling Rv of ``vo`` to ``vb`` through the gate-drain overlap of M3. The overlap of M1 (from ``vfb`` to ``vb``) counts to ground on ``vb`` only, and the drain conductance of M1 on ``vb`` and any leakage are left out. The element enters only the model of the section Acceptance on the circuit.
 
 Sizing
 ------
 
 The sizes of ``design/sizes.tcl`` come from the model in two steps. ``tclsh studies/operating_points.tcl`` (also ``make points``) runs ngspice operating points of the schematic group at the drawn sizes, at the seven corners of the specification and at 10 pA, 1 nA and 10 nA, and writes gm, gmb, gds, the gate capacitances and the terminal voltages of every device of pixel 0 (``doc/operating_points.rst``). ``build/venv/bin/python -m model.sizing`` (``model.sizing``) turns each operating point into the model of one pixel and judges every candidate of mirror ratio, mirror unit width, divider counts and bias array against the specification's rows, each with a margin, and writes the winner to ``design/sizes.tcl`` with ``--write``.
 
-The model takes kappa1 = gm1 / (gm1 + gmb1 + gds1) and kappa2 likewise for M2, the output conductance gds2 + m gds3, the gate capacitance on ``vb`` of the eight M4 and the 8 m M3 units (intrinsic and overlap), and on ``pd`` the gate of M2, the gate-source overlap of M1 and the 15 fF compensation capacitor. The divider and bias capacitors are 1.5 fF/um2 and 0.04 fF/um of edge at the typical MIM section, with the area term 10 % lower at bcs and 10 % higher at wcs, as ngspice measured the divider (``doc/element_study.rst``). The compensation capacitor is counted on ``pd`` only, although it couples ``vo`` to ``pd``.
+The model takes kappa1 = gm1 / (gm1 + gmb1 + gds1) and kappa2 likewise for M2, the output conductance gds2 + m gds3, the gate capacitance on ``vb`` of the eight M4 and the 8 m M3 units (intrinsic and overlap), on ``pd`` the gate of M2, the gate-source overlap of M1 and the 15 fF compensation capacitor, and on ``vo`` Cc and the gate-drain overlaps of M2 and M3. Cc and the gate-drain overlap of M2 also couple ``vo`` to ``pd`` as Rc, and the gate-drain overlap of M3 couples ``vo`` to ``vb`` as Rv and is counted on ``vb`` as well. The divider and bias capacitors are 1.5 fF/um2 and 0.04 fF/um of edge at the typical MIM section, with the area term 10 % lower at bcs and 10 % higher at wcs, as ngspice measured the divider (``doc/element_study.rst``).
 
-A candidate that differs from the operating points is scaled to first order: each mirror unit carries the photocurrent whatever its width, so its conductances stay and its gate capacitance follows the width, and the conductances of M2 follow its current. The winner is then drawn, its operating points are run again, and ``python -m model.sizing --check`` judges it on its own operating points without scaling. ``tests/test_sizing.py`` repeats that check in every ``make test``. The choice, its figures and the runner-up candidates are in ``doc/sizing.rst``. The whole search takes about 1.5 minutes with ``--workers 7`` and ``OPENBLAS_NUM_THREADS=1``, which keeps each worker's linear algebra on one thread.
+A candidate that differs from the operating points is scaled to first order: each mirror unit carries the photocurrent whatever its width, so its conductances stay and its gate capacitance follows the width, and the conductances of M2 follow its current. The winner is then drawn, its operating points are run again, and ``python -m model.sizing --check`` judges it on its own operating points without scaling. ``tests/test_sizing.py`` repeats that check in every ``make test``. The choice, its figures and the runner-up candidates are in ``doc/sizing.rst``. The whole search takes about 1.5 minutes with ``--workers 7`` and ``OPENBLAS_NUM_THREADS=1``, which keeps each worker's linear algebra on one thread. ``--uncoupled`` leaves the couplings Rc and Rv out of every model, and ``--model`` prints the poles, zeros, Q of the pair, 10-90 % rise time in tau_p and overshoot of the drawn design at every corner and photocurrent instead of judging candidates.
+
+At tt and 1 nA the drawn sizes give Rc = 0.128, from Cc and Cgd2 on a Cin of 140 fF, and Rv = 0.060 from the 28 overlaps of M3. The figures below were printed by ``build/venv/bin/python -m model.sizing --model``, with and without ``--uncoupled``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt and 1 nA
+     - without coupling
+     - with coupling
+   * - complex pair (1 / tau_p)
+     - -0.503 ± 1.502j
+     - -1.387 ± 0.995j
+   * - Q of the pair
+     - 1.57
+     - 0.62
+   * - real pole (1 / tau_p)
+     - -0.138
+     - -0.119
+   * - zeros (1 / tau_p)
+     - -0.274
+     - -0.271 and 159.6
+   * - 10-90 % rise time (tau_p)
+     - 11.6
+     - 15.0
+   * - first peak below the settled value
+     - 0.78
+     - none
+
+The coupling moves the pair away from the imaginary axis. Its magnitude grows only from 1.58 to 1.71, while its Q falls from 1.57 to 0.62, in line with the circuit's step, which shows no ringing. The real pole and s_z hardly move, and the second zero lies far above every pole. Over the seven corners and three photocurrents the coupling lowers the pair's Q from between 1.36 and 1.66 to between 0.53 and 0.66, the rise time lies between 13.8 and 18.8 tau_p, and the model shows no overshoot.
+
+With the coupling, ``--check`` gives the drawn design the same least margin, 0.454, set by the gain row, and a rise-time spread of at most 1.32 (ff, 0 C) with Rb and Ro moved by 20 %. The full search then finds several candidates at that least margin, among them mirror units of W 1 um and a ratio of 20, and ranks the drawn one below another on the next margin. The drawn sizes were kept, because the circuit meets every row with them, and ``doc/sizing.rst`` shows the search of the model without the coupling that chose them.
 
 The first-cut sizes (24 mirror units of W 1 um) sat within 20 % of the rise-time edge. Their first peak reached 0.78 to 0.88 of the step at ff, 0 C, so with Rb 20 % lower it cleared 90 % there, and the rise-time spread read up to 6.3. The sizing moved the pixel to 28 mirror units of W 1.75 um, which puts 2.7 pF of gate capacitance on ``vb`` beside the 3.6 pF array and raises Rb at ff, 0 C and 1 nA from 4.1 to 5.3.
+
+Acceptance on the circuit
+-------------------------
+
+The bench ``poles`` of the photoreceptor sign-off holds the model against the extracted group at every corner and at 10 pA, 1 nA and 10 nA. Its deck runs .ac with all eight photocurrents modulated together from 1e-3 to 10 times Iph / (Cpd UT), 40 points a decade, with the plateau two decades above the start, and then, from the same light, a transient in which all eight are stepped by 1.05. It runs on the conditioned copy with KLU, because on the extraction as written the rounding on ``vfb`` drifts the output at 10 pA by up to half of that small step. At tt and 1 nA the .ac response is the same on both netlists and with both solvers: the fit of the extraction as written with Sparse and of the conditioned copy with KLU agree within 0.02 % in every pole, Q and the zero.
+
+``measure/pole_fit.py`` fits K (1 + s / wz) / D(s) to the complex response with scipy's least squares, with D(s) either a complex pair and a real pole or three real poles, started from the model's poles, and keeps the form of the smaller rms relative residual. Two real poles within 10 % of each other, or whose split the fit cannot resolve by three standard errors, are reported as a pair. Three factors outside the model are fitted alongside and reported apart: the element's high-pass corner below the band, a real pole of the wiring above it (near 5 MHz at 1 nA, a residual of 12 % in the top decade without it), and a step in the gain near the bottom of the band. The last one comes from the element at 85 C, whose first device carries the well's leakage and ties the middle node to ``vo`` below a few hundred hertz, which raises Cf by the middle node's coupling (1.06 at 1 nA and 10 nA). A fit above 2 % rms residual gives no figure. ``pole_error`` is the largest relative difference of the pair's natural frequency and Q, the real pole and the zero from the model's.
+
+The model is that of the sizing with the capacitances of the extraction added to it (``measure/wiring.py``): the wires of pixel 0 from ``pd`` and ``vo`` to ground, from ``pd`` to ``vo`` (8.4 fF, added to Rc) and from ``vb`` to ``vo`` (47 fF for each pixel, added to Rv), the wires of ``vb`` to ground (77 fF for each pixel), and the divider as extracted. Under uniform light every pixel's nodes move together, so a wire to another pixel's ``vo`` counts as one to this pixel's. Without these the model's poles and zero differ from the circuit's by 27 to 39 %, mostly through the coupling of ``vb`` to ``vo``, whose swing against ``vb`` multiplies its 55 fF on the bias node. ``step_gain_error`` compares the gain of the step by 1.05, read 100 tau_p after it, with ``plateau_gain`` at the plateau frequency of the ``ac`` bench from the same operating point.
+
+``model_risetime_error`` compares the 10-90 % rise time of that step with the model's, read at the same time after the step. For it the model (``model.element``) keeps ``vfb`` and the element's middle node as nodes, with the extracted capacitances among ``vo``, ``vfb``, the middle node and ground, and each device of the element as the conductance gm + gds of the operating point. At 0 C and 27 C the element conducts femtosiemens and the model is the third-order one. At 85 C and 10 pA the step rises while the element's first device already follows it, and the third-order model reads the rise time up to 25 % too long.
+
+The figures below were printed by ``signoff sim signoff/photoreceptor.toml poles`` at the commit that added the bench. Every fit returned the pair form. The column devices only gives ``pole_error`` against the model without the extraction's capacitances, and the last column the rise-time error of the third-order model. Each row's limit (0.2, 0.05 and 0.2) holds at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Iph
+     - pole_error
+     - devices only
+     - step_gain_error
+     - model_risetime_error
+     - third order without element
+   * - tt
+     - 10pA
+     - 0.031
+     - 0.289
+     - 0.021
+     - 0.038
+     - 0.048
+   * - tt
+     - 1nA
+     - 0.031
+     - 0.287
+     - 0.010
+     - 0.072
+     - 0.081
+   * - tt
+     - 10nA
+     - 0.027
+     - 0.284
+     - 0.016
+     - 0.062
+     - 0.087
+   * - tt_cold
+     - 10pA
+     - 0.032
+     - 0.288
+     - 0.015
+     - 0.054
+     - 0.062
+   * - tt_cold
+     - 1nA
+     - 0.031
+     - 0.286
+     - 0.010
+     - 0.073
+     - 0.081
+   * - tt_cold
+     - 10nA
+     - 0.026
+     - 0.283
+     - 0.016
+     - 0.062
+     - 0.088
+   * - tt_hot
+     - 10pA
+     - 0.041
+     - 0.296
+     - 0.012
+     - 0.081
+     - 0.206
+   * - tt_hot
+     - 1nA
+     - 0.033
+     - 0.288
+     - 0.000
+     - 0.134
+     - 0.156
+   * - tt_hot
+     - 10nA
+     - 0.034
+     - 0.286
+     - 0.013
+     - 0.070
+     - 0.097
+   * - ff_cold
+     - 10pA
+     - 0.036
+     - 0.308
+     - 0.015
+     - 0.056
+     - 0.062
+   * - ff_cold
+     - 1nA
+     - 0.040
+     - 0.297
+     - 0.009
+     - 0.085
+     - 0.091
+   * - ff_cold
+     - 10nA
+     - 0.036
+     - 0.294
+     - 0.015
+     - 0.073
+     - 0.094
+   * - ff_hot
+     - 10pA
+     - 0.125
+     - 0.389
+     - 0.034
+     - 0.010
+     - 0.246
+   * - ff_hot
+     - 1nA
+     - 0.042
+     - 0.299
+     - 0.002
+     - 0.142
+     - 0.170
+   * - ff_hot
+     - 10nA
+     - 0.042
+     - 0.297
+     - 0.012
+     - 0.081
+     - 0.103
+   * - ss_cold
+     - 10pA
+     - 0.029
+     - 0.279
+     - 0.017
+     - 0.042
+     - 0.053
+   * - ss_cold
+     - 1nA
+     - 0.027
+     - 0.277
+     - 0.011
+     - 0.062
+     - 0.072
+   * - ss_cold
+     - 10nA
+     - 0.026
+     - 0.274
+     - 0.017
+     - 0.051
+     - 0.084
+   * - ss_hot
+     - 10pA
+     - 0.035
+     - 0.278
+     - 0.001
+     - 0.067
+     - 0.151
+   * - ss_hot
+     - 1nA
+     - 0.030
+     - 0.279
+     - 0.002
+     - 0.122
+     - 0.142
+   * - ss_hot
+     - 10nA
+     - 0.028
+     - 0.277
+     - 0.014
+     - 0.060
+     - 0.091
+
+At tt and 1 nA the bias pole of the fit lies at 3.83 kHz. By hand it is the conductance of the eight diode-connected M4 over all the capacitance on ``vb`` (the 3.56 pF array, the gates of M4 and of the 224 M3 units with their overlaps, and the wires, 7.32 pF), 4.32 kHz, 13 % above. Counting the 55 fF that each pixel couples from ``vb`` to ``vo`` with the plateau's ratio of the two swings (6.5) instead gives 3.07 kHz, 20 % below, so the swing of ``vo`` against ``vb`` at the pole lies below that of the plateau. ``tests/test_poles_bench.py`` holds the first form to 20 %.
+

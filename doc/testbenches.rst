@@ -81,7 +81,7 @@ Benches
      - ``drift_mv``, the largest change of any ``vo`` from its operating point
    * - ``step``
      - .op, then a transient with all eight photocurrents stepped by ``{contrast}`` at 10 tau_p, to 110 tau_p
-     - ``overshoot``, ``first_peak``, ``step_gain`` and ``rise_time_tau`` of pixel 0, ``minimum_output`` of all eight
+     - ``overshoot``, ``first_peak``, ``peaked``, ``step_gain`` and ``rise_time_tau`` of pixel 0, ``minimum_output`` of all eight
    * - ``similarity``
      - four such transients at 10 pA, 100 pA, 1 nA and 10 nA
      - ``risetime_spread``, the largest over the smallest product of rise time and photocurrent, and ``rise_time_tau_<I>`` and ``risetime_product_fc_<I>`` at each current
@@ -93,15 +93,18 @@ Benches
      - the figures of those decks, for the rows ``rest_drift_conditioned`` and ``local_overshoot_conditioned``
    * - ``model_step``
      - the group and the Verilog-A model of one pixel side by side on the conditioned extraction at tt, steps by 1.5 and 1 / 1.5 at 10 pA, 1 nA and 10 nA
-     - ``gain_error`` and ``risetime_error``, the largest relative difference of the model's step gain and rise time from the group's, for the rows ``model_gain_error`` and ``model_risetime_error`` (``doc/behavioural_model.rst``)
+     - ``gain_error`` and ``risetime_error``, the largest relative difference of the model's step gain and rise time from the group's, for the rows ``behavioural_gain_error`` and ``behavioural_risetime_error`` (``doc/behavioural_model.rst``)
    * - ``adaptation``
      - .op, then the step transient on the stand-in, run again ten times longer until the output has settled
      - ``time_constant_s``, the time in which the output returns by 1 / e from its value 100 tau_p after the step, and ``settled_run_s``, the length of the run that settled, or ``unsettled_run_s``, the longest run, where none did
+   * - ``poles``
+     - .op and .ac from 1e-3 to 10 times Iph / (Cpd UT), all eight photocurrents modulated together, then from the same light a transient with all eight stepped by 1.05, on the conditioned copy with KLU
+     - ``pole_error``, the largest relative difference of the small-signal model's poles and zero from a fit of the response, ``step_gain_error`` of the small step against ``plateau_gain``, and ``model_risetime_error`` of the model's rise time against the small step's (Small-signal model, section Acceptance on the circuit)
    * - ``extracted_gain``
      - no simulation, the capacitances of the extraction with the MIM card of the corner
      - ``extracted_gain_error``, the largest relative difference of Acl from the drawn ratio over the eight pixels, and ``acl_0`` to ``acl_7`` and ``drawn_acl``
 
-The step figures are taken in a fixed order from the waveform that the deck writes, by ``measure/step_figures.py`` with the measurement of ``model.step``, which the sizing uses as well. The settled value is the output 100 tau_p after the step. The rise time runs from 10 to 90 % of the settled value less the initial one, the overshoot is the peak above the settled value over that swing, the first peak is the first local maximum over the swing, and ``step_gain`` is the swing over ln(contrast). A step down is measured on the inverted waveform. A file that is missing, empty or garbled gives no figure.
+The step figures are taken in a fixed order from the waveform that the deck writes, by ``measure/step_figures.py`` with the measurement of ``model.step``, which the sizing uses as well. The settled value is the output 100 tau_p after the step. The rise time runs from 10 to 90 % of the settled value less the initial one, the overshoot is the peak above the settled value over that swing, and ``step_gain`` is the swing over ln(contrast). The first peak is the highest point of the output after its 10 % crossing before it first falls back by a thousandth of the swing, and ``peaked`` is 1 for such a peak. A step that rises without one reads ``peaked`` 0 and ``first_peak`` 1, so a peak that clears 90 % and no peak at all read apart. A step down is measured on the inverted waveform. A file that is missing, empty or garbled gives no figure.
 
 The adaptation time does not follow the light, because the element's conductance is set by the temperature and the well's leakage. The bench therefore starts with a run of ten settling times of the step (the step at 10 tau_p and 100 tau_p after it) and lengthens it tenfold until the output over the second half of the run moves by less than 5 % of its return, a return of more than 0.1 mV. For an exponential return that takes a run of 5.9 time constants. The search ends with the first run of at least 1000 s, which is 1e5 settling times at 10 pA and 1e8 at 10 nA. Each run of the search has its largest time step at a twentieth of its length, and the first length at which one settles is run again with a thousandth, which gives the figure only if its own output has settled as well. Otherwise the search goes on. Each run that has not settled says in the log how far the output moved against its return, and a point where none settled prints ``unsettled_run_s`` instead of a time constant.
 

@@ -16,6 +16,7 @@ POST = {
     "step": ["measure.step_figures", "step"],
     "similarity": ["measure.step_figures", "similarity"],
     "model": ["measure.model_comparison"],
+    "poles": ["measure.poles"],
 }
 STEP_MODES = tuple(POST)
 
@@ -322,7 +323,7 @@ def solver_option(argv):
 
 def arguments(argv):
     if len(argv) not in (1, 3) or (len(argv) == 3 and argv[1] != "--post"):
-        raise ValueError("usage: python3 -m measure.conditioned DECK [--post step|similarity|model] "
+        raise ValueError("usage: python3 -m measure.conditioned DECK [--post step|similarity|model|poles] "
                          "[--osdi PATH] [--klu]")
     deck = BENCHES / f"{argv[0]}.sp"
     if not deck.is_file():

@@ -47,6 +47,7 @@ def step_figures(folder):
     return {
         "overshoot": result.overshoot,
         "first_peak": result.first_peak,
+        "peaked": 1.0 if result.peaked else 0.0,
         "step_gain": (result.settled - result.initial) / math.log(record["contrast"]),
         "rise_time_tau": result.rise_time / record["tau_p"],
     }

@@ -35,6 +35,8 @@ class Parameters:
 
 def from_third_order(p, Ra, ga):
     positive("Ra", Ra)
+    if p.Rc or p.Rv:
+        raise ValueError("the fourth-order model holds no coupling of vo to pd or vb, so Rc and Rv must be 0")
     Rf = Ra * (p.Acl - 1.0)
     Ro = p.Ro - Ra * Rf / (Ra + Rf)
     if Ro <= 0:

@@ -15,6 +15,7 @@ class Pixel:
     tau_p: float
     poles: np.ndarray
     zero: float
+    zeros: np.ndarray
     plateau_gain: float
 
 
@@ -24,11 +25,12 @@ def thermal_voltage(temperature):
 
 
 def evaluate(*, gm1, kappa1, gm2, kappa2, gm3, gm4, go, Cpd, Cin_devices, Co, Cb, Cb_devices, Cf, Ca,
-             photocurrent, temperature, pixels=8):
+             photocurrent, temperature, pixels=8, Cc_coupling=0.0, Cv_coupling=0.0):
     for name, value in (("gm1", gm1), ("gm2", gm2), ("gm3", gm3), ("gm4", gm4), ("go", go), ("Cpd", Cpd),
                         ("Cf", Cf), ("Ca", Ca), ("photocurrent", photocurrent)):
         positive(name, value)
-    for name, value in (("Cin_devices", Cin_devices), ("Co", Co), ("Cb", Cb), ("Cb_devices", Cb_devices)):
+    for name, value in (("Cin_devices", Cin_devices), ("Co", Co), ("Cb", Cb), ("Cb_devices", Cb_devices),
+                        ("Cc_coupling", Cc_coupling), ("Cv_coupling", Cv_coupling)):
         not_negative(name, value)
     within("kappa1", kappa1, 0.0, 1.0)
     within("kappa2", kappa2, 0.0, 1.0)
@@ -36,6 +38,14 @@ def evaluate(*, gm1, kappa1, gm2, kappa2, gm3, gm4, go, Cpd, Cin_devices, Co, Cb
         raise ValueError(f"pixels must be a whole number of at least 1, not {pixels!r}")
     if Cb + Cb_devices <= 0:
         raise ValueError("the bias node has no capacitance")
+
+    # the coupling capacitance is also counted to ground on both of its nodes
+    if Cc_coupling > min(Cin_devices, Co):
+        raise ValueError(f"Cc_coupling {Cc_coupling:.4g} F exceeds Cin_devices {Cin_devices:.4g} F or Co {Co:.4g} F, "
+                         "which must hold it")
+    if Cv_coupling > min(Co, (Cb + Cb_devices) / pixels):
+        raise ValueError(f"Cv_coupling {Cv_coupling:.4g} F exceeds Co {Co:.4g} F or the bias node's share "
+                         f"{(Cb + Cb_devices) / pixels:.4g} F, which must hold it")
 
     # a source conductance above Iph / UT cannot occur and points to a unit error
     thermal = thermal_voltage(temperature)
@@ -56,6 +66,8 @@ def evaluate(*, gm1, kappa1, gm2, kappa2, gm3, gm4, go, Cpd, Cin_devices, Co, Cb
         kappa2=kappa2,
         kappa3=gm3 / amplifier,
         kappa4=gm4 / (pixels * source),
+        Rc=Cc_coupling / Cin,
+        Rv=Cv_coupling / Cin,
     )
     tau_p = Cin / source
     return Pixel(
@@ -65,5 +77,6 @@ def evaluate(*, gm1, kappa1, gm2, kappa2, gm3, gm4, go, Cpd, Cin_devices, Co, Cb
         tau_p=tau_p,
         poles=third_order.poles(parameters) / tau_p,
         zero=third_order.zero(parameters) / tau_p,
+        zeros=third_order.zeros(parameters) / tau_p,
         plateau_gain=third_order.plateau(parameters) * thermal,
     )

@@ -11,7 +11,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy import signal
 
-from model import pixel, step, third_order
+from model import element, pixel, step, third_order
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OPERATING_POINTS = ROOT / "build" / "operating_points" / "operating_points.csv"
@@ -123,12 +123,14 @@ def operating_point(points, corner, current):
     return next(value for key, value in points.items() if key[0] == corner and math.isclose(key[1], current))
 
 
-def pixel_model(devices, candidate):
+def pixel_model(devices, candidate, coupled=True, wiring=None):
     """A mirror ratio or unit width other than the operating points' is scaled to first order.
 
     Every mirror unit carries the photocurrent whatever its width, so its conductances stay
     and its gate capacitance follows the width. M2's conductances follow its current, as in
-    weak inversion.
+    weak inversion. Without coupled, Cc and the gate-drain overlaps of M2 and M3 load pd, vo
+    and vb to ground alone, as the model had it before the coupling. wiring holds the wire
+    capacitances and the divider of an extraction (measure.wiring), in farad.
     """
     feedback = devices["feedback"]
     amplifier = dict(devices["amplifier"])
@@ -149,6 +151,24 @@ def pixel_model(devices, candidate):
     Cf = candidate.small * mim(FIXED["divider_unit"], process)
     Ca = candidate.large * mim(FIXED["divider_unit"], process)
     Cb = BIAS_ROWS * BIAS_COLUMNS * mim(candidate.bias_unit, process)
+
+    # devices
+    Cin_devices = gate(amplifier) + feedback["cgsol"] + COMPENSATION
+    Co = COMPENSATION + amplifier["cgdol"] + ratio * output["cgdol"]
+    Cb_devices = PIXELS * (gate(source) + ratio * (output["cgg"] + output["cgsol"]) + feedback["cgdol"])
+    Cc_coupling = COMPENSATION + amplifier["cgdol"] if coupled else 0.0
+    Cv_coupling = ratio * output["cgdol"] if coupled else 0.0
+    Cb_devices += PIXELS * Cv_coupling
+
+    # wires and divider of an extraction
+    if wiring is not None:
+        Cin_devices += wiring["pd_ground"] + wiring["pd_vo"]
+        Co += wiring["vo_ground"] + wiring["pd_vo"] + wiring["vb_vo"]
+        Cb_devices += PIXELS * (wiring["vb_ground"] + wiring["vb_vo"])
+        Cc_coupling += wiring["pd_vo"]
+        Cv_coupling += wiring["vb_vo"]
+        Cf, Ca = wiring["cf"], wiring["ca"]
+
     return pixel.evaluate(
         gm1=feedback["gm"],
         kappa1=feedback["gm"] / (feedback["gm"] + feedback["gmb"] + feedback["gds"]),
@@ -158,15 +178,17 @@ def pixel_model(devices, candidate):
         gm4=PIXELS * source["gm"],
         go=amplifier["gds"] + ratio * output["gds"],
         Cpd=PHOTODIODE,
-        Cin_devices=gate(amplifier) + feedback["cgsol"] + COMPENSATION,
-        Co=COMPENSATION + amplifier["cgdol"] + ratio * output["cgdol"],
+        Cin_devices=Cin_devices,
+        Co=Co,
         Cb=Cb,
-        Cb_devices=PIXELS * (gate(source) + ratio * (output["cgg"] + output["cgsol"]) + feedback["cgdol"]),
+        Cb_devices=Cb_devices,
         Cf=Cf,
         Ca=Ca,
         photocurrent=feedback["iph"],
         temperature=feedback["temperature"],
         pixels=PIXELS,
+        Cc_coupling=Cc_coupling,
+        Cv_coupling=Cv_coupling,
     )
 
 
@@ -178,6 +200,7 @@ def scaled(device, width):
 
 
 def step_figures(parameters):
+    """Step response of the model in units of tau_p, measured as the step bench measures it."""
     numerator, denominator = third_order.polynomials(parameters)
     if not third_order.stable(third_order.poles(parameters)):
         raise ValueError("the loop is unstable")
@@ -195,12 +218,12 @@ class Figures:
     first_peak: dict
 
 
-def evaluate(points, candidate):
+def evaluate(points, candidate, coupled=True):
     gain, overshoot, first_peak, spread = {}, {}, {}, {}
     for corner in CORNERS:
         products = {}
         for current in PHOTOCURRENTS:
-            model = pixel_model(operating_point(points, corner, current), candidate)
+            model = pixel_model(operating_point(points, corner, current), candidate, coupled)
             gain[(corner, current)] = model.plateau_gain
             for rb in (1 - DRIFT, 1.0, 1 + DRIFT):
                 for ro in (1 - DRIFT, 1.0, 1 + DRIFT):
@@ -236,21 +259,21 @@ def score(figures):
     return min(margins.values()), margins
 
 
-def judge(points, candidate):
+def judge(points, candidate, coupled=True):
     try:
-        figures = evaluate(points, candidate)
+        figures = evaluate(points, candidate, coupled)
     except ValueError as error:
         return candidate, None, -math.inf, {"error": str(error)}
     least, margins = score(figures)
     return candidate, figures, least, margins
 
 
-def choose(points, candidates, workers=1):
+def choose(points, candidates, workers=1, coupled=True):
     if workers > 1:
         with multiprocessing.Pool(workers) as pool:
-            results = pool.starmap(judge, [(points, candidate) for candidate in candidates])
+            results = pool.starmap(judge, [(points, candidate, coupled) for candidate in candidates])
     else:
-        results = [judge(points, candidate) for candidate in candidates]
+        results = [judge(points, candidate, coupled) for candidate in candidates]
     # the least margin first, then the next least, so that a tie goes to the candidate
     # with more room in its other rows
     best = max(results, key=lambda item: sorted(value for value in item[3].values() if isinstance(value, float))
@@ -275,6 +298,66 @@ def drawn(points, sizes):
         raise ValueError("the sizing knows only a bias array of 2 by 2 units")
     return Candidate(int(sizes["mirror_ratio"]), float(sizes["mirror_w"]), int(sizes["divider_small"]),
                      int(sizes["divider_large"]), float(sizes["biascap_unit"]))
+
+
+def drawn_pixel(points, corner, current, sizes=None, coupled=True, wiring=None):
+    """The model of the drawn design at one corner and photocurrent."""
+    if sizes is None:
+        sizes = read_sizes(SIZES.read_text())
+    return pixel_model(operating_point(points, corner, current), drawn(points, sizes), coupled, wiring)
+
+
+def drawn_element(points, corner, current, wiring, sizes=None):
+    """The drawn design with vfb and the element's middle node as nodes, from the wire and
+    divider capacitances of an extraction (measure.wiring) and the element's conductances at
+    the operating point. Returns the model and its tau_p."""
+    pixel = drawn_pixel(points, corner, current, sizes, wiring=wiring)
+    devices = operating_point(points, corner, current)
+    source = pixel.Cin / pixel.tau_p
+
+    def conductance(device):
+        return (device["gm"] + device["gds"]) / source
+
+    model = element.Element(
+        parameters=pixel.parameters,
+        series=wiring["cf"] * wiring["ca"] / (wiring["cf"] + wiring["ca"]) / pixel.Cin,
+        Rf=wiring["vfb_vo"] / pixel.Cin,
+        Ra=wiring["vfb_ground"] / pixel.Cin,
+        Rmo=wiring["middle_vo"] / pixel.Cin,
+        Rmf=wiring["middle_vfb"] / pixel.Cin,
+        Rmg=wiring["middle_ground"] / pixel.Cin,
+        g1=conductance(devices["element_vo"]),
+        g2=conductance(devices["element_vfb"]),
+    )
+    return model, pixel.tau_p
+
+
+def quality_factor(poles):
+    damping = third_order.damping(poles)
+    return None if damping is None else 0.5 / damping
+
+
+def roots_text(values):
+    return ", ".join(f"{value.real:.4g}" if value.imag == 0 else f"{value.real:.4g}{value.imag:+.4g}j"
+                     for value in np.asarray(values, dtype=complex))
+
+
+def model_report(points, sizes, coupled=True):
+    """Poles, zeros, Q and step figures of the drawn design's model, in units of tau_p."""
+    lines = ["corner   Iph (A)  Rc     poles (1/tau_p)                          zeros (1/tau_p)    Q     "
+             "rise (tau_p) overshoot"]
+    for corner in CORNERS:
+        for current in PHOTOCURRENTS:
+            model = drawn_pixel(points, corner, current, sizes, coupled)
+            parameters = model.parameters
+            poles = third_order.poles(parameters)
+            quality = quality_factor(poles)
+            figures = step_figures(parameters)
+            lines.append(f"{corner:<8} {current:<8g} {parameters.Rc:<6.4f} {roots_text(poles):<40} "
+                         f"{roots_text(third_order.zeros(parameters)):<18} "
+                         f"{'-' if quality is None else f'{quality:.3f}':<5} {figures.rise_time:<12.3f} "
+                         f"{figures.overshoot:.4f}")
+    return "\n".join(lines)
 
 
 def read_sizes(text):
@@ -420,18 +503,26 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="judge the sizes of design/sizes.tcl alone")
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--document", help="the tables of the result, doc/generated/sizing.rst")
+    parser.add_argument("--uncoupled", action="store_true",
+                        help="leave out the coupling of Cc and M2's gate-drain overlap from vo to pd")
+    parser.add_argument("--model", action="store_true",
+                        help="print the drawn design's poles, zeros, Q and step figures at every corner")
     arguments = parser.parse_args(argv)
 
     path = pathlib.Path(arguments.points)
     if not path.exists():
         print(f"sizing: {path} is missing, run tclsh studies/operating_points.tcl first", file=sys.stderr)
         return 1
+    coupled = not arguments.uncoupled
     try:
         points = read_operating_points(path.read_text())
+        if arguments.model:
+            print(model_report(points, read_sizes(SIZES.read_text()), coupled))
+            return 0
         if arguments.check:
-            best, results = choose(points, [drawn(points, read_sizes(SIZES.read_text()))])
+            best, results = choose(points, [drawn(points, read_sizes(SIZES.read_text()))], coupled=coupled)
         else:
-            best, results = choose(points, candidates(), arguments.workers)
+            best, results = choose(points, candidates(), arguments.workers, coupled)
     except ValueError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

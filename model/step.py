@@ -6,6 +6,9 @@ import numpy as np
 # the adaptation time
 SETTLE = 100.0
 
+# fall after a first peak, as a fraction of the step
+PEAK_FALL = 1e-3
+
 
 @dataclass(frozen=True)
 class Step:
@@ -15,6 +18,7 @@ class Step:
     overshoot: float
     first_peak: float
     minimum: float
+    peaked: bool
 
 
 def measure(time, output, step_time, tau_p, down=False):
@@ -53,17 +57,17 @@ def measure(time, output, step_time, tau_p, down=False):
     rise_time = high - low
     overshoot = max(0.0, float(np.max(fraction)) - 1.0)
 
-    # first peak
-    rising = np.diff(fraction)
-    first_peak = 1.0
-    start = np.searchsorted(after, low)
-    for index in range(max(start, 1), len(rising)):
-        if rising[index - 1] > 0 and rising[index] <= 0:
-            first_peak = float(fraction[index])
-            break
+    # first peak: the highest point before the output first falls back by PEAK_FALL, so that
+    # the flat top of a rounded waveform reads as no peak
+    start = int(np.searchsorted(after, low))
+    highest = np.maximum.accumulate(fraction[start:])
+    fallen = np.nonzero(fraction[start:] < highest - PEAK_FALL)[0]
+    peaked = len(fallen) > 0
+    first_peak = float(highest[fallen[0]]) if peaked else 1.0
 
     return Step(initial=-initial if down else initial, settled=-settled if down else settled,
-                rise_time=float(rise_time), overshoot=overshoot, first_peak=first_peak, minimum=minimum)
+                rise_time=float(rise_time), overshoot=overshoot, first_peak=first_peak, minimum=minimum,
+                peaked=peaked)
 
 
 def crossing(time, fraction, level):

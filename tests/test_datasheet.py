@@ -274,13 +274,13 @@ def test_figures_against_the_last_run(tmp_path):
 def test_rows_added_after_the_run(tmp_path):
     config = tmp_path / "photoreceptor.toml"
     text = CONFIG.read_text().replace('include = "', f'include = "{ROOT}/', 1)
-    config.write_text(text + '\n[[spec]]\nname = "model_gain_error"\nfigure = "model.gain_error"\n'
+    config.write_text(text + '\n[[spec]]\nname = "behavioural_offset_error"\nfigure = "model.offset_error"\n'
                       'cell = "photoreceptor_group"\nmax = 0.05\nabout = "model against circuit"\n')
     run = write_run(tmp_path / "run", {"gain": GAIN})
     result, output = run_datasheet(run, tmp_path, extra=["--config", str(config)])
     assert result.returncode == 0, result.stderr
     text = output.read_text()
-    row = spec_table(text)["model_gain_error"]
+    row = spec_table(text)["behavioural_offset_error"]
     assert (row["least"], row["status"]) == ("not measured", "not measured: the run holds no such row")
     assert row["source"] == "project"
 

@@ -2,6 +2,7 @@ import math
 import pathlib
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -30,6 +31,32 @@ def printed_matrix(Rb):
 def equation_11(s, Rb):
     return ACL * (1 + KAPPA + Rb * s) / (
         KAPPA * (KAPPA + (Rb - 1) * s) + ACL / A * (1 + s) * (1 + Rb / KAPPA * s) * (1 + A * RO / M * s))
+
+
+def equation_11_polynomials(p):
+    """Numerator and denominator of equation 11 with a kappa for each device, without coupling."""
+    bias = p.Rb / p.kappa4
+    numerator = p.Acl * np.array([p.kappa2 * bias, p.kappa2 + p.mirror])
+    loop = p.kappa1 * np.array([p.kappa2 * bias - p.mirror, p.kappa2])
+    lag = np.polymul(np.polymul([1.0, 1.0], [bias, 1.0]), [p.A * p.Ro / p.m, 1.0])
+    return numerator, np.polyadd(loop, p.Acl / p.A * lag)
+
+
+def diagonal_matrix(p):
+    """Equation 10 as derived, each row divided by its own capacitance."""
+    feedback = p.kappa1 / p.Acl
+    return np.array([
+        [-1.0, feedback, 0.0],
+        [-p.m * p.kappa2 / p.Ro, -p.m / (p.A * p.Ro), -p.m * p.kappa3 / p.Ro],
+        [1.0 / p.Rb, -feedback / p.Rb, -p.kappa4 / p.Rb],
+    ])
+
+
+UNCOUPLED = [third_order.reference(Rb) for Rb in (0.3, 1.0, 3.0, 10.0)] + [
+    third_order.Parameters(A=250, m=30, Acl=6, Ro=0.4, Rb=5.5, kappa1=0.7, kappa2=0.85, kappa3=0.62, kappa4=0.66),
+    third_order.Parameters(A=60, m=80, Acl=12, Ro=2.2, Rb=1.7, kappa1=0.9, kappa2=0.6, kappa3=0.75, kappa4=0.7),
+]
+COUPLED = replace(third_order.reference(3.0), Rc=0.125)
 
 
 def reference_pixel(**changes):
@@ -120,6 +147,166 @@ def test_mirror_gain_enters_the_plateau():
     p = third_order.Parameters(A=100, m=47, Acl=9, Ro=1, Rb=3, kappa1=0.8, kappa2=0.8, kappa3=0.784, kappa4=0.8)
     assert p.mirror == pytest.approx(0.98)
     assert third_order.plateau(p) == pytest.approx(9 * 1.78 / 0.73)
+
+
+# coupling through the compensation capacitor
+
+def test_coupled_rows_are_the_node_equations_with_cc():
+    p = replace(third_order.reference(2.5), Rc=0.2)
+    vp, vo, vb = 0.3, -1.7, 0.9
+    s = 0.7 + 0.4j
+    rows = (s * third_order.capacitance(p) - third_order.conductance(p)) @ [vp, vo, vb]
+    # 1 and Ro hold Cc already, so the current s Rc (vp - vo) adds only -s Rc on the other node
+    expected = [
+        s * vp - s * 0.2 * vo + vp - KAPPA / ACL * vo,
+        s * RO * vo - s * 0.2 * vp + M / A * vo + M * KAPPA * vp + M * KAPPA * vb,
+        s * 2.5 * vb + KAPPA * vb + KAPPA / ACL * vo - vp,
+    ]
+    assert rows == pytest.approx(expected, rel=1e-12)
+    assert third_order.matrix(p) == pytest.approx(
+        np.linalg.inv(third_order.capacitance(p)) @ third_order.conductance(p), rel=1e-12)
+
+
+@pytest.mark.parametrize("p", UNCOUPLED)
+def test_poles_without_coupling_are_those_of_the_diagonal_model(p):
+    assert p.Rc == 0.0
+    assert third_order.matrix(p) == pytest.approx(diagonal_matrix(p), rel=1e-12, abs=1e-15)
+    expected = third_order.sort_poles(np.linalg.eigvals(diagonal_matrix(p)))
+    assert third_order.poles(p) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("p", UNCOUPLED)
+def test_zero_without_coupling_is_the_single_zero(p):
+    expected = -(p.kappa2 * p.kappa4 + p.kappa3) / (p.kappa2 * p.Rb)
+    assert third_order.zero(p) == pytest.approx(expected, rel=1e-12)
+    assert third_order.zeros(p) == pytest.approx([expected], rel=1e-12)
+
+
+@pytest.mark.parametrize("p", UNCOUPLED)
+def test_polynomials_without_coupling_are_those_of_equation_11(p):
+    numerator, denominator = third_order.polynomials(p)
+    expected_numerator, expected_denominator = equation_11_polynomials(p)
+    assert numerator == pytest.approx(expected_numerator, rel=1e-12)
+    assert denominator == pytest.approx(expected_denominator, rel=1e-12)
+
+
+@pytest.mark.parametrize("p", UNCOUPLED)
+def test_transfer_without_coupling_is_equation_11(p):
+    s = np.array([0.0, 0.05j, 0.7j, 1.3j, 20j, -0.4 + 0.2j, 2.0])
+    numerator, denominator = equation_11_polynomials(p)
+    expected = np.polyval(numerator, s) / np.polyval(denominator, s)
+    assert third_order.transfer(p, s) == pytest.approx(expected, rel=1e-12)
+    assert third_order.matrix_transfer(p, s) == pytest.approx(expected, rel=1e-12)
+
+
+def test_coupled_transfer_from_polynomials_matches_the_matrices():
+    s = np.array([0.0, 0.05j, 0.7j, 1.3j, 20j, -0.4 + 0.2j, 1e3j])
+    for p in (COUPLED, replace(UNCOUPLED[4], Rc=0.3), replace(UNCOUPLED[5], Rc=0.05)):
+        assert third_order.transfer(p, s) == pytest.approx(third_order.matrix_transfer(p, s), rel=1e-10)
+        numerator, denominator = third_order.polynomials(p)
+        assert denominator / denominator[0] == pytest.approx(third_order.characteristic_polynomial(p), rel=1e-10)
+
+
+def test_plateau_does_not_depend_on_the_coupling():
+    for base in UNCOUPLED:
+        p = replace(base, Rc=0.5 * math.sqrt(base.Ro))
+        assert third_order.plateau(p) == third_order.plateau(base)
+        assert third_order.transfer(p, 0.0) == pytest.approx(third_order.plateau(base), rel=1e-12)
+        assert third_order.matrix_transfer(p, 0.0) == pytest.approx(third_order.plateau(base), rel=1e-12)
+
+
+def test_coupling_divides_a_fast_input_onto_the_output():
+    # at high frequency only the capacitances carry the source's -1 into pd, so vp = -Ro / (s (Ro - Rc^2))
+    # and the divider Rc / Ro puts vo = -Rc / (s (Ro - Rc^2)) on the output
+    limit = -0.125 / (1.0 - 0.125 ** 2)
+    assert limit == pytest.approx(-0.1269841, rel=1e-6)
+    for s in (1e7, 1e7j):
+        assert s * third_order.transfer(COUPLED, s) == pytest.approx(limit, rel=1e-4)
+        assert s * third_order.matrix_transfer(COUPLED, s) == pytest.approx(limit, rel=1e-4)
+    assert abs(1e7 * third_order.transfer(third_order.reference(3.0), 1e7)) < 1e-4
+
+
+def test_product_of_poles_by_hand():
+    # det G = -m kappa4 (1 / A + kappa1 kappa2 / Acl) whatever Rc, and det C = Rb (Ro - Rc^2)
+    for Rc in (0.0, 0.125, 0.5):
+        p = replace(third_order.reference(3.0), Rc=Rc)
+        expected = -M * KAPPA * (1 / A + KAPPA ** 2 / ACL) / (3.0 * (RO - Rc ** 2))
+        assert np.prod(third_order.poles(p)) == pytest.approx(expected, rel=1e-12)
+    assert np.prod(third_order.poles(COUPLED)) == pytest.approx(-1.0327290, rel=1e-7)
+
+
+def test_coupling_adds_a_right_half_plane_zero():
+    # numerator m (kappa2 - Rc s / m) (Rb s + kappa4) + m kappa3, its roots' sum and product by hand
+    zeros = third_order.zeros(COUPLED)
+    assert len(zeros) == 2
+    assert np.isrealobj(zeros)
+    assert abs(zeros[0]) < abs(zeros[1])
+    assert zeros[0] < 0 < zeros[1]
+    assert zeros[0] * zeros[1] == pytest.approx(-M * (KAPPA ** 2 + KAPPA) / (0.125 * 3.0), rel=1e-12)
+    assert zeros[0] + zeros[1] == pytest.approx((M * KAPPA * 3.0 - 0.125 * KAPPA) / (0.125 * 3.0), rel=1e-12)
+    assert third_order.zero(COUPLED) == pytest.approx(zeros[0], rel=1e-12)
+    assert third_order.zero(COUPLED) == pytest.approx(-0.5993372, rel=1e-6)
+    for value in zeros:
+        assert abs(third_order.matrix_transfer(COUPLED, value)) < 1e-12
+
+
+def test_zero_of_a_small_coupling_stays_exact():
+    p = third_order.reference(3.0)
+    assert third_order.zero(replace(p, Rc=1e-9)) == pytest.approx(third_order.zero(p), rel=1e-9)
+    assert third_order.zero(replace(p, Rc=1e-9)) != third_order.zero(p)
+
+
+@pytest.mark.parametrize("Rc, message", [(-0.1, "Rc"), (math.nan, "Rc"), (math.inf, "Rc"), (None, "Rc"),
+                                         (1.0, "Rc squared"), (1.5, "Rc squared")])
+def test_third_order_refuses_a_garbled_coupling(Rc, message):
+    with pytest.raises(ValueError, match=message):
+        replace(third_order.reference(3.0), Rc=Rc)
+
+
+# coupling of vo to vb through wires and the overlap of M3
+
+def test_rows_with_the_coupling_to_the_bias_node():
+    p = replace(third_order.reference(2.5), Rc=0.2, Rv=0.3)
+    vp, vo, vb = 0.3, -1.7, 0.9
+    s = 0.7 + 0.4j
+    rows = (s * third_order.capacitance(p) - third_order.conductance(p)) @ [vp, vo, vb]
+    expected = [
+        s * vp - s * 0.2 * vo + vp - KAPPA / ACL * vo,
+        s * RO * vo - s * 0.2 * vp - s * 0.3 * vb + M / A * vo + M * KAPPA * vp + M * KAPPA * vb,
+        s * 2.5 * vb - s * 0.3 * vo + KAPPA * vb + KAPPA / ACL * vo - vp,
+    ]
+    assert rows == pytest.approx(expected, rel=1e-12)
+
+
+def test_product_of_poles_with_the_bias_coupling_by_hand():
+    # det C = Ro Rb - Rv^2 - Rc^2 Rb, and det G does not change
+    for Rc, Rv in ((0.0, 0.4), (0.125, 0.4), (0.125, 1.2)):
+        p = replace(third_order.reference(3.0), Rc=Rc, Rv=Rv)
+        expected = -M * KAPPA * (1 / A + KAPPA ** 2 / ACL) / (RO * 3.0 - Rv ** 2 - Rc ** 2 * 3.0)
+        assert np.prod(third_order.poles(p)) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bias_coupling_keeps_the_plateau_and_the_polynomials():
+    s = np.array([0.0, 0.05j, 0.7j, 1.3j, 20j, -0.4 + 0.2j])
+    for base in UNCOUPLED:
+        p = replace(base, Rc=0.1 * math.sqrt(base.Ro), Rv=0.3 * math.sqrt(base.Ro * base.Rb))
+        assert third_order.transfer(p, s) == pytest.approx(third_order.matrix_transfer(p, s), rel=1e-10)
+        assert third_order.transfer(p, 0.0) == pytest.approx(third_order.plateau(base), rel=1e-12)
+
+
+def test_zero_with_the_bias_coupling_is_the_left_half_plane_root():
+    p = replace(COUPLED, Rv=0.4)
+    zero = third_order.zero(p)
+    assert zero < 0
+    assert min(abs(zero - value) for value in third_order.zeros(p)) < 1e-12 * abs(zero)
+    assert abs(third_order.matrix_transfer(p, zero)) < 1e-12
+    assert zero != pytest.approx(third_order.zero(COUPLED), rel=1e-3)
+
+
+@pytest.mark.parametrize("Rv, message", [(-0.1, "Rv"), (math.nan, "Rv"), (None, "Rv"), (1.8, "determinant")])
+def test_third_order_refuses_a_garbled_bias_coupling(Rv, message):
+    with pytest.raises(ValueError, match=message):
+        replace(third_order.reference(3.0), Rc=0.125, Rv=Rv)
 
 
 # disagreements with the case study
@@ -268,6 +455,12 @@ def test_fourth_order_approaches_third_order_as_the_conductance_falls():
     assert gaps[2] < 1e-6
 
 
+@pytest.mark.parametrize("coupling", [{"Rc": 0.1}, {"Rv": 0.1}])
+def test_fourth_order_refuses_a_coupled_third_order(coupling):
+    with pytest.raises(ValueError, match="coupling"):
+        fourth_order.from_third_order(replace(third_order.reference(3.0), **coupling), Ra=0.5, ga=1e-3)
+
+
 def test_fourth_order_falls_to_unity_divider_at_dc():
     # the element ties vfb to vo at DC, so the gain there is (1 + kappa) / (kappa^2 + 1 / A)
     fourth = fourth_order.from_third_order(third_order.reference(3.0), Ra=0.05, ga=1e-4)
@@ -290,6 +483,33 @@ def test_pixel_normalises_to_the_reference_set():
     assert result.plateau_gain == pytest.approx(0.573989, rel=1e-5)
     assert result.zero == pytest.approx(-0.6 / TAU_P, rel=1e-5)
     assert result.poles[-1] == pytest.approx(-0.3974 / TAU_P, rel=1e-3)
+
+
+def test_pixel_coupling_is_over_cin():
+    uncoupled = pixel.evaluate(**reference_pixel())
+    result = pixel.evaluate(**reference_pixel(Cc_coupling=15e-15))
+    assert uncoupled.parameters.Rc == 0.0
+    assert uncoupled.zeros == pytest.approx([uncoupled.zero], rel=1e-12)
+    assert result.parameters.Rc == pytest.approx(0.125, rel=1e-12)
+    assert result.parameters == replace(uncoupled.parameters, Rc=result.parameters.Rc)
+    assert result.plateau_gain == uncoupled.plateau_gain
+    assert result.tau_p == uncoupled.tau_p
+    assert result.zeros * TAU_P == pytest.approx([-0.5993372, 301.1327], rel=1e-5)
+    assert result.zero == pytest.approx(result.zeros[0], rel=1e-12)
+    assert result.poles * result.tau_p == pytest.approx(third_order.poles(COUPLED), rel=1e-9)
+
+
+@pytest.mark.parametrize("Cc_coupling", [-1e-15, math.nan, None, "15e-15"])
+def test_pixel_refuses_a_garbled_coupling(Cc_coupling):
+    with pytest.raises(ValueError, match="Cc_coupling"):
+        pixel.evaluate(**reference_pixel(Cc_coupling=Cc_coupling))
+
+
+def test_pixel_refuses_a_coupling_missing_from_the_nodes():
+    with pytest.raises(ValueError, match="Cc_coupling"):
+        pixel.evaluate(**reference_pixel(Cc_coupling=25e-15))
+    with pytest.raises(ValueError, match="Cc_coupling"):
+        pixel.evaluate(**reference_pixel(Cc_coupling=15e-15, Co=10e-15))
 
 
 def test_pixel_plateau_against_the_architecture_formula():

@@ -1,10 +1,12 @@
 import math
 import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
+from scipy import signal
 
-from model import sizing, step
+from model import sizing, step, third_order
 from model.sizing import Figures
 
 HEADER = ("corner,process,role," + ",".join(sizing.NUMBERS))
@@ -187,6 +189,40 @@ def test_garbled_waveform_fails(time, output):
         step.measure(time, output, 0.0, 1.0)
 
 
+# model step figures
+
+def equation_11_polynomials(p):
+    bias = p.Rb / p.kappa4
+    numerator = p.Acl * np.array([p.kappa2 * bias, p.kappa2 + p.mirror])
+    loop = p.kappa1 * np.array([p.kappa2 * bias - p.mirror, p.kappa2])
+    lag = np.polymul(np.polymul([1.0, 1.0], [bias, 1.0]), [p.A * p.Ro / p.m, 1.0])
+    return numerator, np.polyadd(loop, p.Acl / p.A * lag)
+
+
+@pytest.mark.parametrize("p", [
+    third_order.reference(3.0),
+    third_order.reference(6.0),
+    third_order.Parameters(A=250, m=30, Acl=6, Ro=0.4, Rb=5.5, kappa1=0.7, kappa2=0.85, kappa3=0.62, kappa4=0.66),
+])
+def test_step_figures_without_coupling_are_those_of_equation_11(p):
+    time = np.linspace(0.0, 110.0, 5501)
+    _, response = signal.step(signal.lti(*equation_11_polynomials(p)), T=time)
+    expected = step.measure(time, response, 0.0, 1.0)
+    figures = sizing.step_figures(p)
+    for name in ("initial", "settled", "rise_time", "overshoot", "first_peak", "minimum"):
+        assert getattr(figures, name) == pytest.approx(getattr(expected, name), rel=1e-12, abs=1e-12), name
+
+
+def test_quality_factor_of_the_pair_by_hand():
+    assert sizing.quality_factor([-0.6 + 0.8j, -0.6 - 0.8j, -3.0]) == pytest.approx(1 / 1.2)
+    assert sizing.quality_factor([-0.2, -0.8, -5.0]) is None
+
+
+def test_unstable_model_has_no_step_figures():
+    with pytest.raises(ValueError, match="unstable"):
+        sizing.step_figures(third_order.reference(0.5))
+
+
 def drawn_model(corner, current):
     points = sizing.read_operating_points(sizing.OPERATING_POINTS.read_text())
     candidate = sizing.drawn(points, sizing.read_sizes(sizing.SIZES.read_text()))
@@ -208,6 +244,37 @@ def test_operating_points_of_other_sizes_are_refused():
         sizing.drawn(points, dict(sizes, mirror_ratio=sizes["mirror_ratio"] + 1))
     with pytest.raises(ValueError, match="mirror units"):
         sizing.drawn(points, dict(sizes, mirror_w=sizes["mirror_w"] * 2))
+
+
+def test_drawn_pixel_couples_cc_and_the_overlaps_of_m2_and_m3():
+    points = sizing.read_operating_points(sizing.OPERATING_POINTS.read_text())
+    _, _, model = drawn_model("tt", 1e-9)
+    drawn = sizing.drawn_pixel(points, "tt", 1e-9)
+    assert (drawn.parameters, drawn.Cin, drawn.tau_p) == (model.parameters, model.Cin, model.tau_p)
+    amplifier = sizing.operating_point(points, "tt", 1e-9)["amplifier"]
+    expected = (sizing.COMPENSATION + amplifier["cgdol"]) / drawn.Cin
+    assert drawn.parameters.Rc == pytest.approx(expected, rel=1e-12)
+    assert 0.05 < drawn.parameters.Rc < 0.2
+    assert len(drawn.zeros) == 2
+    sizes = sizing.read_sizes(sizing.SIZES.read_text())
+    assert sizing.drawn_pixel(points, "ss_hot", 1e-8, sizes).parameters == drawn_model("ss_hot", 1e-8)[2].parameters
+    output = sizing.operating_point(points, "tt", 1e-9)["mirror_output"]
+    overlap = sizes["mirror_ratio"] * output["cgdol"] * sizes["mirror_w"] / (output["w"] * 1e6)
+    assert drawn.parameters.Rv == pytest.approx(overlap / drawn.Cin, rel=1e-12)
+    uncoupled = sizing.drawn_pixel(points, "tt", 1e-9, coupled=False)
+    assert uncoupled.parameters == replace(drawn.parameters, Rc=0.0, Rv=0.0, Rb=uncoupled.parameters.Rb)
+    assert uncoupled.parameters.Rb == pytest.approx(drawn.parameters.Rb - overlap / drawn.Cin, rel=1e-12)
+    assert uncoupled.plateau_gain == pytest.approx(drawn.plateau_gain, rel=1e-12)
+
+
+def test_model_report_lists_every_corner_and_photocurrent():
+    points = sizing.read_operating_points(sizing.OPERATING_POINTS.read_text())
+    sizes = sizing.read_sizes(sizing.SIZES.read_text())
+    coupled = sizing.model_report(points, sizes).splitlines()
+    uncoupled = sizing.model_report(points, sizes, coupled=False).splitlines()
+    assert len(coupled) == len(uncoupled) == 1 + len(sizing.CORNERS) * len(sizing.PHOTOCURRENTS)
+    assert all(line.split()[2] == "0.0000" for line in uncoupled[1:])
+    assert all(float(line.split()[2]) > 0 for line in coupled[1:])
 
 
 @pytest.mark.parametrize("text", ["variable mirror_ratio 28\n", "variable mirror_ratio x\nvariable mirror_w 1\n"])

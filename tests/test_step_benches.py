@@ -77,7 +77,7 @@ def step_run(folder, shape, **options):
     write_steps(folder, [write_run(folder, "step", shape, **options)])
     code, figures, output = run_post(folder, "step")
     assert code == 0, output
-    assert sorted(figures) == ["first_peak", "overshoot", "rise_time_tau", "step_gain"], output
+    assert sorted(figures) == ["first_peak", "overshoot", "peaked", "rise_time_tau", "step_gain"], output
     return figures
 
 
@@ -89,6 +89,7 @@ def test_second_order_step_reads_its_overshoot(tmp_path, overshoot):
     figures = step_run(tmp_path, lambda x: second_order(x, damping))
     assert figures["overshoot"] == pytest.approx(overshoot, abs=0.005)
     assert figures["first_peak"] == pytest.approx(1 + overshoot, abs=0.005)
+    assert figures["peaked"] == 1
 
 
 def test_response_with_a_slow_tail_reads_no_overshoot(tmp_path):
@@ -96,6 +97,39 @@ def test_response_with_a_slow_tail_reads_no_overshoot(tmp_path):
     figures = step_run(tmp_path, lambda x: 0.8 * first_order(x, 2) + 0.2 * first_order(x, 30))
     assert figures["overshoot"] < 0.01
     assert figures["first_peak"] == 1.0
+    assert figures["peaked"] == 0
+
+
+def test_a_peak_that_settles_to_its_own_level_reads_apart_from_no_peak(tmp_path):
+    # a first peak of 1.0 exactly, then a dip and the settled level again
+    def shape(x):
+        return np.where(x < 4, np.sin(np.pi / 8 * x), 1 - 0.05 * np.sin(np.pi / 8 * (x - 4)) * (x < 12))
+
+    figures = step_run(tmp_path, shape)
+    assert figures["first_peak"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["peaked"] == 1
+
+
+@pytest.mark.parametrize("dip,peaked", [(0.0009, 0), (0.0011, 1)])
+def test_a_peak_needs_a_fall_of_a_thousandth_after_it(tmp_path, dip, peaked):
+    # rise to 95 %, a dip, then the rest of the rise
+    def shape(x):
+        first = 0.95 * first_order(x, 0.3)
+        return first - dip * np.exp(-((x - 8) / 0.5) ** 2) + 0.05 * first_order(np.maximum(x - 12, 0), 5)
+
+    figures = step_run(tmp_path, shape)
+    assert figures["peaked"] == peaked
+
+
+def test_a_low_first_peak_reads_below_90_percent(tmp_path):
+    # a fast rise to 60 % that sags, then the slow rise of the bias
+    def shape(x):
+        return 0.6 * np.sin(np.pi / 6 * np.minimum(x, 3)) - 0.1 * first_order(np.maximum(x - 3, 0), 1) \
+            + 0.5 * first_order(np.maximum(x - 3, 0), 10)
+
+    figures = step_run(tmp_path, shape)
+    assert figures["peaked"] == 1
+    assert figures["first_peak"] == pytest.approx(0.6, abs=0.01)
 
 
 def test_adaptation_inside_the_window_reads_as_overshoot(tmp_path):
@@ -116,7 +150,7 @@ def test_step_down_reads_like_the_inverted_step_up(tmp_path, shape):
     up = step_run(up_folder, shape, contrast=1.5, swing=swing)
     # step down, same swing
     down = step_run(down_folder, shape, contrast=1 / 1.5, swing=swing)
-    for name in ("overshoot", "first_peak", "rise_time_tau", "step_gain"):
+    for name in ("overshoot", "first_peak", "peaked", "rise_time_tau", "step_gain"):
         assert down[name] == pytest.approx(up[name], rel=1e-4, abs=1e-6), name
 
 
@@ -135,7 +169,7 @@ def test_rise_time_is_in_units_of_tau_p(tmp_path):
 def test_waveform_must_reach_the_settled_value(tmp_path, length, passes):
     write_steps(tmp_path, [write_run(tmp_path, "step", lambda x: first_order(x, 3), length=length)])
     code, figures, output = run_post(tmp_path, "step")
-    assert (code == 0 and len(figures) == 4) if passes else (code != 0 and figures == {}), output
+    assert (code == 0 and len(figures) == 5) if passes else (code != 0 and figures == {}), output
 
 
 def similarity_run(folder, constants, order=SIMILARITY):
@@ -202,7 +236,7 @@ def step_folder(tmp_path):
 
 def test_step_folder_gives_figures(step_folder):
     code, figures, output = run_post(step_folder, "step")
-    assert code == 0 and len(figures) == 4, output
+    assert code == 0 and len(figures) == 5, output
 
 
 def test_missing_waveform_gives_no_figure(step_folder):

@@ -288,12 +288,12 @@ def row_limit(name):
     return row["figure"].split(".")[1], row["max"]
 
 
-@pytest.mark.parametrize("row", ["model_gain_error", "model_risetime_error"])
+@pytest.mark.parametrize("row", ["behavioural_gain_error", "behavioural_risetime_error"])
 @pytest.mark.parametrize("factor, passes", [(1.099, True), (1.101, False)])
 def test_limit_of_the_row_as_configured(tmp_path, row, factor, passes):
     figure, limit = row_limit(row)
     assert limit == pytest.approx(0.1)
-    if row == "model_gain_error":
+    if row == "behavioural_gain_error":
         write_comparison(tmp_path, gains={"10n_up": factor})
     else:
         write_comparison(tmp_path, constants={"10p_down": factor})

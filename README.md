@@ -96,11 +96,12 @@ The testbenches in `benches/` instantiate `photoreceptor_group` and model each p
 | `ac` | .op and .ac, all eight photocurrents modulated together | `gain` on the plateau at 0.01 Iph / (Cpd UT), `peak_gain`, `local_gain` with pixel 0 modulated alone |
 | `supply` | .op | `current_na`, the supply current per pixel |
 | `rest` | .op, then a transient of 100 tau_p without a step | `drift_mv`, the largest change of any `vo` from its operating point |
-| `step` | .op, then a transient with all eight photocurrents stepped by `{contrast}` | `overshoot`, `first_peak`, `step_gain`, `rise_time_tau`, `minimum_output` |
+| `step` | .op, then a transient with all eight photocurrents stepped by `{contrast}` | `overshoot`, `first_peak`, `peaked`, `step_gain`, `rise_time_tau`, `minimum_output` |
 | `similarity` | four such transients at 10 pA to 10 nA | `risetime_spread` and the rise time at each current |
 | `adaptation` | the step transient on the stand-in, lengthened tenfold until the output has returned | `time_constant_s` |
 | `local_step` | pixel 0 stepped alone under a surround of `{others}` times its photocurrent | the step figures of pixel 0 |
 | `rest_conditioned`, `local_step_conditioned` | the `rest` and `local_step` decks on the stand-in, a copy of the extraction conditioned for the solver (`measure/conditioned.py`) | the figures of those decks |
+| `poles` | .ac from 1e-3 to 10 times Iph / (Cpd UT) and a step by 1.05 from the same light, all eight pixels together, on the stand-in with KLU, at 10 pA, 1 nA and 10 nA | `pole_error` of the small-signal model against a fit of the response, `step_gain_error` against `plateau_gain`, `model_risetime_error` |
 | `extracted_gain` | reads the extracted capacitors of the group | `extracted_gain_error`, Acl of each pixel against the drawn 20/6 |
 | `model_step` | the Verilog-A model beside the group on the stand-in, steps by 1.5 and 1/1.5 at 10 pA, 1 nA and 10 nA, at tt | `gain_error`, `risetime_error` |
 | `mirror`, `divider`, `element`, `biascap` | the primitives' own benches, in `signoff/primitives.toml` | `ratio_error`, `ratio`, `expansion`, `capacitance_pf` |
