@@ -526,3 +526,16 @@ The figures below were printed by ``signoff sim signoff/photoreceptor.toml poles
 
 At tt and 1 nA the bias pole of the fit lies at 3.83 kHz. By hand it is the conductance of the eight diode-connected M4 over all the capacitance on ``vb`` (the 3.56 pF array, the gates of M4 and of the 224 M3 units with their overlaps, and the wires, 7.32 pF), 4.32 kHz, 13 % above. Counting the 55 fF that each pixel couples from ``vb`` to ``vo`` with the plateau's ratio of the two swings (6.5) instead gives 3.07 kHz, 20 % below, so the swing of ``vo`` against ``vb`` at the pole lies below that of the plateau. ``tests/test_poles_bench.py`` holds the first form to 20 %.
 
+Rise-time edge on the circuit
+-----------------------------
+
+The edge was looked for on the extracted group. The bias array was drawn at 3.56 pF (as drawn), 2.40, 1.80, 1.20, 0.73 and 0.30 pF and left out, at 28 mirror units, and the mirror at 28, 20, 14, 10 and 7 units with the drawn array. Each variant is a layout of its own, built in a copy of the project with its sizes changed (the variant without an array with a patch of its own, because the generator draws no array of zero units), and ran the ``similarity`` and ``step`` testbenches at ff_cold and ss_hot for the array and at ss_cold for the mirror, the corner where the halved mirror comes closest to its row. The model was evaluated at the same points. The runs were ``build/venv/bin/python studies/rise_time_edge.py run`` for each variant and ``build/venv/bin/python studies/rise_time_edge.py report --points build/operating_points/operating_points.csv``, which wrote the tables below and ``studies/results/rise_time_edge.csv``. A point counts as past the edge if a first peak stays below 90 % where the drawn design's does not, or if a corner's spread exceeds twice the drawn one. The circuit's peaks of 1.001 to 1.03 at 10 pA are small tops at the end of one smooth rise.
+
+No edge lies in either sweep on the circuit. The rise-time spread moves from 1.33 to 1.39 as the array is removed, and at ff_cold the rise time at 1 nA falls from 21 to 13 tau_p without a jump. No step of any variant has a first peak below 90 % of the step. The model with Cc and the overlaps as couplings shows no edge either, and its step has no peak down to Cb = 0, where Rb is 2.5 to 2.9. Without the couplings the model has the edge that the sizing kept its margin from, between 1.90 and 1.88 pF at ff_cold and between 1.22 and 1.20 pF at ss_hot, at Rb 3.3 to 3.9 over the three photocurrents. The edge is a property of the uncoupled model, and Cc removes it from the circuit and from the model alike. The sizing's margin of 20 % in Rb from the edge is therefore a margin of the whole bias array on the circuit: with no array at all the spread stays at 1.39 against 3.0.
+
+The model of this study leaves out the extraction's capacitances, so its 10-90 % rise time is 26 to 42 % shorter than the circuit's with the drawn array and 50 to 63 % shorter without an array. The model of the section Acceptance on the circuit, which holds them, reads the drawn group's rise time within 14 %.
+
+Neither pending fault can be caught by its row on this design. With no bias array the overshoot reads at most 0.030 against 0.2 and the spread 1.39 against 3.0. With the mirror at 14 units the spread reads 1.73 at ss_cold against 3.0, and 1.24 to 1.37 at the other six corners, and no ratio from 7 to 28 reads more. The step was not run at ff_hot in the bias sweep, where the fault's own run read its largest overshoot (0.032). The 1.73 at 14 units comes from the 10 pA run, whose rise time is 30 % shorter than at 100 pA, and a second extraction of the drawn layout moved its spread from 1.3248 to 1.3294.
+
+.. include:: generated/rise_time_edge.rst
+
