@@ -7,6 +7,11 @@ PRIMITIVES = mirror_pixel row_m1 row_m2 element_pixel divider_pixel compensation
 BLOCKS = photoreceptor_pixel photoreceptor_group photoreceptor_column
 CELLS = $(PRIMITIVES) $(BLOCKS)
 
+# numpy and scipy on one thread each, because their thread pools spin on the cores that the
+# simulations need
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
+
 # sign-off configurations and timer
 CONFIGS = primitives photoreceptor readout
 TIMED = bash .ci/timed
@@ -14,7 +19,7 @@ TIMED = bash .ci/timed
 LAYOUT_SOURCES = layout/build.tcl $(wildcard layout/primitives/*.tcl) design/sizes.tcl
 NETLIST_SOURCES = netlist/write.tcl netlist/devices.tcl design/sizes.tcl
 
-.PHONY: all $(CONFIGS:%=signoff-%) unit-timed layouts gds lef netlists extracted order-test stand-in-check benches osdi points test unit rules datasheet clean scanner cosim
+.PHONY: all $(CONFIGS:%=signoff-%) unit-timed unit-first unit-rest layouts gds lef netlists extracted order-test stand-in-check benches osdi points test unit rules datasheet clean scanner cosim
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches lef osdi cosim
@@ -121,6 +126,15 @@ rules: gds
 unit: points
 	$(PYTHON) -m pytest -q -m 'not after_signoff' tests
 
+# the unit tests in two halves of about equal length, so that make test runs them on two cores
+UNIT_FIRST = tests/test_scanner_cosim.py tests/test_poles_bench.py tests/test_sizing.py tests/test_pole_fit.py
+
+unit-first: points
+	$(PYTHON) -m pytest -q -p no:cacheprovider -m 'not after_signoff' $(UNIT_FIRST)
+
+unit-rest: points
+	$(PYTHON) -m pytest -q -p no:cacheprovider -m 'not after_signoff' $(UNIT_FIRST:%=--ignore=%) tests
+
 # the sign-offs run one after another, each on every core it may use, and only the unit tests
 # run beside the primitives' sign-off, because an ngspice run takes half as long again when two
 # share a core. The layouts build serially, because a parallel build can leave the pixel's LEF
@@ -133,7 +147,7 @@ test:
 	$(TIMED) "tests after the sign-offs" $(PYTHON) -m pytest -q -m after_signoff tests
 
 unit-timed:
-	$(TIMED) "unit tests" $(MAKE) --no-print-directory unit
+	$(TIMED) "unit tests" $(MAKE) --no-print-directory -j2 -Otarget unit-first unit-rest
 
 $(CONFIGS:%=signoff-%): signoff-%:
 	$(TIMED) "signoff $*" signoff run signoff/$*.toml

@@ -425,7 +425,7 @@ The evaluation ends there, with the stand-in kept, for two reasons.
 Budget
 ------
 
-``.ci/run`` prints the wall and CPU time of each part (venv, layouts, own checks, unit tests, each sign-off configuration and the tests after them) as it ends, and a table of them at the end. The CPU time is user and system time of the part and of every child that it waited for, from bash's ``time`` (``.ci/timed``). Each configuration runs with ``-j`` at the cores that the process may use, so under ``taskset -c 0,1`` every ``-j`` and ``nproc`` see two. The unit tests run beside the primitives sign-off, which keeps about one core busy, and the read-out and photoreceptor sign-offs then run one after the other, so that no more simulations run than there are cores. One step run of the extraction (tt, 1 nA) on cores 0 and 1 took 8.1 CPU seconds alone, 8.1 to 10.4 s each with two at once and 12.1 to 17.1 s each with four at once, in three trials within ten minutes. The configurations side by side, each at ``-j`` of every core, had up to six simulations on two cores while the read-out ran.
+``.ci/run`` prints the wall and CPU time of each part (venv, layouts, own checks, unit tests, each sign-off configuration and the tests after them) as it ends, and a table of them at the end. The CPU time is user and system time of the part and of every child that it waited for, from bash's ``time`` (``.ci/timed``). Each configuration runs with ``-j`` at the cores that the process may use, so under ``taskset -c 0,1`` every ``-j`` and ``nproc`` see two. The unit tests run in two halves beside the primitives sign-off, and numpy and scipy keep to one thread each (``OPENBLAS_NUM_THREADS=1``), because at eight cores their thread pools had doubled the unit tests' CPU time. The read-out and photoreceptor sign-offs then run one after the other, so that no more simulations run than there are cores. One step run of the extraction (tt, 1 nA) on cores 0 and 1 took 8.1 CPU seconds alone, 8.1 to 10.4 s each with two at once and 12.1 to 17.1 s each with four at once, in three trials within ten minutes. The configurations side by side, each at ``-j`` of every core, had up to six simulations on two cores while the read-out ran.
 
 The levers below were each measured on one netlist, and a setting was taken only where the sign-off's figures stayed within 0.1 %. Two extractions of the same layout differ in the order of their cards, so every comparison of a solver or a step was run twice on one extraction, under ``setarch -R`` and in one folder, which gives the same netlist (the same MD5 sum in each pair of runs).
 

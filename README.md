@@ -75,7 +75,7 @@ make
 make test
 ```
 
-`make` builds every layout, netlist and view from source and runs the photoreceptor sign-off. `make test` builds, runs the project's layout rule check, writes the operating points, runs the unit tests beside the primitives sign-off and then the read-out and photoreceptor sign-offs whole, one after the other, each on every core that it may use, so that no more simulations run than there are cores. Each part prints its wall time and CPU time, user and system, of itself and its children (`.ci/timed`). `.ci/run` makes a Python venv in `build/venv` with numpy, scipy, pytest, klayout and matplotlib, runs `make test` with it, prints the open items and ends with a table of the part times. The Makefile uses that venv where it exists.
+`make` builds every layout, netlist and view from source and runs the photoreceptor sign-off. `make test` builds, runs the project's layout rule check, writes the operating points, runs the unit tests in two halves beside the primitives sign-off and then the read-out and photoreceptor sign-offs whole, one after the other, each on every core that it may use, so that no more simulations run than there are cores. Each part prints its wall time and CPU time, user and system, of itself and its children (`.ci/timed`). `.ci/run` makes a Python venv in `build/venv` with numpy, scipy, pytest, klayout and matplotlib, runs `make test` with it, prints the open items and ends with a table of the part times. The Makefile uses that venv where it exists.
 
 `make rules` writes the GDS of every cell to `build/gds` (`make gds`) and runs the project's layout rule check, `checks/layout_rules.py`, on them, and `make test` runs it before the unit tests. The check measures LU.b, the wide-line spacing rules (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR) and the guard ring of every transistor group, prints each rule's figure for each cell and writes the same report to `build/layout_rules/report.txt`. Its doc string defines the terms of the rules. It needs the Python package klayout, which `.ci/run` installs in the venv.
 
