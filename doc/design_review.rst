@@ -212,7 +212,7 @@ The changes after the read-out (crossed MOS and MIM corners, repeatable figures 
      - A clean clone's CI took 36 minutes and about 260 CPU minutes on eight cores, so on two cores it would not end within the hour.
      - serious
      - A budget of measured parts, reached by cutting CPU and never by dropping a row, corner, point, sample or fault: the scan deck's step at a fiftieth of the dwell, the scanner power from the charge of the lines, KLU on the conditioned local step, the adaptation search on the stand-in at a twentieth, ``noopiter`` in the ``ac`` deck, and the sign-offs one after another so that no more simulations run than there are cores.
-     - The two-core ``.ci/run`` of a clean clone at a047cf9 ended green in 58.5 minutes (testbenches reference, section Budget), past the budget's 55 and within the 60 of the limit; the one before took 74.5 minutes on a slower machine, and the run at 20447b7 61.4 minutes, past the limit, with 18 % more CPU time in the read-out for the same runs. Open.
+     - The two-core ``.ci/run`` of a clean clone at a047cf9 ended green in 58.5 minutes (testbenches reference, section Budget), past the budget's 55 and within the 60 of the limit; the one before took 74.5 minutes on a slower machine, the run at 20447b7 61.4 minutes and the run at 264a3c5, with the bench ``poles``, 79.3 minutes, both past the limit, with 18 and 38 % more CPU time in the read-out for the same runs. Open.
    * - N4
      - A limits file that holds only the crossed corners is refused, and adding tt judges the tt rows twice. The scan and the conditioned local step were not crossed.
      - minor

@@ -478,7 +478,7 @@ The levers below were each measured on one netlist, and a setting was taken only
      - ``step`` at ss_hot, 10 nA within 0.006 %; at tt, 1 nA step gain 0.04 % and rise time 0.13 % apart, and ``local_step`` at tt, 1 nA, surround 10, step gain 0.10 % and rise time 0.46 % apart, at 55 to 58 % of the CPU
      - no, past 0.1 % at 1 nA
 
-Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bash .ci/run``. Each run ended green, with the photoreceptor and primitives configurations open on their pending rows and the read-out at ``SIGNOFF PASS``. At 2ffcff3 the configurations ran side by side. At b59de5c they ran one after the other, and at a047cf9 the adaptation search ran at a twentieth and the scan at a fiftieth as well. 20447b7 runs the same benches as a047cf9. The unit tests and the primitives ran side by side in the last three, so their wall times overlap. During the run at a047cf9 other work used cores 2 to 7 for about half of the time, and during the run at 20447b7 for about three minutes, with one simulation at a time. The whole run's CPU time is the sum of the parts.
+Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bash .ci/run``. Each run ended green, with the photoreceptor and primitives configurations open on their pending rows and the read-out at ``SIGNOFF PASS``. At 2ffcff3 the configurations ran side by side. At b59de5c they ran one after the other, and at a047cf9 the adaptation search ran at a twentieth and the scan at a fiftieth as well. 20447b7 runs the same benches as a047cf9, and 264a3c5 adds the bench ``poles`` (21 runs) and runs the unit tests in two halves with numpy on one thread. The unit tests and the primitives ran side by side in the last four, so their wall times overlap. During the run at a047cf9 other work used cores 2 to 7 for about half of the time, during the run at 20447b7 for about three minutes, with one simulation at a time, and during the run at 264a3c5 not at all. The whole run's CPU time is the sum of the parts.
 
 .. list-table::
    :header-rows: 1
@@ -492,6 +492,8 @@ Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bas
      - CPU (s)
      - 20447b7, wall (s)
      - CPU (s)
+     - 264a3c5, wall (s)
+     - CPU (s)
    * - venv
      - 17
      - 16
@@ -501,6 +503,8 @@ Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bas
      - 18
      - 20
      - 19
+     - 23
+     - 22
    * - layouts
      - 6
      - 12
@@ -510,6 +514,8 @@ Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bas
      - 14
      - 11
      - 14
+     - 12
+     - 17
    * - own checks
      - 3
      - 5
@@ -519,6 +525,8 @@ Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bas
      - 6
      - 6
      - 6
+     - 10
+     - 10
    * - unit tests
      - 101
      - 133
@@ -528,6 +536,8 @@ Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bas
      - 142
      - 139
      - 176
+     - 127
+     - 186
    * - signoff primitives
      - 73
      - 49
@@ -537,6 +547,8 @@ Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bas
      - 48
      - 43
      - 47
+     - 61
+     - 57
    * - signoff readout
      - 1360
      - 1315
@@ -546,6 +558,8 @@ Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bas
      - 781
      - 524
      - 924
+     - 599
+     - 1075
    * - signoff photoreceptor
      - 3519
      - 5442
@@ -555,6 +569,8 @@ Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bas
      - 5491
      - 2983
      - 5674
+     - 3977
+     - 7605
    * - tests after the sign-offs
      - 5
      - 4
@@ -564,6 +580,8 @@ Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bas
      - 5
      - 3
      - 4
+     - 7
+     - 5
    * - whole run
      - 3652
      - 6978
@@ -573,10 +591,12 @@ Clean clones with an empty HOME gave these part times under ``taskset -c 0,1 bas
      - 6505
      - 3686
      - 6864
+     - 4755
+     - 8977
 
 The same step run of the extraction (tt, 1 nA, alone on one core) took 11.1 CPU seconds before the run at b59de5c, 15.7 s during it, and 11.9 s just before the run at a047cf9. The machine's speed thus varies by about 40 % within hours, as much as the levers above together, and the part times of two runs compare only roughly. The eight-core run at 77e44f7, with the configurations side by side, ended green in 1340 s.
 
-The budget is not met. The two-core run at a047cf9 took 58.5 minutes against the 55 that the budget allows, the one before it 74.5 minutes on a slower machine, and the run at 20447b7 61.4 minutes, past the 60 minutes of ``.ci/run``'s limit, with the read-out's CPU time 18 % above that of the run at a047cf9 for the same runs. Running one sign-off at a time took the read-out from 1315 to 1181 CPU seconds on two cores. The scan step then took it to 781 s, and the adaptation search took the adaptation's summed run time from 1288 to 793 s, while the unchanged ``step`` bench went from 755 to 684 s, so about a tenth of each fall is the machine's. The photoreceptor's CPU is now spent in runs that the allowed levers do not reach: ``local_step`` (126 runs of about 13 s), the fault ``bias_capacitor_small``, which runs all 56 points of ``step`` and, with four faults on two cores, gets one core while the other idles for its last five minutes, ``step`` (56 runs), ``similarity`` and its fault, and ``local_step_conditioned``. Their figures on the extraction as written carry the solver's rounding on ``vfb``, so KLU, a longer step or a different start of the operating point moves them by more than 0.1 % (table above). Each run's own cost is that of ngspice on the extraction: 432 PSP transistors and 6396 resistors, 5340 of them on the supply nets, at about 2 iterations of 5 to 7 ms for each of about 500 time points.
+The budget is not met. The two-core run at a047cf9 took 58.5 minutes against the 55 that the budget allows, the one before it 74.5 minutes on a slower machine, the run at 20447b7 61.4 minutes, past the 60 minutes of ``.ci/run``'s limit, with the read-out's CPU time 18 % above that of the run at a047cf9 for the same runs, and the run at 264a3c5 79.3 minutes, with the read-out's CPU time 38 % above it for the same runs. The eight-core run at fb3dd4e took 27.8 minutes while a study ran four simulations on cores 2 to 5. Running one sign-off at a time took the read-out from 1315 to 1181 CPU seconds on two cores. The scan step then took it to 781 s, and the adaptation search took the adaptation's summed run time from 1288 to 793 s, while the unchanged ``step`` bench went from 755 to 684 s, so about a tenth of each fall is the machine's. The photoreceptor's CPU is now spent in runs that the allowed levers do not reach: ``local_step`` (126 runs of about 13 s), the fault ``bias_capacitor_small``, which runs all 56 points of ``step`` and, with four faults on two cores, gets one core while the other idles for its last five minutes, ``step`` (56 runs), ``similarity`` and its fault, and ``local_step_conditioned``. Their figures on the extraction as written carry the solver's rounding on ``vfb``, so KLU, a longer step or a different start of the operating point moves them by more than 0.1 % (table above). Each run's own cost is that of ngspice on the extraction: 432 PSP transistors and 6396 resistors, 5340 of them on the supply nets, at about 2 iterations of 5 to 7 ms for each of about 500 time points.
 
 Operating points at 10 pA
 -------------------------

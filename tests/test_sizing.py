@@ -8,6 +8,7 @@ from scipy import signal
 
 from model import sizing, step, third_order
 from model.sizing import Figures
+from test_model import equation_11_polynomials
 
 HEADER = ("corner,process,role," + ",".join(sizing.NUMBERS))
 
@@ -190,14 +191,6 @@ def test_garbled_waveform_fails(time, output):
 
 
 # model step figures
-
-def equation_11_polynomials(p):
-    bias = p.Rb / p.kappa4
-    numerator = p.Acl * np.array([p.kappa2 * bias, p.kappa2 + p.mirror])
-    loop = p.kappa1 * np.array([p.kappa2 * bias - p.mirror, p.kappa2])
-    lag = np.polymul(np.polymul([1.0, 1.0], [bias, 1.0]), [p.A * p.Ro / p.m, 1.0])
-    return numerator, np.polyadd(loop, p.Acl / p.A * lag)
-
 
 @pytest.mark.parametrize("p", [
     third_order.reference(3.0),
