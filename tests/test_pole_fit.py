@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import pole_fit
+from test_step_benches import keep_rows
 
 # Iph / (Cpd UT) at 1 nA, 100 fF and 27 C, in rad/s
 RATE = 1e-9 / (1e-13 * 0.025852)
@@ -300,11 +301,6 @@ def replace_row(text, row, fields):
     lines = text.splitlines()
     lines[row] = fields
     return "\n".join(lines) + "\n"
-
-
-def keep_rows(text, pick):
-    lines = text.splitlines()
-    return "\n".join([lines[0]] + pick(lines[1:])) + "\n"
 
 
 @pytest.mark.parametrize("change", [
