@@ -206,7 +206,7 @@ The largest gain difference is at 10 nA, where the group's step up reads 4 % abo
 Validity
 --------
 
-The model is valid for one pixel whose group is lit uniformly, at tt, 27 C and a 3.3 V supply, with photocurrents from 10 pA to 10 nA, a photodiode of 0.1 pF and steps of about 1.5 times up or down. Within those limits it follows the extracted group's step gain within 4.0 % and its rise time within 2.7 %.
+The model is valid for one pixel whose group is lit uniformly, at tt, 27 C and a 3.3 V supply, with photocurrents from 10 pA to 10 nA, a photodiode of 0.1 pF and steps of about 1.5 times up or down. Within those limits, with the settled value read 100 tau_p after the step as in the testbenches, it follows the extracted group's step gain within 4.0 % and its rise time within 3.5 % in the run that the project overview quotes. The rise-time figure holds for that reading alone, because both outputs still rise after 100 tau_p and the model's by more, so a later reading gives the model a longer rise time against the group's.
 
 It leaves out:
 

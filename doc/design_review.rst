@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 to F3. The review of the changes after the first cells, which the design review of the plan records as worked on the project's own netlists, added C1 to C3, and the benches at 10 pA found C4. The review of the sign-off, model and corner changes added N1 to N5. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
+The design review of the MEEPA plan records that the plan was reviewed once, before any design work and against the requirements alone, by three reviewers who had no part in it. A second reading of the plan against the specification added cases S1 to S3, and the design work itself found F1 to F4. The review of the changes after the first cells, which the design review of the plan records as worked on the project's own netlists, added C1 to C3, and the benches at 10 pA found C4. The review of the sign-off, model and corner changes added N1 to N5. Each row gives the failing case, its severity, the fix that the design carries or the reason there is none, and the test or run that covers it. A row whose coverage is a bench or check that does not exist yet names it, and its item stands in ``signoff/pending``.
 
 Sign-off figures in rows R1 to S3 are from ``signoff run signoff/photoreceptor.toml`` on the extracted group, at the commit that added the ``ac`` and ``supply`` testbenches, and the fault figure from the run at the commit that added the fault. Figures in rows C1 to C3 are from the run of the same command at the commit that moved the benches to the R and C extraction, and from ``tclsh studies/element_study.tcl``, unless a row names a later run. Figures in C4 are from ngspice runs of the signoff decks on copies of one extraction, and those in N1 from the order test, as ``doc/testbenches.rst`` describes.
 
@@ -148,6 +148,11 @@ Found during design
      - serious
      - The project's own layout check, ``checks/layout_rules.py``, measures LU.b, the wide-line spacing rules and a closed ring of taps on Metal1 around every transistor group, on the GDS of every cell.
      - ``make rules`` in ``make test``, and the fault ``tests/faults/guard_ring_removed.patch`` of ``signoff/photoreceptor.toml``, which takes the taps out of the ptap rings of M1 and M2 and which the closed-ring rule catches. The kit's LVS catches that fault too (an untied substrate under 2 nMOS bodies in the pixel), and the check's LU.b rule reports no substrate tie. Worst LU.b distance 2.615 um, and every wide-line space at or above its limit (report ``build/layout_rules/report.txt``).
+   * - F4
+     - After a supply ramp from no charge each ``vo`` starts above its adapted level and reaches it through the element alone, over seconds at 10 pA.
+     - minor
+     - The datasheet and the project overview state it.
+     - No bench.
 
 
 Review of the changes after the first cells

@@ -2,7 +2,7 @@
 
 MEEPA (Matched Elements for Event Photoreceptor Arrays) is a library of SG13G2 layout primitives written as Magic Tcl generators, and the self-biased adaptive photoreceptor that is built from them. Every device is an sg13_hv_nmos, an sg13_hv_pmos or a cap_cmim, and the block runs from one 3.3 V supply.
 
-The pixel senses the photocurrent of an external photodiode on its input `pd` through the feedback transistor M1. The diode-connected pMOS M4 carries that current, so the bias node `vb` follows the light, and the mirror M3 biases the common-source amplifier M2 with a ratio of the photocurrent. The output `vo` feeds back to the gate of M1 through a MIM divider, and an adaptive element of two back-to-back pMOS sets the DC level of the feedback node. Eight pixels form a group that shares one bias capacitor on `vb`, so the speed of every pixel follows the mean light of its group. Each pixel drives the column line `col` through its own pMOS follower and an active-low pMOS select, and the column cell adds one pMOS load on `col` and a park follower that holds `col` near the pixels' levels while no pixel is selected (reference manual, Read-out).
+The pixel senses the photocurrent of an external photodiode on its input `pd` through the feedback transistor M1. The diode-connected pMOS M4 carries that current, so the bias node `vb` follows the light, and the mirror M3 biases the common-source amplifier M2 with a ratio of the photocurrent. The output `vo` feeds back to the gate of M1 through a MIM divider, and an adaptive element of two back-to-back pMOS sets the DC level of the feedback node. Eight pixels form a group that shares one bias capacitor on `vb`, so the speed of every pixel follows the mean light of its group. After power-up each output starts away from its adapted level (above it, after a supply ramp from no charge) and reaches that level only through the adaptive element, which takes seconds at the lowest photocurrents. The pixel has no reset, so its output is not valid before then. Each pixel drives the column line `col` through its own pMOS follower and an active-low pMOS select, and the column cell adds one pMOS load on `col` and a park follower that holds `col` near the pixels' levels while no pixel is selected (reference manual, Read-out).
 
 ## Cells
 
